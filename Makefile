@@ -4,7 +4,6 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-export TMPDIR ?= /tmp
 
 .PHONY: all spine report samples test unmet bench venv clean
 
@@ -28,7 +27,9 @@ samples: $(PY)
 	$(PY) -m obtrace samples
 
 test: $(PY)
-	$(PY) -m pytest -q -rs
+	@$(PY) -m pytest -q -rs; rc=$$?; \
+	if [ $$rc -eq 5 ]; then echo "obtrace: pytest ran no test (exit 5): that is a failure" >&2; fi; \
+	exit $$rc
 
 unmet: $(PY)
 	$(PY) -m obtrace unmet

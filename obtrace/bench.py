@@ -28,7 +28,8 @@ def load_seconds(model: str, corner: str, repeats: int = 3) -> float:
     times = []
     for _ in range(repeats):
         t = time.monotonic()
-        tools.run(["ngspice", "-b", "load.sp"], cwd=folder, log=folder / "ngspice.log")
+        tools.run(["ngspice", "-b", "load.sp"], cwd=folder, step=f"benchmark model load {model}",
+                  log=folder / "ngspice.log")
         times.append(time.monotonic() - t)
     return statistics.median(times)
 

@@ -224,7 +224,7 @@ def run_spine(corner: str | None = None, views: list[str] | None = None) -> dict
     out["stats"] = {"ngspice_processes": STATS.ngspice_processes, "decks": STATS.decks,
                     "reused": STATS.reused, "ngspice_seconds": STATS.ngspice_seconds,
                     "wall_seconds": time.monotonic() - t_start, "jobs": jobs(),
-                    "per_deck_seconds": dict(STATS.per_deck)}
+                    "per_deck_seconds": dict(STATS.per_deck), "tool_runs": tools.runs_summary()}
     tools.write_atomic(results_path(corner), json.dumps(out, indent=1, default=str))
     say(f"results: {results_path(corner)}")
     return out

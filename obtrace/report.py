@@ -79,6 +79,13 @@ def write_report(corner: str | None = None, out: Path | None = None) -> Path:
           f"from an earlier run)",
           f"- summed ngspice time: {st['ngspice_seconds']:.0f} s; wall time of the whole job: "
           f"{st['wall_seconds']:.0f} s on {st['jobs']} parallel ngspice processes", ""]
+    if st.get("tool_runs"):
+        L += ["Tool runs of this job (each bounded by project.toml [runner.bounds]; a run past its "
+              "bound fails by name):", "",
+              "| tool | runs | longest (s) | its bound (s) | longest run |", "|---|---|---|---|---|"]
+        for tool, s in sorted(st["tool_runs"].items()):
+            L.append(f"| {tool} | {s['runs']} | {s['longest_s']:.1f} | {s['bound_s']:.0f} | {s['step']} |")
+        L.append("")
     bench = spec.corner_dir(corner) / "bench.json"
     if bench.is_file():
         b = json.loads(bench.read_text())

@@ -1,17 +1,39 @@
-"""Thin job control: finding the field's tools, running them, and writing files atomically."""
+"""Thin job control: finding the field's tools, running them, and writing files atomically.
+
+Every external tool run (magic, netgen, ngspice, sta, yosys) goes through run(): the tool gets a
+defined environment and standard input, its output is kept in a log, and it must finish within
+the bound that project.toml [runner.bounds] names for it (obtrace specification §13). A tool that
+exits non-zero raises ToolError; one that does not finish within its bound is killed with every
+process it started and raises ToolTimeout, naming the tool, the step, the folder and the log's
+last lines. A time-out is a failure: never a pass, a retry or a default.
+"""
 from __future__ import annotations
 
 import os
 import re
 import shutil
+import signal
 import subprocess
+import threading
+import time
+from dataclasses import dataclass
 from pathlib import Path
 
+from .settings import settings
+
 TOOLS = ("magic", "netgen", "ngspice", "sta", "yosys")
+
+# Variables passed on from the caller's environment: where the tools and the kit are. Nothing
+# else of the caller's environment reaches a tool.
+PASSED_ON = ("PATH", "PDK_ROOT")
 
 
 class ToolError(RuntimeError):
     """A tool is missing or ended badly."""
+
+
+class ToolTimeout(ToolError):
+    """A tool did not finish within its bound and was killed."""
 
 
 class TemplateError(ValueError):
@@ -43,30 +65,146 @@ def require(tool: str) -> str:
     return path
 
 
-def run(cmd: list[str], cwd: Path, log: Path | None = None, env: dict | None = None,
-        stdin: str | None = None, check: bool = True) -> subprocess.CompletedProcess:
-    """Run a tool in cwd; keep its output in log; raise ToolError naming the tool on failure."""
-    require(cmd[0])
-    full_env = dict(os.environ)
-    full_env.setdefault("TMPDIR", "/tmp")
-    full_env["OMP_NUM_THREADS"] = "1"
+def bound(tool: str, analyses: int = 0) -> float:
+    """Seconds a run of tool may take before it counts as a hang (project.toml [runner.bounds]).
+    ngspice's bound grows with the number of analyses (transients, operating points) its deck
+    runs: a count from the deck, never a time measured on the run."""
+    bounds = settings()["runner"]["bounds"]
+    if tool not in bounds:
+        raise ToolError(f"project.toml [runner.bounds] names no bound for {tool}")
+    seconds = float(bounds[tool])
+    if tool == "ngspice":
+        seconds += float(bounds["ngspice_per_analysis"]) * max(0, int(analyses))
+    return seconds
+
+
+def environment(cwd: Path) -> dict[str, str]:
+    """The environment every tool runs in, whatever the caller's environment holds.
+
+    - PATH and PDK_ROOT come from the caller (PASSED_ON); nothing else does.
+    - HOME is the run folder: no start-up file of the user's (~/.spiceinit, ~/.inputrc,
+      ~/.magicrc) changes a run.
+    - TMPDIR is `tmp` inside the run folder, given relative: no command line that a tool builds
+      from it grows with the run folder's path. Yosys 0.69 builds ABC's `source <TMPDIR>/...`
+      line from it; with no terminal type, ABC's line editor scrolls that line once the prompt
+      and the line fill the screen's width, and Yosys then misses ABC's end mark and waits
+      forever (measured; docs/notes.md).
+    - TERM=dumb, with COLUMNS far above any such line and INPUTRC empty, so that line editing
+      never scrolls or rebinds a key.
+    - One thread a process (OMP_NUM_THREADS=1), and the C locale for numbers in logs.
+    """
+    env = {name: os.environ[name] for name in PASSED_ON if name in os.environ}
+    if "PATH" not in env:
+        raise ToolError("PATH is not set: no tool can be found")
+    env.update({"HOME": str(cwd), "TMPDIR": "tmp", "TERM": "dumb", "COLUMNS": "4096",
+                "LINES": "64", "INPUTRC": os.devnull, "LC_ALL": "C", "LANG": "C",
+                "OMP_NUM_THREADS": "1"})
+    return env
+
+
+@dataclass
+class ToolRun:
+    tool: str
+    step: str
+    seconds: float
+    bound: float
+    returncode: int | None         # None: killed at its bound
+
+
+RUNS: list[ToolRun] = []           # every tool run of this process, for the report
+_RUNS_LOCK = threading.Lock()
+
+
+def _tail(text: str, n: int = 15) -> str:
+    return "\n".join(text.splitlines()[-n:])
+
+
+def _kill_group(proc: subprocess.Popen) -> None:
+    """End a tool and every process it started (its own process group)."""
+    for sig in (signal.SIGTERM, signal.SIGKILL):
+        try:
+            os.killpg(proc.pid, sig)
+        except ProcessLookupError:
+            return
+        try:
+            proc.wait(timeout=5)
+            return
+        except subprocess.TimeoutExpired:
+            continue
+
+
+def run(cmd: list[str], cwd: Path, step: str, log: Path | None = None, stdin: str | None = None,
+        check: bool = True, env: dict | None = None, analyses: int = 0,
+        seconds: float | None = None) -> subprocess.CompletedProcess:
+    """Run a tool in cwd in the defined environment (environment()), with stdin as its standard
+    input (nothing when None), its output (stdout and stderr together) kept in log.
+
+    step says what the run is for; it names the run in every error. env adds to or overrides the
+    defined environment. The run must end within bound(tool, analyses) seconds, or `seconds`
+    where a caller sets its own (a test of the bound). Raises ToolTimeout when it does not, and
+    ToolError on a non-zero exit when check is set."""
+    tool = Path(cmd[0]).name
+    exe = require(cmd[0])
+    cwd = Path(cwd)
+    cwd.mkdir(parents=True, exist_ok=True)
+    full_env = environment(cwd.resolve())
     if env:
         full_env.update(env)
-    proc = subprocess.run(cmd, cwd=cwd, env=full_env, input=stdin, text=True,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    tmpdir = Path(full_env["TMPDIR"])
+    (tmpdir if tmpdir.is_absolute() else cwd / tmpdir).mkdir(parents=True, exist_ok=True)
+    limit = float(seconds) if seconds is not None else bound(tool, analyses)
+    start = time.monotonic()
+    proc = subprocess.Popen([exe, *cmd[1:]], cwd=cwd, env=full_env, text=True,
+                            stdin=subprocess.PIPE if stdin is not None else subprocess.DEVNULL,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                            start_new_session=True)
+    timed_out = False
+    try:
+        out, _ = proc.communicate(input=stdin, timeout=limit)
+    except subprocess.TimeoutExpired:
+        timed_out = True
+        _kill_group(proc)
+        out, _ = proc.communicate()
+    except BaseException:
+        _kill_group(proc)
+        raise
+    elapsed = time.monotonic() - start
+    out = out or ""
+    with _RUNS_LOCK:
+        RUNS.append(ToolRun(tool, step, elapsed, limit, None if timed_out else proc.returncode))
+    if timed_out:
+        out += (f"\nobtrace: {tool} did not finish within its bound of {limit:g} s and was "
+                f"killed with every process it started\n")
     if log is not None:
-        write_atomic(log, proc.stdout)
+        write_atomic(log, out)
+    where = f"{tool} ({step}) in {cwd}"
+    if timed_out:
+        raise ToolTimeout(f"{where} did not finish within its bound of {limit:g} s and was "
+                          f"killed; log {log or '(none kept)'}, last lines:\n{_tail(out)}")
     if check and proc.returncode != 0:
-        tail = "\n".join(proc.stdout.splitlines()[-15:])
-        raise ToolError(f"{cmd[0]} exited {proc.returncode} in {cwd}:\n{tail}")
-    return proc
+        raise ToolError(f"{where} exited {proc.returncode}; log {log or '(none kept)'}, "
+                        f"last lines:\n{_tail(out)}")
+    return subprocess.CompletedProcess(cmd, proc.returncode, out, None)
+
+
+def runs_summary() -> dict[str, dict]:
+    """Per tool: runs, the longest run and its step, and that run's bound."""
+    out: dict[str, dict] = {}
+    with _RUNS_LOCK:
+        runs = list(RUNS)
+    for r in runs:
+        s = out.setdefault(r.tool, {"runs": 0, "longest_s": -1.0})
+        s["runs"] += 1
+        if r.seconds > s["longest_s"]:
+            s.update(longest_s=round(r.seconds, 2), step=r.step, bound_s=r.bound)
+    return out
 
 
 def write_atomic(path: Path, text: str) -> Path:
     """Write to a temporary name beside path, then rename: nothing half-written is left."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(path.name + f".{os.getpid()}.tmp")
+    tmp = path.with_name(path.name + f".{os.getpid()}.{threading.get_ident()}.tmp")
     tmp.write_text(text)
     tmp.replace(path)
     return path

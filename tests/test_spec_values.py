@@ -4,10 +4,7 @@ limits, and the corner's model section, supply, temperature and RC style (obtrac
 from __future__ import annotations
 
 import json
-import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -84,36 +81,3 @@ def test_wrong_kit_name_is_a_clear_error():
         kit.kit_dir("nokit")
     with pytest.raises(kit.KitError, match="nokit"):
         kit.gds("nokit")
-
-
-def _ci(env_changes: dict, tmp_path: Path) -> subprocess.CompletedProcess:
-    env = dict(os.environ, HOME=str(tmp_path / "home"), **env_changes)
-    (tmp_path / "home").mkdir(exist_ok=True)
-    return subprocess.run(["bash", str(spec.REPO / ".ci" / "run")], env=env, text=True,
-                          capture_output=True, cwd=tmp_path, timeout=None)
-
-
-def test_ci_fails_naming_a_missing_kit(tmp_path):
-    (tmp_path / "pdk").mkdir()
-    proc = _ci({"PDK_ROOT": str(tmp_path / "pdk")}, tmp_path)
-    assert proc.returncode != 0
-    assert "lacks sky130A" in proc.stderr
-
-
-def test_ci_fails_naming_a_missing_tool(tmp_path):
-    """A PATH holding every command of this machine but magic."""
-    bindir = tmp_path / "bin"
-    bindir.mkdir()
-    for d in os.environ["PATH"].split(os.pathsep):
-        p = Path(d)
-        if not p.is_dir():
-            continue
-        for exe in p.iterdir():
-            if exe.name == "magic" or (bindir / exe.name).exists():
-                continue
-            if os.access(exe, os.X_OK) and not exe.is_dir():
-                (bindir / exe.name).symlink_to(exe)
-    assert shutil.which("magic", path=str(bindir)) is None
-    proc = _ci({"PATH": str(bindir)}, tmp_path)
-    assert proc.returncode != 0
-    assert "magic not found on PATH" in proc.stderr

@@ -236,7 +236,8 @@ def test_subckt_in_ngspice_gives_the_lumped_rc_delay(views, tmp_path):
                 ".meas tran t50 TRIG v(in) VAL=0.9 RISE=1 TARG v(a_far) VAL=0.9 RISE=1",
                 ".end"]
         write_atomic(tmp_path / f"{view}.sp", "\n".join(deck) + "\n")
-        proc = run(["ngspice", "-b", f"{view}.sp"], cwd=tmp_path, log=tmp_path / f"{view}.out")
+        proc = run(["ngspice", "-b", f"{view}.sp"], cwd=tmp_path, step=f"pair subckt {view}",
+                   log=tmp_path / f"{view}.out")
         m = re.search(r"^t50\s*=\s*(\S+)", proc.stdout, re.M)
         assert m, f"no t50 in ngspice output for {view}"
         delays[view] = float(m.group(1))
@@ -266,6 +267,7 @@ def test_opensta_reads_each_views_spef_without_warning(views, tmp_path):
                "OBT_PERIOD": str(sdc["clock_period_ns"]),
                "OBT_SLEW": str(sdc["input_transition_ns"]), "OBT_LOAD": str(sdc["output_load_pf"])}
         proc = run(["sta", "-no_init", "-exit", str(cases / "read_pair.tcl")], cwd=tmp_path,
+                   step=f"read of the {view} pair SPEF",
                    env=env, log=tmp_path / f"{view}.log")
         out = proc.stdout
         assert not re.search(r"warning|error", out, re.I), out

@@ -8,6 +8,7 @@ from __future__ import annotations
 import hashlib
 import json
 import os
+import re
 import shutil
 import sys
 import threading
@@ -21,6 +22,9 @@ from .. import tools
 from ..settings import settings
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+# An analysis line of a deck: a .tran/.op card, or tran/op/run in its .control block.
+_ANALYSIS = re.compile(r"^\s*\.?(tran|op|run)\b", re.I | re.M)
 
 # Lines in an ngspice log that mean the run is not to be trusted.
 _BAD = ("error", "failed", "timestep too small", "singular matrix", "no convergence",
@@ -39,6 +43,11 @@ class Deck:
     reduce: Callable[[Path], dict] | None = None          # run folder -> results (JSON-able)
     note: str = ""                                         # what the deck is, for errors
     code: list[Path] = field(default_factory=list)        # source files of the reduction
+
+    def analyses(self) -> int:
+        """The analyses (transients, operating points) the deck runs: the count its run's time
+        bound grows with (obtrace.tools.bound)."""
+        return len(_ANALYSIS.findall(self.text))
 
     def key(self) -> str:
         h = hashlib.sha256(self.text.encode())
@@ -103,7 +112,8 @@ def run_one(deck: Deck, root: Path) -> tuple[dict, float, bool]:
     (work / ".spiceinit").write_text(SPICEINIT)
     (work / "deck.sp").write_text(deck.text)
     t = time.monotonic()
-    proc = tools.run(["ngspice", "-b", "deck.sp"], cwd=work, log=work / "ngspice.log", check=False)
+    proc = tools.run(["ngspice", "-b", "deck.sp"], cwd=work, step=f"deck {deck.name} ({deck.note})",
+                     log=work / "ngspice.log", check=False, analyses=deck.analyses())
     seconds = time.monotonic() - t
     if proc.returncode != 0:
         raise SimError(f"ngspice run {deck.name} ({deck.note}) exited {proc.returncode}; "

@@ -11,13 +11,12 @@ from __future__ import annotations
 
 import re
 import shlex
-import subprocess
 import time
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
-from .. import kit, tools
+from .. import kit, spec, tools
 
 PACKAGE = Path(__file__).resolve().parent
 
@@ -39,9 +38,9 @@ def fill(view_template: str, values: dict[str, str]) -> str:
 @lru_cache(maxsize=1)
 def version() -> str:
     """Magic's version as `magic --version` prints it (e.g. 8.3.629)."""
-    exe = tools.require("magic")
-    proc = subprocess.run([exe, "--version"], capture_output=True, text=True)
-    text = (proc.stdout + proc.stderr).strip()
+    proc = tools.run(["magic", "--version"], cwd=spec.build_dir() / "tools" / "magic-version",
+                     step="version", check=False)
+    text = proc.stdout.strip()
     if proc.returncode != 0 or not re.match(r"^\d+\.\d+", text):
         raise tools.ToolError(f"magic --version gave {text!r}")
     return text.splitlines()[0].strip()
@@ -57,7 +56,8 @@ def run(script: str, run_dir: Path, cell: str, view: str, name: str = "extract")
     tcl = tools.write_atomic(run_dir / f"{name}.tcl", script)
     cmd = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), tcl.name]
     start = time.monotonic()
-    proc = tools.run(cmd, cwd=run_dir, log=run_dir / f"{name}.log", stdin="", check=False)
+    proc = tools.run(cmd, cwd=run_dir, step=f"{name} of {cell} view {view}", log=run_dir / f"{name}.log",
+                     stdin="", check=False)
     seconds = time.monotonic() - start
     errors = [ln.split("OBTRACE-ERROR:", 1)[1].strip() for ln in proc.stdout.splitlines()
               if "OBTRACE-ERROR:" in ln]

@@ -17,8 +17,9 @@ checked cell and nothing else. ABC will not map with a library of fewer than 3 c
 helper cells (templates/yosys_helper_cells.lib: buffer, inverter, NAND2 at area 1000 and 1 ns) are
 given to abc beside the file; any helper in the result fails the check. ABC skips cells with two
 outputs and a buffer's function synthesises to a wire, so such cells can't pass this check (the
-error says so). abc runs with TMPDIR in the check's own folder: its Liberty cache then stays private
-to the run instead of a folder in the shared temporary directory.
+error says so). Yosys runs, like every tool, through obtrace.tools.run, whose TMPDIR is the run
+folder's own `tmp`: abc's Liberty cache stays private to the run, and ABC's command lines stay
+short enough that Yosys 0.69 does not miss ABC's end mark (docs/notes.md).
 """
 from __future__ import annotations
 
@@ -148,7 +149,7 @@ def opensta_read(lib_path: Path, cell: str | None = None, workdir: Path | None =
                           INPUTS=" ".join(ins), OUTPUTS=" ".join(outs))
         write_atomic(d / "check.tcl", script)
         proc = run(["sta", "-no_init", "-no_splash", "-exit", "check.tcl"], cwd=d,
-                   log=d / "sta.log", check=False)
+                   step=f"read check of {lib_path.name}", log=d / "sta.log", check=False)
     log = proc.stdout
     bad = [ln for ln in log.splitlines() if _BAD.search(ln)]
     problems = []
@@ -220,9 +221,8 @@ def yosys_map(lib_path: Path, cell: str | None = None, workdir: Path | None = No
         write_atomic(d / "map.ys", fill(template(TEMPLATES, "yosys_map.ys"), LIB=lib_path,
                                         VERILOG="design.v", TOP=top, HELPERS="helpers.lib",
                                         JSON="mapped.json"))
-        (d / "tmp").mkdir(exist_ok=True)
-        proc = run(["yosys", "-q", "-l", "yosys.log", "map.ys"], cwd=d, check=False,
-                   env={"TMPDIR": str(d / "tmp")})
+        proc = run(["yosys", "-q", "-l", "yosys.log", "map.ys"], cwd=d,
+                   step=f"map check of {lib_path.name}", check=False)
         log = (d / "yosys.log").read_text() if (d / "yosys.log").is_file() else proc.stdout
         mapped = d / "mapped.json"
         netlist = json.loads(mapped.read_text()) if mapped.is_file() else None

@@ -201,7 +201,7 @@ def run_lvs(cell: str, corner: str, view: str, netlist: Path | None = None) -> L
         "NETLIST": layout.name, "REFERENCE": ref.name, "CELL": cell,
         "SETUP": str(kit.netgen_setup()), "REPORT": "netgen.txt"}))
     _say(f"{cell} {view}: netgen in {_portable(folder)}")
-    proc = tools.run(["netgen", "-batch", "source", script.name], cwd=folder,
+    proc = tools.run(["netgen", "-batch", "source", script.name], cwd=folder, step=f"LVS of {where}",
                      log=folder / "netgen.log", stdin="", check=False)
     errors = [ln.split("OBTRACE-ERROR:", 1)[1].strip() for ln in proc.stdout.splitlines()
               if "OBTRACE-ERROR:" in ln]

@@ -69,7 +69,8 @@ def run_sta(script: str, workdir: Path, name: str) -> str:
     tcl = tools.write_atomic(workdir / f"{name}.tcl", script)
     log = workdir / f"{name}.log"
     try:
-        proc = tools.run(["sta", "-no_init", "-no_splash", "-exit", tcl.name], cwd=workdir, log=log)
+        proc = tools.run(["sta", "-no_init", "-no_splash", "-exit", tcl.name], cwd=workdir,
+                         step=f"script {name}", log=log)
     except tools.ToolError as exc:
         raise StaError(f"OpenSTA failed on {tcl} (log {log}): {exc}") from exc
     bad = [line for line in proc.stdout.splitlines() if _BAD_LINE.search(line)]

@@ -79,7 +79,7 @@ def run_magic(run_dir: Path, settings: dict, label: str) -> dict:
     print(f"wires {label}: running Magic in {run_dir}", file=sys.stderr, flush=True)
     t0 = time.monotonic()
     proc = run(["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc()), "run.tcl"],
-               cwd=run_dir, log=run_dir / "magic.log", stdin="")
+               cwd=run_dir, step=f"wires {label}", log=run_dir / "magic.log", stdin="")
     runtime = time.monotonic() - t0
     log = proc.stdout
     if "OBTRACE done" not in log:

@@ -5,7 +5,7 @@ on whole paths. For a cell it extracts parasitic views with Magic (c, cc, rcc; t
 netlist is the plain view), checks each with netgen LVS, characterises every arc with ngspice,
 writes Liberty (NLDM and CCS), extracts the project's own wire layouts to SPEF, and times a path in
 OpenSTA against an ngspice run of the same cells and RC. The contract is the obtrace specification
-(edition 1), kept beside this repository in `../shared/spec` (or where `$OBTRACE_SPEC_DIR` points);
+(edition 2), kept beside this repository in `../shared/spec` (or where `$OBTRACE_SPEC_DIR` points);
 its values are read from `limits.toml` there and never restated in code.
 
 This edition builds the spine: one cell (sky130_fd_sc_hd__a21oi_1), one wire (the parallel met1
@@ -16,6 +16,7 @@ specification stands on the unmet list (`make unmet`).
 
 Run the main job on its default inputs (the spine; writes `build/` and `reports/spine.md`):
 
+<!-- main-command -->
     make
 
 Run the tests (they run the spine's gates too, reusing finished ngspice decks):
@@ -27,7 +28,15 @@ Print the unmet list (§12): `make unmet`. Measure speed: `make bench`.
 
 Needs on PATH: magic, netgen, ngspice, sta (OpenSTA), yosys; `$PDK_ROOT/sky130A`; Python 3.11
 with venv. `make` creates `.venv` with numpy, scipy, pandas, matplotlib, liberty-parser, pytest.
-`.ci/run` does all of this from a fresh clone and prints the unmet list last.
+`.ci/run` does all of this from a fresh clone: it installs what it uses, runs the main job
+(`make spine`) and the test command with only PATH, PDK_ROOT, an empty HOME and the
+specification's folder in the environment, prints the wall time of each stage, and prints the
+unmet list last. `OBTRACE_JOBS` sets the number of parallel ngspice processes (default: one per
+core).
+
+Every external tool run (magic, netgen, ngspice, sta, yosys) goes through one runner
+(`obtrace.tools.run`): a defined environment and standard input, and a bound per tool
+(`obtrace/project.toml` [runner.bounds]) past which the run is killed and fails by name.
 
 ## Where the results are
 

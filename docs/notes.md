@@ -56,3 +56,45 @@ notes (the project's measured facts) hold what was known before; this file adds 
 - ABC refuses a library of fewer than three cell classes ("Library with only 1 cell classes
   cannot be used"); the map check gives abc three helper cells (read first) and fails if any of
   them is used.
+- The stall of Yosys's ABC step is ABC's line editor meeting a line as wide as its screen.
+  Yosys 0.69 starts one `yosys-abc -s` on two pipes and writes it `empty` and
+  `source <TMPDIR>/yosys-abc-XXXXXX/abc.script`; ABC reads them with GNU readline. With TERM unset
+  or `dumb` (no cursor movement), readline echoes a line that does not fit the screen by
+  scrolling it sideways: strace of a stalled run shows ABC writing `\r<` and the line's tail
+  where a good run writes the line. ABC then runs the script, writes output.blif and
+  `YOSYS_ABC_DONE`, and waits at its next prompt, while Yosys, which did not take that line as
+  the end mark, waits in `read` on the pipe (gdb: Yosys's main thread in `read` under
+  `Pass::call`). The screen is 80 columns unless COLUMNS says otherwise; the prompt `abc 01> `
+  takes 8. Measured on 2026-12-17 with the project's map.ys on the c sample of a21oi_1, yosys
+  started from Python's subprocess (output captured, stdin /dev/null, only PATH, TMPDIR and the
+  variables named set, 15 to 20 s bound per run):
+  - TMPDIR of 6 to 35 characters (the line with the prompt under 80 columns): 0 stalls in 3 to
+    10 runs each; 36, 37, 38 and 39 characters: 3 of 3 each; 40, 45, 50 and 54: 4 of 4 each
+    (10 of 10 at 54).
+  - TMPDIR of 54 characters: with TERM=xterm 0 of 4, TERM=dumb 4 of 4, COLUMNS=1000 0 of 4,
+    TERM=dumb and COLUMNS=1000 0 of 4, INPUTRC=/dev/null 4 of 4.
+  - TMPDIR of 6 characters: COLUMNS=40 3 of 3 stalled, COLUMNS=60 0 of 3, TERM=xterm with
+    COLUMNS=40 0 of 3.
+  - A relative TMPDIR (`t`, inside the run folder): 0 of 3; abc's files stay in the run folder.
+  The project's runner used to give Yosys TMPDIR=<check folder>/tmp: under pytest's temporary
+  folders that path is over 36 characters, which is why the checks stalled inside the suite and
+  not in probe runs from short folders. obtrace.tools.run now gives every tool TMPDIR=tmp
+  (relative), TERM=dumb, COLUMNS=4096 and INPUTRC=/dev/null. In a copy of the project whose
+  runner kept the old environment, tests/test_tools.py::test_yosys_check_never_stalls (20 runs
+  from a 160-character folder, 10 s bound) stalled 20 of 20, each killed by the runner at its
+  bound and named; with the runner's environment, 200 of 200 finished (10 s on 8 threads;
+  `pytest tests/test_tools.py -k stalls`, 2026-12-17).
+
+## Tool run bounds
+Every tool run goes through obtrace.tools.run with a bound in seconds from project.toml
+[runner.bounds]; a run past it is killed with its process group and fails by name (tool, step,
+folder, log tail). Each bound is ten times or more the longest run of that tool measured on
+2026-12-17 on 8 cores:
+- ngspice, in `make` from a clean build folder (OBTRACE_JOBS=6): the longest deck took 98 s
+  (rcc view with libs.tech/ngspice/sky130.lib.spice, 169 transients); the longest one-transient
+  direct deck 15 s. Bound: 300 s plus 10 s per analysis the deck runs (a count read from the
+  deck), so 1,990 s for a 169-point deck and 310 s for a direct deck.
+- magic, netgen, sta, yosys, in the main job run by `make test` (the spine fixture, decks
+  reused): longest Magic run 3.2 s (extraction of a21oi_1, cc view), netgen 0.04 s, OpenSTA
+  0.11 s over 136 runs, Yosys 0.3 s. Bounds 120, 120, 300 and 60 s.
+The report's "Tool runs" table gives each tool's longest run of the job beside its bound.

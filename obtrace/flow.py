@@ -8,6 +8,7 @@ and recorded with its measured error (§9.5); a gate that cannot run raises.
 """
 from __future__ import annotations
 
+import dataclasses
 import json
 import sys
 import time
@@ -15,7 +16,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import kit, spec, tools
-from .char import logic
+from .char import logic, stepping
 from .char.characterise import characterise_many, model_lib
 from .char.decks import Setup
 from .char.runner import STATS, jobs
@@ -138,6 +139,7 @@ def run_spine(corner: str | None = None, views: list[str] | None = None) -> dict
     corner = corner or cfg["corner"]
     views = views or list(cfg["views"])
     t_start = time.monotonic()
+    stats_before, runs_before = STATS.copy(), len(tools.RUNS)
     results_path(corner).unlink(missing_ok=True)     # a run that stops leaves no old results
     out: dict = {"cell": cell, "corner": corner, "views": {}, "started": time.strftime("%Y-%m-%d %H:%M:%S")}
 
@@ -158,6 +160,10 @@ def run_spine(corner: str | None = None, views: list[str] | None = None) -> dict
     every = characterise_many([(cell, v, corner, netlists[v], model_lib(m)) for m in files for v in views])
     by_file = {m: every[k * len(views):(k + 1) * len(views)] for k, m in enumerate(files)}
     cells = by_file[chosen]
+    out["sweep"] = {"evidence": cells[0].notes.get("sweep_evidence", {}),
+                    "by_view": {c.view: c.notes.get("sweep", {}) for c in every},
+                    "by_file_view": [[m, c.view, c.notes.get("sweep", {})] for m, these in by_file.items()
+                                     for c in these]}
     for c in cells:
         c.comments = filter_comments(netlists[c.view]) + c.comments
         c.to_json(spec.view_dir(corner, c.view) / f"{cell}.char.json")
@@ -165,11 +171,17 @@ def run_spine(corner: str | None = None, views: list[str] | None = None) -> dict
         m: {c.view: {ch.item: ch.value for ch in kit_median.check_cell(c, corner)[0]} for c in these}
         for m, these in by_file.items()}}
 
-    for c in cells:
+    def judge(c: Cell) -> dict:
+        setup = Setup(cell, c.view, corner, Path(netlists[c.view]).resolve(), model_lib(),
+                      estimates=c.notes.get("estimates"))
+        say(f"{c.view}: gates on the candidate library")
+        return gate_view(setup, c, corner)
+
+    # the views' gates at once (each view's runs are its own); then each view written in turn
+    with ThreadPoolExecutor(max_workers=max(1, len(cells))) as pool:
+        judged = list(pool.map(judge, cells))
+    for c, vr in zip(cells, judged):
         v = c.view
-        setup = Setup(cell, v, corner, Path(netlists[v]).resolve(), model_lib())
-        say(f"{v}: gates on the candidate library")
-        vr = gate_view(setup, c, corner)
         cand = vr.pop("model")
         arcs, vectors, receivers, rows = left_out(vr, cand)
         rows += vr["left_for_size"]
@@ -221,10 +233,14 @@ def run_spine(corner: str | None = None, views: list[str] | None = None) -> dict
                                               "sdf_max_diff_ns": sdf["max_diff_ns"]}
         _save(out, corner)
 
-    out["stats"] = {"ngspice_processes": STATS.ngspice_processes, "decks": STATS.decks,
-                    "reused": STATS.reused, "ngspice_seconds": STATS.ngspice_seconds,
+    st = STATS.since(stats_before)
+    out["stats"] = {"ngspice_processes": st.ngspice_processes, "decks": st.decks,
+                    "reused": st.reused, "ngspice_seconds": st.ngspice_seconds,
+                    "ngspice_cpu_seconds": st.ngspice_cpu_seconds,
                     "wall_seconds": time.monotonic() - t_start, "jobs": jobs(),
-                    "per_deck_seconds": dict(STATS.per_deck), "tool_runs": tools.runs_summary()}
+                    "scheme": dataclasses.asdict(stepping.scheme()),
+                    "per_deck_seconds": dict(st.per_deck),    # deck names are unique within a job
+                    "tool_runs": tools.runs_summary(runs_before)}
     tools.write_atomic(results_path(corner), json.dumps(out, indent=1, default=str))
     say(f"results: {results_path(corner)}")
     return out

@@ -74,25 +74,64 @@ def write_report(corner: str | None = None, out: Path | None = None) -> Path:
          f"run started {r['started']} UTC. Figures are this run's own; nothing here is copied from a "
          "shipped library (the kit's Liberty is the reference of §9.1 only).", ""]
     st = r["stats"]
+    sch = st.get("scheme", {})
     L += ["## Run", "",
           f"- ngspice processes: {st['ngspice_processes']} ({st['decks']} decks, {st['reused']} reused "
           f"from an earlier run)",
-          f"- summed ngspice time: {st['ngspice_seconds']:.0f} s; wall time of the whole job: "
-          f"{st['wall_seconds']:.0f} s on {st['jobs']} parallel ngspice processes", ""]
+          f"- summed ngspice time: {st['ngspice_seconds']:.0f} s wall, "
+          f"{st.get('ngspice_cpu_seconds', 0):.0f} s CPU; wall time of the whole job: "
+          f"{st['wall_seconds']:.0f} s on {st['jobs']} parallel ngspice processes",
+          f"- scheme (obtrace.char.stepping, project.toml [char]): step rule {sch.get('step')}, "
+          f"stop {sch.get('stop')}, sweep {sch.get('sweep')}, up to {sch.get('points_per_deck')} "
+          f"points a process, ramp runs {'on' if sch.get('ramp_runs') else 'off'}", ""]
     if st.get("tool_runs"):
         L += ["Tool runs of this job (each bounded by project.toml [runner.bounds]; a run past its "
               "bound fails by name):", "",
-              "| tool | runs | longest (s) | its bound (s) | longest run |", "|---|---|---|---|---|"]
+              "| tool | runs | CPU (s) | longest (s) | its bound (s) | longest run |",
+              "|---|---|---|---|---|---|"]
         for tool, s in sorted(st["tool_runs"].items()):
-            L.append(f"| {tool} | {s['runs']} | {s['longest_s']:.1f} | {s['bound_s']:.0f} | {s['step']} |")
+            L.append(f"| {tool} | {s['runs']} | {s.get('cpu_s', 0):.1f} | {s['longest_s']:.1f} | "
+                     f"{s['bound_s']:.0f} | {s['step']} |")
         L.append("")
     bench = spec.corner_dir(corner) / "bench.json"
     if bench.is_file():
         b = json.loads(bench.read_text())
         loads = ", ".join(f"`{m}` {v:.1f} s" for m, v in b["model_load_seconds"].items())
-        L += [f"Benchmark (`make bench` on this run): model load {loads}; share of ngspice time spent "
-              f"loading models {b['model_load_share'] * 100:.1f}%; wall time against summed ngspice "
-              f"time divided by the parallel processes: {b['wall_over_ngspice_per_process']:.2f}.", ""]
+        L += [f"### Benchmark (`make bench`, {b['date']}, {b['jobs']} parallel processes on "
+              f"{b['cores']} cores)", "",
+              "The main job of the spine run from nothing twice in one `make bench` run, with the "
+              "spine's scheme of d271ea7 and with this job's scheme. Model load: " + loads + ".", "",
+              "| scheme | ngspice processes | ngspice CPU (s) | ngspice wall (s) | model-load share "
+              "| job wall (s) | wall / (ngspice wall / processes) |", "|---|---|---|---|---|---|---|"]
+        for run in b["runs"]:
+            L.append(f"| {run['scheme']} | {run['ngspice_processes']} | {run['ngspice_cpu_seconds']:.0f} | "
+                     f"{run['ngspice_seconds']:.0f} | {run['model_load_share'] * 100:.1f}% | "
+                     f"{run['job_wall_seconds']:.0f} | {run['wall_over_ngspice_per_process']:.2f} |")
+        chk = b["step_rule_check"]
+        L += ["", f"ngspice CPU of this job's scheme against the spine's: {b['cpu_ratio']:.3f} "
+              f"(wall-time sum {b['ngspice_time_ratio']:.3f}).", "",
+              f"Step-rule check (obtrace.char.accuracy, same run): {chk['points']} points against runs "
+              f"at a 0.1 ps step, {chk['misses']} values past 0.2% or 0.2 ps. Worst of each kind, as a "
+              "fraction of what is allowed:", ""]
+        for kind, w in sorted(chk["worst"].items()):
+            L.append(f"- {kind}: {w['ratio']:.2f} ({w['view']} {w['unit']} point {w['point']}, "
+                     f"{w['quantity']})")
+        L.append("")
+    sw = r.get("sweep")
+    if sw:
+        L += ["## Sweep", "",
+              "Each arc is swept on its grid and the midpoints of its intervals (full), or on every "
+              "load of that but only the grid slews and the midpoints of the last slew intervals "
+              "(reduced) where the full sweep of the plain view shows that tables fitted to the "
+              "reduced sweep pass §9.2 at every midpoint left out (project.toml [char] sweep). "
+              "Worst error at the midpoints left out, as a fraction of §9.2's bound:", "",
+              "| arc | worst | where | sweep of the other views |", "|---|---|---|---|"]
+        for arc, e in sorted(sw["evidence"].items()):
+            L.append(f"| {arc} | {e['worst']:.2f} | {e['where']} | "
+                     f"{'reduced' if e['reduced'] else 'full'} |")
+        if not sw["evidence"]:
+            L.append("| (no evidence: every arc swept in full) | | | |")
+        L.append("")
     files = list(r["models"]["kit_median"])
     L += ["## Model file (§2.1)", "",
           f"Chosen: `{r['models']['chosen']}`. Arc tables of {cell} within §9.1's limit, with each file:", ""]

@@ -109,6 +109,7 @@ class ToolRun:
     seconds: float
     bound: float
     returncode: int | None         # None: killed at its bound
+    cpu_seconds: float = 0.0       # user and system time of the tool (wait4)
 
 
 RUNS: list[ToolRun] = []           # every tool run of this process, for the report
@@ -119,18 +120,15 @@ def _tail(text: str, n: int = 15) -> str:
     return "\n".join(text.splitlines()[-n:])
 
 
-def _kill_group(proc: subprocess.Popen) -> None:
+def _kill_group(pid: int, ended: threading.Event) -> None:
     """End a tool and every process it started (its own process group)."""
     for sig in (signal.SIGTERM, signal.SIGKILL):
         try:
-            os.killpg(proc.pid, sig)
+            os.killpg(pid, sig)
         except ProcessLookupError:
             return
-        try:
-            proc.wait(timeout=5)
+        if ended.wait(5):
             return
-        except subprocess.TimeoutExpired:
-            continue
 
 
 def run(cmd: list[str], cwd: Path, step: str, log: Path | None = None, stdin: str | None = None,
@@ -142,7 +140,8 @@ def run(cmd: list[str], cwd: Path, step: str, log: Path | None = None, stdin: st
     step says what the run is for; it names the run in every error. env adds to or overrides the
     defined environment. The run must end within bound(tool, analyses) seconds, or `seconds`
     where a caller sets its own (a test of the bound). Raises ToolTimeout when it does not, and
-    ToolError on a non-zero exit when check is set."""
+    ToolError on a non-zero exit when check is set. The result also carries the run's wall time
+    (.seconds) and the tool's CPU time (.cpu_seconds)."""
     tool = Path(cmd[0]).name
     exe = require(cmd[0])
     cwd = Path(cwd)
@@ -158,20 +157,47 @@ def run(cmd: list[str], cwd: Path, step: str, log: Path | None = None, stdin: st
                             stdin=subprocess.PIPE if stdin is not None else subprocess.DEVNULL,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                             start_new_session=True)
-    timed_out = False
+    # The tool's output is read, and the tool waited for with wait4 (for its CPU time), each in
+    # a thread of its own, so that the bound holds whatever the tool does with its pipes.
+    chunks: list[str] = []
+    ended = threading.Event()
+    status: dict = {}
+
+    def feed_and_read() -> None:
+        if stdin is not None:
+            try:
+                proc.stdin.write(stdin)
+                proc.stdin.close()
+            except BrokenPipeError:
+                pass
+        chunks.append(proc.stdout.read())
+
+    def wait() -> None:
+        _, st, usage = os.wait4(proc.pid, 0)
+        status.update(code=os.waitstatus_to_exitcode(st), usage=usage)
+        ended.set()
+
+    reader = threading.Thread(target=feed_and_read, daemon=True)
+    waiter = threading.Thread(target=wait, daemon=True)
+    reader.start()
+    waiter.start()
     try:
-        out, _ = proc.communicate(input=stdin, timeout=limit)
-    except subprocess.TimeoutExpired:
-        timed_out = True
-        _kill_group(proc)
-        out, _ = proc.communicate()
+        timed_out = not ended.wait(limit)
+        if timed_out:
+            _kill_group(proc.pid, ended)
+            ended.wait()
     except BaseException:
-        _kill_group(proc)
+        _kill_group(proc.pid, ended)
         raise
+    proc.returncode = status["code"]
+    reader.join()
+    proc.stdout.close()
     elapsed = time.monotonic() - start
-    out = out or ""
+    usage = status["usage"]
+    out = "".join(chunks)
     with _RUNS_LOCK:
-        RUNS.append(ToolRun(tool, step, elapsed, limit, None if timed_out else proc.returncode))
+        RUNS.append(ToolRun(tool, step, elapsed, limit, None if timed_out else proc.returncode,
+                            usage.ru_utime + usage.ru_stime))
     if timed_out:
         out += (f"\nobtrace: {tool} did not finish within its bound of {limit:g} s and was "
                 f"killed with every process it started\n")
@@ -184,17 +210,21 @@ def run(cmd: list[str], cwd: Path, step: str, log: Path | None = None, stdin: st
     if check and proc.returncode != 0:
         raise ToolError(f"{where} exited {proc.returncode}; log {log or '(none kept)'}, "
                         f"last lines:\n{_tail(out)}")
-    return subprocess.CompletedProcess(cmd, proc.returncode, out, None)
+    done = subprocess.CompletedProcess(cmd, proc.returncode, out, None)
+    done.seconds, done.cpu_seconds = elapsed, usage.ru_utime + usage.ru_stime
+    return done
 
 
-def runs_summary() -> dict[str, dict]:
-    """Per tool: runs, the longest run and its step, and that run's bound."""
+def runs_summary(first: int = 0) -> dict[str, dict]:
+    """Per tool, over the runs from index `first` of RUNS on: runs, CPU seconds, the longest run
+    and its step, and that run's bound."""
     out: dict[str, dict] = {}
     with _RUNS_LOCK:
-        runs = list(RUNS)
+        runs = list(RUNS[first:])
     for r in runs:
-        s = out.setdefault(r.tool, {"runs": 0, "longest_s": -1.0})
+        s = out.setdefault(r.tool, {"runs": 0, "longest_s": -1.0, "cpu_s": 0.0})
         s["runs"] += 1
+        s["cpu_s"] = round(s["cpu_s"] + r.cpu_seconds, 2)
         if r.seconds > s["longest_s"]:
             s.update(longest_s=round(r.seconds, 2), step=r.step, bound_s=r.bound)
     return out

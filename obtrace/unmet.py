@@ -104,6 +104,18 @@ def rows(results: dict[str, dict] | None = None) -> list[str]:
     for c, r in results.items():
         if r["cell"] == settings()["spine"]["cell"] and "models" not in r:
             out.append(f"model file record (§2.1) at {c}: not built")
+        # edition 2: the rcc view's resistance filter (§4.1) and the proof that ccs_ceff timed a
+        # point from the vectors (§9.2)
+        rec = spec.view_dir(c, "rcc") / f"{r['cell']}.filter.json"
+        if "rcc" in r["views"] and (not rec.is_file() or "resistance_filter" not in json.loads(rec.read_text())):
+            out.append(f"view rcc of {r['cell']} at {c}: the resistance filter of §4.1 (no resistance on "
+                       "diffusion or wells; licon to diffusion only where the model file gives no "
+                       "source/drain resistance): not built, every layer's resistance is extracted")
+        proven = any("timed_from" in ch.get("detail", {}) for vr in r["views"].values()
+                     for ch in vr.get("checks", []))
+        if not proven:
+            out.append(f"§9.2 under ccs_ceff for {r['cell']} at {c}: the proof that OpenSTA timed each "
+                       "point from the output_current vectors: not built")
     return out
 
 

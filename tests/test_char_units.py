@@ -301,36 +301,43 @@ def _results(tmp_path: Path, lines: list[str]) -> Path:
     return p
 
 
-GOOD = ["POINT 0 0 1.0e-10 2.0e-10", "POINT 0 1 1.1e-10 2.1e-10",
-        "POINT 1 0 1.2e-10 2.2e-10", "POINT 1 1 1.3e-10 2.3e-10"]
+GOOD = ["POINT 0 0 0 1.0e-10 2.0e-10", "POINT 0 0 1 1.1e-10 2.1e-10",
+        "POINT 0 1 0 1.2e-10 2.2e-10", "POINT 0 1 1 1.3e-10 2.3e-10",
+        "POINT 1 0 0 3.0e-10 4.0e-10"]
+SHAPES = [{(0, 0), (0, 1), (1, 0), (1, 1)}, {(0, 0)}]
 
 
 def test_parse_points_good(tmp_path):
-    pts = measure.parse_points(_results(tmp_path, GOOD + [""]), (2, 2), 2, DECK)
-    assert pts == {(0, 0): [1.0e-10, 2.0e-10], (0, 1): [1.1e-10, 2.1e-10],
-                   (1, 0): [1.2e-10, 2.2e-10], (1, 1): [1.3e-10, 2.3e-10]}
+    pts = measure.parse_unit_points(_results(tmp_path, GOOD + [""]), SHAPES, 2, DECK)
+    assert pts == {(0, 0, 0): [1.0e-10, 2.0e-10], (0, 0, 1): [1.1e-10, 2.1e-10],
+                   (0, 1, 0): [1.2e-10, 2.2e-10], (0, 1, 1): [1.3e-10, 2.3e-10],
+                   (1, 0, 0): [3.0e-10, 4.0e-10]}
 
 
 @pytest.mark.parametrize("lines", [
-    GOOD[:3],                                                 # a point missing
-    GOOD[:3] + ["POINT 1 1 failed 2.3e-10"],                  # a failed .measure
-    GOOD[:3] + ["POINT 1 1 $&t_in 2.3e-10"],                  # an unexpanded measurement
-    GOOD[:3] + ["POINT 1 1 nan 2.3e-10"],                     # not finite
-    GOOD[:3] + ["POINT 1 1 inf 2.3e-10"],
-    GOOD + ["POINT 1 1 1.3e-10 2.3e-10"],                     # a point reported twice
-    GOOD + ["POINT 1 1 1.3e-10"],                             # too few columns
-    GOOD + ["POINT 1 1 1.3e-10 2.3e-10 9"],                   # too many
+    GOOD[:3] + GOOD[4:],                                      # a point missing
+    GOOD[:4],                                                 # a unit's only point missing
+    GOOD[:3] + GOOD[4:] + ["POINT 0 1 1 failed 2.3e-10"],     # a failed .measure
+    GOOD[:3] + GOOD[4:] + ["POINT 0 1 1 $&t_in 2.3e-10"],     # an unexpanded measurement
+    GOOD[:3] + GOOD[4:] + ["POINT 0 1 1 nan 2.3e-10"],        # not finite
+    GOOD[:3] + GOOD[4:] + ["POINT 0 1 1 inf 2.3e-10"],
+    GOOD + ["POINT 0 1 1 1.3e-10 2.3e-10"],                   # a point reported twice
+    GOOD + ["POINT 0 1 1 1.3e-10"],                           # too few columns
+    GOOD + ["POINT 0 1 1 1.3e-10 2.3e-10 9"],                 # too many
     GOOD + ["Error: measure t_in failed"],                    # a stray line
-    GOOD[:3] + ["POINT 1.5 1 1.3e-10 2.3e-10"],               # an index not an integer
-], ids=["missing", "failed", "unexpanded", "nan", "inf", "twice", "short", "long", "stray", "index"])
+    GOOD[:3] + GOOD[4:] + ["POINT 0 1.5 1 1.3e-10 2.3e-10"],  # an index not an integer
+    GOOD + ["POINT 2 0 0 1.3e-10 2.3e-10"],                   # a unit the deck does not have
+    GOOD + ["POINT 1 0 1 1.3e-10 2.3e-10"],                   # outside the unit's sweep
+], ids=["missing", "unit-missing", "failed", "unexpanded", "nan", "inf", "twice", "short", "long",
+        "stray", "index", "unit", "outside"])
 def test_parse_points_bad_raises_naming_the_deck(tmp_path, lines):
     with pytest.raises(SimError, match=re.escape(DECK)):
-        measure.parse_points(_results(tmp_path, lines), (2, 2), 2, DECK)
+        measure.parse_unit_points(_results(tmp_path, lines), SHAPES, 2, DECK)
 
 
 def test_parse_points_no_file_raises(tmp_path):
     with pytest.raises(SimError, match=re.escape(DECK)):
-        measure.parse_points(tmp_path / "results.txt", (2, 2), 2, DECK)
+        measure.parse_unit_points(tmp_path / "results.txt", SHAPES, 2, DECK)
 
 
 # ---- measure: crossings and integrals on synthetic waveforms ---------------------------------

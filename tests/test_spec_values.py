@@ -10,7 +10,8 @@ from pathlib import Path
 import pytest
 
 from obtrace import kit, spec
-from obtrace.char.decks import Setup, arc_deck, truth_deck
+from obtrace.char.decks import Setup, Unit, cell_deck, truth_deck
+from obtrace.char import stepping
 from obtrace.char.characterise import model_lib
 from obtrace.char.logic import ArcSpec
 from obtrace.gates import core
@@ -45,7 +46,9 @@ def _deck(corner="tt"):
     s = Setup(CELL, "plain", corner, netlist, model_lib())
     arc = ArcSpec("Y", "A1", "negative_unate", [{"A2": 1, "B1": 0}])
     i1, i2 = kit.ref_grid(corner, CELL, "A1", "Y", "cell_fall")
-    return s, arc_deck(s, arc, {"A2": 1, "B1": 0}, "rise", i1, i2).text, truth_deck(s).text
+    unit = Unit(arc, {"A2": 1, "B1": 0}, "rise", list(i1), list(i2))
+    deck = cell_deck(s, [unit], stepping.SPINE, None, f"{CELL}-check")
+    return s, deck.text, truth_deck(s).text
 
 
 @pytest.mark.parametrize("corner", ["tt"])

@@ -8,7 +8,6 @@ conditions under which Yosys 0.69 missed ABC's end mark and waited forever (docs
 from __future__ import annotations
 
 import os
-import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path

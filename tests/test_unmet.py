@@ -26,7 +26,7 @@ def test_everything_not_built_is_listed():
     rows = unmet.rows(_results())
     lim = spec.limits()
     for name in lim["cells"]["names"]:
-        assert any(name in r for r in rows) == (name != CELL), name
+        assert (f"cell {name}: not built" in rows) == (name != CELL), name
     for c in ("ss", "ff"):
         assert f"corner {c}: not built" in rows
     for kind in lim["required"]["arc_kinds"]:
@@ -57,3 +57,26 @@ def test_measured_misses_and_untimed_paths_are_listed_with_their_error():
     assert any(r.startswith("path spine_a2, view c, in rise: §9.3 error 0.12") for r in rows)
     assert not any("in fall" in r for r in rows)
     assert any(r.startswith("paths: 1 of at least") for r in rows)
+
+
+def test_edition_2_items_are_listed_until_built(tmp_path, monkeypatch):
+    """The rcc view's resistance filter (§4.1) stands on the list until the view's filter record
+    holds it; the proof that ccs_ceff timed a point from the vectors (§9.2) until a check holds
+    it."""
+    import json
+
+    monkeypatch.setenv("OBTRACE_BUILD", str(tmp_path))
+    rec = tmp_path / "tt" / "rcc" / f"{CELL}.filter.json"
+    rec.parent.mkdir(parents=True)
+    rec.write_text(json.dumps({"view": "rcc"}))
+    rows = unmet.rows(_results())
+    assert any(r.startswith(f"view rcc of {CELL} at tt: the resistance filter") for r in rows)
+    assert any(r.startswith(f"§9.2 under ccs_ceff for {CELL} at tt: the proof") for r in rows)
+    rec.write_text(json.dumps({"view": "rcc", "resistance_filter": {"diffusion": "never"}}))
+    check = {"gate": "9.2", "item": "x", "value": 0.0, "limit": 1.0, "passed": True,
+             "detail": {"timed_from": "vectors"}}
+    rows = unmet.rows(_results(c={"checks": [check]}))
+    assert not any("resistance filter" in r for r in rows)
+    assert not any("the proof that OpenSTA timed" in r for r in rows)
+    rec.unlink()
+    assert any("resistance filter" in r for r in unmet.rows(_results()))

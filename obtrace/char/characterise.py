@@ -7,7 +7,6 @@ also gets a group of its own (§3.2).
 """
 from __future__ import annotations
 
-import json
 from pathlib import Path
 
 import numpy as np
@@ -15,9 +14,10 @@ import numpy as np
 from .. import kit, spec
 from ..model import Arc, CcsVector, Cell, Pin, Table
 from ..settings import settings
-from . import fit, logic
-from .decks import Setup, arc_deck, out_edge, truth_deck, truth_tables
-from .runner import SimError, run_decks
+from . import fit, logic, stepping
+from .decks import (Setup, Unit, cell_deck, estimates_from, out_edge, pack, pilot_deck,
+                    reduced_slews, sweep_axis, truth_deck, truth_tables)
+from .runner import SimError, run_decks_grouped
 
 NLDM = {"rise": ("cell_rise", "rise_transition", "output_current_rise"),
         "fall": ("cell_fall", "fall_transition", "output_current_fall")}
@@ -43,63 +43,162 @@ def characterise(cell: str, view: str, corner: str, netlist: Path, model: Path |
     return characterise_many([(cell, view, corner, Path(netlist))], model)[0]
 
 
-def characterise_many(jobs: list[tuple], model: Path | None = None) -> list[Cell]:
-    """Characterise several (cell, view, corner, netlist[, model file]) at once: all truth decks,
-    then all arc decks, run in one pool over the cores."""
+def characterise_many(jobs: list[tuple], model: Path | None = None,
+                      sch: stepping.Scheme | None = None) -> list[Cell]:
+    """Characterise several (cell, view, corner, netlist[, model file]) at once, every run in
+    one pool over the cores: all truth decks; all pilot runs; then the arc decks.
+
+    The scheme (char.stepping; the main job's by default) sets the step rule, the stop time and
+    the sweep. A reduced sweep runs an arc on every load of its full sweep but only on the grid
+    slews and the midpoints of the last slew intervals, where the full sweep of its cell's plain
+    view with the chosen model file, run first, shows that tables fitted to the reduced sweep
+    still pass §9.2 at every midpoint left out (sweep_decisions); every other arc keeps the full
+    sweep."""
+    sch = sch or stepping.scheme()
+    sweep = sch.sweep
+    if sweep not in ("full", "reduced"):
+        raise SimError(f"project.toml [char] sweep is {sweep!r}: full or reduced")
     setups = [Setup(j[0], j[1], j[2], Path(j[3]).resolve(), (j[4] if len(j) > 4 else None) or model or model_lib())
               for j in jobs]
-    from .runner import run_decks_grouped
-
-    truths = run_decks_grouped([(runs_root(s.corner, s.view, _model_tag(s)), truth_deck(s)) for s in setups],
-                               label="truth tables")
+    roots = [runs_root(s.corner, s.view, _model_tag(s)) for s in setups]
+    # One truth deck a netlist: a cell's function does not depend on the model file, so a view
+    # run with both files takes its truth table from the run with the chosen one.
+    chosen = model_lib()
+    first: dict[tuple, int] = {}
+    for k in sorted(range(len(setups)), key=lambda k: setups[k].model_lib != chosen):
+        first.setdefault((setups[k].cell, setups[k].corner, str(setups[k].netlist)), k)
+    owners = sorted(set(first.values()))
+    ran = dict(zip(owners, run_decks_grouped([(roots[k], truth_deck(setups[k])) for k in owners],
+                                             label="truth tables")))
+    truths = [ran[first[(s.cell, s.corner, str(s.netlist))]] for s in setups]
     planned = []
     for s, truth in zip(setups, truths):
         tables = truth_tables(s, truth)
-        planned.append((s, tables) + plan_arcs(s, tables))
-    flat = [(runs_root(s.corner, s.view, _model_tag(s)), d) for s, _, _, decks in planned for *_, d in decks]
-    results = iter(run_decks_grouped(flat, label="characterisation"))
+        arcs = plan_arcs(s, tables)
+        planned.append((s, tables, arcs, plan_units(s, arcs)))
+    estimates: list[dict | None] = [None] * len(setups)
+    if sch.step == "scaled" or sch.stop == "expected":
+        # One pilot run a netlist, with the chosen model file where a view runs with both: the
+        # estimates set steps and stop times only, and every point's output is checked settled.
+        ran = dict(zip(owners, run_decks_grouped(
+            [(roots[k], pilot_deck(setups[k], planned[k][3])) for k in owners], label="pilot runs")))
+        estimates = [estimates_from(ran[first[(s.cell, s.corner, str(s.netlist))]]) for s in setups]
+
+    def run_units(which: list[int]) -> dict[int, dict]:
+        items, owners = [], []
+        for k in which:
+            s, _, _, units = planned[k]
+            groups = pack(units, sch.points_per_deck)
+            for g in groups:
+                name = (f"{s.cell}-{g[0].tag()}" if len(g) == 1 else
+                        f"{s.cell}-{g[0].tag()}-and-{len(g) - 1}-more")
+                items.append((roots[k], cell_deck(s, g, sch, estimates[k], name)))
+                owners.append(k)
+        out: dict[int, dict] = {k: {} for k in which}
+        for k, res in zip(owners, run_decks_grouped(items, label="characterisation")):
+            out[k].update(res["units"])
+        return out
+
+    results: dict[int, dict] = {}
+    decisions: dict[str, dict] = {}
+    if sweep == "reduced":
+        evidence = [k for k, (s, *_) in enumerate(planned)
+                    if s.view == "plain" and s.model_lib == chosen]
+        results.update(run_units(evidence))
+        for k in evidence:
+            s, _, arcs, units = planned[k]
+            decisions[s.cell] = sweep_decisions(s, arcs, units, results[k])
+        for k, (s, tables, arcs, units) in enumerate(planned):
+            if k in evidence:
+                continue
+            passed = decisions.get(s.cell, {})
+            for unit in units:
+                unit.reduced = bool(passed.get(unit.arc.label(), {}).get("reduced"))
+    results.update(run_units([k for k in range(len(planned)) if k not in results]))
     cells = []
-    for s, tables, arcs, decks in planned:
-        by_key = {(a.related_pin, a.pin, a.timing_sense, logic.state_tag(st), e): next(results)
-                  for a, st, e, d in decks}
-        cells.append(assemble(s, tables, arcs, by_key))
+    for k, (s, tables, arcs, units) in enumerate(planned):
+        by_key = {u.key(): results[k][u.tag()] for u in units}
+        cell = assemble(s, tables, arcs, by_key)
+        cell.notes["sweep"] = {u.arc.label(): ("reduced" if u.reduced else "full") for u in units}
+        cell.notes["estimates"] = ({tag: e.to_json() for tag, e in estimates[k].items()}
+                                   if estimates[k] is not None else None)
+        cell.notes["sweep_evidence"] = decisions.get(s.cell, {})
+        cells.append(cell)
     return cells
 
 
-def plan_arcs(setup: Setup, tables: dict) -> tuple[list, list]:
+def plan_arcs(setup: Setup, tables: dict) -> list[logic.ArcSpec]:
     pins = kit.cell_pins(setup.cell)
-    arcs, decks = [], []
-    for out in pins.outputs:
-        for arc in logic.arcs_of(pins.inputs, out, tables[out]):
-            arcs.append(arc)
-            for st in arc.states:
-                for in_edge in ("rise", "fall"):
-                    table = NLDM[out_edge(arc, in_edge)][0]
-                    i1, i2 = kit.ref_grid(setup.corner, setup.cell, arc.related_pin, arc.pin, table)
-                    decks.append((arc, st, in_edge, arc_deck(setup, arc, st, in_edge, i1, i2)))
-    return arcs, decks
+    return [arc for out in pins.outputs for arc in logic.arcs_of(pins.inputs, out, tables[out])]
+
+
+def plan_units(setup: Setup, arcs: list[logic.ArcSpec]) -> list[Unit]:
+    """Every arc edge in every sensitising state, on the reference grid of its table (§5.1)."""
+    units = []
+    for arc in arcs:
+        for st in arc.states:
+            for in_edge in ("rise", "fall"):
+                table = NLDM[out_edge(arc, in_edge)][0]
+                i1, i2 = kit.ref_grid(setup.corner, setup.cell, arc.related_pin, arc.pin, table)
+                units.append(Unit(arc, st, in_edge, list(i1), list(i2)))
+    return units
+
+
+def sweep_decisions(setup: Setup, arcs: list[logic.ArcSpec], units: list[Unit],
+                    results: dict) -> dict[str, dict]:
+    """Per arc, whether its tables may be fitted from the reduced sweep: from the full sweep of
+    every unit of the arc, the tables of each state and of the slowest state per point are fitted
+    to the reduced subset and read at every midpoint left out; the worst error there, as a
+    fraction of §9.2's bound, must be at most 1. Returns {arc label: {"worst": x, "where": ...,
+    "reduced": bool}}."""
+    out = {}
+    for arc in arcs:
+        mine = [u for u in units if u.arc is arc]
+        worst, where = 0.0, ""
+        for in_edge in ("rise", "fall"):
+            res = [results[u.tag()] for u in mine if u.in_edge == in_edge]
+            arrays = [_arrays(r) for r in res]
+            pick = worst_state([a["delay"] for a in arrays])
+            series = {f"{r['state']} {q}": a[q] for r, a in zip(res, arrays) for q in ("delay", "transition")}
+            for q in ("delay", "transition"):
+                series[f"slowest state {q}"] = np.choose(pick, [a[q] for a in arrays])
+            r0 = res[0]
+            ts = kit.ref_header(setup.corner).time_scale()
+            acc = spec.limits()["accuracy"]
+            for label, values in series.items():
+                ratio, at = fit.left_out_error(r0["index_1"], r0["index_2"], r0["dense_1"], r0["dense_2"],
+                                               sweep_axis(r0["index_1"], reduced_slews()), r0["dense_2"],
+                                               values / ts, acc["unseen_rel"], acc["unseen_abs_ns"] * 1e-9 / ts)
+                if ratio > worst:
+                    worst, where = ratio, f"{in_edge} input, {label}, at slew {at[0]:.4g} load {at[1]:.4g}"
+        out[arc.label()] = {"worst": float(worst), "where": where, "reduced": bool(worst <= 1.0)}
+    return out
 
 
 # ---------------------------------------------------------------------------------------------
 
 
 def _arrays(res: dict) -> dict:
-    """Dense delay and transition arrays over the sweep; per grid point the reduced extras."""
+    """Delay and transition arrays over the sweep; per grid point the reduced extras."""
     d1, d2 = res["dense_1"], res["dense_2"]
+    g1, g2 = res["grid_1"], res["grid_2"]
     n1, n2 = len(res["index_1"]), len(res["index_2"])
-    out = {"delay": np.zeros((len(d1), len(d2))), "transition": np.zeros((len(d1), len(d2)))}
+    out = {"delay": np.full((len(d1), len(d2)), np.nan), "transition": np.full((len(d1), len(d2)), np.nan)}
     for k in ("c1", "c2", "cfull", "t_in"):
-        out[k] = np.zeros((n1, n2))
+        out[k] = np.full((n1, n2), np.nan)
     vec = np.empty((n1, n2), dtype=object)
     for key, p in res["points"].items():
         i, j = (int(x) for x in key.split(","))
         out["delay"][i, j] = p["delay"]
         out["transition"][i, j] = p["transition"]
-        if i % 2 == 0 and j % 2 == 0:
-            a, b = i // 2, j // 2
+        if i in g1 and j in g2:
+            a, b = g1.index(i), g2.index(j)
             for k in ("c1", "c2", "cfull", "t_in"):
                 out[k][a, b] = p[k]
             vec[a, b] = (p["t_in"], p["ccs_times"], p["ccs_currents"])
+    for k in ("delay", "transition", "c1", "c2", "cfull", "t_in"):
+        if not np.all(np.isfinite(out[k])):
+            raise SimError(f"results of {res.get('state')} {res.get('in_edge')}: {k} missing at some points")
     out["vectors"] = vec
     return out
 
@@ -163,10 +262,11 @@ def assemble(setup: Setup, tables: dict, arcs: list[logic.ArcSpec], by_key: dict
             vectors = []
             for a in range(len(r0["index_1"])):
                 for b in range(len(r0["index_2"])):
-                    t = tags[pick[2 * a, 2 * b]]
+                    t = tags[pick[r0["grid_1"][a], r0["grid_2"][b]]]
                     vectors.append(_vector(r0["index_1"][a], r0["index_2"][b], *arr[t]["vectors"][a, b], ts, cur))
             _group_tables(base, o_edge, r0, delay, trans, vectors, ts, notes)
-            notes["worst_state"][f"{base.label()} {o_edge}"] = [[tags[k] for k in row] for row in pick.tolist()]
+            notes["worst_state"][f"{base.label()} {o_edge}"] = [
+                [tags[pick[i, j]] for j in r0["grid_2"]] for i in r0["grid_1"]]   # on the grid
             # a state whose delay differs from the group by more than §9.2's bound gets its own group
             if len(tags) > 1:
                 for t, st in zip(tags, arc.states):

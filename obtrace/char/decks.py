@@ -14,7 +14,7 @@ import numpy as np
 from .. import kit, spec
 from ..settings import settings
 from ..tools import template
-from . import measure
+from . import measure, stepping
 from .logic import ArcSpec, state_tag, states
 from .runner import Deck, SimError, fill
 
@@ -44,6 +44,9 @@ class Setup:
     corner: str
     netlist: Path
     model_lib: Path
+    # the pilot run's estimates of each arc edge (unit tag -> Estimate.to_json()), for the step
+    # rule and stop time of the gates' direct decks; None: those decks keep the settle rule
+    estimates: dict | None = None
 
     @property
     def corner_values(self) -> dict:
@@ -127,7 +130,9 @@ def truth_tables(setup: Setup, results: dict) -> dict[str, dict[tuple[int, ...],
 
 
 # ---------------------------------------------------------------------------------------------
-# Arc decks: one side-input state and one input edge, swept over the arc's reference grid
+# Arc decks. A unit is one arc edge in one side-input state, swept over its reference grid (and
+# midpoints of its intervals). Units are packed into decks: one ngspice process loads the models
+# once and runs every point of its units, each set by alter (char/templates/cell.sp, point.sp).
 
 
 def out_edge(arc: ArcSpec, in_edge: str) -> str:
@@ -136,110 +141,322 @@ def out_edge(arc: ArcSpec, in_edge: str) -> str:
     return "fall" if in_edge == "rise" else "rise"
 
 
-def densify(index: list[float]) -> list[float]:
-    """The grid with the geometric midpoint of every interval added: the fitting points."""
+def sweep_axis(index: list[float], last: int | None = None) -> list[float]:
+    """A sweep axis: the grid with the geometric midpoint of every interval, or (last given) of
+    its last `last` intervals only. Midpoints are the fitting points."""
     out = []
-    for a, b in zip(index[:-1], index[1:]):
-        out += [a, float(np.sqrt(a * b))]
-    return out + [index[-1]]
+    n = len(index) - 1
+    for k, (a, b) in enumerate(zip(index[:-1], index[1:])):
+        out.append(float(a))
+        if last is None or k >= n - last:
+            out.append(float(np.sqrt(a * b)))
+    return out + [float(index[-1])]
 
 
-def arc_deck(setup: Setup, arc: ArcSpec, state: dict[str, int], in_edge: str,
-             index_1: list[float], index_2: list[float]) -> Deck:
-    """Sweep the arc's reference grid (index_1: input transitions, index_2: loads, in the
-    reference Liberty's units) and the geometric midpoints of its intervals. Point (i, j) of the
-    sweep is grid point (i/2, j/2) where both are even; output current vectors and receiver
-    charges are reduced at grid points only."""
-    grid_1, grid_2 = list(index_1), list(index_2)
-    index_1, index_2 = densify(grid_1), densify(grid_2)
-    header = kit.ref_header(setup.corner)
-    ts, cs = header.time_scale(), header.cap_scale()
-    th = header.thresholds
-    o_edge = out_edge(arc, in_edge)
-    vdd = setup.vpwr
-    lo_in, hi_in = th[f"slew_lower_threshold_pct_{in_edge}"], th[f"slew_upper_threshold_pct_{in_edge}"]
-    ramp_factor = header.slew_derate / ((hi_in - lo_in) / 100.0)
-    lo_out, hi_out = th[f"slew_lower_threshold_pct_{o_edge}"], th[f"slew_upper_threshold_pct_{o_edge}"]
-    first, second = (lo_out, hi_out) if o_edge == "rise" else (hi_out, lo_out)
-    cfg = settings()["char"]
-    t0 = float(cfg["t0_ns"]) * 1e-9
-    tstep = float(cfg["tstep_ps"]) * 1e-12
-    point_t = template(HERE, "arc_point.sp")
-    blocks, tstops = [], {}
-    for i, s in enumerate(index_1):
-        for j, c in enumerate(index_2):
-            slew, load = s * ts, c * cs
-            tstop = t0 + slew * ramp_factor + (float(cfg["settle_ns"]) + float(cfg["settle_ns_per_pf"]) * load / 1e-12) * 1e-9
-            tstops[(i, j)] = tstop
-            blocks.append(fill(point_t, {
-                "i": i, "j": j, "slew_lib": fmt(s), "load_lib": fmt(c),
-                "slew": fmt(slew), "load": fmt(load), "tstep": fmt(tstep), "tstop": fmt(tstop),
-                "t_end": fmt(tstop - 2 * tstep),
-                "related_pin": arc.related_pin, "pin": arc.pin,
-                "vin_mid": fmt(vdd * th[f"input_threshold_pct_{in_edge}"] / 100.0), "in_dir": in_edge,
-                "vout_mid": fmt(vdd * th[f"output_threshold_pct_{o_edge}"] / 100.0), "out_dir": o_edge,
-                "vout_first": fmt(vdd * first / 100.0), "vout_second": fmt(vdd * second / 100.0),
-                "results": "results.txt",
-                "wave": f"wave_{i}_{j}.txt",
-                "keep": "" if i % 2 == 0 and j % 2 == 0 else "* a fitting point, no waveform: ",
-            }))
-    v_from, v_to = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
-    side = "\n".join(f"V{p} {p} 0 {fmt(vdd if v else 0.0)}" for p, v in state.items())
+def reduced_slews() -> int:
+    """The reduced sweep keeps the midpoints of this many last slew intervals, and every load
+    midpoint (project.toml [char] sweep_last_slew_intervals)."""
+    return int(settings()["char"]["sweep_last_slew_intervals"])
+
+
+def densify(index: list[float]) -> list[float]:
+    """The full sweep axis: the grid and the geometric midpoint of every interval."""
+    return sweep_axis(index)
+
+
+def grid_positions(axis: list[float], index: list[float]) -> list[int]:
+    """Where each grid value stands on a sweep axis."""
+    pos = []
+    for x in index:
+        hits = [k for k, a in enumerate(axis) if a == x]
+        if len(hits) != 1:
+            raise ValueError(f"grid value {x} not once on the sweep axis")
+        pos.append(hits[0])
+    return pos
+
+
+@dataclass
+class Unit:
+    """One arc edge in one side-input state, swept over its grid (index_1: input transitions,
+    index_2: loads, in the reference Liberty's units)."""
+
+    arc: ArcSpec
+    state: dict[str, int]
+    in_edge: str
+    index_1: list[float]
+    index_2: list[float]
+    reduced: bool = False
+    only: tuple[tuple[int, int], ...] | None = None   # grid points (a, b) to run, not the sweep
+
+    @property
+    def o_edge(self) -> str:
+        return out_edge(self.arc, self.in_edge)
+
+    def key(self) -> tuple:
+        return (self.arc.related_pin, self.arc.pin, self.arc.timing_sense, state_tag(self.state),
+                self.in_edge)
+
+    def tag(self) -> str:
+        return f"{self.arc.related_pin}-{self.arc.pin}-{state_tag(self.state)}-{self.in_edge}"
+
+    def axes(self) -> tuple[list[float], list[float]]:
+        return (sweep_axis(self.index_1, reduced_slews() if self.reduced else None),
+                sweep_axis(self.index_2))
+
+    def positions(self) -> list[tuple[int, int]]:
+        """The sweep positions (i, j) the unit runs: its whole sweep, or its `only` grid points."""
+        a, b = self.axes()
+        if self.only is None:
+            return [(i, j) for i in range(len(a)) for j in range(len(b))]
+        g1, g2 = grid_positions(a, self.index_1), grid_positions(b, self.index_2)
+        return [(g1[x], g2[y]) for x, y in self.only]
+
+    def npoints(self) -> int:
+        return len(self.positions())
+
+    def note(self, setup: "Setup") -> str:
+        return (f"{setup.cell} {self.arc.label()} state {state_tag(self.state)} input "
+                f"{self.in_edge}, view {setup.view}")
+
+
+class _Levels:
+    """Thresholds and ramp of one setup, from the reference header (§2.3, §5.1)."""
+
+    def __init__(self, setup: "Setup"):
+        header = kit.ref_header(setup.corner)
+        self.header = header
+        self.ts, self.cs = header.time_scale(), header.cap_scale()
+        self.th = header.thresholds
+        self.vdd = setup.vpwr
+        self.t0 = float(settings()["char"]["t0_ns"]) * 1e-9
+
+    def ramp_factor(self, in_edge: str) -> float:
+        lo = self.th[f"slew_lower_threshold_pct_{in_edge}"]
+        hi = self.th[f"slew_upper_threshold_pct_{in_edge}"]
+        return self.header.slew_derate / ((hi - lo) / 100.0)
+
+    def level(self, name: str, edge: str) -> float:
+        return self.vdd * self.th[f"{name}_{edge}"] / 100.0
+
+
+def _point_text(setup: "Setup", lv: _Levels, unit: Unit, u: int, i: int, j: int, slew_lib: float,
+                load_lib: float, tmax: float, tstop: float, wave: bool, reset: bool,
+                ramp: tuple[float, float] | None = None) -> str:
+    pins = kit.cell_pins(setup.cell)
+    arc, ie, oe = unit.arc, unit.in_edge, unit.o_edge
+    slew = slew_lib * lv.ts
+    tramp = slew * lv.ramp_factor(ie)
+    v_from, v_to = (0.0, lv.vdd) if ie == "rise" else (lv.vdd, 0.0)
+    alters = []
+    for p in pins.inputs:
+        if p == arc.related_pin:
+            alters.append(f"alter @V{p}[pwl] = [ 0 {fmt(v_from)} {fmt(lv.t0)} {fmt(v_from)} "
+                          f"{fmt(lv.t0 + tramp)} {fmt(v_to)} ]")
+        elif p in unit.state:
+            v = lv.vdd if unit.state[p] else 0.0
+            alters.append(f"alter @V{p}[pwl] = [ 0 {fmt(v)} 1 {fmt(v)} ]")
+        else:
+            raise SimError(f"{unit.note(setup)}: input {p} is neither the related pin nor a side input")
+    alters.append(f"alter Cload_{arc.pin} = {fmt(load_lib * lv.cs)}")
+    lo_out = lv.level("slew_lower_threshold_pct", oe)
+    hi_out = lv.level("slew_upper_threshold_pct", oe)
+    first, second = (lo_out, hi_out) if oe == "rise" else (hi_out, lo_out)
+    return fill(template(HERE, "point.sp"), {
+        "unit": unit.tag(), "u": u, "i": i, "j": j, "slew_lib": fmt(slew_lib), "load_lib": fmt(load_lib),
+        "reset": "reset" if reset else "* no reset: alter sets every source and load of the point",
+        "alters": "\n".join(alters), "tstep": fmt(tmax), "tstop": fmt(tstop), "tmax": fmt(tmax),
+        "t_end": fmt(tstop - 2 * tmax), "related_pin": arc.related_pin, "pin": arc.pin,
+        "vin_mid": fmt(lv.level("input_threshold_pct", ie)), "in_dir": ie,
+        "vout_mid": fmt(lv.level("output_threshold_pct", oe)), "out_dir": oe,
+        "vout_first": fmt(first), "vout_second": fmt(second), "results": "results.txt",
+        "wave": f"wave_{u}_{i}_{j}.txt", "keep": "" if wave else "* a fitting point, no waveform: ",
+        "ramp_run": (fill(template(HERE, "ramp_run.sp"), {
+            "rstep": fmt(ramp[0]), "rstop": fmt(ramp[1]),
+            "related_pin": arc.related_pin, "pin": arc.pin, "wave": f"ramp_{u}_{i}_{j}.txt"})
+            if ramp is not None else "* no ramp run: the transient resolves the input ramp"),
+    })
+
+
+def _deck_text(setup: "Setup", title: str, nunits: int, blocks: list[str]) -> str:
+    pins = kit.cell_pins(setup.cell)
     values = setup.common()
     values.update({
-        "related_pin": arc.related_pin, "pin": arc.pin, "in_edge": in_edge, "out_edge": o_edge,
-        "state": state_tag(state), "npoints": len(blocks),
-        "slew0": fmt(index_1[0] * ts), "load0": fmt(index_2[0] * cs), "ramp_factor": fmt(ramp_factor),
-        "t0": fmt(t0), "v_from": fmt(v_from), "v_to": fmt(v_to), "side_sources": side,
+        "title": title, "nunits": nunits, "npoints": len(blocks),
+        "input_sources": "\n".join(f"V{p} {p} 0 PWL(0 0 1 0)" for p in pins.inputs),
+        "loads": "\n".join(f"Vload_{o} {o} {o}_load 0\nCload_{o} {o}_load 0 0" for o in pins.outputs),
         "points": "\n".join(blocks),
     })
-    text = fill(template(HERE, "arc.sp"), values)
-    name = f"{setup.cell}-{arc.related_pin}-{arc.pin}-{state_tag(state)}-{in_edge}"
+    return fill(template(HERE, "cell.sp"), values)
+
+
+def pilot_deck(setup: "Setup", units: list[Unit]) -> Deck:
+    """The pilot run: every unit at the four corners of its grid, with the maximum step scaled to
+    the input slew alone and the settle rule's stop. Its delays and transitions give each unit's
+    Estimate for the step rule and the stop time of its sweep (char.stepping)."""
+    lv = _Levels(setup)
+    per = float(settings()["char"]["per_time_scale"])
+    blocks, where = [], {}
+    for u, unit in enumerate(units):
+        for a, i in enumerate((0, len(unit.index_1) - 1)):
+            for b, j in enumerate((0, len(unit.index_2) - 1)):
+                s, c = unit.index_1[i], unit.index_2[j]
+                tmax = max(stepping.step_min(), s * lv.ts / per)
+                tstop = stepping.settle_stop(lv.t0 + s * lv.ts * lv.ramp_factor(unit.in_edge), c * lv.cs)
+                blocks.append(_point_text(setup, lv, unit, u, a, b, s, c, tmax, tstop, False, False))
+                where[(u, a, b)] = tstop
+    name = f"{setup.cell}-pilot"
+    text = _deck_text(setup, f"pilot run of {len(units)} arc edges at their grids' corners",
+                      len(units), blocks)
 
     def reduce(folder: Path) -> dict:
-        shape = (len(index_1), len(index_2))
-        pts = measure.parse_points(folder / "results.txt", shape, 5, name)
+        corners = {(0, 0), (0, 1), (1, 0), (1, 1)}
+        rows = measure.parse_unit_points(folder / "results.txt", [corners] * len(units), 5, name)
         out = {}
-        for (i, j), (t_in, t_out, t_first, t_second, v_end) in pts.items():
-            final = vdd if o_edge == "rise" else 0.0
-            if abs(v_end - final) > float(cfg["settled_frac"]) * vdd:
-                raise SimError(f"deck {name} point {i},{j}: output ends at {v_end:.3f} V, not settled "
-                               f"at {final} V by {tstops[(i, j)]:.3g} s")
-            point = {"delay": t_out - t_in, "transition": abs(t_second - t_first) / header.slew_derate,
-                     "t_in": t_in, "t_out": t_out}
-            out[f"{i},{j}"] = point
-            if i % 2 or j % 2:
-                continue                               # a fitting point: delay and transition only
-            w = measure.read_wave(folder / f"wave_{i}_{j}.txt", name)
-            t = w["time"]
-            vin, vout = w[f"v({arc.related_pin.lower()})"], w[f"v({arc.pin.lower()})"]
-            iout = w["i(vload)"]                      # out of the cell's pin into the load
-            iin = -w["i(vin)"]                         # into the input pin
-            slew = index_1[i] * ts
-            tramp = slew * ramp_factor
-            rising_in = in_edge == "rise"
-            # input thresholds on the ideal ramp
-            lo_v, mid_v, hi_v = (vdd * lo_in / 100, vdd * th[f"input_threshold_pct_{in_edge}"] / 100,
-                                 vdd * hi_in / 100)
-            a_v = lo_v if rising_in else hi_v          # first slew threshold the input crosses
-            b_v = hi_v if rising_in else lo_v
-            try:
-                t_a = measure.crossing(t, vin, a_v, rising_in)
-                t_mid = measure.crossing(t, vin, mid_v, rising_in)
-                t_b = measure.crossing(t, vin, b_v, rising_in)
-                c1 = measure.integrate(t, iin, t_a, t_mid) / (mid_v - a_v)
-                c2 = measure.integrate(t, iin, t_mid, t_b) / (b_v - mid_v)
-                cfull = measure.integrate(t, iin, t0, t0 + tramp) / (v_to - v_from)
-                times, currents = measure.ccs_samples(t, iout, vout, o_edge == "rise",
-                                                      int(cfg["ccs_points"]), float(cfg["ccs_tail_frac"]),
-                                                      t_second, float(cfg["ccs_start_frac"]) * vdd)
-                q_span = measure.integrate(t, iout, times[0], times[-1])
-            except ValueError as e:
-                raise SimError(f"deck {name} point {i},{j}: {e}") from None
-            point.update({"c1": c1, "c2": c2, "cfull": cfull, "ccs_times": times,
-                          "ccs_currents": currents, "q_span": q_span})
-        return {"points": out, "in_edge": in_edge, "out_edge": o_edge, "state": state,
-                "index_1": grid_1, "index_2": grid_2, "dense_1": index_1, "dense_2": index_2}
+        for u, unit in enumerate(units):
+            d, tr = np.zeros((2, 2)), np.zeros((2, 2))
+            for a in range(2):
+                for b in range(2):
+                    t_in, t_out, t_first, t_second, v_end = rows[(u, a, b)]
+                    _settled(setup, unit, v_end, lv, f"{name} {unit.tag()} corner {a},{b}", where[(u, a, b)])
+                    d[a, b] = t_out - t_in
+                    tr[a, b] = abs(t_second - t_first) / lv.header.slew_derate
+            est = stepping.Estimate((unit.index_1[0], unit.index_1[-1]),
+                                    (unit.index_2[0], unit.index_2[-1]), d, tr)
+            out[unit.tag()] = est.to_json()
+        return {"estimates": out}
 
     return Deck(name=name, text=text, includes=[setup.netlist], reduce=reduce, code=REDUCE_CODE,
-                note=f"{setup.cell} {arc.label()} state {state_tag(state)} input {in_edge}, view {setup.view}")
+                note=f"pilot run of {setup.cell}, view {setup.view}")
+
+
+def estimates_from(result: dict) -> dict[str, stepping.Estimate]:
+    return {tag: stepping.Estimate(tuple(e["slews"]), tuple(e["loads"]), np.array(e["delay"]),
+                                   np.array(e["transition"]))
+            for tag, e in result["estimates"].items()}
+
+
+def _settled(setup: "Setup", unit: Unit, v_end: float, lv: _Levels, where: str, tstop: float) -> None:
+    final = lv.vdd if unit.o_edge == "rise" else 0.0
+    if abs(v_end - final) > float(settings()["char"]["settled_frac"]) * lv.vdd:
+        raise SimError(f"{where}: output ends at {v_end:.3f} V, not settled at {final} V by "
+                       f"{tstop:.4g} s ({unit.note(setup)})")
+
+
+def pack(units: list[Unit], points_per_deck: int) -> list[list[Unit]]:
+    """Units in order, packed into as few decks as points_per_deck allows, of about equal size
+    (a unit larger than the size stands alone); 0 packs one unit a deck."""
+    if points_per_deck <= 0:
+        return [[u] for u in units]
+    total = sum(u.npoints() for u in units)
+    decks = max(1, -(-total // points_per_deck))
+    size = -(-total // decks)
+    groups: list[list[Unit]] = []
+    filled = 0
+    for unit in units:
+        n = unit.npoints()
+        if (not groups or (filled + n > size and len(groups) < decks)
+                or filled + n > points_per_deck):
+            groups.append([unit])
+            filled = n
+        else:
+            groups[-1].append(unit)
+            filled += n
+    return groups
+
+
+def cell_deck(setup: "Setup", units: list[Unit], sch: stepping.Scheme,
+              estimates: dict[str, stepping.Estimate] | None, name: str) -> Deck:
+    """Every point of every unit in one deck, each set by alter (reset first where the scheme
+    says so). Point (i, j) of a unit's sweep is a grid point where both axes hold grid values;
+    output current vectors and receiver charges are reduced at grid points only."""
+    lv = _Levels(setup)
+    blocks, tstops, metas, ramps = [], {}, [], set()
+    for u, unit in enumerate(units):
+        ax1, ax2 = unit.axes()
+        g1, g2 = set(grid_positions(ax1, unit.index_1)), set(grid_positions(ax2, unit.index_2))
+        est = estimates.get(unit.tag()) if estimates is not None else None
+        if est is None and (sch.step == "scaled" or sch.stop == "expected"):
+            raise SimError(f"{unit.note(setup)}: no pilot estimate for the {sch.step} step rule")
+        positions = unit.positions()
+        for i, j in positions:
+            s, c = ax1[i], ax2[j]
+            slew, load = s * lv.ts, c * lv.cs
+            t_ramp_end = lv.t0 + slew * lv.ramp_factor(unit.in_edge)
+            tmax = stepping.max_step(sch, slew, est.step_transition_at(s, c) if est else None)
+            tstop = stepping.stop_time(sch, t_ramp_end, load,
+                                       est.delay_at(s, c) if est else None,
+                                       est.transition_at(s, c) if est else None)
+            tstops[(u, i, j)] = tstop
+            grid = i in g1 and j in g2
+            fine = (stepping.ramp_run(sch, t_ramp_end, slew * lv.ramp_factor(unit.in_edge), tmax,
+                                      est.delay_at(s, c) if est else None,
+                                      est.transition_at(s, c) if est else None) if grid else None)
+            if fine is not None:
+                ramps.add((u, i, j))
+            blocks.append(_point_text(setup, lv, unit, u, i, j, s, c, tmax, tstop, grid, sch.reset, fine))
+        metas.append((ax1, ax2, g1, g2, positions))
+    text = _deck_text(setup, f"{len(units)} arc edges", len(units), blocks)
+
+    def reduce(folder: Path) -> dict:
+        rows = measure.parse_unit_points(folder / "results.txt", [set(m[4]) for m in metas], 5, name)
+        return {"units": {unit.tag(): _reduce_unit(folder, setup, lv, unit, u, metas[u], rows,
+                                                   tstops, ramps, name)
+                          for u, unit in enumerate(units)}}
+
+    return Deck(name=name, text=text, includes=[setup.netlist], reduce=reduce, code=REDUCE_CODE,
+                note=f"{setup.cell} view {setup.view}: " + ", ".join(x.tag() for x in units))
+
+
+def _reduce_unit(folder: Path, setup: "Setup", lv: _Levels, unit: Unit, u: int, meta: tuple,
+                 rows: dict, tstops: dict, ramps: set, name: str) -> dict:
+    ax1, ax2, g1, g2, positions = meta
+    cfg = settings()["char"]
+    ie, oe = unit.in_edge, unit.o_edge
+    th, vdd = lv.th, lv.vdd
+    lo_in, hi_in = th[f"slew_lower_threshold_pct_{ie}"], th[f"slew_upper_threshold_pct_{ie}"]
+    v_from, v_to = (0.0, vdd) if ie == "rise" else (vdd, 0.0)
+    out = {}
+    for i, j in positions:
+        t_in, t_out, t_first, t_second, v_end = rows[(u, i, j)]
+        where = f"deck {name} {unit.tag()} point {i},{j}"
+        _settled(setup, unit, v_end, lv, where, tstops[(u, i, j)])
+        point = {"delay": t_out - t_in, "transition": abs(t_second - t_first) / lv.header.slew_derate,
+                 "t_in": t_in, "t_out": t_out}
+        out[f"{i},{j}"] = point
+        if i not in g1 or j not in g2:
+            continue                               # a fitting point: delay and transition only
+        w = measure.read_wave(folder / f"wave_{u}_{i}_{j}.txt", name)
+        if (u, i, j) in ramps:                     # the ramp run's finer samples up to its end
+            w = measure.splice(measure.read_wave(folder / f"ramp_{u}_{i}_{j}.txt", name), w)
+        t = w["time"]
+        vin, vout = w[f"v({unit.arc.related_pin.lower()})"], w[f"v({unit.arc.pin.lower()})"]
+        iout = w[f"i(vload_{unit.arc.pin.lower()})"]      # out of the cell's pin into the load
+        iin = -w[f"i(v{unit.arc.related_pin.lower()})"]   # into the input pin
+        tramp = ax1[i] * lv.ts * lv.ramp_factor(ie)
+        rising_in = ie == "rise"
+        lo_v, mid_v, hi_v = vdd * lo_in / 100, lv.level("input_threshold_pct", ie), vdd * hi_in / 100
+        a_v = lo_v if rising_in else hi_v          # first slew threshold the input crosses
+        b_v = hi_v if rising_in else lo_v
+        try:
+            t_a = measure.crossing(t, vin, a_v, rising_in)
+            t_mid = measure.crossing(t, vin, mid_v, rising_in)
+            t_b = measure.crossing(t, vin, b_v, rising_in)
+            c1 = measure.integrate(t, iin, t_a, t_mid) / (mid_v - a_v)
+            c2 = measure.integrate(t, iin, t_mid, t_b) / (b_v - mid_v)
+            cfull = measure.integrate(t, iin, lv.t0, lv.t0 + tramp) / (v_to - v_from)
+            times, currents = measure.ccs_samples(t, iout, vout, oe == "rise",
+                                                  int(cfg["ccs_points"]), float(cfg["ccs_tail_frac"]),
+                                                  t_second, float(cfg["ccs_start_frac"]) * vdd)
+            q_span = measure.integrate(t, iout, times[0], times[-1])
+            # the output waveform the vector is taken from: its time at each tenth of the swing
+            # (read by tests/test_stepping.py)
+            rising_out = oe == "rise"
+            tenths = [measure.crossing(t, vout, vdd * k / 10 if rising_out else vdd * (1 - k / 10), rising_out)
+                      for k in range(1, 10)]
+        except ValueError as e:
+            raise SimError(f"{where}: {e}") from None
+        point.update({"c1": c1, "c2": c2, "cfull": cfull, "ccs_times": times,
+                      "ccs_currents": currents, "q_span": q_span, "out_tenths": tenths})
+    return {"points": out, "in_edge": ie, "out_edge": oe, "state": unit.state,
+            "index_1": list(unit.index_1), "index_2": list(unit.index_2), "dense_1": ax1, "dense_2": ax2,
+            "grid_1": sorted(g1), "grid_2": sorted(g2)}

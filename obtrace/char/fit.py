@@ -60,3 +60,27 @@ def fit_table(index_1: list[float], index_2: list[float], xs: list[float], ys: l
     table = r2.x[:n] if r2.status == 0 else r1.x[:n]
     worst = float(np.max(np.abs(A @ table - f) / bound))
     return table.reshape(len(index_1), len(index_2)), worst
+
+
+def left_out_error(index_1: list[float], index_2: list[float], xs: list[float], ys: list[float],
+                   rx: list[float], ry: list[float], values: np.ndarray, rel: float,
+                   abs_: float) -> tuple[float, tuple[float, float]]:
+    """The table fitted to the sub-sweep rx x ry (a subset of xs x ys) of values[xs x ys], read
+    by bilinear interpolation at every point of xs x ys outside the sub-sweep: the worst error
+    as a fraction of the bound max(rel * |value|, abs_), and the (x, y) where it falls."""
+    values = np.asarray(values, float)
+    ix = [xs.index(x) for x in rx]
+    iy = [ys.index(y) for y in ry]
+    table, _ = fit_table(index_1, index_2, rx, ry, values[np.ix_(ix, iy)], rel, abs_)
+    flat = table.ravel()
+    worst, at = 0.0, (float("nan"), float("nan"))
+    left = [(i, j) for i in range(len(xs)) for j in range(len(ys)) if not (i in ix and j in iy)]
+    if not left:
+        raise ValueError("the sub-sweep leaves no point out")
+    for i, j in left:
+        model = float(bilinear_weights(index_1, index_2, xs[i], ys[j]) @ flat)
+        v = values[i, j]
+        ratio = abs(model - v) / max(rel * abs(v), abs_)
+        if ratio > worst:
+            worst, at = ratio, (xs[i], ys[j])
+    return worst, at

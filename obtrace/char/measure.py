@@ -13,31 +13,33 @@ import numpy as np
 from .runner import SimError
 
 
-def parse_points(path: Path, shape: tuple[int, int], ncols: int, deck: str) -> dict[tuple[int, int], list[float]]:
-    """Read 'POINT i j v1 .. vn' lines: every point once, every value a finite number."""
+def parse_unit_points(path: Path, expected: list[set[tuple[int, int]]], ncols: int,
+                      deck: str) -> dict[tuple[int, int, int], list[float]]:
+    """Read 'POINT u i j v1 .. vn' lines of a deck whose unit u runs the points expected[u]: every
+    expected point once, no other, every value a finite number."""
     if not path.is_file():
         raise SimError(f"deck {deck}: no results file {path.name}")
-    out: dict[tuple[int, int], list[float]] = {}
+    out: dict[tuple[int, int, int], list[float]] = {}
     for n, line in enumerate(path.read_text().splitlines(), 1):
         parts = line.split()
         if not parts:
             continue
-        if parts[0] != "POINT" or len(parts) != 3 + ncols:
+        if parts[0] != "POINT" or len(parts) != 4 + ncols:
             raise SimError(f"deck {deck}: results line {n} not understood: {line!r}")
         try:
-            i, j = int(parts[1]), int(parts[2])
-            vals = [float(x) for x in parts[3:]]
+            u, i, j = int(parts[1]), int(parts[2]), int(parts[3])
+            vals = [float(x) for x in parts[4:]]
         except ValueError:
             raise SimError(f"deck {deck}: results line {n} has a value that is not a number "
                            f"(a measurement failed?): {line!r}") from None
         if not all(math.isfinite(v) for v in vals):
             raise SimError(f"deck {deck}: results line {n} has a non-finite value: {line!r}")
-        if (i, j) in out:
-            raise SimError(f"deck {deck}: point {i},{j} reported twice")
-        if not (0 <= i < shape[0] and 0 <= j < shape[1]):
-            raise SimError(f"deck {deck}: point {i},{j} is outside the sweep of {shape[0]}x{shape[1]}")
-        out[(i, j)] = vals
-    missing = [(i, j) for i in range(shape[0]) for j in range(shape[1]) if (i, j) not in out]
+        if (u, i, j) in out:
+            raise SimError(f"deck {deck}: point {u}:{i},{j} reported twice")
+        if not (0 <= u < len(expected) and (i, j) in expected[u]):
+            raise SimError(f"deck {deck}: point {u}:{i},{j} is not one the deck runs")
+        out[(u, i, j)] = vals
+    missing = [(u, i, j) for u, pts in enumerate(expected) for i, j in sorted(pts) if (u, i, j) not in out]
     if missing:
         raise SimError(f"deck {deck}: no measurement for points {missing[:5]}"
                        f"{' ...' if len(missing) > 5 else ''} (a crossing was not found)")
@@ -53,6 +55,18 @@ def read_wave(path: Path, deck: str) -> dict[str, np.ndarray]:
     if data.shape[1] != len(names) or data.shape[0] < 10:
         raise SimError(f"deck {deck}: waveform {path.name} malformed ({data.shape})")
     return {name.lower(): data[:, k] for k, name in enumerate(names)}
+
+
+def splice(early: dict[str, np.ndarray], late: dict[str, np.ndarray]) -> dict[str, np.ndarray]:
+    """One waveform from two runs of the same point: early's samples up to its last time, late's
+    after it. Both must hold the same vectors."""
+    if set(early) != set(late):
+        raise SimError(f"waveforms to splice hold different vectors: {sorted(early)} and {sorted(late)}")
+    cut = early["time"][-1]
+    keep = late["time"] > cut
+    if not keep.any():
+        raise SimError(f"the later waveform ends at {late['time'][-1]:.4g} s, before the earlier one")
+    return {k: np.concatenate((early[k], late[k][keep])) for k in early}
 
 
 def crossing(t: np.ndarray, v: np.ndarray, level: float, rising: bool) -> float:

@@ -65,17 +65,33 @@ class RunStats:
     decks: int = 0
     reused: int = 0
     ngspice_processes: int = 0
-    ngspice_seconds: float = 0.0
+    ngspice_seconds: float = 0.0           # summed wall time of the ngspice processes
+    ngspice_cpu_seconds: float = 0.0       # their summed CPU time
     wall_seconds: float = 0.0
-    per_deck: dict[str, float] = field(default_factory=dict)
+    per_deck: list[tuple[str, float]] = field(default_factory=list)   # (root/deck, seconds) a run
+
+    def since(self, before: "RunStats") -> "RunStats":
+        """What was added to these totals after the copy `before` was taken."""
+        return RunStats(decks=self.decks - before.decks, reused=self.reused - before.reused,
+                        ngspice_processes=self.ngspice_processes - before.ngspice_processes,
+                        ngspice_seconds=self.ngspice_seconds - before.ngspice_seconds,
+                        ngspice_cpu_seconds=self.ngspice_cpu_seconds - before.ngspice_cpu_seconds,
+                        wall_seconds=self.wall_seconds - before.wall_seconds,
+                        per_deck=self.per_deck[len(before.per_deck):])
+
+    def copy(self) -> "RunStats":
+        with _LOCK:
+            return RunStats(self.decks, self.reused, self.ngspice_processes, self.ngspice_seconds,
+                            self.ngspice_cpu_seconds, self.wall_seconds, list(self.per_deck))
 
     def add(self, other: "RunStats") -> None:
         self.decks += other.decks
         self.reused += other.reused
         self.ngspice_processes += other.ngspice_processes
         self.ngspice_seconds += other.ngspice_seconds
+        self.ngspice_cpu_seconds += other.ngspice_cpu_seconds
         self.wall_seconds += other.wall_seconds
-        self.per_deck.update(other.per_deck)
+        self.per_deck.extend(other.per_deck)
 
 
 STATS = RunStats()          # totals over the process, for the report and the benchmark
@@ -88,6 +104,18 @@ def jobs() -> int:
     return n if n > 0 else (os.cpu_count() or 1)
 
 
+_SLOTS: dict[int, threading.BoundedSemaphore] = {}
+
+
+def _slots() -> threading.BoundedSemaphore:
+    """At most jobs() ngspice processes at once in this process, however many pools ask."""
+    n = jobs()
+    with _LOCK:
+        if n not in _SLOTS:
+            _SLOTS[n] = threading.BoundedSemaphore(n)
+        return _SLOTS[n]
+
+
 def check_log(log: str, deck: Deck, folder: Path) -> None:
     for line in log.splitlines():
         low = line.lower()
@@ -98,36 +126,39 @@ def check_log(log: str, deck: Deck, folder: Path) -> None:
             raise SimError(f"ngspice run {deck.name} ({deck.note}) in {folder}: {line.strip()}")
 
 
-def run_one(deck: Deck, root: Path) -> tuple[dict, float, bool]:
-    """Run (or reuse) one deck; return its reduced results, ngspice seconds, and whether reused."""
+def run_one(deck: Deck, root: Path) -> tuple[dict, float, float, bool]:
+    """Run (or reuse) one deck; return its reduced results, ngspice's wall and CPU seconds, and
+    whether it was reused."""
     key = deck.key()
     folder = root / f"{deck.name}-{key}"
     done = folder / "results.json"
     if done.is_file():
-        return json.loads(done.read_text()), 0.0, True
+        return json.loads(done.read_text()), 0.0, 0.0, True
     for stale in root.glob(f"{deck.name}-*.run*"):
         shutil.rmtree(stale, ignore_errors=True)     # an earlier failed run of this deck
     work = root / f"{deck.name}-{key}.run{os.getpid()}-{threading.get_ident()}"
     work.mkdir(parents=True)
     (work / ".spiceinit").write_text(SPICEINIT)
     (work / "deck.sp").write_text(deck.text)
-    t = time.monotonic()
-    proc = tools.run(["ngspice", "-b", "deck.sp"], cwd=work, step=f"deck {deck.name} ({deck.note})",
-                     log=work / "ngspice.log", check=False, analyses=deck.analyses())
-    seconds = time.monotonic() - t
+    with _slots():
+        proc = tools.run(["ngspice", "-b", "deck.sp"], cwd=work, step=f"deck {deck.name} ({deck.note})",
+                         log=work / "ngspice.log", check=False, analyses=deck.analyses())
+    seconds, cpu = proc.seconds, proc.cpu_seconds
     if proc.returncode != 0:
         raise SimError(f"ngspice run {deck.name} ({deck.note}) exited {proc.returncode}; "
                        f"log: {work / 'ngspice.log'}")
     check_log(proc.stdout, deck, work)
     results = deck.reduce(work) if deck.reduce else {}
     results["_ngspice_seconds"] = seconds
+    results["_ngspice_cpu_seconds"] = cpu
     tools.write_atomic(work / "results.json", json.dumps(results))
-    for wave in work.glob("wave_*.txt"):
-        wave.unlink()                           # waveforms are reduced, never kept
+    for pattern in ("wave_*.txt", "ramp_*.txt"):
+        for wave in work.glob(pattern):
+            wave.unlink()                       # waveforms are reduced, never kept
     if folder.exists():
         shutil.rmtree(folder)
     work.rename(folder)
-    return results, seconds, False
+    return results, seconds, cpu, False
 
 
 def run_decks(decks: list[Deck], root: Path, label: str = "decks") -> dict[str, dict]:
@@ -154,7 +185,7 @@ def run_decks_grouped(items: list[tuple[Path, Deck]], label: str = "decks") -> l
         for n, fut in enumerate(as_completed(futures), 1):
             k, deck = futures[fut]
             try:
-                results, seconds, reused = fut.result()
+                results, seconds, cpu, reused = fut.result()
             except Exception:
                 for f in futures:
                     f.cancel()
@@ -165,7 +196,8 @@ def run_decks_grouped(items: list[tuple[Path, Deck]], label: str = "decks") -> l
             else:
                 stats.ngspice_processes += 1
                 stats.ngspice_seconds += seconds
-                stats.per_deck[f"{items[k][0].name}/{deck.name}"] = seconds
+                stats.ngspice_cpu_seconds += cpu
+                stats.per_deck.append((f"{items[k][0].name}/{deck.name}", seconds))
             tag = "reused" if reused else f"{seconds:.1f} s"
             print(f"[{label}] {n}/{total} decks done ({deck.name}: {tag})", file=sys.stderr, flush=True)
     stats.wall_seconds = time.monotonic() - t0

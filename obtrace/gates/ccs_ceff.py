@@ -12,7 +12,7 @@ from __future__ import annotations
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from ..char.decks import Setup, fmt
+from ..char.decks import Setup
 from ..char.runner import jobs
 from ..direct import Point, run_many
 from ..model import Cell
@@ -23,11 +23,6 @@ from .core import Check, GateError, unseen_check, unseen_points
 from .unseen import EDGES, arc_states, in_edge_for, worst_of
 
 
-def rc_lines(r_ohm: float, c_near_pf: float, c_far_pf: float) -> str:
-    """The pi load as SPICE lines on the direct deck's nodes ld{k} (the pin side) and far{k}."""
-    return (f"Rw{{k}} ld{{k}} far{{k}} {fmt(r_ohm)}\n"
-            f"Cn{{k}} ld{{k}} 0 {fmt(c_near_pf * 1e-12)}\n"
-            f"Cf{{k}} far{{k}} 0 {fmt(c_far_pf * 1e-12)}")
 
 
 def check_cell(setup: Setup, cell: Cell, liberty: Path, states_by_tag: dict) -> list[Check]:
@@ -49,10 +44,10 @@ def check_cell(setup: Setup, cell: Cell, liberty: Path, states_by_tag: dict) -> 
                 cn, cf = near * y, (1 - near) * y
                 for st in states:
                     rows.append(Point(arc.related_pin, arc.pin, st, in_edge_for(arc, o_edge), o_edge, x,
-                                      rc=rc_lines(r_ohm, cn, cf)))
+                                      pi=(cn, r_ohm, cf)))
                 plans.append((deck, arc, o_edge, x, y, where, cn, cf, states, len(rows) - len(states)))
             groups[deck] = rows
-    direct = run_many(setup, groups)
+    direct = run_many(setup, groups, f"ccsceff-{cell.name}")
 
     def sta_one(plan):
         deck, arc, o_edge, x, y, where, cn, cf, states, _ = plan

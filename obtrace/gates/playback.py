@@ -10,15 +10,14 @@ into the same load over the same span in a direct run.
 """
 from __future__ import annotations
 
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from .. import kit
-from ..char import logic, measure
+from ..char import measure, stepping
 from ..char.decks import Setup, fmt
-from ..char.runner import Deck, SimError, fill, jobs, run_decks
+from ..char.runner import Deck, SimError, fill, run_decks
 from ..direct import HERE as DIRECT_HERE
 from ..direct import Point, run_many
 from ..model import Cell
@@ -50,7 +49,7 @@ def _state_at(cell: Cell, arc, o_edge: str, slew: float, load: float, states_by_
         raise GateError(f"{cell.name} {arc.label()}: no record of the worst state per point")
     tab = arc.tables[f"cell_{o_edge}"]
     a, b = tab.index_1.index(slew), tab.index_2.index(load)
-    return states_by_tag[pick[2 * a][2 * b]]
+    return states_by_tag[pick[a][b]]
 
 
 def ccs_charge(setup: Setup, cell: Cell, notes_cell: Cell, states_by_tag) -> list[Check]:
@@ -74,7 +73,7 @@ def ccs_charge(setup: Setup, cell: Cell, notes_cell: Cell, states_by_tag) -> lis
                 groups[name] = rows
     if not groups:
         raise GateError(f"{cell.name}: no output_current vectors to check")
-    results = run_many(setup, {k: [r[-1] for r in rows] for k, rows in groups.items()})
+    results = run_many(setup, {k: [r[-1] for r in rows] for k, rows in groups.items()}, f"charge-{cell.name}")
     checks = []
     for name, rows in groups.items():
         for (arc, cname, v, p), r in zip(rows, results[name]):
@@ -127,6 +126,21 @@ def _pin_timing(t, v, vdd, th, edge, derate, t_ref):
     return t50 - t_ref, slew
 
 
+def _pin_settle(notes_cell: Cell, pname: str, r_drive: float, cs: float) -> float:
+    """How long after the source's ramp the playback deck runs: 20 time constants of the drive
+    resistor into the pin's full-swing capacitance as the characterisation measured it (its own
+    runs, not the Liberty under test), and never longer than the spine's 2 ns, which a scheme
+    with the settle rule's stop keeps (char.stepping)."""
+    if stepping.scheme().stop == "settle":
+        return 2e-9
+    pin = notes_cell.pins.get(pname)
+    caps = [c for c in (pin.rise_capacitance, pin.fall_capacitance) if c] if pin else []
+    if not caps:
+        raise GateError(f"{notes_cell.name} pin {pname}: no measured pin capacitance to time the "
+                        "playback deck by")
+    return min(2e-9, 20 * r_drive * max(caps) * cs)
+
+
 def receiver(setup: Setup, cell: Cell, notes_cell: Cell, states_by_tag: dict) -> list[Check]:
     header = kit.ref_header(setup.corner)
     ts, cs = header.time_scale(), header.cap_scale()
@@ -136,11 +150,13 @@ def receiver(setup: Setup, cell: Cell, notes_cell: Cell, states_by_tag: dict) ->
     r_drive = float(cfg["receiver_r_ohm"])
     pins = kit.cell_pins(setup.cell)
     copy_t = template(DIRECT_HERE, "receiver_copy.sp")
-    decks, plans = [], {}
+    copies, every, plans = [], [], {}           # every copy of every pin edge, in one deck
     t0 = 2 * float(settings()["char"]["t0_ns"]) * 1e-9
+    settle = 0.0
     for pname, pin in cell.pins.items():
         if pin.direction != "input":
             continue
+        settle = max(settle, _pin_settle(notes_cell, pname, r_drive, cs))
         for edge in ("rise", "fall"):
             t1 = pin.receiver.get(f"receiver_capacitance1_{edge}")
             t2 = pin.receiver.get(f"receiver_capacitance2_{edge}")
@@ -150,7 +166,7 @@ def receiver(setup: Setup, cell: Cell, notes_cell: Cell, states_by_tag: dict) ->
             if where is None:
                 raise GateError(f"{cell.name} pin {pname} {edge}: no record of where the receiver "
                                 "capacitance was measured")
-            copies, rows = [], []
+            rows = []
             for k in cfg["receiver_slew_index"]:
                 slew = t1.index_1[k] * ts
                 tag, j = where[k]["c1"]
@@ -159,52 +175,59 @@ def receiver(setup: Setup, cell: Cell, notes_cell: Cell, states_by_tag: dict) ->
                 load = arc.tables[next(iter(arc.tables))].index_2[j] * cs
                 lo, hi = th[f"slew_lower_threshold_pct_{edge}"], th[f"slew_upper_threshold_pct_{edge}"]
                 tramp = slew * header.slew_derate / ((hi - lo) / 100.0)
+                n = len(every)
                 nodes = []
                 for port in pins.ports:
                     if port == pname:
-                        nodes.append(f"pin{len(rows)}")
+                        nodes.append(f"pin{n}")
                     elif port == arc.pin:
-                        nodes.append(f"out{len(rows)}")
+                        nodes.append(f"out{n}")
                     elif port in state:
                         nodes.append("VPWR" if state[port] else "VGND")
                     elif port in pins.pg_pins:
                         nodes.append(port)
                     else:
-                        nodes.append(f"open{len(rows)}_{port}")
+                        nodes.append(f"open{n}_{port}")
                 v_from, v_to = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
-                n = len(rows)
                 copies.append(fill(copy_t, {
                     "k": n, "what": f"pin {pname} {edge}, source slew {t1.index_1[k]:.6g} ns, state {tag}",
                     "v_from": fmt(v_from), "v_to": fmt(v_to), "t0": fmt(t0), "tramp": fmt(tramp),
                     "r_drive": fmt(r_drive), "ports": " ".join(nodes), "cell": setup.cell, "load": fmt(load)}))
-                rows.append({"k": k, "slew": slew, "tramp": tramp, "v_from": v_from, "v_to": v_to, "tag": tag})
-            name = f"receiver-{cell.name}-{pname}-{edge}"
-            values = setup.common()
-            values.pop("ports")
-            values.update({"title": name, "copies": "\n".join(copies),
-                           "tstep": fmt(float(settings()["char"]["tstep_ps"]) * 1e-12),
-                           "tstop": fmt(t0 + max(r["tramp"] for r in rows) + 2e-9),
-                           "vectors": " ".join(f"v(pin{i})" for i in range(len(rows)))})
-            text = fill(template(DIRECT_HERE, "receiver.sp"), values)
+                row = {"k": k, "n": n, "slew": slew, "tramp": tramp, "v_from": v_from, "v_to": v_to,
+                       "tag": tag, "edge": edge}
+                rows.append(row)
+                every.append(row)
+            plans[f"receiver-{cell.name}-{pname}-{edge}"] = (pname, edge, t1, t2, rows)
+    if not every:
+        raise GateError(f"{cell.name}: no input pin to play back")
+    name = f"receiver-{cell.name}"
+    values = setup.common()
+    values.pop("ports")
+    values.update({"title": name, "copies": "\n".join(copies),
+                   "tstep": fmt(float(settings()["char"]["tstep_ps"]) * 1e-12),
+                   "tstop": fmt(t0 + max(r["tramp"] for r in every) + settle),
+                   "vectors": " ".join(f"v(pin{r['n']})" for r in every)})
+    text = fill(template(DIRECT_HERE, "receiver.sp"), values)
 
-            def reduce(folder: Path, rows=rows, edge=edge, name=name) -> dict:
-                w = measure.read_wave(folder / "wave.txt", name)
-                out = []
-                for i, r in enumerate(rows):
-                    t_src50 = t0 + r["tramp"] * th[f"input_threshold_pct_{edge}"] / 100
-                    try:
-                        d, s = _pin_timing(w["time"], w[f"v(pin{i})"], vdd, th, edge, header.slew_derate, t_src50)
-                    except ValueError as e:
-                        raise SimError(f"{name} copy {i}: {e}") from None
-                    out.append({"delay": d, "slew": s})
-                return {"points": out}
+    def reduce(folder: Path) -> dict:
+        w = measure.read_wave(folder / "wave.txt", name)
+        out = []
+        for r in every:
+            t_src50 = t0 + r["tramp"] * th[f"input_threshold_pct_{r['edge']}"] / 100
+            try:
+                d, s = _pin_timing(w["time"], w[f"v(pin{r['n']})"], vdd, th, r["edge"],
+                                   header.slew_derate, t_src50)
+            except ValueError as e:
+                raise SimError(f"{name} copy {r['n']}: {e}") from None
+            out.append({"delay": d, "slew": s})
+        return {"points": out}
 
-            decks.append(Deck(name=name, text=text, includes=[setup.netlist], reduce=reduce,
-                              code=[Path(__file__), Path(measure.__file__)],
-                              note=f"receiver playback of {cell.name} pin {pname} {edge}"))
-            plans[name] = (pname, edge, t1, t2, rows)
+    deck = Deck(name=name, text=text, includes=[setup.netlist], reduce=reduce,
+                code=[Path(__file__), Path(measure.__file__)],
+                note=f"receiver playback of {cell.name}, every input pin and edge")
     root = corner_dir(setup.corner) / "direct" / setup.view
-    results = run_decks(decks, root, label=f"receiver {setup.view}")
+    points = run_decks([deck], root, label=f"receiver {setup.view}")[name]["points"]
+    results = {key: {"points": [points[r["n"]] for r in rows]} for key, (*_, rows) in plans.items()}
     checks = []
     steps = int(cfg["receiver_steps"])
     for name, (pname, edge, t1, t2, rows) in plans.items():

@@ -59,7 +59,7 @@ def plan(cell: Cell, states_by_tag: dict[str, dict[str, int]]) -> dict[str, list
 
 def check_cell(setup: Setup, cell: Cell, states_by_tag: dict[str, dict[str, int]]) -> list[Check]:
     groups = plan(cell, states_by_tag)
-    results = run_many(setup, {k: [r[-1] for r in rows] for k, rows in groups.items()})
+    results = run_many(setup, {k: [r[-1] for r in rows] for k, rows in groups.items()}, f"unseen-{cell.name}")
     checks = []
     for name, rows in groups.items():
         res = results[name]

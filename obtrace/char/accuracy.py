@@ -1,0 +1,95 @@
+"""The step rule and stop time against runs at a 0.1 ps step and maximum step (char.stepping).
+
+A fixed set of points spread over the grid (its four corners and its middle, both input edges
+of a21oi_1's A1->Y with A2=1, B1=0, in every view) runs twice, with the main job's scheme and
+with stepping.REFERENCE, through the same deck template and reduction. Every table value
+(delay, transition), receiver value (c1, c2, the full-swing pin capacitance) and output current
+vector must agree within 0.2% or 0.2 ps, whichever is larger. A vector is compared by its charge
+and by the output waveform it is taken from (the time at each tenth of the swing): its nodes are
+chosen among each run's own time points, so node times differ between any two runs. Times are
+taken from the input's crossing. tests/test_stepping.py judges the differences; `make bench`
+reports the worst of each.
+"""
+from __future__ import annotations
+
+from .. import kit, spec
+from . import stepping
+from .characterise import model_lib
+from .decks import Setup, Unit, cell_deck, estimates_from, pilot_deck
+from .logic import ArcSpec
+from .runner import run_decks_grouped
+
+CELL = "sky130_fd_sc_hd__a21oi_1"
+ARC = ArcSpec("Y", "A1", "negative_unate", [{"A2": 1, "B1": 0}])
+REL, ABS_S = 0.002, 0.2e-12            # 0.2% or 0.2 ps, whichever is larger
+
+
+def units(corner: str) -> list[Unit]:
+    out = []
+    for in_edge in ("rise", "fall"):
+        table = "cell_fall" if in_edge == "rise" else "cell_rise"
+        i1, i2 = kit.ref_grid(corner, CELL, ARC.related_pin, ARC.pin, table)
+        n1, n2 = len(i1), len(i2)
+        only = ((0, 0), (0, n2 - 1), (n1 - 1, 0), (n1 - 1, n2 - 1), (n1 // 2, n2 // 2))
+        out.append(Unit(ARC, ARC.states[0], in_edge, list(i1), list(i2), only=only))
+    return out
+
+
+def pairs(corner: str, views: list[str]) -> dict[str, tuple[dict, dict]]:
+    """Per view: (results with the main job's scheme, reference results), by unit tag. The views'
+    netlists must have been extracted (build/<corner>/<view>/<cell>.spice)."""
+    setups = {}
+    for v in views:
+        netlist = spec.view_dir(corner, v) / f"{CELL}.spice"
+        if not netlist.is_file():
+            raise FileNotFoundError(f"no {v} netlist of {CELL} at {netlist}: run the main job first")
+        setups[v] = Setup(CELL, v, corner, netlist.resolve(), model_lib())
+    roots = {v: spec.corner_dir(corner) / "runs-stepping" / v for v in setups}
+    pilots = run_decks_grouped([(roots[v], pilot_deck(s, units(corner))) for v, s in setups.items()],
+                               label="step-rule check: pilot runs")
+    items = []
+    for (v, s), pilot in zip(setups.items(), pilots):
+        items.append((roots[v], cell_deck(s, units(corner), stepping.scheme(), estimates_from(pilot),
+                                          f"{CELL}-scheme")))
+        items.append((roots[v], cell_deck(s, units(corner), stepping.REFERENCE, None,
+                                          f"{CELL}-reference")))
+    res = run_decks_grouped(items, label="step-rule check")
+    return {v: (res[2 * k]["units"], res[2 * k + 1]["units"]) for k, v in enumerate(setups)}
+
+
+def _row(where: dict, quantity: str, value: float, ref: float, abs_: float) -> dict:
+    allowed = max(REL * abs(ref), abs_)
+    return {**where, "quantity": quantity, "value": value, "reference": ref, "allowed": allowed,
+            "ratio": abs(value - ref) / allowed}
+
+
+def differences(found: dict[str, tuple[dict, dict]]) -> list[dict]:
+    """Every compared value of every point: its difference from the reference as a fraction of
+    what is allowed (ratio; above 1 is a miss). Quantities: delay, transition (s); c1, c2, cfull
+    (F, relative term only); q_span (C, relative only); out_<k>0% (s from the input's crossing)."""
+    rows = []
+    for view, (ours, ref) in found.items():
+        for tag, r_unit in ref.items():
+            for key, r in r_unit["points"].items():
+                o = ours[tag]["points"][key]
+                where = {"view": view, "unit": tag, "point": key}
+                for q in ("delay", "transition"):
+                    rows.append(_row(where, q, o[q], r[q], ABS_S))
+                for q in ("c1", "c2", "cfull", "q_span"):
+                    rows.append(_row(where, q, o[q], r[q], 0.0))
+                for k, (a, b) in enumerate(zip(o["out_tenths"], r["out_tenths"]), 1):
+                    rows.append(_row(where, f"out_{k}0%", a - o["t_in"], b - r["t_in"], ABS_S))
+    return rows
+
+
+def worst_by_kind(rows: list[dict]) -> dict[str, dict]:
+    """The row with the largest ratio for each kind: table (delay, transition), receiver (c1, c2,
+    cfull) and vector (q_span, the output tenths)."""
+    kinds = {"delay": "table", "transition": "table", "c1": "receiver", "c2": "receiver",
+             "cfull": "receiver", "q_span": "vector"}
+    out: dict[str, dict] = {}
+    for r in rows:
+        kind = kinds.get(r["quantity"], "vector")
+        if kind not in out or r["ratio"] > out[kind]["ratio"]:
+            out[kind] = r
+    return out

@@ -1,0 +1,5 @@
+* transient {{s}}: {{what}}
+{{alters}}
+tran {{tstep}} {{tstop}} 0 {{tmax}}
+wrdata {{wave}} {{vectors}}
+destroy all

@@ -1,0 +1,72 @@
+"""The step rule and stop time of the characterisation decks against runs at a 0.1 ps step and
+maximum step (obtrace.char.stepping, obtrace.char.accuracy): on a fixed set of points spread over
+the grid (its four corners and its middle, both input edges of a21oi_1's A1->Y, every view),
+every table value, receiver value and output current vector agrees within 0.2% or 0.2 ps,
+whichever is larger. The production points run with their own pilot estimates.
+"""
+from __future__ import annotations
+
+import pytest
+
+from obtrace.char import accuracy
+
+pytestmark = [pytest.mark.tools, pytest.mark.slow]
+
+CORNER = "tt"
+
+
+@pytest.fixture(scope="module")
+def rows(spine):
+    found = accuracy.pairs(CORNER, list(spine["views"]))
+    assert set(found) == set(spine["views"])
+    return found, accuracy.differences(found)
+
+
+def _misses(rows, quantities) -> list[str]:
+    return [f"{r['view']} {r['unit']} point {r['point']} {r['quantity']}: {r['value']:.6g} against "
+            f"{r['reference']:.6g} (allowed {r['allowed']:.3g}, {r['ratio']:.2f} of it)"
+            for r in rows if r["quantity"] in quantities and r["ratio"] > 1.0]
+
+
+def test_the_fixed_set_covers_every_view_edge_and_corner(rows, spine):
+    found, diffs = rows
+    units = {u.tag() for u in accuracy.units(CORNER)}
+    for view, (ours, ref) in found.items():
+        assert set(ours) == set(ref) == units
+        for tag in ref:
+            assert len(ref[tag]["points"]) == 5 == len(ours[tag]["points"])
+    per_point = 2 + 3 + 1 + 9
+    assert len(diffs) == len(found) * len(units) * 5 * per_point
+
+
+def test_delay_and_transition_agree_with_the_reference(rows):
+    bad = _misses(rows[1], ("delay", "transition"))
+    assert not bad, "\n".join(bad)
+
+
+def test_receiver_values_agree_with_the_reference(rows):
+    """c1, c2 and the full-swing pin capacitance within 0.2%."""
+    bad = _misses(rows[1], ("c1", "c2", "cfull"))
+    assert not bad, "\n".join(bad)
+
+
+def test_output_current_vectors_agree_with_the_reference(rows):
+    """Each vector's charge within 0.2%, and the output waveform it is taken from (the time at
+    each tenth of the swing, 10% to 90%) within 0.2% of the time from the input's crossing or
+    0.2 ps. A vector's peak current is not compared: at the smallest slew it is a step of the
+    current at the input ramp's corner, under 0.3 ps long, whose sampled height depends on the
+    step even between runs at 0.1 and 0.11 ps (2.549e-5 and 2.559e-5 A, c view, A1 rise, smallest
+    load; measured 2026-12-17)."""
+    bad = _misses(rows[1], ["q_span"] + [f"out_{k}0%" for k in range(1, 10)])
+    assert not bad, "\n".join(bad)
+
+
+def test_a_difference_just_past_the_allowance_is_a_miss(rows):
+    """The judging itself: a value moved to just past max(0.2%, 0.2 ps) of its reference is a
+    miss, on either side and for each term; just inside is not."""
+    where = {"view": "x", "unit": "u", "point": "0,0"}
+    for ref, abs_ in ((1e-9, accuracy.ABS_S), (1e-11, accuracy.ABS_S), (2e-15, 0.0)):
+        allowed = max(accuracy.REL * ref, abs_)
+        for sign in (1, -1):
+            assert accuracy._row(where, "delay", ref + sign * allowed * 1.01, ref, abs_)["ratio"] > 1
+            assert accuracy._row(where, "delay", ref + sign * allowed * 0.99, ref, abs_)["ratio"] <= 1

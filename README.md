@@ -24,7 +24,9 @@ Run the tests (they run the spine's gates too, reusing finished ngspice decks):
 <!-- test-command -->
     make test
 
-Print the unmet list (§12): `make unmet`. Measure speed: `make bench`.
+Print the unmet list (§12): `make unmet`. Measure speed: `make bench` runs the main job from nothing twice,
+with the spine's scheme of d271ea7 and with today's, and reports both side by side (in the report's Run
+section once `make report` runs after it).
 
 Needs on PATH: magic, netgen, ngspice, sta (OpenSTA), yosys; `$PDK_ROOT/sky130A`; Python 3.11
 with venv. `make` creates `.venv` with numpy, scipy, pandas, matplotlib, liberty-parser, pytest.
@@ -56,7 +58,7 @@ One folder a stage, data flowing one way:
 | `obtrace/kit.py` | PDK paths, the reference Liberty's header and grids, LEF pins |
 | `obtrace/extract/` | Magic Tcl templates; views c, cc, rcc; §4.3 |
 | `obtrace/lvs/` | netgen LVS against the kit's CDL |
-| `obtrace/char/` | SPICE deck templates, the ngspice runner, measurement, table fitting |
+| `obtrace/char/` | SPICE deck templates, the ngspice runner, measurement, table fitting; the step rule and stop time of every transient (`stepping.py`) and their check against 0.1 ps runs (`accuracy.py`) |
 | `obtrace/direct/` | direct runs: decks built apart from the characterisation decks, for the gates |
 | `obtrace/liberty/` | the Liberty writer and reader; OpenSTA and Yosys read checks |
 | `obtrace/wires/`, `obtrace/spef/` | the pair's layout and extraction; SPEF writer and reader |

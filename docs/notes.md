@@ -32,6 +32,27 @@ notes (the project's measured facts) hold what was known before; this file adds 
   process: 27 to 50 s with libs.tech/combined/sky130.lib.spice, about 11 s more with
   libs.tech/ngspice/sky130.lib.spice.
 
+- Step rule and stop time (obtrace.char.stepping), measured on a21oi_1 at tt, 2026-12-17:
+  - The per-point cost of a deck that sets each point by `alter` and runs `tran` without `reset`
+    is about 3.5 ms besides the steps (200 short points after the model load, 0.7 s of CPU);
+    steps cost 33 to 49 us each. Steps are what a point costs.
+  - With the 1 ps floor, a 17 ps input ramp (the grid's smallest slew) is resolved in 17 steps:
+    the receiver integrals came out 0.3 to 0.7% off a run at 0.1 ps, in the spine's fixed 1 ps
+    scheme and in the scaled one alike (the same values to six digits). A second, short transient
+    over the ramp at ramp/50 ("ramp run", its samples spliced before the main run's) brought them
+    within 0.62 of the 0.2% allowance.
+  - The sampled peak of the output current at the smallest slew is a step of the current at the
+    input ramp's corner, under 0.3 ps long: 2.549e-5 A at a 0.1 ps step, 2.559e-5 A at 0.11 ps
+    (c view, A1 rise, smallest load). It is not a quantity a step rule can hold to 0.2%; the check
+    compares each vector's charge and the output waveform it samples instead.
+  - A step on the output transition's time scale alone (ignoring the input slew) missed by up to
+    2.8 times the allowance at the smallest slew and largest load (the output's first 10 to 40%),
+    as the probe in the issue had found.
+  - The pilot run's bilinear estimate from the grid's four corners lay between 0.66 and 1.16 of
+    the measured transition over every point of the plain and c views; the output current fell
+    under 1% of its peak at most 2.32 estimated transitions after the ramp's end, the delay and
+    50 ps.
+
 ## OpenSTA 3.1.0
 - Without a `voltage_map` named VDD, ccs_ceff on an RC net stops with `Error: 1700 VDD not defined
   in library` (the shared notes say 1720).

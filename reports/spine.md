@@ -1,13 +1,21 @@
 # The spine: sky130_fd_sc_hd__a21oi_1, corner tt
 
-Made by `make` (python -m obtrace spine, then python -m obtrace report) at commit c17f492; run started 2026-12-17 09:05:13 UTC. Figures are this run's own; nothing here is copied from a shipped library (the kit's Liberty is the reference of §9.1 only).
+Made by `make` (python -m obtrace spine, then python -m obtrace report) at commit e9b36be with uncommitted changes; run started 2026-12-17 14:33:00 UTC. Figures are this run's own; nothing here is copied from a shipped library (the kit's Liberty is the reference of §9.1 only).
 
 ## Run
 
-- ngspice processes: 188 (188 decks, 0 reused from an earlier run)
-- summed ngspice time: 5329 s; wall time of the whole job: 860 s on 8 parallel ngspice processes
+- ngspice processes: 70 (132 decks, 62 reused from an earlier run)
+- summed ngspice time: 572 s; wall time of the whole job: 170 s on 8 parallel ngspice processes
 
-Benchmark (`make bench` on this run): model load `libs.tech/combined/sky130.lib.spice` 6.8 s, `libs.tech/ngspice/sky130.lib.spice` 20.3 s; share of ngspice time spent loading models 35.1%; wall time against summed ngspice time divided by the parallel processes: 1.29.
+Tool runs of this job (each bounded by project.toml [runner.bounds]; a run past its bound fails by name):
+
+| tool | runs | longest (s) | its bound (s) | longest run |
+|---|---|---|---|---|
+| magic | 1 | 0.0 | 120 | version |
+| netgen | 4 | 0.0 | 120 | LVS of cell sky130_fd_sc_hd__a21oi_1 view rcc |
+| ngspice | 70 | 18.2 | 320 | deck ccsceff-sky130_fd_sc_hd__a21oi_1-B1-Y-negative_unate-rise (direct runs of sky130_fd_sc_hd__a21oi_1, view rcc) |
+| sta | 136 | 0.1 | 300 | script time_arc |
+| yosys | 4 | 0.3 | 60 | map check of sky130_fd_sc_hd__a21oi_1.lib |
 
 ## Model file (§2.1)
 
@@ -22,52 +30,52 @@ The kit median of every arc table with each file:
 |---|---|---|
 | c A1->Y negative_unate cell_fall | 5.8% | 8.8% |
 | c A1->Y negative_unate cell_rise | 6.7% | 0.7% |
-| c A1->Y negative_unate fall_transition | 5.6% | 11.7% |
-| c A1->Y negative_unate rise_transition | 10.4% | 1.9% |
+| c A1->Y negative_unate fall_transition | 5.8% | 10.9% |
+| c A1->Y negative_unate rise_transition | 10.4% | 1.6% |
 | c A2->Y negative_unate cell_fall | 1.9% | 10.3% |
 | c A2->Y negative_unate cell_rise | 7.6% | 1.5% |
-| c A2->Y negative_unate fall_transition | 5.6% | 11.5% |
+| c A2->Y negative_unate fall_transition | 6.3% | 11.3% |
 | c A2->Y negative_unate rise_transition | 8.3% | 2.6% |
-| c B1->Y negative_unate cell_fall | 2.4% | 11.5% |
+| c B1->Y negative_unate cell_fall | 2.2% | 11.9% |
 | c B1->Y negative_unate cell_rise | 7.8% | 1.7% |
-| c B1->Y negative_unate fall_transition | 2.1% | 6.2% |
-| c B1->Y negative_unate rise_transition | 8.4% | 2.4% |
+| c B1->Y negative_unate fall_transition | 2.1% | 6.5% |
+| c B1->Y negative_unate rise_transition | 8.5% | 2.3% |
 | cc A1->Y negative_unate cell_fall | 6.0% | 8.2% |
 | cc A1->Y negative_unate cell_rise | 6.8% | 0.5% |
-| cc A1->Y negative_unate fall_transition | 4.4% | 12.7% |
-| cc A1->Y negative_unate rise_transition | 10.2% | 1.3% |
-| cc A2->Y negative_unate cell_fall | 1.8% | 10.7% |
+| cc A1->Y negative_unate fall_transition | 4.7% | 11.9% |
+| cc A1->Y negative_unate rise_transition | 10.2% | 1.2% |
+| cc A2->Y negative_unate cell_fall | 1.7% | 10.7% |
 | cc A2->Y negative_unate cell_rise | 7.1% | 1.7% |
-| cc A2->Y negative_unate fall_transition | 4.9% | 12.7% |
-| cc A2->Y negative_unate rise_transition | 8.1% | 3.1% |
-| cc B1->Y negative_unate cell_fall | 1.8% | 10.2% |
+| cc A2->Y negative_unate fall_transition | 5.8% | 12.5% |
+| cc A2->Y negative_unate rise_transition | 8.2% | 2.9% |
+| cc B1->Y negative_unate cell_fall | 1.6% | 10.9% |
 | cc B1->Y negative_unate cell_rise | 8.6% | 1.6% |
-| cc B1->Y negative_unate fall_transition | 2.0% | 6.8% |
-| cc B1->Y negative_unate rise_transition | 8.3% | 2.8% |
+| cc B1->Y negative_unate fall_transition | 1.7% | 7.1% |
+| cc B1->Y negative_unate rise_transition | 8.3% | 2.7% |
 | plain A1->Y negative_unate cell_fall | 6.4% | 18.0% |
 | plain A1->Y negative_unate cell_rise | 7.0% | 8.6% |
-| plain A1->Y negative_unate fall_transition | 5.1% | 17.3% |
-| plain A1->Y negative_unate rise_transition | 7.5% | 9.2% |
-| plain A2->Y negative_unate cell_fall | 9.1% | 19.2% |
+| plain A1->Y negative_unate fall_transition | 5.1% | 16.7% |
+| plain A1->Y negative_unate rise_transition | 7.4% | 8.8% |
+| plain A2->Y negative_unate cell_fall | 9.1% | 19.3% |
 | plain A2->Y negative_unate cell_rise | 5.4% | 7.2% |
-| plain A2->Y negative_unate fall_transition | 5.8% | 16.3% |
+| plain A2->Y negative_unate fall_transition | 5.8% | 16.2% |
 | plain A2->Y negative_unate rise_transition | 6.4% | 10.3% |
-| plain B1->Y negative_unate cell_fall | 8.5% | 18.1% |
+| plain B1->Y negative_unate cell_fall | 8.5% | 18.3% |
 | plain B1->Y negative_unate cell_rise | 4.9% | 4.6% |
-| plain B1->Y negative_unate fall_transition | 7.0% | 16.1% |
-| plain B1->Y negative_unate rise_transition | 6.4% | 10.3% |
-| rcc A1->Y negative_unate cell_fall | 13.1% | 1.5% |
-| rcc A1->Y negative_unate cell_rise | 14.8% | 9.3% |
-| rcc A1->Y negative_unate fall_transition | 14.8% | 1.5% |
+| plain B1->Y negative_unate fall_transition | 7.0% | 15.8% |
+| plain B1->Y negative_unate rise_transition | 6.4% | 10.5% |
+| rcc A1->Y negative_unate cell_fall | 13.0% | 1.5% |
+| rcc A1->Y negative_unate cell_rise | 14.7% | 9.3% |
+| rcc A1->Y negative_unate fall_transition | 15.4% | 1.4% |
 | rcc A1->Y negative_unate rise_transition | 20.0% | 9.1% |
-| rcc A2->Y negative_unate cell_fall | 7.3% | 2.7% |
+| rcc A2->Y negative_unate cell_fall | 7.3% | 2.8% |
 | rcc A2->Y negative_unate cell_rise | 18.5% | 12.6% |
-| rcc A2->Y negative_unate fall_transition | 15.5% | 1.0% |
+| rcc A2->Y negative_unate fall_transition | 16.8% | 0.9% |
 | rcc A2->Y negative_unate rise_transition | 22.5% | 12.1% |
-| rcc B1->Y negative_unate cell_fall | 9.4% | 1.1% |
+| rcc B1->Y negative_unate cell_fall | 8.8% | 1.1% |
 | rcc B1->Y negative_unate cell_rise | 20.0% | 13.1% |
-| rcc B1->Y negative_unate fall_transition | 7.3% | 1.3% |
-| rcc B1->Y negative_unate rise_transition | 22.6% | 12.1% |
+| rcc B1->Y negative_unate fall_transition | 7.3% | 1.1% |
+| rcc B1->Y negative_unate rise_transition | 22.6% | 12.2% |
 
 ## Kit median per arc table (§9.1)
 
@@ -78,17 +86,17 @@ Limit: 10% for c, cc and rcc, 25% for plain (obtrace specification, §9.1).
 | arc | table | median | limit | verdict |
 |---|---|---|---|---|
 | A1->Y negative_unate | cell_rise | 7.01% | 25% | met |
-| A1->Y negative_unate | cell_fall | 6.39% | 25% | met |
-| A1->Y negative_unate | rise_transition | 7.46% | 25% | met |
+| A1->Y negative_unate | cell_fall | 6.38% | 25% | met |
+| A1->Y negative_unate | rise_transition | 7.43% | 25% | met |
 | A1->Y negative_unate | fall_transition | 5.06% | 25% | met |
 | A2->Y negative_unate | cell_rise | 5.43% | 25% | met |
-| A2->Y negative_unate | cell_fall | 9.13% | 25% | met |
+| A2->Y negative_unate | cell_fall | 9.14% | 25% | met |
 | A2->Y negative_unate | rise_transition | 6.43% | 25% | met |
 | A2->Y negative_unate | fall_transition | 5.75% | 25% | met |
 | B1->Y negative_unate | cell_rise | 4.86% | 25% | met |
 | B1->Y negative_unate | cell_fall | 8.52% | 25% | met |
 | B1->Y negative_unate | rise_transition | 6.37% | 25% | met |
-| B1->Y negative_unate | fall_transition | 7.02% | 25% | met |
+| B1->Y negative_unate | fall_transition | 7.00% | 25% | met |
 
 Histogram of the pooled errors: `tt/report/hist_plain.png` in the build folder.
 
@@ -99,15 +107,15 @@ Histogram of the pooled errors: `tt/report/hist_plain.png` in the build folder.
 | A1->Y negative_unate | cell_rise | 6.74% | 10% | met |
 | A1->Y negative_unate | cell_fall | 5.82% | 10% | met |
 | A1->Y negative_unate | rise_transition | 10.36% | 10% | MISSED |
-| A1->Y negative_unate | fall_transition | 5.63% | 10% | met |
+| A1->Y negative_unate | fall_transition | 5.77% | 10% | met |
 | A2->Y negative_unate | cell_rise | 7.60% | 10% | met |
-| A2->Y negative_unate | cell_fall | 1.93% | 10% | met |
+| A2->Y negative_unate | cell_fall | 1.89% | 10% | met |
 | A2->Y negative_unate | rise_transition | 8.32% | 10% | met |
-| A2->Y negative_unate | fall_transition | 5.56% | 10% | met |
-| B1->Y negative_unate | cell_rise | 7.81% | 10% | met |
-| B1->Y negative_unate | cell_fall | 2.40% | 10% | met |
-| B1->Y negative_unate | rise_transition | 8.38% | 10% | met |
-| B1->Y negative_unate | fall_transition | 2.13% | 10% | met |
+| A2->Y negative_unate | fall_transition | 6.33% | 10% | met |
+| B1->Y negative_unate | cell_rise | 7.82% | 10% | met |
+| B1->Y negative_unate | cell_fall | 2.23% | 10% | met |
+| B1->Y negative_unate | rise_transition | 8.46% | 10% | met |
+| B1->Y negative_unate | fall_transition | 2.08% | 10% | met |
 
 Histogram of the pooled errors: `tt/report/hist_c.png` in the build folder.
 
@@ -117,16 +125,16 @@ Histogram of the pooled errors: `tt/report/hist_c.png` in the build folder.
 |---|---|---|---|---|
 | A1->Y negative_unate | cell_rise | 6.84% | 10% | met |
 | A1->Y negative_unate | cell_fall | 6.02% | 10% | met |
-| A1->Y negative_unate | rise_transition | 10.18% | 10% | MISSED |
-| A1->Y negative_unate | fall_transition | 4.38% | 10% | met |
+| A1->Y negative_unate | rise_transition | 10.23% | 10% | MISSED |
+| A1->Y negative_unate | fall_transition | 4.70% | 10% | met |
 | A2->Y negative_unate | cell_rise | 7.14% | 10% | met |
 | A2->Y negative_unate | cell_fall | 1.75% | 10% | met |
-| A2->Y negative_unate | rise_transition | 8.06% | 10% | met |
-| A2->Y negative_unate | fall_transition | 4.85% | 10% | met |
+| A2->Y negative_unate | rise_transition | 8.23% | 10% | met |
+| A2->Y negative_unate | fall_transition | 5.77% | 10% | met |
 | B1->Y negative_unate | cell_rise | 8.58% | 10% | met |
-| B1->Y negative_unate | cell_fall | 1.82% | 10% | met |
-| B1->Y negative_unate | rise_transition | 8.28% | 10% | met |
-| B1->Y negative_unate | fall_transition | 2.00% | 10% | met |
+| B1->Y negative_unate | cell_fall | 1.61% | 10% | met |
+| B1->Y negative_unate | rise_transition | 8.29% | 10% | met |
+| B1->Y negative_unate | fall_transition | 1.69% | 10% | met |
 
 Histogram of the pooled errors: `tt/report/hist_cc.png` in the build folder.
 
@@ -134,17 +142,17 @@ Histogram of the pooled errors: `tt/report/hist_cc.png` in the build folder.
 
 | arc | table | median | limit | verdict |
 |---|---|---|---|---|
-| A1->Y negative_unate | cell_rise | 14.82% | 10% | MISSED |
-| A1->Y negative_unate | cell_fall | 13.06% | 10% | MISSED |
+| A1->Y negative_unate | cell_rise | 14.71% | 10% | MISSED |
+| A1->Y negative_unate | cell_fall | 13.04% | 10% | MISSED |
 | A1->Y negative_unate | rise_transition | 19.96% | 10% | MISSED |
-| A1->Y negative_unate | fall_transition | 14.84% | 10% | MISSED |
-| A2->Y negative_unate | cell_rise | 18.54% | 10% | MISSED |
+| A1->Y negative_unate | fall_transition | 15.44% | 10% | MISSED |
+| A2->Y negative_unate | cell_rise | 18.50% | 10% | MISSED |
 | A2->Y negative_unate | cell_fall | 7.32% | 10% | met |
 | A2->Y negative_unate | rise_transition | 22.53% | 10% | MISSED |
-| A2->Y negative_unate | fall_transition | 15.53% | 10% | MISSED |
-| B1->Y negative_unate | cell_rise | 20.03% | 10% | MISSED |
-| B1->Y negative_unate | cell_fall | 9.42% | 10% | met |
-| B1->Y negative_unate | rise_transition | 22.60% | 10% | MISSED |
+| A2->Y negative_unate | fall_transition | 16.76% | 10% | MISSED |
+| B1->Y negative_unate | cell_rise | 20.02% | 10% | MISSED |
+| B1->Y negative_unate | cell_fall | 8.82% | 10% | met |
+| B1->Y negative_unate | rise_transition | 22.64% | 10% | MISSED |
 | B1->Y negative_unate | fall_transition | 7.25% | 10% | met |
 
 Histogram of the pooled errors: `tt/report/hist_rcc.png` in the build folder.
@@ -153,57 +161,57 @@ Histogram of the pooled errors: `tt/report/hist_rcc.png` in the build folder.
 
 | view | gate | checks | missed | worst error / limit |
 |---|---|---|---|---|
-| plain | §10.1 | 36 | 5 | 2.55 |
-| plain | §10.2 | 54 | 0 | 0.31 |
+| plain | §10.1 | 36 | 5 | 3.17 |
+| plain | §10.2 | 54 | 0 | 0.33 |
 | plain | §9.1 | 12 | 0 | 0.37 |
 | plain | §9.2 | 120 | 25 | 5.53 |
 | plain | §9.3 | 4 | 0 | 0.28 |
 | c | §10.1 | 36 | 2 | 1.91 |
-| c | §10.2 | 54 | 0 | 0.27 |
+| c | §10.2 | 54 | 0 | 0.33 |
 | c | §9.1 | 12 | 1 | 1.04 |
-| c | §9.2 | 120 | 27 | 5.05 |
+| c | §9.2 | 120 | 28 | 5.09 |
 | c | §9.3 | 2 | 0 | 0.30 |
 | cc | §10.1 | 36 | 4 | 2.52 |
-| cc | §10.2 | 54 | 0 | 0.26 |
+| cc | §10.2 | 54 | 0 | 0.39 |
 | cc | §9.1 | 12 | 1 | 1.02 |
-| cc | §9.2 | 120 | 26 | 5.03 |
+| cc | §9.2 | 120 | 27 | 5.03 |
 | cc | §9.3 | 2 | 0 | 0.31 |
 | rcc | §10.1 | 36 | 3 | 2.45 |
 | rcc | §10.2 | 54 | 0 | 0.31 |
 | rcc | §9.1 | 12 | 9 | 2.26 |
-| rcc | §9.2 | 120 | 27 | 4.92 |
+| rcc | §9.2 | 120 | 27 | 4.87 |
 
 ## Left out of the written libraries (§9.5)
 
-- view plain: output_current vectors of arc A1->Y negative_unate: §9.2 error 0.05543 against 0.01287 (plain A1->Y negative_unate fall under ccs_ceff at slew 1.075 ns, RC 500 ohm with 0.003015+0.007035 pF (slew interval 5, load interval 3): delay)
-- view plain: output_current vectors of arc A2->Y negative_unate: §9.2 error 0.0492 against 0.01238 (plain A2->Y negative_unate fall under ccs_ceff at slew 1.075 ns, RC 500 ohm with 0.003015+0.007035 pF (slew interval 5, load interval 3): delay)
-- view plain: output_current vectors of arc B1->Y negative_unate: §9.2 error 0.04913 against 0.008888 (plain B1->Y negative_unate fall under ccs_ceff at slew 1.075 ns, RC 500 ohm with 0.003015+0.007035 pF (slew interval 5, load interval 3): delay)
+- view plain: output_current vectors of arc A1->Y negative_unate: §9.2 error 0.05565 against 0.01287 (plain A1->Y negative_unate fall under ccs_ceff at slew 1.075 ns, RC 500 ohm with 0.003015+0.007035 pF (slew interval 5, load interval 3): delay)
+- view plain: output_current vectors of arc A2->Y negative_unate: §9.2 error 0.04924 against 0.01238 (plain A2->Y negative_unate fall under ccs_ceff at slew 1.075 ns, RC 500 ohm with 0.003015+0.007035 pF (slew interval 5, load interval 3): delay)
+- view plain: output_current vectors of arc B1->Y negative_unate: §9.2 error 0.04918 against 0.008888 (plain B1->Y negative_unate fall under ccs_ceff at slew 1.075 ns, RC 500 ohm with 0.003015+0.007035 pF (slew interval 5, load interval 3): delay)
 - view plain: receiver A1 rise: §10.1 error 0.002335 against 0.002 (plain pin A1 rise, source slew 0.2823 ns through 10000 ohm: delay)
 - view plain: receiver A2 rise: §10.1 error 0.003949 against 0.002 (plain pin A2 rise, source slew 0.2823 ns through 10000 ohm: delay)
-- view plain: receiver B1 rise: §10.1 error 0.005101 against 0.002 (plain pin B1 rise, source slew 0.2823 ns through 10000 ohm: delay)
-- view plain: state B1->Y negative_unate when !A1&A2: left out for size (§6.3): the file with it was 75933 bytes against the bound of 50000
-- view plain: state B1->Y negative_unate when !A1&!A2: left out for size (§6.3): the file with it was 62031 bytes against the bound of 50000
+- view plain: receiver B1 rise: §10.1 error 0.006339 against 0.002 (plain pin B1 rise, source slew 0.01 ns through 10000 ohm: slew)
+- view plain: state B1->Y negative_unate when !A1&A2: left out for size (§6.3): the file with it was 76281 bytes against the bound of 50000
+- view plain: state B1->Y negative_unate when !A1&!A2: left out for size (§6.3): the file with it was 62282 bytes against the bound of 50000
 - view c: arc A1->Y negative_unate: §9.1 error 0.1036 against 0.1 (c A1->Y negative_unate rise_transition)
-- view c: output_current vectors of arc A2->Y negative_unate: §9.2 error 0.04728 against 0.01351 (c A2->Y negative_unate fall under ccs_ceff at slew 1.075 ns, RC 500 ohm with 0.003015+0.007035 pF (slew interval 5, load interval 3): delay)
-- view c: output_current vectors of arc B1->Y negative_unate: §9.2 error 0.04797 against 0.009498 (c B1->Y negative_unate fall under ccs_ceff at slew 1.075 ns, RC 500 ohm with 0.003015+0.007035 pF (slew interval 5, load interval 3): delay)
+- view c: output_current vectors of arc A2->Y negative_unate: §9.2 error 0.04722 against 0.01351 (c A2->Y negative_unate fall under ccs_ceff at slew 1.075 ns, RC 500 ohm with 0.003015+0.007035 pF (slew interval 5, load interval 3): delay)
+- view c: output_current vectors of arc B1->Y negative_unate: §9.2 error 0.04831 against 0.009498 (c B1->Y negative_unate fall under ccs_ceff at slew 1.075 ns, RC 500 ohm with 0.003015+0.007035 pF (slew interval 5, load interval 3): delay)
 - view c: receiver A2 rise: §10.1 error 0.003812 against 0.002 (c pin A2 rise, source slew 0.2823 ns through 10000 ohm: delay)
 - view c: receiver B1 rise: §10.1 error 0.003716 against 0.002 (c pin B1 rise, source slew 0.2823 ns through 10000 ohm: delay)
-- view c: state B1->Y negative_unate when !A1&A2: left out for size (§6.3): the file with it was 76068 bytes against the bound of 50000
-- view c: state B1->Y negative_unate when !A1&!A2: left out for size (§6.3): the file with it was 62146 bytes against the bound of 50000
-- view cc: arc A1->Y negative_unate: §9.1 error 0.1018 against 0.1 (cc A1->Y negative_unate rise_transition)
+- view c: state B1->Y negative_unate when !A1&A2: left out for size (§6.3): the file with it was 76339 bytes against the bound of 50000
+- view c: state B1->Y negative_unate when !A1&!A2: left out for size (§6.3): the file with it was 62377 bytes against the bound of 50000
+- view cc: arc A1->Y negative_unate: §9.1 error 0.1023 against 0.1 (cc A1->Y negative_unate rise_transition)
 - view cc: output_current vectors of arc A2->Y negative_unate: §9.2 error 0.04737 against 0.01344 (cc A2->Y negative_unate fall under ccs_ceff at slew 1.075 ns, RC 500 ohm with 0.003015+0.007035 pF (slew interval 5, load interval 3): delay)
-- view cc: output_current vectors of arc B1->Y negative_unate: §9.2 error 0.04794 against 0.00953 (cc B1->Y negative_unate fall under ccs_ceff at slew 1.075 ns, RC 500 ohm with 0.003015+0.007035 pF (slew interval 5, load interval 3): delay)
+- view cc: output_current vectors of arc B1->Y negative_unate: §9.2 error 0.04797 against 0.00953 (cc B1->Y negative_unate fall under ccs_ceff at slew 1.075 ns, RC 500 ohm with 0.003015+0.007035 pF (slew interval 5, load interval 3): delay)
 - view cc: receiver A2 rise: §10.1 error 0.003803 against 0.002 (cc pin A2 rise, source slew 0.2823 ns through 10000 ohm: delay)
 - view cc: receiver B1 rise: §10.1 error 0.005036 against 0.002 (cc pin B1 rise, source slew 0.2823 ns through 10000 ohm: delay)
-- view cc: state B1->Y negative_unate when !A1&A2: left out for size (§6.3): the file with it was 75996 bytes against the bound of 50000
-- view cc: state B1->Y negative_unate when !A1&!A2: left out for size (§6.3): the file with it was 62068 bytes against the bound of 50000
+- view cc: state B1->Y negative_unate when !A1&A2: left out for size (§6.3): the file with it was 76221 bytes against the bound of 50000
+- view cc: state B1->Y negative_unate when !A1&!A2: left out for size (§6.3): the file with it was 62258 bytes against the bound of 50000
 - view rcc: arc A1->Y negative_unate: §9.1 error 0.1996 against 0.1 (rcc A1->Y negative_unate rise_transition)
 - view rcc: arc A2->Y negative_unate: §9.1 error 0.2253 against 0.1 (rcc A2->Y negative_unate rise_transition)
-- view rcc: arc B1->Y negative_unate: §9.1 error 0.226 against 0.1 (rcc B1->Y negative_unate rise_transition)
+- view rcc: arc B1->Y negative_unate: §9.1 error 0.2264 against 0.1 (rcc B1->Y negative_unate rise_transition)
 - view rcc: receiver A2 rise: §10.1 error 0.003727 against 0.002 (rcc pin A2 rise, source slew 0.2823 ns through 10000 ohm: delay)
 - view rcc: receiver B1 rise: §10.1 error 0.004897 against 0.002 (rcc pin B1 rise, source slew 0.2823 ns through 10000 ohm: delay)
-- view rcc: state B1->Y negative_unate when !A1&A2: left out for size (§6.3): the file with it was 76072 bytes against the bound of 50000
-- view rcc: state B1->Y negative_unate when !A1&!A2: left out for size (§6.3): the file with it was 62148 bytes against the bound of 50000
+- view rcc: state B1->Y negative_unate when !A1&A2: left out for size (§6.3): the file with it was 76299 bytes against the bound of 50000
+- view rcc: state B1->Y negative_unate when !A1&!A2: left out for size (§6.3): the file with it was 62313 bytes against the bound of 50000
 
 ## The paths (§9.3)
 
@@ -216,11 +224,11 @@ u1 (a21oi_1) takes port in on one input and drives line A of the pair into input
 | spine_a2 | plain | rise | 0.3101 | 0.3187 | +2.79% | 10% |
 | spine_a2 | plain | fall | 0.4540 | 0.4537 | -0.06% | 10% |
 | spine | c | - | not timed: A1->Y negative_unate left out | | | |
-| spine_a2 | c | rise | 0.3405 | 0.3506 | +2.98% | 10% |
-| spine_a2 | c | fall | 0.4989 | 0.4987 | -0.04% | 10% |
+| spine_a2 | c | rise | 0.3405 | 0.3507 | +3.01% | 10% |
+| spine_a2 | c | fall | 0.4989 | 0.4986 | -0.07% | 10% |
 | spine | cc | - | not timed: A1->Y negative_unate left out | | | |
-| spine_a2 | cc | rise | 0.3416 | 0.3522 | +3.11% | 10% |
-| spine_a2 | cc | fall | 0.4987 | 0.4996 | +0.19% | 10% |
+| spine_a2 | cc | rise | 0.3416 | 0.3523 | +3.13% | 10% |
+| spine_a2 | cc | fall | 0.4987 | 0.4995 | +0.16% | 10% |
 | spine | rcc | - | not timed: A1->Y negative_unate, B1->Y negative_unate left out | | | |
 | spine_a2 | rcc | - | not timed: A2->Y negative_unate, B1->Y negative_unate left out | | | |
 

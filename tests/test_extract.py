@@ -7,6 +7,7 @@ from __future__ import annotations
 import json
 import os
 import struct
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -259,7 +260,9 @@ def test_filter_settings_recorded(build):
     for view in views.extracted_views() + ["plain"]:
         record = results[view].filter.read_text()
         header = "\n".join(ln for ln in results[view].netlist.read_text().splitlines() if ln.startswith("*"))
-        for root in ("/opt", "/work", "/tmp", "/root", str(folder), os.environ.get("PDK_ROOT", "/opt")):
+        roots = (str(spec.REPO.parent), tempfile.gettempdir(), str(Path.home()), str(folder),
+                 os.environ["PDK_ROOT"])
+        for root in roots:
             assert root not in record and root not in header, (view, root)
 
 

@@ -536,7 +536,7 @@ def test_interp2_reproduces_a_bilinear_function(x, y):
     assert core.interp2(I1, I2, table, x, y) == pytest.approx(_bilinear_f(x, y), rel=1e-12)
 
 
-# hand-computed: index_1 [0, 1, 3], index_2 [0, 2, 4, 5], values below
+# a table whose values are worked out below: index_1 [0, 1, 3], index_2 [0, 2, 4, 5]
 H1, H2 = [0.0, 1.0, 3.0], [0.0, 2.0, 4.0, 5.0]
 HV = [[1.0, 2.0, 4.0, 7.0],
       [3.0, 5.0, 9.0, 8.0],

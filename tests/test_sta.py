@@ -2,7 +2,7 @@
 
 Tests marked tools run OpenSTA (sta 3.1.0). Until the project's own Liberty and SPEF writers
 exist they time the kit's tt Liberty (no CCS groups: ccs_ceff gives its NLDM results) with the
-hand-written SPEF in tests/cases/sta.
+SPEF written for these tests in tests/cases/sta.
 """
 from __future__ import annotations
 

@@ -1,11 +1,11 @@
-// Hand-written test input for obtrace's SPEF reader (tests/test_spef.py): two nets, one coupling
+// A test input for obtrace's SPEF reader, written for it (tests/test_spef.py): two nets, one coupling
 // capacitor listed in both, a name map, a port and instance pins, R in KOHM. Values are chosen so
 // the SI figures are easy to check: net n1 ground 1.5 + 2.5 fF, coupling 0.75 fF, R 0.1 + 0.2 kohm.
 *SPEF "IEEE 1481-1999"
 *DESIGN "small"
 *DATE "Thu Dec 17 00:00:00 2026"
 *VENDOR "obtrace tests"
-*PROGRAM "hand written"
+*PROGRAM "obtrace test input"
 *VERSION "1"
 *DESIGN_FLOW "PIN_CAP NONE" "NAME_SCOPE LOCAL"
 *DIVIDER /

@@ -97,7 +97,7 @@ notes (the project's measured facts) hold what was known before; this file adds 
   - TMPDIR of 6 characters: COLUMNS=40 3 of 3 stalled, COLUMNS=60 0 of 3, TERM=xterm with
     COLUMNS=40 0 of 3.
   - A relative TMPDIR (`t`, inside the run folder): 0 of 3; abc's files stay in the run folder.
-  The project's runner used to give Yosys TMPDIR=<check folder>/tmp: under pytest's temporary
+  The project's runner used to give Yosys a TMPDIR inside the check's own folder: under pytest's temporary
   folders that path is over 36 characters, which is why the checks stalled inside the suite and
   not in probe runs from short folders. obtrace.tools.run now gives every tool TMPDIR=tmp
   (relative), TERM=dumb, COLUMNS=4096 and INPUTRC=/dev/null. In a copy of the project whose

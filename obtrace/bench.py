@@ -109,7 +109,8 @@ def main(corner: str | None = None) -> int:
     rows = accuracy.differences(accuracy.pairs(corner, list(settings()["spine"]["views"])))
     worst = {k: {**r, "value": float(r["value"]), "reference": float(r["reference"])}
              for k, r in accuracy.worst_by_kind(rows).items()}
-    out = {"date": time.strftime("%Y-%m-%d %H:%M:%S UTC", time.gmtime()), "cores": os.cpu_count(),
+    out = {"date": time.strftime("%Y-%m-%d %H:%M:%S UTC", time.gmtime()), "commit": spec.commit(),
+           "cores": os.cpu_count(),
            "jobs": jobs(), "model_load_seconds": {m: round(v, 2) for m, v in loads.items()},
            "runs": [spine, ours],
            "cpu_ratio": round(ours["ngspice_cpu_seconds"] / spine["ngspice_cpu_seconds"], 4),

@@ -141,7 +141,8 @@ def run_spine(corner: str | None = None, views: list[str] | None = None) -> dict
     t_start = time.monotonic()
     stats_before, runs_before = STATS.copy(), len(tools.RUNS)
     results_path(corner).unlink(missing_ok=True)     # a run that stops leaves no old results
-    out: dict = {"cell": cell, "corner": corner, "views": {}, "started": time.strftime("%Y-%m-%d %H:%M:%S")}
+    out: dict = {"cell": cell, "corner": corner, "views": {}, "started": time.strftime("%Y-%m-%d %H:%M:%S"),
+                 "commit": spec.commit()}
 
     say(f"extracting {cell} ({corner})")
     netlists = extract_cell(cell, corner)

@@ -5,7 +5,6 @@ Histograms of the kit-median errors go to the build folder as PNG, never into th
 from __future__ import annotations
 
 import json
-import subprocess
 from collections import defaultdict
 from pathlib import Path
 
@@ -16,17 +15,6 @@ from .gates import kit_median
 from .gates.core import kit_median_limit
 from .liberty.reader import read_cell
 from .settings import settings
-
-
-def _commit() -> str:
-    try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=spec.REPO, text=True,
-                              capture_output=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=spec.REPO,
-                               text=True, capture_output=True, check=True).stdout.strip()
-        return head + (" with uncommitted changes" if dirty else "")
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown (not a git checkout)"
 
 
 def _errors(lib: Path, cell: str, view: str, corner: str) -> list[float]:
@@ -70,7 +58,8 @@ def write_report(corner: str | None = None, out: Path | None = None) -> Path:
     r = json.loads(res_path.read_text())
     cell = r["cell"]
     L = [f"# The spine: {cell}, corner {corner}", "",
-         f"Made by `make` (python -m obtrace spine, then python -m obtrace report) at commit {_commit()}; "
+         f"Made by `make` (python -m obtrace spine, then python -m obtrace report) at commit "
+         f"{r.get('commit', 'unknown (not recorded by the run)')}; "
          f"run started {r['started']} UTC. Figures are this run's own; nothing here is copied from a "
          "shipped library (the kit's Liberty is the reference of §9.1 only).", ""]
     st = r["stats"]
@@ -97,8 +86,8 @@ def write_report(corner: str | None = None, out: Path | None = None) -> Path:
     if bench.is_file():
         b = json.loads(bench.read_text())
         loads = ", ".join(f"`{m}` {v:.1f} s" for m, v in b["model_load_seconds"].items())
-        L += [f"### Benchmark (`make bench`, {b['date']}, {b['jobs']} parallel processes on "
-              f"{b['cores']} cores)", "",
+        L += [f"### Benchmark (`make bench` at commit {b.get('commit', 'unknown')}, {b['date']}, "
+              f"{b['jobs']} parallel processes on {b['cores']} cores)", "",
               "The main job of the spine run from nothing twice in one `make bench` run, with the "
               "spine's scheme of d271ea7 and with this job's scheme. Model load: " + loads + ".", "",
               "| scheme | ngspice processes | ngspice CPU (s) | ngspice wall (s) | model-load share "

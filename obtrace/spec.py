@@ -6,6 +6,7 @@ points). Code reads every limit from here and never restates one.
 from __future__ import annotations
 
 import os
+import subprocess
 import tomllib
 from functools import lru_cache
 from pathlib import Path
@@ -48,3 +49,22 @@ def corner_dir(corner_name: str) -> Path:
 
 def view_dir(corner_name: str, view: str) -> Path:
     return corner_dir(corner_name) / view
+
+
+# Files the main job itself writes into the repository: a run that rewrote them is still a run of
+# the commit it started from.
+OUTPUTS = ("reports/", "samples/")
+
+
+def commit() -> str:
+    """The repository's commit, with " with uncommitted changes" where tracked files other than
+    the main job's own outputs (OUTPUTS) differ from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=REPO, text=True,
+                              capture_output=True, check=True).stdout.strip()
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=REPO,
+                                text=True, capture_output=True, check=True).stdout.splitlines()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown (not a git checkout)"
+    dirty = [line[3:] for line in status if not line[3:].startswith(OUTPUTS)]
+    return head + (" with uncommitted changes" if dirty else "")

@@ -109,12 +109,14 @@ notes (the project's measured facts) hold what was known before; this file adds 
 ## Tool run bounds
 Every tool run goes through obtrace.tools.run with a bound in seconds from project.toml
 [runner.bounds]; a run past it is killed with its process group and fails by name (tool, step,
-folder, log tail). Each bound is ten times or more the longest run of that tool measured on
+folder, log tail). Each bound is seven times or more the longest run of that tool measured on
 2026-12-17 on 8 cores:
-- ngspice, in `make` from a clean build folder (OBTRACE_JOBS=6): the longest deck took 98 s
-  (rcc view with libs.tech/ngspice/sky130.lib.spice, 169 transients); the longest one-transient
-  direct deck 15 s. Bound: 300 s plus 10 s per analysis the deck runs (a count read from the
-  deck), so 1,990 s for a 169-point deck and 310 s for a direct deck.
+- ngspice: its bound is 300 s plus 2 s per analysis the deck runs (a count read from the deck).
+  In `make` on a fresh clone at 0fb8a23 (8 processes, 2026-12-17) the longest deck, 1,170 points
+  of the rcc view with their ramp runs (1,310 analyses), took 98 s against a bound of 2,920 s;
+  in the same `make bench` run the spine's scheme took at most 89 s for a 169-point deck (bound
+  638 s). On the spine's own first run (d271ea7, 6 processes) the longest 169-point deck took
+  98 s.
 - magic, netgen, sta, yosys, in the main job run by `make test` (the spine fixture, decks
   reused): longest Magic run 3.2 s (extraction of a21oi_1, cc view), netgen 0.04 s, OpenSTA
   0.11 s over 136 runs, Yosys 0.3 s. Bounds 120, 120, 300 and 60 s.

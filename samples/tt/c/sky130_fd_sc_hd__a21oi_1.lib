@@ -45,9 +45,9 @@ library ("obtrace_c_tt__sky130_fd_sc_hd__a21oi_1") {
     /* filtering (obtrace specification, 4.2): view c: Magic 8.3.629 extraction style ngspice(); ext2spice cthresh 0 fF rthresh 0 ohm; decoupled: each coupling capacitor between nets a and b written as a ground capacitor of the same value on a and one on b */
     /* models: libs.tech/combined/sky130.lib.spice section tt */
     /* left out (obtrace specification, 9.1): arc A1->Y negative_unate, error 0.1036 against 0.1 */
-    /* left out (obtrace specification, 9.2): output_current vectors of arc A2->Y negative_unate, error 0.04728 against 0.01351 */
-    /* left out (obtrace specification, 9.2): output_current vectors of arc B1->Y negative_unate, error 0.04797 against 0.009498 */
-    /* left out (obtrace specification, 10.1): receiver A2 rise, error 0.003812 against 0.002 */
+    /* left out (obtrace specification, 9.2): output_current vectors of arc A2->Y negative_unate, error 0.04719 against 0.01351 */
+    /* left out (obtrace specification, 9.2): output_current vectors of arc B1->Y negative_unate, error 0.04795 against 0.009499 */
+    /* left out (obtrace specification, 10.1): receiver A2 rise, error 0.003813 against 0.002 */
     /* left out (obtrace specification, 10.1): receiver B1 rise, error 0.003716 against 0.002 */
     /* left out for size (obtrace specification, 6.3): state B1->Y negative_unate when !A1&A2 */
     /* left out for size (obtrace specification, 6.3): state B1->Y negative_unate when !A1&!A2 */
@@ -74,63 +74,63 @@ library ("obtrace_c_tt__sky130_fd_sc_hd__a21oi_1") {
     }
     pin ("A1") {
       direction : input;
-      capacitance : 0.00236318;
+      capacitance : 0.00236304;
       rise_capacitance : 0.00244613;
-      fall_capacitance : 0.00228023;
+      fall_capacitance : 0.00227995;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       receiver_capacitance () {
         receiver_capacitance1_rise ("rcv_7_c16cb1da") {
           index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          values ("0.00232624,0.00232545,0.00234856,0.00238886,0.00245254,0.00253706,0.0026354");
+          values ("0.00232602,0.00232512,0.00234856,0.00238887,0.00245257,0.00253711,0.00263524");
         }
         receiver_capacitance1_fall ("rcv_7_c16cb1da") {
           index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          values ("0.00212916,0.00213191,0.0021413,0.00215137,0.00215703,0.00216397,0.00217748");
+          values ("0.00213201,0.00213224,0.00214104,0.00215107,0.00215702,0.00216397,0.00217748");
         }
         receiver_capacitance2_rise ("rcv_7_c16cb1da") {
           index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          values ("0.0020825,0.00207903,0.00213794,0.0023072,0.0028467,0.00281771,0.0027271");
+          values ("0.00207591,0.0020788,0.00213794,0.00230719,0.00284684,0.00281766,0.00272706");
         }
         receiver_capacitance2_fall ("rcv_7_c16cb1da") {
           index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          values ("0.00230863,0.00231872,0.00234274,0.00238568,0.00253156,0.00293314,0.00323019");
+          values ("0.00230118,0.00231816,0.00234324,0.00238617,0.00253154,0.00293294,0.00323048");
         }
       }
     }
     pin ("A2") {
       direction : input;
-      capacitance : 0.00222943;
-      rise_capacitance : 0.00231552;
-      fall_capacitance : 0.00214334;
+      capacitance : 0.00222923;
+      rise_capacitance : 0.00231551;
+      fall_capacitance : 0.00214295;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       receiver_capacitance () {
         receiver_capacitance1_fall ("rcv_7_c16cb1da") {
           index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          values ("0.00201617,0.00202927,0.00203489,0.00203818,0.00203977,0.00204746,0.00206125");
+          values ("0.00201891,0.0020296,0.00203464,0.00203789,0.00203976,0.00204747,0.00206133");
         }
         receiver_capacitance2_fall ("rcv_7_c16cb1da") {
           index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          values ("0.00218833,0.00218714,0.00221251,0.00226366,0.00235885,0.00258849,0.00288862");
+          values ("0.00218103,0.00218662,0.00221294,0.00226405,0.00235885,0.00258859,0.00288894");
         }
       }
     }
     pin ("B1") {
       direction : input;
-      capacitance : 0.00233767;
+      capacitance : 0.00233758;
       rise_capacitance : 0.00245038;
-      fall_capacitance : 0.00222496;
+      fall_capacitance : 0.00222478;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       receiver_capacitance () {
         receiver_capacitance1_fall ("rcv_7_c16cb1da") {
           index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          values ("0.00204102,0.00205935,0.00205309,0.00207253,0.00208595,0.00209595,0.00210288");
+          values ("0.00204493,0.00205962,0.00205306,0.00207251,0.00208595,0.00209594,0.00210287");
         }
         receiver_capacitance2_fall ("rcv_7_c16cb1da") {
           index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          values ("0.00211396,0.00210461,0.00216092,0.00227822,0.00256512,0.00314337,0.00322467");
+          values ("0.00210796,0.00210413,0.002161,0.00227824,0.0025651,0.00314355,0.00322465");
         }
       }
     }
@@ -149,45 +149,45 @@ library ("obtrace_c_tt__sky130_fd_sc_hd__a21oi_1") {
           index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
           index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
           values ("0.0940857,0.104298,0.127489,0.180193,0.300535,0.576533,1.21087", \
-                "0.0991812,0.109478,0.132826,0.185748,0.3063,0.582447,1.21685", \
-                "0.112229,0.122552,0.14601,0.19916,0.32004,0.596369,1.23097", \
-                "0.14138,0.151656,0.174972,0.228108,0.349069,0.625887,1.26054", \
-                "0.200356,0.21217,0.237535,0.290685,0.41143,0.68849,1.32351", \
-                "0.305363,0.321867,0.356317,0.424923,0.557841,0.829764,1.4656", \
-                "0.46899,0.49525,0.5512,0.653772,0.836572,1.15423,1.7912");
+                "0.0991812,0.109478,0.132826,0.185748,0.3063,0.582441,1.21685", \
+                "0.112215,0.122518,0.145929,0.199037,0.319876,0.59628,1.23086", \
+                "0.141377,0.151618,0.174932,0.227986,0.348961,0.625663,1.26054", \
+                "0.200351,0.21215,0.237543,0.290689,0.411427,0.68846,1.32351", \
+                "0.305333,0.321841,0.356304,0.424911,0.557898,0.829734,1.46548", \
+                "0.468962,0.495219,0.551148,0.65372,0.836539,1.15432,1.79119");
         }
         cell_fall ("del_7x7_ae16d7c4") {
           index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
           index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
-          values ("0.0337842,0.0380464,0.0471858,0.067034,0.11079,0.209388,0.434495", \
-                "0.0381002,0.0423461,0.0515051,0.0713453,0.115099,0.213674,0.438797", \
-                "0.0474397,0.0514916,0.0607346,0.0803886,0.124197,0.222841,0.447958", \
-                "0.0647045,0.069596,0.0803698,0.101242,0.14513,0.243795,0.469082", \
-                "0.088987,0.0958352,0.111099,0.13933,0.192327,0.292099,0.517433", \
-                "0.114089,0.125636,0.149111,0.193301,0.270376,0.398905,0.628362", \
-                "0.112651,0.131083,0.167921,0.239388,0.360246,0.556443,0.867565");
+          values ("0.0337842,0.0379791,0.0471217,0.0669657,0.110719,0.209306,0.434418", \
+                "0.0381002,0.0422892,0.0514292,0.0712782,0.115038,0.213631,0.438747", \
+                "0.0474096,0.0514916,0.0605386,0.0803876,0.124196,0.222822,0.447958", \
+                "0.064629,0.069594,0.079963,0.101017,0.144992,0.243788,0.469014", \
+                "0.088693,0.0958257,0.111096,0.13931,0.19233,0.292092,0.517414", \
+                "0.114082,0.125626,0.1491,0.193286,0.270361,0.398903,0.62834", \
+                "0.112605,0.130996,0.167851,0.239359,0.360015,0.556642,0.867062");
         }
         rise_transition ("del_7x7_ae16d7c4") {
           index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
           index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
-          values ("0.069526,0.0832317,0.114639,0.18659,0.351575,0.730505,1.60161", \
-                "0.069536,0.083235,0.114639,0.18659,0.351575,0.730493,1.6016", \
-                "0.0695594,0.083245,0.114698,0.186591,0.351575,0.730493,1.6016", \
-                "0.0692786,0.0826565,0.114489,0.186596,0.351695,0.730494,1.60161", \
-                "0.0822893,0.0944533,0.121904,0.188398,0.348926,0.730589,1.6016", \
-                "0.121708,0.135428,0.165442,0.227642,0.368139,0.725103,1.6016", \
-                "0.20458,0.222931,0.259145,0.335291,0.475745,0.788221,1.6016");
+          values ("0.069526,0.083229,0.114638,0.186589,0.351575,0.730496,1.6016", \
+                "0.069536,0.083235,0.114639,0.18659,0.351575,0.730492,1.6016", \
+                "0.069559,0.083253,0.114649,0.186596,0.351582,0.730497,1.6016", \
+                "0.070016,0.083533,0.11475,0.18662,0.351594,0.730503,1.60161", \
+                "0.083197,0.0951036,0.122938,0.188594,0.348795,0.730634,1.60162", \
+                "0.121853,0.135427,0.16572,0.227379,0.368614,0.725789,1.60173", \
+                "0.20467,0.223139,0.259208,0.335674,0.474211,0.789097,1.60213");
         }
         fall_transition ("del_7x7_ae16d7c4") {
           index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
           index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
-          values ("0.0270286,0.0317799,0.0425452,0.0671159,0.123599,0.253896,0.553977", \
-                "0.0268259,0.0316198,0.0425072,0.067086,0.123594,0.253895,0.553977", \
-                "0.027438,0.0315527,0.042058,0.066956,0.123584,0.253895,0.553978", \
-                "0.034763,0.0389156,0.0481832,0.0696516,0.123216,0.253895,0.553977", \
-                "0.0530879,0.058079,0.0692453,0.091146,0.137746,0.255376,0.551982", \
-                "0.0895275,0.0968207,0.111741,0.140475,0.194709,0.299425,0.561405", \
-                "0.154212,0.16539,0.189135,0.231717,0.305023,0.433021,0.6769");
+          values ("0.0270185,0.03177,0.0425452,0.0671159,0.123599,0.253896,0.553977", \
+                "0.0268259,0.0316198,0.0424662,0.067086,0.123594,0.253896,0.553977", \
+                "0.027438,0.031992,0.042517,0.066976,0.123592,0.253898,0.553982", \
+                "0.034768,0.039029,0.048535,0.070471,0.124417,0.253926,0.553989", \
+                "0.0530435,0.0581841,0.0690516,0.0915607,0.13915,0.25556,0.552524", \
+                "0.0895623,0.0968606,0.111796,0.140546,0.194856,0.299427,0.561819", \
+                "0.154347,0.165412,0.189236,0.231839,0.305196,0.433265,0.67746");
         }
       }
       timing () {
@@ -199,44 +199,44 @@ library ("obtrace_c_tt__sky130_fd_sc_hd__a21oi_1") {
           index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
           values ("0.0695777,0.0800757,0.103746,0.157049,0.277915,0.55425,1.18877", \
                 "0.0732252,0.0837452,0.10753,0.161145,0.282469,0.559206,1.19397", \
-                "0.0843106,0.0947246,0.118388,0.172025,0.293708,0.570999,1.20621", \
-                "0.113228,0.12338,0.146697,0.199916,0.321378,0.598971,1.23476", \
-                "0.175863,0.187918,0.215631,0.267886,0.38841,0.665395,1.30132", \
-                "0.274058,0.295863,0.33956,0.418243,0.555855,0.822316,1.45708", \
-                "0.43766,0.469197,0.52908,0.656659,0.865606,1.18976,1.82168");
+                "0.0842936,0.0947086,0.118372,0.17201,0.293693,0.570982,1.20619", \
+                "0.113206,0.123355,0.146663,0.199871,0.321332,0.598916,1.23472", \
+                "0.174682,0.187765,0.215798,0.267859,0.38832,0.665285,1.3012", \
+                "0.275779,0.296045,0.339294,0.418228,0.555829,0.82222,1.45667", \
+                "0.43758,0.469174,0.52904,0.656602,0.865557,1.18968,1.82138");
         }
         cell_fall ("del_7x7_ae16d7c4") {
           index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
           index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
-          values ("0.0149484,0.0171671,0.022149,0.0333508,0.0589064,0.117522,0.252336", \
-                "0.0197754,0.0220431,0.0270755,0.0383479,0.0639797,0.122651,0.257456", \
-                "0.0276322,0.0310586,0.0383796,0.0498312,0.0754536,0.134191,0.26903", \
-                "0.0364925,0.041993,0.0535327,0.073795,0.102049,0.160681,0.295509", \
-                "0.044788,0.0542279,0.0711197,0.099158,0.153379,0.222088,0.356742", \
-                "0.0386918,0.053597,0.0823367,0.132345,0.204213,0.335251,0.498842", \
-                "-0.00775116,0.0149988,0.0593079,0.136882,0.264808,0.448164,0.749419");
+          values ("0.0149484,0.0171671,0.0221594,0.0333352,0.0588897,0.117522,0.252323", \
+                "0.0197754,0.0220274,0.0270977,0.0383392,0.0639612,0.122634,0.257456", \
+                "0.0275336,0.0310586,0.0377916,0.0497836,0.0754446,0.134162,0.26901", \
+                "0.036334,0.041993,0.052774,0.071534,0.102045,0.160653,0.295469", \
+                "0.0431325,0.051925,0.071122,0.099162,0.15329,0.222211,0.35668", \
+                "0.0387403,0.0536306,0.0823556,0.132358,0.204226,0.335235,0.498779", \
+                "-0.00750269,0.0151473,0.0594624,0.13695,0.264881,0.448214,0.749318");
         }
         rise_transition ("del_7x7_ae16d7c4") {
           index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
           index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
-          values ("0.0693663,0.0831316,0.114608,0.186588,0.351574,0.730499,1.60161", \
-                "0.06928,0.0831263,0.114591,0.186586,0.351575,0.730497,1.6016", \
-                "0.0688156,0.082846,0.114589,0.186646,0.351575,0.730497,1.60161", \
-                "0.0707102,0.0830815,0.112576,0.186439,0.351666,0.730499,1.6016", \
-                "0.097866,0.109817,0.133571,0.191865,0.34609,0.730588,1.6016", \
-                "0.149479,0.165991,0.200047,0.259309,0.381281,0.721877,1.6016", \
-                "0.228961,0.25375,0.307922,0.399799,0.550692,0.82131,1.6016");
+          values ("0.0693628,0.0831316,0.114607,0.186587,0.351574,0.730499,1.60161", \
+                "0.06928,0.083082,0.114591,0.186586,0.351575,0.730497,1.6016", \
+                "0.068919,0.082861,0.114526,0.186587,0.351582,0.730504,1.6016", \
+                "0.071823,0.084384,0.114356,0.186471,0.351597,0.73051,1.60161", \
+                "0.0981505,0.110225,0.134444,0.191976,0.346247,0.730613,1.60163", \
+                "0.149572,0.166094,0.200167,0.25948,0.381512,0.722291,1.60173", \
+                "0.22913,0.25387,0.308175,0.400002,0.551202,0.821822,1.60201");
         }
         fall_transition ("del_7x7_ae16d7c4") {
           index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
           index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
-          values ("0.013078,0.0162156,0.0230653,0.0379813,0.0715439,0.14855,0.325678", \
-                "0.0140332,0.0167924,0.0231632,0.0379793,0.0715533,0.14855,0.325679", \
-                "0.021609,0.023507,0.027849,0.0392264,0.0705021,0.148552,0.325677", \
-                "0.0368194,0.039217,0.0450576,0.0547862,0.0779833,0.146372,0.32568", \
-                "0.063658,0.0672303,0.074546,0.0909497,0.116914,0.168095,0.321871", \
-                "0.111465,0.116572,0.128601,0.150069,0.193869,0.260494,0.376433", \
-                "0.19793,0.205982,0.22284,0.259345,0.321171,0.428737,0.595594");
+          values ("0.013078,0.0162156,0.0231925,0.0379786,0.0715439,0.148549,0.325678", \
+                "0.0140377,0.0167944,0.0231632,0.0379793,0.071544,0.14855,0.325678", \
+                "0.021609,0.023507,0.0275198,0.039956,0.071556,0.148556,0.325681", \
+                "0.036803,0.039217,0.044481,0.05513,0.079467,0.149129,0.325696", \
+                "0.063664,0.0672433,0.074554,0.0903989,0.117858,0.168225,0.322062", \
+                "0.111492,0.116593,0.128622,0.150105,0.193922,0.2596,0.37842", \
+                "0.19801,0.206012,0.22292,0.259454,0.321232,0.428896,0.595972");
         }
       }
     }

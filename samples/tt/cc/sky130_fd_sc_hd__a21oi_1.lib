@@ -44,11 +44,11 @@ library ("obtrace_cc_tt__sky130_fd_sc_hd__a21oi_1") {
   cell ("sky130_fd_sc_hd__a21oi_1") {
     /* filtering (obtrace specification, 4.2): view cc: Magic 8.3.629 extraction style ngspice(); ext2spice cthresh 0 fF rthresh 0 ohm; coupling capacitors kept between nets */
     /* models: libs.tech/combined/sky130.lib.spice section tt */
-    /* left out (obtrace specification, 9.1): arc A1->Y negative_unate, error 0.1018 against 0.1 */
-    /* left out (obtrace specification, 9.2): output_current vectors of arc A2->Y negative_unate, error 0.04737 against 0.01344 */
-    /* left out (obtrace specification, 9.2): output_current vectors of arc B1->Y negative_unate, error 0.04794 against 0.00953 */
-    /* left out (obtrace specification, 10.1): receiver A2 rise, error 0.003803 against 0.002 */
-    /* left out (obtrace specification, 10.1): receiver B1 rise, error 0.005036 against 0.002 */
+    /* left out (obtrace specification, 9.1): arc A1->Y negative_unate, error 0.1023 against 0.1 */
+    /* left out (obtrace specification, 9.2): output_current vectors of arc A2->Y negative_unate, error 0.04744 against 0.01343 */
+    /* left out (obtrace specification, 9.2): output_current vectors of arc B1->Y negative_unate, error 0.04812 against 0.009531 */
+    /* left out (obtrace specification, 10.1): receiver A2 rise, error 0.003802 against 0.002 */
+    /* left out (obtrace specification, 10.1): receiver B1 rise, error 0.005041 against 0.002 */
     /* left out for size (obtrace specification, 6.3): state B1->Y negative_unate when !A1&A2 */
     /* left out for size (obtrace specification, 6.3): state B1->Y negative_unate when !A1&!A2 */
     area : 5.0048;
@@ -74,63 +74,63 @@ library ("obtrace_cc_tt__sky130_fd_sc_hd__a21oi_1") {
     }
     pin ("A1") {
       direction : input;
-      capacitance : 0.00243671;
+      capacitance : 0.00243659;
       rise_capacitance : 0.00254462;
-      fall_capacitance : 0.00232881;
+      fall_capacitance : 0.00232856;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       receiver_capacitance () {
         receiver_capacitance1_rise ("rcv_7_c16cb1da") {
           index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          values ("0.00231138,0.00229268,0.00232596,0.00238284,0.00246578,0.00258128,0.00273675");
+          values ("0.0023111,0.00229235,0.00232596,0.00238285,0.0024658,0.00258133,0.00273667");
         }
         receiver_capacitance1_fall ("rcv_7_c16cb1da") {
           index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          values ("0.0021179,0.00213172,0.00213825,0.00214157,0.0021494,0.00216197,0.0021859");
+          values ("0.00212058,0.00213205,0.002138,0.0021413,0.0021494,0.00216197,0.00218595");
         }
         receiver_capacitance2_rise ("rcv_7_c16cb1da") {
           index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          values ("0.00208404,0.00210125,0.00220924,0.00248693,0.00318339,0.00312647,0.00298177");
+          values ("0.00207752,0.002101,0.00220924,0.00248692,0.00318355,0.00312642,0.00298173");
         }
         receiver_capacitance2_fall ("rcv_7_c16cb1da") {
           index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          values ("0.00230103,0.00230996,0.00235862,0.00245087,0.00268136,0.00327779,0.0036171");
+          values ("0.00229358,0.00230943,0.00235908,0.00245132,0.00268133,0.00327761,0.00361724");
         }
       }
     }
     pin ("A2") {
       direction : input;
-      capacitance : 0.00225376;
+      capacitance : 0.00225358;
       rise_capacitance : 0.00233687;
-      fall_capacitance : 0.00217065;
+      fall_capacitance : 0.00217029;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       receiver_capacitance () {
         receiver_capacitance1_fall ("rcv_7_c16cb1da") {
           index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          values ("0.00200713,0.00202017,0.00202608,0.00203019,0.00203374,0.00204599,0.00206936");
+          values ("0.00200978,0.00202049,0.00202584,0.00202993,0.00203374,0.00204603,0.00206943");
         }
         receiver_capacitance2_fall ("rcv_7_c16cb1da") {
           index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          values ("0.00218076,0.00218987,0.00223739,0.00232637,0.00244847,0.00268719,0.00300524");
+          values ("0.00217346,0.00218935,0.00223783,0.00232675,0.00244848,0.00268726,0.00300532");
         }
       }
     }
     pin ("B1") {
       direction : input;
-      capacitance : 0.00243227;
+      capacitance : 0.00243218;
       rise_capacitance : 0.00256198;
-      fall_capacitance : 0.00230257;
+      fall_capacitance : 0.00230237;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       receiver_capacitance () {
         receiver_capacitance1_fall ("rcv_7_c16cb1da") {
           index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          values ("0.00203772,0.00205671,0.00204223,0.00206691,0.00208435,0.00209691,0.00210575");
+          values ("0.00204163,0.00205698,0.00204221,0.0020669,0.00208435,0.0020969,0.00210575");
         }
         receiver_capacitance2_fall ("rcv_7_c16cb1da") {
           index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          values ("0.00211157,0.0021032,0.00217747,0.0023622,0.00278855,0.00350473,0.00359481");
+          values ("0.00210558,0.00210272,0.00217757,0.00236221,0.00278852,0.00350494,0.00359481");
         }
       }
     }
@@ -150,44 +150,44 @@ library ("obtrace_cc_tt__sky130_fd_sc_hd__a21oi_1") {
           index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
           values ("0.0925657,0.102766,0.125936,0.178617,0.298953,0.57493,1.20926", \
                 "0.0976292,0.107914,0.131247,0.184155,0.304709,0.580835,1.21524", \
-                "0.110687,0.120996,0.144439,0.197582,0.318465,0.594817,1.22936", \
-                "0.139968,0.150181,0.173557,0.226556,0.347721,0.624278,1.25932", \
-                "0.19867,0.21047,0.236074,0.289236,0.410013,0.687096,1.32215", \
-                "0.303051,0.319636,0.354243,0.423115,0.556281,0.828354,1.46423", \
-                "0.465868,0.492206,0.548419,0.651371,0.834635,1.15279,1.78983");
+                "0.110675,0.120965,0.144361,0.19746,0.318297,0.59471,1.22929", \
+                "0.139947,0.150176,0.173472,0.226515,0.347494,0.624208,1.25909", \
+                "0.198667,0.210453,0.236082,0.289245,0.410002,0.687066,1.32215", \
+                "0.303029,0.319609,0.354224,0.423101,0.556233,0.828324,1.46411", \
+                "0.46578,0.492148,0.548375,0.651339,0.834616,1.15289,1.78982");
         }
         cell_fall ("del_7x7_ae16d7c4") {
           index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
           index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
-          values ("0.0336918,0.0379341,0.0470347,0.0668275,0.110515,0.209056,0.434109", \
-                "0.0379792,0.042205,0.0513316,0.0711148,0.1148,0.213325,0.43839", \
-                "0.047253,0.0513016,0.060524,0.0801366,0.123884,0.222475,0.44754", \
-                "0.0642409,0.069159,0.0799733,0.10093,0.144803,0.243416,0.468652", \
-                "0.087933,0.094903,0.110326,0.138688,0.191896,0.291693,0.516995", \
-                "0.112112,0.123808,0.147537,0.192082,0.269542,0.398358,0.627908", \
-                "0.109023,0.12772,0.164957,0.237132,0.358369,0.555943,0.866185");
+          values ("0.0336918,0.0378679,0.0469737,0.0667607,0.110445,0.208977,0.434033", \
+                "0.0379792,0.0421492,0.0512562,0.0710502,0.114744,0.213284,0.438344", \
+                "0.0472186,0.0513016,0.0603296,0.0801356,0.123883,0.22245,0.447541", \
+                "0.064163,0.069158,0.079572,0.100685,0.144659,0.243404,0.468584", \
+                "0.0877,0.0949006,0.11032,0.13867,0.191906,0.291684,0.516976", \
+                "0.112104,0.123797,0.147524,0.192063,0.269516,0.398372,0.627887", \
+                "0.108974,0.127662,0.164893,0.237077,0.358374,0.555835,0.866172");
         }
         rise_transition ("del_7x7_ae16d7c4") {
           index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
           index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
-          values ("0.0681634,0.081868,0.113284,0.185246,0.350253,0.72918,1.60027", \
-                "0.06817,0.081874,0.113287,0.185246,0.350253,0.72917,1.60028", \
-                "0.0681954,0.081886,0.113348,0.185246,0.350254,0.729182,1.60028", \
-                "0.0680248,0.0813828,0.11306,0.185254,0.350371,0.729167,1.60028", \
-                "0.0812511,0.0933417,0.120894,0.18732,0.347253,0.729258,1.60028", \
-                "0.119801,0.133565,0.16426,0.226404,0.367261,0.724174,1.60028", \
-                "0.20083,0.219587,0.256466,0.333491,0.47312,0.787548,1.60028");
+          values ("0.068159,0.081868,0.113283,0.185245,0.350253,0.72917,1.60027", \
+                "0.06817,0.081874,0.113287,0.185245,0.350253,0.72917,1.60028", \
+                "0.0682,0.081893,0.113296,0.185253,0.350249,0.72918,1.60028", \
+                "0.068717,0.082202,0.113407,0.185294,0.350269,0.729178,1.60028", \
+                "0.0821,0.0940201,0.121984,0.187432,0.347327,0.729319,1.60029", \
+                "0.119774,0.133798,0.164146,0.226537,0.367572,0.724601,1.60041", \
+                "0.20092,0.219745,0.256578,0.333673,0.472996,0.788191,1.60084");
         }
         fall_transition ("del_7x7_ae16d7c4") {
           index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
           index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
-          values ("0.0262562,0.0310043,0.0417567,0.0663103,0.122793,0.253104,0.553182", \
-                "0.0260736,0.030859,0.0417115,0.066282,0.12279,0.253104,0.553181", \
-                "0.026774,0.0308644,0.0413225,0.066182,0.122782,0.253104,0.55318", \
-                "0.034114,0.038379,0.047683,0.0689962,0.122627,0.253104,0.553182", \
-                "0.0523427,0.057367,0.0685818,0.090521,0.137146,0.25466,0.551236", \
-                "0.0885635,0.0959263,0.110949,0.139799,0.194114,0.299003,0.56067", \
-                "0.15287,0.164096,0.188107,0.230903,0.304379,0.432438,0.67633");
+          values ("0.0262562,0.0309878,0.0417567,0.0663103,0.122794,0.253104,0.553182", \
+                "0.0260736,0.030859,0.041678,0.066282,0.12279,0.253105,0.553182", \
+                "0.026774,0.031308,0.041792,0.066196,0.122789,0.253103,0.553186", \
+                "0.034113,0.038382,0.04791,0.069805,0.123692,0.253129,0.553191", \
+                "0.052327,0.0574512,0.0684089,0.0909021,0.138552,0.254829,0.551711", \
+                "0.0885973,0.0959673,0.111004,0.139877,0.194248,0.299137,0.561069", \
+                "0.152912,0.164161,0.18818,0.230988,0.304536,0.432615,0.67686");
         }
       }
       timing () {
@@ -199,44 +199,44 @@ library ("obtrace_cc_tt__sky130_fd_sc_hd__a21oi_1") {
           index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
           values ("0.0717947,0.0823737,0.106179,0.159646,0.280664,0.557077,1.19163", \
                 "0.0751002,0.0856962,0.109624,0.163455,0.285021,0.561916,1.19677", \
-                "0.0859206,0.0963786,0.120143,0.173976,0.295955,0.573508,1.2089", \
-                "0.114717,0.124891,0.148246,0.201569,0.323268,0.601172,1.23726", \
-                "0.177142,0.189275,0.217068,0.269391,0.39003,0.667241,1.30351", \
-                "0.274877,0.296672,0.340662,0.41954,0.557372,0.823879,1.45891", \
-                "0.43798,0.469661,0.52971,0.657533,0.866779,1.19124,1.82326");
+                "0.0859046,0.0963616,0.120127,0.173961,0.295927,0.573495,1.20888", \
+                "0.114699,0.124869,0.148213,0.201524,0.323209,0.601114,1.23721", \
+                "0.175937,0.189117,0.21725,0.269366,0.389929,0.667129,1.30339", \
+                "0.276657,0.296868,0.340343,0.419516,0.557346,0.823792,1.45854", \
+                "0.43792,0.469638,0.52967,0.657487,0.86673,1.19117,1.82296");
         }
         cell_fall ("del_7x7_ae16d7c4") {
           index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
           index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
-          values ("0.0155268,0.0177621,0.0227837,0.034006,0.0595787,0.118201,0.253022", \
-                "0.0203023,0.0226108,0.0276469,0.0389775,0.0646411,0.123334,0.258139", \
-                "0.0282083,0.0316496,0.0389797,0.0504436,0.0760976,0.134849,0.26971", \
-                "0.0370863,0.0426,0.0541673,0.0744474,0.10266,0.16133,0.296181", \
-                "0.0454113,0.0548666,0.0717611,0.099821,0.154065,0.2227,0.357394", \
-                "0.0392157,0.0541804,0.0829621,0.133015,0.204883,0.335955,0.49938", \
-                "-0.00744234,0.0153677,0.0595968,0.137778,0.264984,0.448858,0.750103");
+          values ("0.0155268,0.0177621,0.0227961,0.0339872,0.0595597,0.118201,0.253006", \
+                "0.0203023,0.0225767,0.0276987,0.0389742,0.0646232,0.123311,0.258139", \
+                "0.0281066,0.0316496,0.0383956,0.0503866,0.0760896,0.134831,0.26969", \
+                "0.036929,0.0426,0.053404,0.072176,0.102656,0.161299,0.29614", \
+                "0.0437339,0.052538,0.0717674,0.099824,0.153962,0.222845,0.35733", \
+                "0.039257,0.0542172,0.0829863,0.13302,0.204916,0.335912,0.499392", \
+                "-0.00727699,0.015553,0.0596831,0.137873,0.264965,0.448922,0.750005");
         }
         rise_transition ("del_7x7_ae16d7c4") {
           index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
           index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
-          values ("0.0680157,0.081779,0.113257,0.185243,0.350254,0.729179,1.60028", \
-                "0.067951,0.0817783,0.113244,0.185243,0.350253,0.729169,1.60028", \
-                "0.0674367,0.081566,0.113262,0.185286,0.350253,0.729174,1.60028", \
-                "0.0694625,0.0818088,0.111268,0.185135,0.350348,0.729169,1.60028", \
-                "0.097054,0.108797,0.132385,0.190604,0.34474,0.729253,1.60028", \
-                "0.148484,0.164931,0.199181,0.25846,0.380051,0.720456,1.60028", \
-                "0.227738,0.25261,0.306713,0.398925,0.550364,0.820038,1.60025");
+          values ("0.068012,0.081779,0.113256,0.185243,0.350254,0.729174,1.60028", \
+                "0.067951,0.081743,0.113244,0.185243,0.350253,0.729168,1.60027", \
+                "0.067682,0.081575,0.113197,0.185244,0.350251,0.729175,1.60028", \
+                "0.070575,0.083116,0.113039,0.185185,0.350269,0.729182,1.60029", \
+                "0.0974434,0.109347,0.13351,0.190717,0.344909,0.729304,1.60029", \
+                "0.148568,0.165171,0.199328,0.258659,0.380293,0.720864,1.60041", \
+                "0.227821,0.25276,0.306781,0.399151,0.550924,0.820517,1.60064");
         }
         fall_transition ("del_7x7_ae16d7c4") {
           index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
           index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
-          values ("0.0130266,0.0161718,0.0230279,0.0379531,0.0715222,0.148534,0.325663", \
-                "0.0138758,0.016648,0.0230719,0.0379564,0.071534,0.148534,0.325663", \
-                "0.021429,0.023278,0.027647,0.0390856,0.0703989,0.148538,0.325663", \
-                "0.036582,0.038978,0.044822,0.0545219,0.0778079,0.146316,0.325663", \
-                "0.063399,0.0669662,0.074267,0.0907022,0.116557,0.167889,0.321803", \
-                "0.111166,0.116282,0.128318,0.149766,0.193548,0.260264,0.37601", \
-                "0.19754,0.205612,0.22252,0.259066,0.320839,0.42841,0.595281");
+          values ("0.0130266,0.0161718,0.0231539,0.0379521,0.0715222,0.148534,0.325663", \
+                "0.0138763,0.0166493,0.0230719,0.0379564,0.071525,0.148534,0.325663", \
+                "0.021429,0.023278,0.0273263,0.039814,0.07154,0.148542,0.325665", \
+                "0.036568,0.038978,0.044234,0.054891,0.079284,0.149069,0.325682", \
+                "0.063402,0.0669706,0.074278,0.090106,0.117537,0.168007,0.321992", \
+                "0.111193,0.116307,0.128347,0.149804,0.19361,0.25926,0.378197", \
+                "0.1976,0.205705,0.22258,0.259139,0.32093,0.42855,0.595629");
         }
       }
     }

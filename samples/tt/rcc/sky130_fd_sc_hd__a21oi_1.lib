@@ -40,8 +40,8 @@ library ("obtrace_rcc_tt__sky130_fd_sc_hd__a21oi_1") {
     /* models: libs.tech/combined/sky130.lib.spice section tt */
     /* left out (obtrace specification, 9.1): arc A1->Y negative_unate, error 0.1996 against 0.1 */
     /* left out (obtrace specification, 9.1): arc A2->Y negative_unate, error 0.2253 against 0.1 */
-    /* left out (obtrace specification, 9.1): arc B1->Y negative_unate, error 0.226 against 0.1 */
-    /* left out (obtrace specification, 10.1): receiver A2 rise, error 0.003727 against 0.002 */
+    /* left out (obtrace specification, 9.1): arc B1->Y negative_unate, error 0.2264 against 0.1 */
+    /* left out (obtrace specification, 10.1): receiver A2 rise, error 0.003729 against 0.002 */
     /* left out (obtrace specification, 10.1): receiver B1 rise, error 0.004897 against 0.002 */
     /* left out for size (obtrace specification, 6.3): state B1->Y negative_unate when !A1&A2 */
     /* left out for size (obtrace specification, 6.3): state B1->Y negative_unate when !A1&!A2 */
@@ -68,63 +68,63 @@ library ("obtrace_rcc_tt__sky130_fd_sc_hd__a21oi_1") {
     }
     pin ("A1") {
       direction : input;
-      capacitance : 0.00240289;
-      rise_capacitance : 0.00252237;
-      fall_capacitance : 0.00228341;
+      capacitance : 0.00240329;
+      rise_capacitance : 0.00252255;
+      fall_capacitance : 0.00228403;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       receiver_capacitance () {
         receiver_capacitance1_rise ("rcv_7_c16cb1da") {
           index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          values ("0.00230757,0.00229869,0.0023301,0.00238293,0.00246335,0.00257797,0.00272708");
+          values ("0.00229414,0.00229838,0.0023301,0.00238295,0.00246335,0.00257803,0.00272676");
         }
         receiver_capacitance1_fall ("rcv_7_c16cb1da") {
           index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          values ("0.00207011,0.0021002,0.00212188,0.00213451,0.00214441,0.00215832,0.00218274");
+          values ("0.00206109,0.0021005,0.00212157,0.00213422,0.00214441,0.00215833,0.00218276");
         }
         receiver_capacitance2_rise ("rcv_7_c16cb1da") {
           index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          values ("0.00220246,0.00214858,0.00222513,0.00245593,0.00315744,0.00313397,0.00299382");
+          values ("0.00219395,0.00214807,0.00222513,0.00245589,0.00315764,0.00313385,0.00299365");
         }
         receiver_capacitance2_fall ("rcv_7_c16cb1da") {
           index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          values ("0.00225753,0.00226844,0.00230596,0.00239376,0.00260262,0.00318167,0.00361254");
+          values ("0.00225278,0.00226776,0.00230652,0.00239431,0.0026026,0.00318144,0.00361271");
         }
       }
     }
     pin ("A2") {
       direction : input;
-      capacitance : 0.00223231;
-      rise_capacitance : 0.00232316;
-      fall_capacitance : 0.00214146;
+      capacitance : 0.00223285;
+      rise_capacitance : 0.00232329;
+      fall_capacitance : 0.00214241;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       receiver_capacitance () {
         receiver_capacitance1_fall ("rcv_7_c16cb1da") {
           index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          values ("0.00196352,0.00199024,0.0020104,0.00202186,0.00202889,0.00204241,0.00206624");
+          values ("0.00195344,0.00199053,0.0020101,0.00202158,0.00202889,0.00204251,0.00206635");
         }
         receiver_capacitance2_fall ("rcv_7_c16cb1da") {
           index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          values ("0.00213551,0.00214716,0.0021853,0.00227307,0.00240107,0.00263681,0.00299451");
+          values ("0.00213068,0.0021465,0.00218582,0.00227359,0.00240109,0.00263693,0.00299473");
         }
       }
     }
     pin ("B1") {
       direction : input;
-      capacitance : 0.00240422;
+      capacitance : 0.00240436;
       rise_capacitance : 0.00255749;
-      fall_capacitance : 0.00225094;
+      fall_capacitance : 0.00225122;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       receiver_capacitance () {
         receiver_capacitance1_fall ("rcv_7_c16cb1da") {
           index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          values ("0.00200693,0.00203229,0.00203066,0.00206007,0.00208007,0.00209384,0.00210335");
+          values ("0.00199953,0.00203267,0.00203063,0.00206005,0.00208007,0.00209384,0.00210338");
         }
         receiver_capacitance2_fall ("rcv_7_c16cb1da") {
           index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          values ("0.00213158,0.00210959,0.00215777,0.00231511,0.00270392,0.00344268,0.00359437");
+          values ("0.00212639,0.00210899,0.00215789,0.00231513,0.0027039,0.00344291,0.00359434");
         }
       }
     }

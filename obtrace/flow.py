@@ -162,9 +162,7 @@ def run_spine(corner: str | None = None, views: list[str] | None = None) -> dict
     by_file = {m: every[k * len(views):(k + 1) * len(views)] for k, m in enumerate(files)}
     cells = by_file[chosen]
     out["sweep"] = {"evidence": cells[0].notes.get("sweep_evidence", {}),
-                    "by_view": {c.view: c.notes.get("sweep", {}) for c in every},
-                    "by_file_view": [[m, c.view, c.notes.get("sweep", {})] for m, these in by_file.items()
-                                     for c in these]}
+                    "by_view": {c.view: c.notes.get("sweep", {}) for c in cells}}
     for c in cells:
         c.comments = filter_comments(netlists[c.view]) + c.comments
         c.to_json(spec.view_dir(corner, c.view) / f"{cell}.char.json")

@@ -176,7 +176,7 @@ class _U:
     ([5] * 4, 0, [5, 5, 5, 5]),
 ])
 def test_pack_fills_as_few_decks_as_the_limit_allows(sizes, limit, want):
-    groups = decks.pack([_U(n) for n in sizes], limit)
+    units = [_U(n) for n in sizes]
+    groups = decks.pack(units, limit)
     assert [sum(u.n for u in g) for g in groups] == want
-    assert [u for g in groups for u in g] == [u for g in groups for u in g]
-    assert sum(len(g) for g in groups) == len(sizes)
+    assert [u for g in groups for u in g] == units          # every unit once, in order

@@ -159,11 +159,6 @@ def reduced_slews() -> int:
     return int(settings()["char"]["sweep_last_slew_intervals"])
 
 
-def densify(index: list[float]) -> list[float]:
-    """The full sweep axis: the grid and the geometric midpoint of every interval."""
-    return sweep_axis(index)
-
-
 def grid_positions(axis: list[float], index: list[float]) -> list[int]:
     """Where each grid value stands on a sweep axis."""
     pos = []

@@ -21,7 +21,7 @@ from .char import ccs, logic, stepping
 from .char.characterise import characterise_many, model_lib
 from .char.decks import Setup
 from .char.runner import STATS, jobs
-from .extract.views import check_same_total_c, extract_cell
+from .extract.views import check_same_total_c, extract_cell, model_files, rcc_name, view_paths
 from .gates import ccs_ceff, kit_median, playback, unseen
 from .gates.core import Check, GateError
 from .liberty import checks as lib_checks
@@ -260,18 +260,30 @@ def run_spine(corner: str | None = None, views: list[str] | None = None) -> dict
     say(f"extracting {cell} ({corner})")
     netlists = extract_cell(cell, corner)
     extracted = [v for v in spec.limits()["views"]["extracted"]]
-    out["same_total_c"] = check_same_total_c({v: netlists[v] for v in extracted})
-    for v in views:
+    # the rcc view made for each model file (§4.1): rcc for the chosen one, rcc-<tag> for another
+    rcc_for = {m: rcc_name(tag) for m, tag in model_files()}
+    others = [n for n in rcc_for.values() if n != "rcc"] if "rcc" in views else []
+    out["same_total_c"] = check_same_total_c({v: netlists[v] for v in extracted + others})
+    for v in views + others:
         run_lvs(cell, corner, v, netlists[v])            # raises LvsError naming what differs
-        out["views"].setdefault(v, {})["lvs"] = "match"
+        if v in views:
+            out["views"].setdefault(v, {})["lvs"] = "match"
         say(f"LVS {v}: match")
+    # per model file, its rcc view's resistance filter (§4.1, §4.2): what the file holds, what
+    # was extracted, and the resistance by layer; each of these views passed LVS and §4.3 above
+    out["rcc_views"] = {m: {"view": n, "lvs": "match",
+                            **json.loads(view_paths(cell, corner, n)[1].read_text())["resistance_filter"]}
+                        for m, n in rcc_for.items()} if "rcc" in views else {}
 
     # every view with the chosen model file, and (§2.1, for the record) with the other one too,
-    # in one pool of ngspice processes
+    # in one pool of ngspice processes; the rcc view is the one made for that model file
     chosen = settings()["models"]["file"]
     files = [chosen] + [m for m in spec.limits()["kit"]["models"] if m != chosen]
     say(f"characterising {len(views)} views with {len(files)} model files")
-    every = characterise_many([(cell, v, corner, netlists[v], model_lib(m)) for m in files for v in views])
+
+    def netlist_for(v: str, m: str) -> Path:
+        return netlists[rcc_for[m]] if v == "rcc" else netlists[v]
+    every = characterise_many([(cell, v, corner, netlist_for(v, m), model_lib(m)) for m in files for v in views])
     by_file = {m: every[k * len(views):(k + 1) * len(views)] for k, m in enumerate(files)}
     cells = by_file[chosen]
     out["sweep"] = {"evidence": cells[0].notes.get("sweep_evidence", {}),

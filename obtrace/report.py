@@ -164,8 +164,10 @@ def write_report(corner: str | None = None, out: Path | None = None) -> Path:
             vals.append(f"{found[0] * 100:.1f}%" if found else "-")
         L.append(f"| {item} | " + " | ".join(vals) + " |")
     L.append("")
+    L += rcc_section(r)
     L += ["## Kit median per arc table (§9.1)", "",
           "Limit: 10% for c, cc and rcc, 25% for plain (obtrace specification, §9.1).", ""]
+    L += side_by_side(r)
     hist_dir = spec.corner_dir(corner) / "report"
     for v, vr in r["views"].items():
         rows = [c for c in vr["checks"] if c["gate"] == "9.1"]
@@ -268,6 +270,65 @@ def write_report(corner: str | None = None, out: Path | None = None) -> Path:
     path = out or spec.REPO / "reports" / "spine.md"
     tools.write_atomic(path, "\n".join(L) + "\n")
     return path
+
+
+def rcc_section(r: dict) -> list[str]:
+    """Per model file, its rcc view (§4.1): the source/drain resistance the file gives the cell's
+    devices, the layers not extracted, and the resistance by layer (obtrace.extract.resistance)."""
+    rv = r.get("rcc_views") or {}
+    if not rv:
+        return []
+    files = list(rv)
+    L = ["## The rcc view of each model file (§4.1)", "",
+         "Resistance is extracted only where the model file does not hold it. Each file's devices "
+         "were read by ngspice (one operating point of each distinct device as Magic wrote it; "
+         "source/drain resistance rsh x nrs and rsh x nrd); the rcc view of that file was extracted "
+         "with a copy of the kit's tech file in which the layers the file holds have no "
+         "resistance, and each resistor was split by layer by two more Magic runs a layer (its "
+         "value scaled up and down). Both views passed LVS and §4.3.", "",
+         "| | " + " | ".join(f"`{m}` (view {rv[m]['view']})" for m in files) + " |",
+         "|---|" + "---|" * len(files)]
+    def devices(m: str) -> str:
+        seen = {}
+        for d in rv[m]["devices_read"]:
+            seen.setdefault((d["model"], d["w"]), d)
+        return "; ".join(f"{d['model'].replace('sky130_fd_pr__', '')} w {d['w'] * 1e6:g} um: rsh "
+                         f"{d['rsh']:.4g}, nrs {d['nrs']:.4g}, Rs {d['rs_ohm']:.4g} ohm"
+                         for d in seen.values())
+    L.append("| devices read | " + " | ".join(devices(m) for m in files) + " |")
+    L.append("| source/drain resistance in the model | " + " | ".join(
+        "yes" if rv[m]["model_holds_source_drain_resistance"] else "none" for m in files) + " |")
+    L.append("| not extracted | " + " | ".join(", ".join(k for k, v in rv[m]["layers"].items()
+                                                      if v.startswith("not extracted")) for m in files) + " |")
+    kinds = sorted({k for m in files for k in rv[m]["inventory_ohm"]} | {"diffusion", "well", "licon_diffusion"})
+    for k in kinds:
+        L.append(f"| {k} (ohm) | " + " | ".join(f"{rv[m]['inventory_ohm'].get(k, 0.0):.1f}" for m in files) + " |")
+    L.append("| all resistors (ohm) | " + " | ".join(
+        f"{sum(rv[m]['inventory_ohm'].values()):.1f}" for m in files) + " |")
+    L.append("")
+    return L
+
+
+def side_by_side(r: dict) -> list[str]:
+    """The kit median of every arc table in each view, one column a view."""
+    views = list(r["views"])
+    meds: dict[tuple, dict[str, float]] = {}
+    for v in views:
+        for c in r["views"][v]["checks"]:
+            if c["gate"] == "9.1":
+                meds.setdefault((c["detail"]["arc"], c["detail"]["table"]), {})[v] = c["value"]
+    if not meds:
+        return []
+    L = ["Every arc table, one column a view (a median past its view's limit in bold):", "",
+         "| arc | table | " + " | ".join(views) + " |", "|---|---|" + "---|" * len(views)]
+    for (arc, table), by in sorted(meds.items()):
+        cells = []
+        for v in views:
+            x = by.get(v)
+            cells.append("-" if x is None else (f"**{x * 100:.1f}%**" if x > kit_median_limit(v) else f"{x * 100:.1f}%"))
+        L.append(f"| {arc} | {table} | " + " | ".join(cells) + " |")
+    L.append("")
+    return L
 
 
 def ccs_section(r: dict, corner: str) -> list[str]:

@@ -109,6 +109,10 @@ def rows(results: dict[str, dict] | None = None) -> list[str]:
             out.append(f"view rcc of {r['cell']} at {c}: the resistance filter of §4.1 (no resistance on "
                        "diffusion or wells; licon to diffusion only where the model file gives no "
                        "source/drain resistance): not built, every layer's resistance is extracted")
+        if "rcc" in r["views"]:
+            out.append(f"view rcc of {r['cell']} at {c}: poly resistance to the gate centre (§4.1): "
+                       "extresist's poly resistance is extracted and split by layer, but where it ends "
+                       "the poly path at a transistor's gate was not measured")
         proven = any("timed_from" in ch.get("detail", {}) for vr in r["views"].values()
                      for ch in vr.get("checks", []))
         if not proven:

@@ -6,6 +6,7 @@ from __future__ import annotations
 
 import json
 import os
+import re
 import struct
 import tempfile
 from pathlib import Path
@@ -157,7 +158,7 @@ def test_rcc_has_resistors_and_subnodes_map_to_nets(build):
     assert len(rcc.resistors) > 10 and all(r.value > 0 for r in rcc.resistors)
     mapping = netlist.node_nets(rcc)
     subnodes = [n for n in mapping if netlist.SUBNODE.match(n)]
-    assert len(subnodes) > 20
+    assert len(subnodes) > 10
     assert set(mapping.values()) == set(netlist.nets(cc))
     assert netlist.coupling_caps(rcc), "rcc keeps coupling capacitors"
 
@@ -174,6 +175,95 @@ def test_magic_rcc_double_count_is_corrected(build):
     assert ours["Y"] == pytest.approx(cc_total["Y"], rel=1e-6)
     record = json.loads(results["rcc"].filter.read_text())
     assert record["magic_excess_fF"]["Y"] == pytest.approx(raw_total["Y"] - cc_total["Y"], abs=1e-4)
+
+
+# --------------------------------------------------------------------------------------------
+# §4.1: resistance only where the model file does not hold it
+
+
+def _other_rcc() -> list[str]:
+    return [views.rcc_name(tag) for _, tag in views.model_files()[1:]]
+
+
+@pytest.mark.tools
+def test_rcc_inventory_by_layer(build):
+    """a21oi_1's rcc view of each model file, resistor by resistor split by layer: no diffusion or
+    well resistance in either; licon on diffusion only in the view of the file whose devices have
+    no source/drain resistance; the layers both views extract hold the same resistance; the split
+    adds up to the view's resistors."""
+    _, results = build
+    recs = {}
+    for name in ["rcc"] + _other_rcc():
+        rec = json.loads(results[name].filter.read_text())["resistance_filter"]
+        recs[name] = rec
+        inv = rec["inventory_ohm"]
+        sub = _sub(results[name].netlist)
+        assert sum(inv.values()) == pytest.approx(sum(r.value for r in sub.resistors), rel=2e-3)
+        assert "diffusion" not in inv and "well" not in inv, name
+        for layer in ("poly", "licon_poly", "li1", "mcon", "met1"):
+            assert inv.get(layer, 0) > 0, (name, layer)
+        holds = rec["model_holds_source_drain_resistance"]
+        assert ("licon_diffusion" in inv) == (not holds), name
+        assert rec["layers"]["licon_diffusion"].startswith("not extracted" if holds else "extracted")
+        assert "generated from $PDK_ROOT/" in rec["tech_copy"]
+    assert [recs[n]["model_holds_source_drain_resistance"] for n in recs] == [True] + [False] * len(_other_rcc())
+    for name in _other_rcc():
+        for layer in ("poly", "licon_poly", "mcon"):
+            assert recs[name]["inventory_ohm"][layer] == pytest.approx(recs["rcc"]["inventory_ohm"][layer], rel=0.01)
+        # licon on diffusion: the largest layer where it is extracted (a contact of 185 or 585 ohm
+        # on every source and drain)
+        assert recs[name]["inventory_ohm"]["licon_diffusion"] > 185.0 * 3
+    # the tech copy is written into the run folder, never into the repository
+    folder = results["rcc"].netlist.parents[1] / "extract" / CELL / "rcc"
+    copy = (folder / kit.magic_tech().name).read_text()
+    assert copy != kit.magic_tech().read_text()
+    import subprocess
+    tracked = subprocess.run(["git", "ls-files", "*.tech"], cwd=spec.REPO, capture_output=True, text=True,
+                             check=True).stdout.split()
+    assert tracked == ["tests/cases/extract/resistance.tech"]
+
+
+@pytest.mark.tools
+def test_rcc_views_pass_same_total_c(build):
+    _, results = build
+    paths = {v: results[v].netlist for v in views.extracted_views() + _other_rcc()}
+    table = views.check_same_total_c(paths)
+    assert set(next(iter(table.values()))) == set(paths)
+
+
+@pytest.mark.tools
+@pytest.mark.slow
+def test_planted_diffusion_resistance_fails_the_rcc_view(tmp_path):
+    """tests/patches/rcc-diffusion-kept.patch, applied to a copy of the project, makes the tech
+    copy keep the diffusion's sheet resistance: the rcc view then holds diffusion resistors, and
+    its extraction must fail naming one, by the inventory's measured share."""
+    import shutil
+    import subprocess
+    import sys
+    patch = spec.REPO / "tests" / "patches" / "rcc-diffusion-kept.patch"
+    assert patch.read_text().lower().startswith("deliberate test bug")
+    dst = tmp_path / "project"
+    shutil.copytree(spec.REPO / "obtrace", dst / "obtrace", ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-i", str(patch)], cwd=dst, check=True,
+                   capture_output=True, text=True)
+    code = ("import json, obtrace\n"
+            "from obtrace.extract import views\n"
+            "from obtrace.extract.magic import ExtractError\n"
+            f"assert obtrace.__file__.startswith({str(dst)!r})\n"
+            "try:\n"
+            f"    views.extract_views({CELL!r}, {CORNER!r}, models=False)\n"
+            "    print(json.dumps({'error': None}))\n"
+            "except ExtractError as err:\n"
+            "    print(json.dumps({'error': str(err)}))\n")
+    env = dict(os.environ, PYTHONPATH=str(dst), OBTRACE_BUILD=str(tmp_path / "build"),
+               OBTRACE_SPEC_DIR=str(spec.spec_dir()))
+    proc = subprocess.run([sys.executable, "-c", code], env=env, text=True, capture_output=True, cwd=dst)
+    assert proc.returncode == 0, proc.stderr[-3000:]
+    error = json.loads(proc.stdout.strip().splitlines()[-1])["error"]
+    assert error is not None, "the planted diffusion resistance was not caught"
+    m = re.search(r"view rcc: resistor R\d+ \(.*\) holds ([\d.]+) ohm of diffusion resistance", error)
+    assert m and float(m.group(1)) > 1.0, error
+    assert not (tmp_path / "build" / CORNER / "rcc" / f"{CELL}.spice").exists()   # no view written
 
 
 def _moved_copy(src: Path, dst: Path, net: str, target_fF: float) -> Path:

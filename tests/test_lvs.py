@@ -19,7 +19,10 @@ from obtrace.lvs.netgen import LvsError
 
 CELL = "sky130_fd_sc_hd__a21oi_1"
 CORNER = "tt"
-ALL_VIEWS = ["plain", "c", "cc", "rcc"]
+# every view, and the rcc view made for each other model file (§4.1; rcc-ngspice while the chosen
+# file is the combined one)
+OTHER_RCC = [views.rcc_name(tag) for _, tag in views.model_files()[1:]]
+ALL_VIEWS = ["plain", "c", "cc", "rcc"] + OTHER_RCC
 
 
 def _bugged(src: Path, dst: Path, what: str, edit) -> Path:
@@ -46,7 +49,7 @@ def test_every_view_passes(build, view):
 
 
 @pytest.mark.tools
-@pytest.mark.parametrize("view", ["cc", "rcc"])
+@pytest.mark.parametrize("view", ["cc", "rcc"] + OTHER_RCC)
 def test_one_device_removed_fails(build, tmp_path, view):
     _, results = build
 
@@ -62,7 +65,7 @@ def test_one_device_removed_fails(build, tmp_path, view):
 
 
 @pytest.mark.tools
-@pytest.mark.parametrize("view", ["cc", "rcc"])
+@pytest.mark.parametrize("view", ["cc", "rcc"] + OTHER_RCC)
 def test_doubled_length_is_a_property_error(build, tmp_path, view):
     _, results = build
 
@@ -99,7 +102,7 @@ def test_garbled_or_missing_netlist_fails_clearly(build, tmp_path):
     garbled = tmp_path / "garbled.spice"
     text = results["rcc"].netlist.read_text()
     garbled.write_text(text.replace(" sky130_fd_pr__nfet_01v8", "", 1))
-    with pytest.raises(LvsError, match=rf"cell {CELL} view rcc: device X0 .* has model VNB.t2"):
+    with pytest.raises(LvsError, match=rf"cell {CELL} view rcc: device X0 .* has model VNB, not one of"):
         netgen.run_lvs(CELL, CORNER, "rcc", netlist=garbled)
     garbled.write_text(text.replace(" w=0.65", " w=", 1))
     with pytest.raises(LvsError, match=rf"cell {CELL} view rcc: can't read the netlist: .*w="):

@@ -44,7 +44,8 @@ from pathlib import Path
 
 from .. import kit, netlist, spec, tools
 from ..netlist import Element, NetlistError, Subckt
-from . import magic
+from ..settings import settings
+from . import magic, resistance
 from .magic import ExtractError
 
 PACKAGE = Path(__file__).resolve().parent
@@ -102,8 +103,24 @@ def _file_sha(path: Path) -> str:
 
 def _code_sha() -> str:
     here = Path(__file__).resolve()
-    files = [here, here.parent / "magic.py", Path(netlist.__file__).resolve()]
+    files = [here, here.parent / "magic.py", here.parent / "resistance.py", here.parent / "tech_layers.toml",
+             Path(netlist.__file__).resolve()]
     return _sha("".join(p.read_text() for p in files))
+
+
+def model_files() -> list[tuple[str, str]]:
+    """The model files of §2.1 as (path under the kit, tag): the chosen one first, tag ''; each other
+    tagged by its folder (as obtrace.char.characterise names its runs)."""
+    chosen = settings()["models"]["file"]
+    every = list(spec.limits()["kit"]["models"])
+    if chosen not in every:
+        raise ExtractError(f"project.toml [models] file {chosen} is not one of limits.toml [kit] models")
+    return [(chosen, "")] + [(m, Path(m).parent.name) for m in every if m != chosen]
+
+
+def rcc_name(tag: str = "") -> str:
+    """The name of the rcc view made for a model file: rcc for the chosen file, rcc-<tag> else."""
+    return "rcc" + (f"-{tag}" if tag else "")
 
 
 def portable(path: Path) -> str:
@@ -117,6 +134,7 @@ def portable(path: Path) -> str:
 
 
 def run_dir(cell: str, corner: str, view: str) -> Path:
+    """A view's Magic run folder (view: c, cc, or an rcc view's name, rcc_name())."""
     return spec.corner_dir(corner) / "extract" / cell / view
 
 
@@ -326,15 +344,36 @@ def _header(cell: str, corner: str, view: str, lines: list[str]) -> list[str]:
             *lines, f"filtering settings: {cell}.filter.json"]
 
 
-def _magic_run(cell: str, corner: str, view: str, gds: Path, force: bool) -> tuple[dict, bool]:
-    """Run (or reuse) Magic for view cc or rcc; return the run's record and whether reused."""
-    folder = run_dir(cell, corner, view)
-    settings = _settings(corner)
+def _script(cell: str, corner: str, view: str, gds: Path, out: str, tech: Path | None) -> str:
+    """The Magic script of a cc or rcc run; with tech, load that tech file first."""
+    values = {"GDS": str(gds), "CELL": cell, "PORTS_SPICE": "kit_ports.spice",
+              "STYLE": _settings(corner)["extraction_style"], "CTHRESH": CTHRESH_FF,
+              "RTHRESH": RTHRESH_OHM, "OUT": out}
+    if view == "rcc":
+        values["TOLERANCE"] = EXTRESIST_TOLERANCE
+    head = ""
+    if tech is not None:
+        head = tools.fill(tools.template(PACKAGE, "tech_load.tcl"),
+                          {"TECH": str(tech), "TECH_NAME": spec.limits()["kit"]["name"]}, "tech_load.tcl")
+    return head + magic.fill(TEMPLATES[view], values)
+
+
+def _magic_run(cell: str, corner: str, view: str, gds: Path, force: bool, tech_text: str | None = None,
+               name: str | None = None) -> tuple[dict, bool]:
+    """Run (or reuse) Magic for view cc or rcc; return the run's record and whether reused.
+
+    tech_text: the tech file the run loads (an rcc view's generated copy), written into the run
+    folder; None: the kit's. name: the run folder's view name (an rcc view's, rcc_name())."""
+    name = name or view
+    folder = run_dir(cell, corner, name)
+    settings_ = _settings(corner)
     ports_spice = kit.kit_subckt(cell)
-    template_text = magic.script_text(TEMPLATES[view])
-    parts = {"cell": cell, "corner": corner, "view": view, "gds": portable(gds),
+    template_text = magic.script_text(TEMPLATES[view]) + (
+        tools.template(PACKAGE, "tech_load.tcl") if tech_text is not None else "")
+    parts = {"cell": cell, "corner": corner, "view": name, "gds": portable(gds),
              "gds_sha256": _file_sha(gds), "template_sha256": _sha(template_text),
-             "ports_spice_sha256": _sha(ports_spice), "settings": settings,
+             "ports_spice_sha256": _sha(ports_spice), "settings": settings_,
+             "tech_sha256": _sha(tech_text) if tech_text is not None else None,
              "magic": magic.version()}
     digest = _sha(json.dumps(parts, sort_keys=True))
     outputs = [folder / f"{cell}.magic.spice", folder / f"{cell}.ext"]
@@ -347,18 +386,16 @@ def _magic_run(cell: str, corner: str, view: str, gds: Path, force: bool) -> tup
         p.unlink(missing_ok=True)
     folder.mkdir(parents=True, exist_ok=True)
     tools.write_atomic(folder / "kit_ports.spice", ports_spice)
-    values = {"GDS": str(gds), "CELL": cell, "PORTS_SPICE": "kit_ports.spice",
-              "STYLE": settings["extraction_style"], "CTHRESH": CTHRESH_FF, "RTHRESH": RTHRESH_OHM,
-              "OUT": outputs[0].name}
-    if view == "rcc":
-        values["TOLERANCE"] = EXTRESIST_TOLERANCE
-    script = magic.fill(TEMPLATES[view], values)
-    _say(f"{cell} {view}: running Magic in {portable(folder)}")
-    seconds = magic.run(script, folder, cell, view)
+    tech = None
+    if tech_text is not None:
+        tech = tools.write_atomic(folder / kit.magic_tech().name, tech_text)
+    script = _script(cell, corner, view, gds, outputs[0].name, tech)
+    _say(f"{cell} {name}: running Magic in {portable(folder)}")
+    seconds = magic.run(script, folder, cell, name)
     for p in outputs:
         if not p.is_file():
-            raise ExtractError(f"cell {cell} view {view}: Magic output missing: {p}")
-    _say(f"{cell} {view}: Magic took {seconds:.2f} s")
+            raise ExtractError(f"cell {cell} view {name}: Magic output missing: {p}")
+    _say(f"{cell} {name}: Magic took {seconds:.2f} s")
     _record(folder, digest, parts, magic_seconds=seconds)
     return {"sha256": digest, "inputs": parts, "magic_seconds": seconds}, False
 
@@ -396,7 +433,7 @@ def _filter_record(cell: str, corner: str, view: str, gds: Path, digest: str, **
            "extraction_style": s["extraction_style"],
            "ext2spice_cthresh_fF": s["cthresh_fF"],
            "ext2spice_rthresh_ohm": s["rthresh_ohm"],
-           "extresist_tolerance": s["extresist_tolerance"] if view == "rcc" else None,
+           "extresist_tolerance": s["extresist_tolerance"] if view.startswith("rcc") else None,
            "capacitors": "the .ext values of the cc run (Magic extraction without extresist), "
                          "full precision, every capacitor kept",
            **fields}
@@ -409,17 +446,26 @@ def _comment(f: dict) -> str:
     if f["view"] == baseline_view():
         return f"view {f['view']}: {f['source']}; no parasitics"
     tol = f" extresist tolerance {f['extresist_tolerance']};" if f.get("extresist_tolerance") is not None else ""
+    rf = f.get("resistance_filter")
+    res = ""
+    if rf:
+        left = [k for k, v in rf["layers"].items() if v.startswith("not extracted")]
+        held = ", ".join(f"{k} {v:.1f}" for k, v in rf["inventory_ohm"].items())
+        res = (f"; no resistance extracted on {', '.join(left)} (the model file {rf['model_file']} "
+               f"{'gives' if rf['model_holds_source_drain_resistance'] else 'gives no'} its devices "
+               f"source/drain resistance); resistance by layer in this cell: {held} ohm")
     return (f"view {f['view']}: Magic {f['magic_version']} extraction style {f['extraction_style']}; "
             f"ext2spice cthresh {f['ext2spice_cthresh_fF']} fF rthresh {f['ext2spice_rthresh_ohm']} ohm;"
-            f"{tol} {f['coupling']}")
+            f"{tol} {f['coupling']}{res}")
 
 
 def extract_views(cell: str, corner: str = "tt", gds: Path | None = None, force: bool = False,
-                  check: bool = True) -> dict[str, ViewResult]:
+                  check: bool = True, models: bool = True) -> dict[str, ViewResult]:
     """Extract every view of cell for corner (see the module docstring); reuse unchanged work.
 
-    gds defaults to the kit's library GDS. With check, §4.3 is checked on the extracted views
-    (SameTotalCError names the net).
+    gds defaults to the kit's library GDS. The rcc view is made for the chosen model file (rcc)
+    and, with models, for each other model file of §2.1 too (rcc-<tag>, for the record of §2.1).
+    With check, §4.3 is checked on every extracted view (SameTotalCError names the net).
     """
     kit.kit_subckt(cell)                        # KitError names a cell the kit's netlist lacks
     gds = Path(gds) if gds is not None else kit.gds()
@@ -450,10 +496,12 @@ def extract_views(cell: str, corner: str = "tt", gds: Path | None = None, force:
     if "c" in wanted:
         results["c"] = _c_view(cell, corner, gds, force, code)
     if "rcc" in wanted:
-        results["rcc"] = _rcc_view(cell, corner, gds, force, code, cc_ext_path)
+        for model_rel, tag in model_files() if models else model_files()[:1]:
+            name = rcc_name(tag)
+            results[name] = rcc_view(cell, corner, model_rel, tag, gds=gds, force=force, code=code)
     results[baseline_view()] = _plain_view(cell, corner)
     if check:
-        check_same_total_c({v: results[v].netlist for v in wanted})
+        check_same_total_c({v: r.netlist for v, r in results.items() if v != baseline_view()})
     return results
 
 
@@ -483,26 +531,89 @@ def _c_view(cell: str, corner: str, gds: Path, force: bool, code: str) -> ViewRe
     return ViewResult("c", path, filt_path, None, False)
 
 
-def _rcc_view(cell: str, corner: str, gds: Path, force: bool, code: str, cc_ext_path: Path) -> ViewResult:
-    run, run_reused = _magic_run(cell, corner, "rcc", gds, force)
-    folder = run_dir(cell, corner, "rcc")
-    path, filt_path = view_paths(cell, corner, "rcc")
-    digest = _sha(json.dumps({"run": run["sha256"], "cc_ext": _file_sha(cc_ext_path), "code": code}))
-    if _built(cell, corner, "rcc", digest, force):
-        return ViewResult("rcc", path, filt_path, run.get("magic_seconds"), run_reused)
-    raw = _read_raw(folder / f"{cell}.magic.spice", cell, "rcc")
+def _inventory(cell: str, corner: str, name: str, gds: Path, base: Path, copy_text: str,
+               digest: str, force: bool) -> dict:
+    """The rcc run's resistors split by layer (obtrace.extract.resistance.inventory), reused when
+    the run and the code are unchanged."""
+    folder = run_dir(cell, corner, name) / "inventory"
+    saved = folder / "inventory.json"
+    if not force and saved.is_file():
+        try:
+            data = json.loads(saved.read_text())
+            if data.get("sha256") == digest:
+                return data["inventory"]
+        except json.JSONDecodeError:
+            pass
+    saved.unlink(missing_ok=True)
+    ports_spice = kit.kit_subckt(cell)
+
+    def run_one(tech_text: str, where: Path) -> Path:
+        where.mkdir(parents=True, exist_ok=True)
+        tools.write_atomic(where / "kit_ports.spice", ports_spice)
+        tech = tools.write_atomic(where / kit.magic_tech().name, tech_text)
+        out = f"{cell}.magic.spice"
+        (where / out).unlink(missing_ok=True)
+        magic.run(_script(cell, corner, "rcc", gds, out, tech), where, cell, f"{name} inventory")
+        return where / out
+
+    from ..char.runner import jobs           # the project's one setting of parallel tool runs
+    variant = resistance.style_variant(spec.corner(corner)["rc_style"])
+    inv = resistance.inventory(cell, base, copy_text, variant, run_one, folder, jobs(),
+                               tech_path=portable(kit.magic_tech()))
+    _say(f"{cell} {name}: resistance by layer from {inv['magic_runs']} Magic runs: "
+         + ", ".join(f"{k} {v:.1f}" for k, v in inv["layers"].items()) + " ohm")
+    tools.write_atomic(saved, json.dumps({"sha256": digest, "inventory": inv}, indent=1) + "\n")
+    return inv
+
+
+def rcc_view(cell: str, corner: str, model_rel: str, tag: str = "", gds: Path | None = None,
+             force: bool = False, code: str | None = None) -> ViewResult:
+    """The rcc view of cell for one model file (§4.1): resistance only where that file does not
+    hold it. Named rcc for the chosen model file, rcc-<tag> for another; needs the cc view."""
+    gds = Path(gds) if gds is not None else kit.gds()
+    code = code or _code_sha()
+    name = rcc_name(tag)
+    cc_path, _ = view_paths(cell, corner, "cc")
+    cc_ext_path = run_dir(cell, corner, "cc") / f"{cell}.ext"
+    if not cc_path.is_file() or not cc_ext_path.is_file():
+        raise ExtractError(f"cell {cell} view {name}: the cc view is not extracted ({cc_path})")
+    model_lib = kit.kit_dir() / model_rel
+    if not model_lib.is_file():
+        raise ExtractError(f"cell {cell} view {name}: model file not found: {model_lib}")
+    try:
+        devices = netlist.read(cc_path).subckt(cell).devices
+    except NetlistError as err:
+        raise ExtractError(f"cell {cell} view {name}: can't read the cc view: {err}") from None
+    folder = run_dir(cell, corner, name)
+    sd = resistance.source_drain(devices, model_lib, corner, folder / "model")
+    holds = resistance.model_holds_sd(sd, model_rel)
+    tech_text = kit.magic_tech().read_text()
+    copy_text = resistance.tech_copy(tech_text, resistance.zeroed(holds), path=portable(kit.magic_tech()))
+    run, run_reused = _magic_run(cell, corner, "rcc", gds, force, tech_text=copy_text, name=name)
+    path, filt_path = view_paths(cell, corner, name)
+    digest = _sha(json.dumps({"run": run["sha256"], "cc_ext": _file_sha(cc_ext_path), "code": code,
+                              "model": model_rel, "devices": [d.to_json() for d in sd]}))
+    if _built(cell, corner, name, digest, force):
+        return ViewResult(name, path, filt_path, run.get("magic_seconds"), run_reused)
+    raw_path = folder / f"{cell}.magic.spice"
+    raw = _read_raw(raw_path, cell, name)
+    inv = _inventory(cell, corner, name, gds, raw_path, copy_text, digest, force)
     ext = magic.read_ext(folder / f"{cell}.ext")
-    _check_style(ext, corner, cell, "rcc")
+    _check_style(ext, corner, cell, name)
     res = magic.read_res_ext(folder / f"{cell}.res.ext", ext.cscale)
     cc_ext = magic.read_ext(cc_ext_path)
     rcc, report = build_rcc(raw, ext, res, cell, caps_ext=cc_ext)
+    resistance.check_view(cell, rcc.resistors, inv, holds, where=f"view {name}")
     tools.write_atomic(folder / "capacitance_correction.json", json.dumps(report, indent=1) + "\n")
     ground_shift = {n: round((ext.ground[n] - cc_ext.ground[n]) / 1e-15, 6)
                     for n in sorted(ext.ground) if n != ext.substrate}
     filt = _filter_record(
-        cell, corner, "rcc", gds, digest, ground_node=ext.substrate,
+        cell, corner, name, gds, digest, ground_node=ext.substrate,
         coupling="coupling capacitors kept between nets",
-        resistance="Magic extract do resistance, extresist all, ext2spice extresist on",
+        resistance=("Magic extract do resistance, extresist all, ext2spice extresist on, with a copy "
+                    "of the kit's tech file in which the layers the model file holds have no "
+                    "resistance (resistance_filter)"),
+        resistance_filter=resistance.record(model_lib, corner, sd, holds, inv, portable(kit.magic_tech())),
         rcc_correction=("Magic's extresist output counts each net's coupling capacitance twice "
                         "(as coupling capacitors and spread to the substrate over the net's "
                         "sub-nodes); obtrace keeps Magic's devices and resistors and writes each "
@@ -511,11 +622,16 @@ def _rcc_view(cell: str, corner: str, gds: Path, force: bool, code: str, cc_ext_
                         "the nets' main nodes (or largest sub-node)"),
         magic_excess_fF={n: round(r["excess_fF"], 6) for n, r in report.items()},
         extresist_run_ground_shift_fF=ground_shift)
-    _write_view(cell, corner, "rcc", rcc, [
+    resistance.save(folder / "resistance.json", {"resistance_filter": filt["resistance_filter"],
+                                                   "inventory": inv})
+    kept = ", ".join(k for k, v in filt["resistance_filter"]["layers"].items() if v.startswith("extracted"))
+    _write_view(cell, corner, name, rcc, [
         f"Magic {magic.version()} ext2spice devices and extresist resistors, extraction style "
-        f"{ext.style}; capacitors from the cc run's .ext written once (Magic's extresist output "
-        f"counts coupling twice; see capacitance_correction.json in the run folder)"], filt)
-    return ViewResult("rcc", path, filt_path, run.get("magic_seconds"), False)
+        f"{ext.style}; resistance extracted on {kept} only (the model file {model_rel} holds the "
+        f"rest; resistance.json in the run folder splits each resistor by layer); capacitors from "
+        f"the cc run's .ext written once (Magic's extresist output counts coupling twice; see "
+        f"capacitance_correction.json in the run folder)"], filt)
+    return ViewResult(name, path, filt_path, run.get("magic_seconds"), False)
 
 
 def _plain_view(cell: str, corner: str) -> ViewResult:
@@ -540,7 +656,8 @@ def _plain_view(cell: str, corner: str) -> ViewResult:
 
 
 def extract_cell(cell: str, corner: str = "tt", gds: Path | None = None, force: bool = False) -> dict[str, Path]:
-    """Extract the views of cell (c, cc, rcc and plain); return each view's netlist path."""
+    """Extract the views of cell (c, cc, rcc, plain, and rcc-<tag> for each other model file);
+    return each view's netlist path."""
     return {v: r.netlist for v, r in extract_views(cell, corner, gds=gds, force=force).items()}
 
 

@@ -31,23 +31,33 @@ library ("obtrace_rcc_tt__sky130_fd_sc_hd__a21oi_1") {
   voltage_map ("VNB", 0);
   /* VDD: the supply OpenSTA's ccs_ceff looks up; the cell's supply is VPWR */
   voltage_map ("VDD", 1.8);
+  lu_table_template ("del_7x7_ae16d7c4") {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
+    index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
+  }
   lu_table_template ("rcv_7_c16cb1da") {
     variable_1 : input_net_transition;
     index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
   }
+  output_current_template ("ccs_current") {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    variable_3 : time;
+  }
   cell ("sky130_fd_sc_hd__a21oi_1") {
-    /* filtering (obtrace specification, 4.2): view rcc: Magic 8.3.629 extraction style ngspice(); ext2spice cthresh 0 fF rthresh 0 ohm; extresist tolerance 1; coupling capacitors kept between nets */
+    /* filtering (obtrace specification, 4.2): view rcc: Magic 8.3.629 extraction style ngspice(); ext2spice cthresh 0 fF rthresh 0 ohm; extresist tolerance 1; coupling capacitors kept between nets; no resistance extracted on diffusion, licon_diffusion, well (the model file libs.tech/combined/sky130.lib.spice gives its devices source/drain resistance); resistance by layer in this cell: li1 196.3, licon_poly 456.1, mcon 15.4, met1 0.5, poly 1187.0 ohm */
     /* models: libs.tech/combined/sky130.lib.spice section tt */
-    /* left out (obtrace specification, 9.1): arc A1->Y negative_unate, error 0.1996 against 0.1 */
-    /* left out (obtrace specification, 9.1): arc A2->Y negative_unate, error 0.2253 against 0.1 */
-    /* left out (obtrace specification, 9.1): arc B1->Y negative_unate, error 0.2264 against 0.1 */
-    /* left out (obtrace specification, 9.1): arc B1->Y negative_unate when !A1&!A2, error 0.2264 against 0.1 */
-    /* left out (obtrace specification, 9.1): arc B1->Y negative_unate when !A1&A2, error 0.2264 against 0.1 */
-    /* left out (obtrace specification, 10.1): receiver A1 fall, error 0.1011 against 0.02952 */
-    /* left out (obtrace specification, 10.1): receiver A2 fall, error 0.03533 against 0.02534 */
-    /* left out (obtrace specification, 10.1): receiver A2 rise, error 0.003729 against 0.002 */
-    /* left out (obtrace specification, 10.1): receiver B1 fall, error 0.06428 against 0.02852 */
-    /* left out (obtrace specification, 10.1): receiver B1 rise, error 0.004897 against 0.002 */
+    /* left out (obtrace specification, 9.1): arc A1->Y negative_unate, error 0.1062 against 0.1 */
+    /* left out (obtrace specification, 10.1): receiver A1 fall, error 0.09026 against 0.02933 */
+    /* left out (obtrace specification, 10.1): receiver A2 fall, error 0.04204 against 0.02587 */
+    /* left out (obtrace specification, 10.1): receiver A2 rise, error 0.003824 against 0.002 */
+    /* left out (obtrace specification, 10.1): receiver B1 fall, error 0.05328 against 0.02835 */
+    /* left out (obtrace specification, 10.1): receiver B1 rise, error 0.005035 against 0.002 */
+    /* left out for size (obtrace specification, 6.3): output_current_rise vectors of arc B1->Y negative_unate when !A1&A2 */
+    /* left out for size (obtrace specification, 6.3): output_current_rise vectors of arc B1->Y negative_unate when !A1&!A2 */
+    /* left out for size (obtrace specification, 6.3): output_current_fall vectors of arc B1->Y negative_unate when !A1&A2 */
     area : 5.0048;
     pg_pin ("VGND") {
       pg_type : "primary_ground";
@@ -71,35 +81,35 @@ library ("obtrace_rcc_tt__sky130_fd_sc_hd__a21oi_1") {
     }
     pin ("A1") {
       direction : input;
-      capacitance : 0.00240329;
-      rise_capacitance : 0.00252255;
-      fall_capacitance : 0.00228403;
+      capacitance : 0.00242891;
+      rise_capacitance : 0.00253859;
+      fall_capacitance : 0.00231924;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
       receiver_capacitance () {
         receiver_capacitance1_rise ("rcv_7_c16cb1da") {
           index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          values ("0.00229414,0.00229838,0.0023301,0.00238295,0.00246335,0.00257803,0.00272676");
+          values ("0.0022999,0.00236275,0.00232781,0.00238193,0.00246339,0.00257958,0.00273393");
         }
         receiver_capacitance2_rise ("rcv_7_c16cb1da") {
           index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          values ("0.00219395,0.00214807,0.00222513,0.00245589,0.00315764,0.00313385,0.00299365");
+          values ("0.00217082,0.00207036,0.00222125,0.00248153,0.00318263,0.00312951,0.00298506");
         }
       }
     }
     pin ("A2") {
       direction : input;
-      capacitance : 0.00223285;
-      rise_capacitance : 0.00232329;
-      fall_capacitance : 0.00214241;
+      capacitance : 0.00224823;
+      rise_capacitance : 0.0023325;
+      fall_capacitance : 0.00216397;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
     pin ("B1") {
       direction : input;
-      capacitance : 0.00240436;
-      rise_capacitance : 0.00255749;
-      fall_capacitance : 0.00225122;
+      capacitance : 0.00242505;
+      rise_capacitance : 0.00255941;
+      fall_capacitance : 0.00229069;
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
     }
@@ -110,6 +120,348 @@ library ("obtrace_rcc_tt__sky130_fd_sc_hd__a21oi_1") {
       function : "(!A1&!B1) | (!A2&!B1)";
       max_capacitance : 0.0741677;
       max_transition : 1.5;
+      timing () {
+        related_pin : "A2";
+        timing_type : combinational;
+        timing_sense : negative_unate;
+        cell_rise ("del_7x7_ae16d7c4") {
+          index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
+          index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
+          values ("0.0939097,0.104182,0.127511,0.180534,0.301638,0.579349,1.21767", \
+                "0.0989402,0.109301,0.132794,0.186044,0.307362,0.585218,1.22361", \
+                "0.111941,0.122312,0.145874,0.199321,0.320923,0.599072,1.23763", \
+                "0.141156,0.151465,0.174928,0.228325,0.350081,0.628537,1.26741", \
+                "0.19981,0.211702,0.237426,0.290946,0.412481,0.691285,1.3304", \
+                "0.304208,0.320835,0.35557,0.424743,0.558499,0.832344,1.47212", \
+                "0.467081,0.493585,0.549828,0.653068,0.83691,1.15643,1.79737");
+        }
+        cell_fall ("del_7x7_ae16d7c4") {
+          index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
+          index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
+          values ("0.0347164,0.0389261,0.0481097,0.0680757,0.112171,0.211647,0.438871", \
+                "0.0389802,0.0431852,0.0523722,0.0723472,0.116453,0.215936,0.443165", \
+                "0.0481796,0.0523036,0.0614196,0.0814116,0.125573,0.225084,0.452344", \
+                "0.065147,0.070172,0.080658,0.101935,0.146318,0.24601,0.473359", \
+                "0.0888141,0.0960523,0.111507,0.140047,0.193544,0.294254,0.521712", \
+                "0.113429,0.125164,0.148968,0.193687,0.271483,0.401019,0.632555", \
+                "0.110567,0.12933,0.166818,0.239082,0.361161,0.558931,0.871871");
+        }
+        rise_transition ("del_7x7_ae16d7c4") {
+          index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
+          index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
+          values ("0.068918,0.082691,0.114274,0.186651,0.35266,0.733921,1.61045", \
+                "0.068929,0.082698,0.114276,0.186652,0.352661,0.733926,1.61045", \
+                "0.068959,0.082714,0.114282,0.186659,0.352658,0.733928,1.61044", \
+                "0.069466,0.083028,0.1144,0.186683,0.352676,0.733929,1.61045", \
+                "0.082739,0.0947265,0.122861,0.1888,0.34992,0.734047,1.61047", \
+                "0.120336,0.134455,0.16491,0.227569,0.369779,0.729219,1.61057", \
+                "0.20153,0.220332,0.257426,0.334729,0.474809,0.792266,1.6108");
+        }
+        fall_transition ("del_7x7_ae16d7c4") {
+          index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
+          index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
+          values ("0.0267983,0.0315902,0.0424874,0.0673743,0.12465,0.256815,0.561184", \
+                "0.0266198,0.0314607,0.042417,0.067348,0.124647,0.256815,0.561183", \
+                "0.027287,0.031888,0.042518,0.067262,0.124648,0.256812,0.561185", \
+                "0.034545,0.038882,0.048546,0.070812,0.125498,0.256844,0.561193", \
+                "0.0527127,0.0579158,0.0690004,0.0917993,0.140187,0.258443,0.560265", \
+                "0.0891023,0.0965228,0.111667,0.140801,0.19582,0.301892,0.568808", \
+                "0.153689,0.164984,0.189198,0.232148,0.306282,0.435945,0.68375");
+        }
+        output_current_rise () {
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.0099"); index_2 ("0.00015"); index_3 ("0.036,0.0582,0.0883,0.12,0.144,0.226"); values ("0.00243,0.00243,0.00295,0.00216,8.92e-05,0.000503"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.0099"); index_2 ("0.00923696"); index_3 ("0.0377,0.113,0.229,0.366,0.45,0.708"); values ("0.0442,0.0442,0.0418,0.031,0.00861,0.00299"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.0099"); index_2 ("0.0778761"); index_3 ("0.0404,0.511,1.27,2.2,2.75,4.38"); values ("0.0596,0.0596,0.0512,0.0392,0.0118,0.0037"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.122474"); index_2 ("0.00015"); index_3 ("0.0755,0.105,0.136,0.167,0.191,0.273"); values ("0.00171,0.00195,0.00327,0.00195,0.000296,0.000296"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.122474"); index_2 ("0.00923696"); index_3 ("0.0796,0.161,0.277,0.414,0.498,0.756"); values ("0.0387,0.043,0.043,0.0298,0.00977,0.00183"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.122474"); index_2 ("0.0778761"); index_3 ("0.0862,0.561,1.32,2.25,2.8,4.43"); values ("0.059,0.059,0.0518,0.0387,0.0123,0.00318"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.428616"); index_2 ("0.00015"); index_3 ("0.128,0.194,0.244,0.287,0.317,0.399"); values ("0.00066,0.000976,0.00226,0.0015,0.000296,0.000296"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.428616"); index_2 ("0.00923696"); index_3 ("0.134,0.286,0.409,0.542,0.624,0.874"); values ("0.0032,0.0406,0.0406,0.0345,0.0061,0.00587"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.428616"); index_2 ("0.0778761"); index_3 ("0.15,0.704,1.44,2.34,2.87,4.55"); values ("0.0425,0.0587,0.0556,0.0379,0.015,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("1.5"); index_2 ("0.00015"); index_3 ("0.18,0.355,0.464,0.552,0.6,0.716"); values ("5.63e-05,0.000561,0.000925,0.000916,0.000209,0.000209"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("1.5"); index_2 ("0.00923696"); index_3 ("0.194,0.536,0.749,0.929,1.03,1.28"); values ("0.00109,0.0184,0.0285,0.0269,0.00599,0.00599"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("1.5"); index_2 ("0.0778761"); index_3 ("0.227,1.12,1.86,2.77,3.3,4.96"); values ("0.00386,0.0589,0.0547,0.0377,0.0152,0"); }
+        }
+        output_current_fall () {
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.0099"); index_2 ("0.00015"); index_3 ("0.0126,0.0222,0.0332,0.0452,0.0534,0.0916"); values ("-0.00407,-0.00718,-0.00755,-0.00595,-0.000636,-0.000636"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.0099"); index_2 ("0.00401472"); index_3 ("0.0134,0.0316,0.0565,0.083,0.0992,0.155"); values ("-0.0718,-0.0871,-0.0871,-0.0766,-0.0127,-0.0106"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.0099"); index_2 ("0.0140109"); index_3 ("0.014,0.053,0.112,0.178,0.217,0.338"); values ("-0.129,-0.129,-0.127,-0.102,-0.0272,-0.0103"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.0099"); index_2 ("0.032236"); index_3 ("0.0143,0.0925,0.212,0.35,0.431,0.677"); values ("-0.148,-0.148,-0.143,-0.109,-0.0339,-0.00853"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.0099"); index_2 ("0.0778761"); index_3 ("0.015,0.189,0.459,0.777,0.964,1.53"); values ("-0.161,-0.161,-0.15,-0.114,-0.0358,-0.00876"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.122474"); index_2 ("0.00015"); index_3 ("0.0216,0.0462,0.0631,0.0772,0.0861,0.122"); values ("-0.000903,-0.00349,-0.0061,-0.00539,-0.000677,-0.000677"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.122474"); index_2 ("0.00401472"); index_3 ("0.0243,0.0608,0.0903,0.117,0.134,0.188"); values ("-0.0216,-0.0576,-0.0894,-0.073,-0.012,-0.012"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.122474"); index_2 ("0.0140109"); index_3 ("0.0264,0.0876,0.147,0.213,0.252,0.372"); values ("-0.0375,-0.127,-0.127,-0.102,-0.0274,-0.0104"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.122474"); index_2 ("0.032236"); index_3 ("0.0278,0.127,0.246,0.384,0.465,0.712"); values ("-0.0877,-0.146,-0.146,-0.106,-0.0373,-0.00501"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.122474"); index_2 ("0.0778761"); index_3 ("0.0297,0.223,0.493,0.811,0.998,1.56"); values ("-0.134,-0.156,-0.156,-0.109,-0.0412,-0.00371"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.282311"); index_2 ("0.00015"); index_3 ("0.0123,0.0563,0.0853,0.107,0.118,0.158"); values ("-0.000601,-0.00185,-0.00373,-0.00373,-0.00118,-3.86e-05"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.282311"); index_2 ("0.00401472"); index_3 ("0.0166,0.0817,0.126,0.161,0.179,0.236"); values ("-0.00847,-0.0359,-0.0619,-0.0619,-0.0184,-0.00447"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.282311"); index_2 ("0.0140109"); index_3 ("0.021,0.122,0.194,0.262,0.301,0.419"); values ("-0.00215,-0.0977,-0.112,-0.11,-0.0192,-0.0192"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.282311"); index_2 ("0.032236"); index_3 ("0.0239,0.172,0.294,0.429,0.509,0.759"); values ("-0.014,-0.143,-0.143,-0.115,-0.0299,-0.0119"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.282311"); index_2 ("0.0778761"); index_3 ("0.0279,0.272,0.542,0.86,1.05,1.61"); values ("-0.074,-0.156,-0.156,-0.109,-0.0388,-0.00623"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.650743"); index_2 ("0.00015"); index_3 ("-0.0315,0.0577,0.108,0.143,0.158,0.198"); values ("-0.000304,-0.000906,-0.00231,-0.00231,-0.00123,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.650743"); index_2 ("0.00401472"); index_3 ("-0.0254,0.0967,0.17,0.222,0.245,0.306"); values ("-0.00621,-0.0175,-0.0417,-0.0417,-0.0211,-0.000176"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.650743"); index_2 ("0.0140109"); index_3 ("-0.017,0.161,0.27,0.356,0.401,0.525"); values ("-0.00583,-0.0508,-0.088,-0.088,-0.0241,-0.0125"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.650743"); index_2 ("0.032236"); index_3 ("-0.00964,0.242,0.401,0.546,0.628,0.867"); values ("0,-0.0922,-0.127,-0.113,-0.0281,-0.0156"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.650743"); index_2 ("0.0778761"); index_3 ("-0.0014,0.375,0.652,0.964,1.15,1.72"); values ("0,-0.149,-0.155,-0.115,-0.0358,-0.00844"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("1.5"); index_2 ("0.00015"); index_3 ("-0.176,0.0119,0.101,0.161,0.184,0.235"); values ("-0.000107,-0.000468,-0.00135,-0.00135,-0.000967,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("1.5"); index_2 ("0.00401472"); index_3 ("-0.167,0.0754,0.2,0.284,0.317,0.392"); values ("-0.00294,-0.00899,-0.0258,-0.0258,-0.0175,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("1.5"); index_2 ("0.0140109"); index_3 ("-0.153,0.186,0.365,0.493,0.549,0.688"); values ("-0.00433,-0.0254,-0.0591,-0.0591,-0.031,-0.0017"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("1.5"); index_2 ("0.032236"); index_3 ("-0.138,0.309,0.554,0.744,0.84,1.1"); values ("-0.00144,-0.0505,-0.0916,-0.0916,-0.0293,-0.0109"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("1.5"); index_2 ("0.0778761"); index_3 ("-0.116,0.517,0.884,1.22,1.41,1.97"); values ("0,-0.0886,-0.141,-0.11,-0.0378,-0.00723"); }
+        }
+      }
+      timing () {
+        related_pin : "B1";
+        timing_type : combinational;
+        timing_sense : negative_unate;
+        when : "!A1&!A2";
+        sdf_cond : "A1 == 1'b0 && A2 == 1'b0";
+        cell_rise ("del_7x7_ae16d7c4") {
+          index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
+          index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
+          values ("0.0395091,0.0474307,0.0650577,0.104352,0.193159,0.396204,0.862596", \
+                "0.0437002,0.0515282,0.0691922,0.108808,0.198092,0.401515,0.868125", \
+                "0.0562036,0.0637496,0.0810816,0.120561,0.21014,0.414067,0.881071", \
+                "0.084645,0.093841,0.111487,0.150309,0.239527,0.443682,0.911188", \
+                "0.131145,0.145139,0.175029,0.222177,0.310183,0.513687,0.981271", \
+                "0.207201,0.229321,0.275205,0.353103,0.478604,0.684572,1.14381", \
+                "0.33908,0.373688,0.436261,0.561395,0.757076,1.06111,1.52709");
+        }
+        cell_fall ("del_7x7_ae16d7c4") {
+          index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
+          index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
+          values ("0.0159144,0.0181904,0.023289,0.0346064,0.0604537,0.11972,0.255969", \
+                "0.0206099,0.0229173,0.028107,0.0395092,0.0654322,0.124745,0.261018", \
+                "0.0282036,0.0318106,0.0386706,0.0508216,0.0768056,0.136178,0.272484", \
+                "0.036748,0.042508,0.053459,0.072464,0.103273,0.162559,0.298856", \
+                "0.0432644,0.052183,0.0716195,0.099925,0.154564,0.223986,0.359915", \
+                "0.0382752,0.0534122,0.0824988,0.132928,0.205387,0.337203,0.502062", \
+                "-0.00909326,0.0141532,0.0590568,0.137162,0.265842,0.450161,0.75321");
+        }
+        rise_transition ("del_7x7_ae16d7c4") {
+          index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
+          index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
+          values ("0.0369577,0.04717,0.0705572,0.124143,0.247209,0.530192,1.18119", \
+                "0.0368505,0.047108,0.070534,0.124142,0.247209,0.530193,1.1812", \
+                "0.037264,0.046861,0.070424,0.124139,0.247214,0.5302,1.18119", \
+                "0.04958,0.056715,0.075439,0.124501,0.247234,0.530211,1.18121", \
+                "0.0768088,0.0867961,0.107691,0.143224,0.247464,0.521781,1.18822", \
+                "0.122817,0.139436,0.16927,0.221666,0.310532,0.535965,1.17067", \
+                "0.193942,0.217746,0.267895,0.350225,0.481533,0.674266,1.20014");
+        }
+        fall_transition ("del_7x7_ae16d7c4") {
+          index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
+          index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
+          values ("0.0097018,0.012482,0.0189081,0.0336877,0.0677123,0.146003,0.326132", \
+                "0.0105405,0.0129452,0.0189058,0.0336867,0.067714,0.146003,0.326132", \
+                "0.016532,0.018916,0.023556,0.035549,0.067731,0.146011,0.326136", \
+                "0.027808,0.03126,0.037977,0.050282,0.07545,0.146528,0.326159", \
+                "0.048225,0.0537319,0.0641695,0.0826469,0.113584,0.165322,0.322265", \
+                "0.084928,0.0932915,0.110342,0.138108,0.18551,0.256392,0.377706", \
+                "0.151757,0.165859,0.191759,0.237492,0.308462,0.421035,0.593807");
+        }
+        output_current_fall () {
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.0099"); index_2 ("0.00015"); index_3 ("0.00857,0.0112,0.0147,0.019,0.0216,0.0298"); values ("-0.0176,-0.0235,-0.0228,-0.0148,-0.00593,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.0099"); index_2 ("0.00174494"); index_3 ("0.009,0.0139,0.0203,0.028,0.0323,0.0467"); values ("-0.0999,-0.157,-0.138,-0.107,-0.0393,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.0099"); index_2 ("0.00608965"); index_3 ("0.00932,0.0191,0.0346,0.0528,0.0628,0.0922"); values ("-0.224,-0.224,-0.2,-0.161,-0.058,-0.00909"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.0099"); index_2 ("0.0212522"); index_3 ("0.00957,0.0383,0.084,0.137,0.166,0.25"); values ("-0.266,-0.266,-0.236,-0.197,-0.0667,-0.0153"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.0099"); index_2 ("0.0778761"); index_3 ("0.00998,0.109,0.268,0.451,0.551,0.841"); values ("-0.283,-0.283,-0.246,-0.214,-0.0666,-0.0204"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.0531329"); index_2 ("0.00015"); index_3 ("0.00971,0.018,0.0261,0.0332,0.0367,0.0474"); values ("-0.00444,-0.00859,-0.0114,-0.0114,-0.00402,-0.000522"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.0531329"); index_2 ("0.00174494"); index_3 ("0.0119,0.0243,0.0355,0.0452,0.0499,0.0628"); values ("-0.0302,-0.0711,-0.0971,-0.0971,-0.0365,-0.00731"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.0531329"); index_2 ("0.00608965"); index_3 ("0.0142,0.034,0.0509,0.0686,0.0783,0.108"); values ("-0.0269,-0.195,-0.195,-0.177,-0.049,-0.0174"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.0531329"); index_2 ("0.0212522"); index_3 ("0.0158,0.0543,0.1,0.153,0.182,0.267"); values ("-0.145,-0.252,-0.25,-0.183,-0.081,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.0531329"); index_2 ("0.0778761"); index_3 ("0.0174,0.126,0.285,0.468,0.568,0.857"); values ("-0.252,-0.264,-0.264,-0.195,-0.0852,-0.00207"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.122474"); index_2 ("0.00015"); index_3 ("0.00163,0.0192,0.0334,0.045,0.0498,0.0655"); values ("-0.000549,-0.0056,-0.00581,-0.00815,-0.0031,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.122474"); index_2 ("0.00174494"); index_3 ("0.0056,0.0287,0.0479,0.0635,0.0702,0.0896"); values ("-0.0124,-0.042,-0.0562,-0.0646,-0.0291,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.122474"); index_2 ("0.00608965"); index_3 ("0.0107,0.0467,0.0744,0.097,0.107,0.135"); values ("-0.0266,-0.0952,-0.142,-0.149,-0.0705,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.122474"); index_2 ("0.0212522"); index_3 ("0.0154,0.079,0.127,0.179,0.207,0.293"); values ("-0.0015,-0.239,-0.239,-0.202,-0.0709,-0.00913"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.122474"); index_2 ("0.0778761"); index_3 ("0.0189,0.152,0.311,0.494,0.594,0.883"); values ("-0.157,-0.264,-0.264,-0.195,-0.0852,-0.00207"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.282311"); index_2 ("0.00015"); index_3 ("-0.0276,0.0125,0.0377,0.0576,0.0649,0.0838"); values ("-0.000335,-0.00236,-0.00407,-0.00407,-0.00278,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.282311"); index_2 ("0.00174494"); index_3 ("-0.0214,0.0279,0.0608,0.0864,0.0961,0.119"); values ("-0.00501,-0.0205,-0.0368,-0.0368,-0.0257,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.282311"); index_2 ("0.00608965"); index_3 ("-0.0114,0.056,0.103,0.14,0.154,0.189"); values ("-0.014,-0.0511,-0.0889,-0.0889,-0.0596,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.282311"); index_2 ("0.0212522"); index_3 ("0.00071,0.114,0.188,0.247,0.276,0.355"); values ("-0.0194,-0.116,-0.195,-0.195,-0.0693,-0.0179"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.282311"); index_2 ("0.0778761"); index_3 ("0.0096,0.215,0.372,0.551,0.648,0.944"); values ("-0.00336,-0.27,-0.266,-0.204,-0.0852,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.428616"); index_2 ("0.00015"); index_3 ("-0.0597,0.00231,0.0358,0.0621,0.0714,0.0933"); values ("0,-0.00174,-0.0031,-0.00306,-0.00238,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.428616"); index_2 ("0.00174494"); index_3 ("-0.0521,0.0216,0.065,0.0985,0.111,0.137"); values ("-0.00175,-0.0153,-0.0281,-0.0281,-0.0219,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.428616"); index_2 ("0.00608965"); index_3 ("-0.039,0.0569,0.118,0.165,0.183,0.221"); values ("-0.00805,-0.0377,-0.07,-0.07,-0.0518,-9.55e-05"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.428616"); index_2 ("0.0212522"); index_3 ("-0.0206,0.131,0.226,0.3,0.332,0.41"); values ("-0.0144,-0.0865,-0.155,-0.155,-0.084,-0.00427"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.428616"); index_2 ("0.0778761"); index_3 ("-0.00566,0.257,0.43,0.612,0.711,1"); values ("0,-0.213,-0.273,-0.189,-0.089,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.650743"); index_2 ("0.00015"); index_3 ("-0.113,-0.0167,0.028,0.063,0.075,0.101"); values ("0,-0.00112,-0.0025,-0.00213,-0.00203,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.650743"); index_2 ("0.00174494"); index_3 ("-0.104,0.00797,0.0651,0.109,0.124,0.155"); values ("0,-0.0112,-0.0218,-0.0212,-0.019,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.650743"); index_2 ("0.00608965"); index_3 ("-0.0874,0.0525,0.132,0.193,0.214,0.258"); values ("-0.00252,-0.0288,-0.0539,-0.0539,-0.0467,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.650743"); index_2 ("0.0212522"); index_3 ("-0.0606,0.143,0.267,0.362,0.401,0.486"); values ("-0.0109,-0.0643,-0.121,-0.121,-0.0754,-0.00564"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.650743"); index_2 ("0.0778761"); index_3 ("-0.0354,0.306,0.517,0.701,0.801,1.09"); values ("0,-0.164,-0.234,-0.223,-0.0576,-0.0297"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.987985"); index_2 ("0.00015"); index_3 ("-0.201,-0.0499,0.0102,0.0571,0.0731,0.106"); values ("0,-0.000715,-0.00198,-0.00147,-0.00147,-0.000212"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.987985"); index_2 ("0.00174494"); index_3 ("-0.19,-0.0197,0.0562,0.114,0.134,0.171"); values ("0,-0.00738,-0.0175,-0.0152,-0.0152,-0.000724"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.987985"); index_2 ("0.00608965"); index_3 ("-0.169,0.0364,0.14,0.218,0.246,0.298"); values ("-2.27e-05,-0.0213,-0.0422,-0.0422,-0.0361,-0.00181"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.987985"); index_2 ("0.0212522"); index_3 ("-0.132,0.152,0.311,0.432,0.478,0.574"); values ("-0.00437,-0.0495,-0.0948,-0.0948,-0.0715,-0.000249"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.987985"); index_2 ("0.0778761"); index_3 ("-0.091,0.359,0.626,0.836,0.936,1.22"); values ("-0.00985,-0.115,-0.2,-0.2,-0.0801,-0.00874"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("1.5"); index_2 ("0.00015"); index_3 ("-0.342,-0.105,-0.0241,0.0392,0.0607,0.105"); values ("0,-0.000456,-0.00155,-0.00101,-0.00101,-0.000321"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("1.5"); index_2 ("0.00174494"); index_3 ("-0.329,-0.0683,0.0326,0.11,0.135,0.183"); values ("0,-0.00482,-0.0139,-0.0105,-0.0105,-0.00345"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("1.5"); index_2 ("0.00608965"); index_3 ("-0.304,0.00173,0.138,0.241,0.275,0.338"); values ("0,-0.0143,-0.0339,-0.0299,-0.0299,-0.00388"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("1.5"); index_2 ("0.0212522"); index_3 ("-0.255,0.148,0.354,0.509,0.565,0.675"); values ("-0.00059,-0.0374,-0.074,-0.074,-0.0626,-1.6e-05"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("1.5"); index_2 ("0.0778761"); index_3 ("-0.191,0.417,0.756,1.02,1.13,1.41"); values ("-0.00341,-0.0888,-0.159,-0.159,-0.0917,0"); }
+        }
+      }
+      timing () {
+        related_pin : "B1";
+        timing_type : combinational;
+        timing_sense : negative_unate;
+        when : "!A1&A2";
+        sdf_cond : "A1 == 1'b0 && A2 == 1'b1";
+        cell_rise ("del_7x7_ae16d7c4") {
+          index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
+          index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
+          values ("0.0495397,0.0603627,0.0844477,0.138107,0.25935,0.536525,1.17319", \
+                "0.0527792,0.0634762,0.0876242,0.141745,0.263657,0.541361,1.17832", \
+                "0.0641776,0.0745006,0.0982216,0.152183,0.274525,0.552939,1.19045", \
+                "0.093438,0.104097,0.126741,0.179904,0.301816,0.580578,1.2188", \
+                "0.143224,0.159231,0.194231,0.248121,0.368646,0.646603,1.285", \
+                "0.224167,0.248993,0.300685,0.389701,0.536418,0.803384,1.43989", \
+                "0.36303,0.40127,0.471238,0.611556,0.834603,1.17066,1.80441");
+        }
+        cell_fall ("del_7x7_ae16d7c4") {
+          index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
+          index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
+          values ("0.0159898,0.0182615,0.0233511,0.0346681,0.0605157,0.119783,0.256032", \
+                "0.0207482,0.0230542,0.0282389,0.0396342,0.0655582,0.124872,0.261144", \
+                "0.0285156,0.0321006,0.0389156,0.0510226,0.0769996,0.136371,0.272676", \
+                "0.037203,0.042954,0.053878,0.072814,0.103523,0.162801,0.299092", \
+                "0.0436582,0.0526,0.0720902,0.100399,0.154963,0.224258,0.360179", \
+                "0.0382839,0.0535272,0.0827847,0.133432,0.205706,0.337829,0.502024", \
+                "-0.0107559,0.0127489,0.0581283,0.136859,0.265924,0.450318,0.754003");
+        }
+        rise_transition ("del_7x7_ae16d7c4") {
+          index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
+          index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
+          values ("0.0519054,0.065753,0.097289,0.169322,0.334547,0.714366,1.58805", \
+                "0.051645,0.065597,0.097244,0.169318,0.334548,0.714364,1.58805", \
+                "0.050765,0.064983,0.097043,0.16931,0.334558,0.714368,1.58804", \
+                "0.059956,0.071027,0.098785,0.168968,0.334576,0.714385,1.58805", \
+                "0.087538,0.102024,0.125508,0.179239,0.329742,0.714431,1.58808", \
+                "0.13517,0.154282,0.190266,0.253243,0.370534,0.706973,1.5882", \
+                "0.20834,0.23517,0.29297,0.389099,0.547798,0.811993,1.58863");
+        }
+        fall_transition ("del_7x7_ae16d7c4") {
+          index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
+          index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
+          values ("0.0096885,0.0124694,0.0188953,0.0336752,0.0677091,0.146003,0.326133", \
+                "0.0104772,0.0128984,0.0188972,0.0336811,0.067712,0.146003,0.326133", \
+                "0.016312,0.018708,0.023376,0.035459,0.067729,0.14601,0.326136", \
+                "0.027433,0.030889,0.037629,0.049991,0.07529,0.146501,0.326159", \
+                "0.0478168,0.053294,0.0637137,0.0821754,0.113212,0.165117,0.322229", \
+                "0.0847247,0.0930687,0.110071,0.137684,0.185026,0.255769,0.377666", \
+                "0.15224,0.16646,0.192258,0.237743,0.308258,0.42064,0.593399");
+        }
+      }
+      timing () {
+        related_pin : "B1";
+        timing_type : combinational;
+        timing_sense : negative_unate;
+        cell_rise ("del_7x7_ae16d7c4") {
+          index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
+          index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
+          values ("0.0726147,0.0832727,0.107232,0.161016,0.28276,0.560872,1.1994", \
+                "0.0759182,0.0865942,0.110688,0.164852,0.287146,0.565726,1.20453", \
+                "0.0866916,0.0972326,0.121173,0.175365,0.298083,0.577343,1.21666", \
+                "0.115448,0.1257,0.149217,0.20289,0.325364,0.604996,1.24503", \
+                "0.176787,0.190113,0.218183,0.270672,0.392024,0.670989,1.31122", \
+                "0.277815,0.298046,0.341657,0.421055,0.559352,0.827426,1.46644", \
+                "0.43934,0.471075,0.53134,0.659501,0.869352,1.19487,1.83052");
+        }
+        cell_fall ("del_7x7_ae16d7c4") {
+          index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
+          index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
+          values ("0.0161707,0.018447,0.0235514,0.034887,0.0607787,0.120139,0.256582", \
+                "0.0209272,0.0232407,0.0284377,0.0398542,0.0658222,0.125228,0.261694", \
+                "0.0288276,0.0323806,0.0391566,0.0512426,0.0772666,0.136728,0.273226", \
+                "0.037754,0.043444,0.054289,0.073147,0.10379,0.16317,0.299645", \
+                "0.044686,0.053515,0.0728133,0.100996,0.155426,0.224646,0.360746", \
+                "0.0403616,0.0554023,0.0842731,0.134514,0.206661,0.338423,0.50285", \
+                "-0.00590636,0.0169036,0.0607414,0.14032,0.266262,0.452036,0.754846");
+        }
+        rise_transition ("del_7x7_ae16d7c4") {
+          index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
+          index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
+          values ("0.0687707,0.082603,0.114245,0.18665,0.35266,0.733918,1.61045", \
+                "0.068707,0.082563,0.114234,0.186649,0.35266,0.733917,1.61044", \
+                "0.068436,0.082399,0.114184,0.186652,0.352658,0.733927,1.61044", \
+                "0.071192,0.083825,0.113965,0.186588,0.352675,0.733929,1.61045", \
+                "0.0981361,0.109907,0.134027,0.19195,0.34725,0.734048,1.61047", \
+                "0.149301,0.165829,0.200164,0.259626,0.382275,0.725422,1.61052", \
+                "0.228821,0.25366,0.307954,0.400476,0.55226,0.82443,1.6111");
+        }
+        fall_transition ("del_7x7_ae16d7c4") {
+          index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
+          index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
+          values ("0.0132113,0.0164448,0.0235985,0.0386628,0.0728226,0.151151,0.331291", \
+                "0.0140088,0.0168764,0.0234896,0.0386673,0.072824,0.151151,0.331291", \
+                "0.021504,0.023378,0.0276481,0.040451,0.072839,0.151158,0.331295", \
+                "0.036696,0.039157,0.044518,0.055398,0.080412,0.151635,0.331312", \
+                "0.063621,0.0672476,0.074638,0.0907331,0.11836,0.170247,0.327375", \
+                "0.111521,0.116693,0.128847,0.150517,0.194661,0.261245,0.382288", \
+                "0.1981,0.206246,0.22327,0.260019,0.322414,0.430747,0.59987");
+        }
+        output_current_rise () {
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.0099"); index_2 ("0.00015"); index_3 ("0.017,0.0353,0.065,0.0961,0.12,0.204"); values ("0.0034,0.0025,0.00295,0.00226,0,0.000579"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.0099"); index_2 ("0.00264678"); index_3 ("0.0189,0.0519,0.106,0.167,0.207,0.336"); values ("0.0313,0.0265,0.0264,0.0205,0.00332,0.00332"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.0099"); index_2 ("0.00923696"); index_3 ("0.0206,0.0926,0.209,0.347,0.431,0.689"); values ("0.0462,0.0462,0.0395,0.0328,0.00682,0.00478"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.0099"); index_2 ("0.032236"); index_3 ("0.0221,0.23,0.561,0.963,1.2,1.92"); values ("0.0558,0.0558,0.0494,0.0372,0.0117,0.00278"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.0099"); index_2 ("0.0778761"); index_3 ("0.0237,0.501,1.26,2.19,2.74,4.36"); values ("0.0587,0.0587,0.0521,0.0384,0.0126,0.00296"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.122474"); index_2 ("0.00015"); index_3 ("0.0296,0.0766,0.11,0.141,0.165,0.247"); values ("0.00072,0.00158,0.00327,0.00195,0.000296,0.000296"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.122474"); index_2 ("0.00264678"); index_3 ("0.0342,0.0969,0.149,0.208,0.247,0.378"); values ("0.00296,0.0274,0.0274,0.021,0.00342,0.00313"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.122474"); index_2 ("0.00923696"); index_3 ("0.0413,0.14,0.252,0.385,0.466,0.731"); values ("0.0228,0.0445,0.0445,0.0305,0.0106,0.000712"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.122474"); index_2 ("0.032236"); index_3 ("0.0515,0.271,0.605,1.01,1.25,1.96"); values ("0.0529,0.0529,0.0514,0.0346,0.0138,0.000953"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.122474"); index_2 ("0.0778761"); index_3 ("0.0584,0.541,1.3,2.23,2.78,4.41"); values ("0.0581,0.0581,0.0527,0.0377,0.0133,0.00222"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.428616"); index_2 ("0.00015"); index_3 ("0.00902,0.145,0.216,0.259,0.288,0.39"); values ("0.000397,0.000397,0.00188,0.00188,0,0.000471"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.428616"); index_2 ("0.00264678"); index_3 ("0.0162,0.185,0.277,0.347,0.389,0.51"); values ("0.00191,0.00938,0.0217,0.0191,0.00354,0.00354"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.428616"); index_2 ("0.00923696"); index_3 ("0.0295,0.262,0.392,0.525,0.606,0.861"); values ("0,0.0286,0.0481,0.0269,0.0123,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.428616"); index_2 ("0.032236"); index_3 ("0.054,0.404,0.731,1.13,1.36,2.09"); values ("0.011,0.0554,0.0511,0.0361,0.0143,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.428616"); index_2 ("0.0778761"); index_3 ("0.0783,0.671,1.43,2.36,2.91,4.54"); values ("0.0387,0.0559,0.0549,0.0355,0.0155,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("1.5"); index_2 ("0.00015"); index_3 ("-0.116,0.283,0.423,0.503,0.536,0.667"); values ("0.000126,0.000145,0.00101,0.00101,0.000422,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("1.5"); index_2 ("0.00264678"); index_3 ("-0.107,0.359,0.546,0.672,0.727,0.895"); values ("0.000147,0.00394,0.0113,0.0113,0.00532,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("1.5"); index_2 ("0.00923696"); index_3 ("-0.0879,0.488,0.759,0.963,1.06,1.32"); values ("0,0.0115,0.0253,0.0236,0.0106,0.000867"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("1.5"); index_2 ("0.032236"); index_3 ("-0.0408,0.8,1.22,1.61,1.84,2.55"); values ("0,0.0276,0.0553,0.034,0.0151,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("1.5"); index_2 ("0.0778761"); index_3 ("0.0134,1.12,1.88,2.81,3.35,4.99"); values ("0,0.0507,0.06,0.0304,0.0169,0"); }
+        }
+        output_current_fall () {
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.0099"); index_2 ("0.00015"); index_3 ("0.00867,0.0113,0.0149,0.0219,0.0284,0.0456"); values ("-0.0137,-0.0273,-0.0177,-0.00548,-0.00283,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.0099"); index_2 ("0.00174494"); index_3 ("0.00909,0.0138,0.0205,0.0323,0.0397,0.0615"); values ("-0.0862,-0.181,-0.101,-0.059,-0.0259,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.0099"); index_2 ("0.00608965"); index_3 ("0.0094,0.0192,0.0349,0.0579,0.0701,0.106"); values ("-0.19,-0.258,-0.161,-0.125,-0.055,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.0099"); index_2 ("0.0212522"); index_3 ("0.00966,0.0383,0.0844,0.142,0.173,0.263"); values ("-0.265,-0.27,-0.228,-0.17,-0.0765,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.0099"); index_2 ("0.0778761"); index_3 ("0.0101,0.11,0.269,0.457,0.558,0.853"); values ("-0.281,-0.281,-0.248,-0.199,-0.0785,-0.00699"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.0531329"); index_2 ("0.00015"); index_3 ("0.0106,0.0188,0.0268,0.0387,0.045,0.0613"); values ("-0.000944,-0.0122,-0.00802,-0.00559,-0.00298,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.0531329"); index_2 ("0.00174494"); index_3 ("0.0128,0.0248,0.036,0.0497,0.0573,0.0776"); values ("-0.0192,-0.0855,-0.0828,-0.0548,-0.0279,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.0531329"); index_2 ("0.00608965"); index_3 ("0.0149,0.0342,0.0513,0.0737,0.0857,0.122"); values ("-0.00784,-0.219,-0.165,-0.128,-0.0544,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.0531329"); index_2 ("0.0212522"); index_3 ("0.0164,0.0549,0.101,0.159,0.19,0.28"); values ("-0.125,-0.272,-0.225,-0.17,-0.0765,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.0531329"); index_2 ("0.0778761"); index_3 ("0.0179,0.126,0.285,0.473,0.574,0.87"); values ("-0.245,-0.274,-0.255,-0.192,-0.0852,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.122474"); index_2 ("0.00015"); index_3 ("0.00363,0.02,0.0345,0.0553,0.0631,0.0872"); values ("0,-0.0066,-0.00457,-0.00321,-0.00243,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.122474"); index_2 ("0.00174494"); index_3 ("0.00757,0.0297,0.0488,0.0712,0.0802,0.105"); values ("-0.00017,-0.0566,-0.0421,-0.0421,-0.0241,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.122474"); index_2 ("0.00608965"); index_3 ("0.0125,0.0473,0.0751,0.103,0.115,0.149"); values ("-0.00728,-0.119,-0.118,-0.118,-0.0598,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.122474"); index_2 ("0.0212522"); index_3 ("0.0167,0.0787,0.127,0.184,0.214,0.306"); values ("0,-0.247,-0.228,-0.174,-0.0763,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.122474"); index_2 ("0.0778761"); index_3 ("0.02,0.153,0.312,0.5,0.601,0.896"); values ("-0.148,-0.274,-0.255,-0.192,-0.0855,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.282311"); index_2 ("0.00015"); index_3 ("-0.0243,0.0145,0.0404,0.0762,0.087,0.114"); values ("0,-0.00278,-0.00347,-0.00105,-0.00241,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.282311"); index_2 ("0.00174494"); index_3 ("-0.0178,0.0298,0.0629,0.1,0.113,0.143"); values ("0,-0.0264,-0.0305,-0.0203,-0.0216,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.282311"); index_2 ("0.00608965"); index_3 ("-0.00767,0.0577,0.105,0.15,0.166,0.206"); values ("-0.0011,-0.066,-0.0731,-0.0731,-0.0535,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.282311"); index_2 ("0.0212522"); index_3 ("0.00375,0.115,0.189,0.253,0.283,0.368"); values ("-0.00669,-0.131,-0.179,-0.179,-0.0757,-0.0053"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.282311"); index_2 ("0.0778761"); index_3 ("0.0117,0.216,0.373,0.557,0.656,0.957"); values ("0,-0.274,-0.261,-0.196,-0.0847,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.650743"); index_2 ("0.00015"); index_3 ("-0.108,-0.0162,0.0307,0.0928,0.11,0.146"); values ("0,-0.00118,-0.00228,-0.000331,-0.00182,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.650743"); index_2 ("0.00174494"); index_3 ("-0.0982,0.00904,0.067,0.13,0.149,0.19"); values ("0,-0.0117,-0.0208,-0.00911,-0.017,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.650743"); index_2 ("0.00608965"); index_3 ("-0.0807,0.0525,0.133,0.207,0.231,0.282"); values ("0,-0.0329,-0.0488,-0.0401,-0.0427,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.650743"); index_2 ("0.0212522"); index_3 ("-0.0538,0.144,0.268,0.37,0.41,0.501"); values ("-0.00477,-0.0726,-0.113,-0.113,-0.0766,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.650743"); index_2 ("0.0778761"); index_3 ("-0.0304,0.312,0.518,0.703,0.801,1.1"); values ("0,-0.164,-0.245,-0.21,-0.076,-0.00842"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.987985"); index_2 ("0.00015"); index_3 ("-0.194,-0.0504,0.0129,0.0946,0.116,0.161"); values ("0,-0.000752,-0.00181,-0.000176,-0.000887,-0.000887"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.987985"); index_2 ("0.00174494"); index_3 ("-0.183,-0.0193,0.0585,0.142,0.166,0.214"); values ("0,-0.00767,-0.0165,-0.00602,-0.00874,-0.00874"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.987985"); index_2 ("0.00608965"); index_3 ("-0.161,0.0379,0.142,0.236,0.266,0.327"); values ("0,-0.022,-0.0411,-0.0288,-0.0288,-0.0111"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.987985"); index_2 ("0.0212522"); index_3 ("-0.123,0.152,0.312,0.442,0.49,0.592"); values ("-0.000468,-0.0552,-0.0883,-0.0883,-0.0687,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("0.987985"); index_2 ("0.0778761"); index_3 ("-0.0836,0.361,0.628,0.842,0.943,1.23"); values ("-0.00762,-0.118,-0.197,-0.197,-0.0811,-0.00685"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("1.5"); index_2 ("0.00015"); index_3 ("-0.334,-0.107,-0.0208,0.0872,0.116,0.171"); values ("0,-0.000476,-0.0014,-9.64e-05,-0.000719,-0.000719"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("1.5"); index_2 ("0.00174494"); index_3 ("-0.321,-0.0688,0.0352,0.144,0.175,0.235"); values ("0,-0.00498,-0.0131,-0.00418,-0.00705,-0.00705"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("1.5"); index_2 ("0.00608965"); index_3 ("-0.294,0.00242,0.14,0.262,0.301,0.374"); values ("0,-0.0148,-0.033,-0.0209,-0.0209,-0.0138"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("1.5"); index_2 ("0.0212522"); index_3 ("-0.242,0.147,0.355,0.521,0.58,0.697"); values ("0,-0.0393,-0.071,-0.0673,-0.06,0"); }
+          vector ("ccs_current") { reference_time : 0; index_1 ("1.5"); index_2 ("0.0778761"); index_3 ("-0.179,0.419,0.758,1.02,1.14,1.42"); values ("-0.00617,-0.0876,-0.161,-0.161,-0.0731,-0.017"); }
+        }
+      }
     }
   }
 }

@@ -42,8 +42,9 @@ Every external tool run (magic, netgen, ngspice, sta, yosys) goes through one ru
 
 ## Where the results are
 
-`reports/spine.md` is the last committed run of the main job: the kit median of every arc table
-in each view, the gates' verdicts, each arc edge's CCS vector grid with its emulated and measured
+`reports/spine.md` is the last committed run of the main job: the rcc view of each model file
+(what the file's devices hold, what was extracted, the resistance by layer), the kit median of
+every arc table in each view side by side, the gates' verdicts, each arc edge's CCS vector grid with its emulated and measured
 worst error, what was left out of the written libraries and why (a receiver table with what the
 pin measured at each of §10.1's two drives), each path's ngspice delay beside OpenSTA's from the
 written library (ccs_ceff) and from the same library without vectors (NLDM) with the model
@@ -60,7 +61,7 @@ One folder a stage, data flowing one way:
 | stage | what |
 |---|---|
 | `obtrace/kit.py` | PDK paths, the reference Liberty's header and grids, LEF pins |
-| `obtrace/extract/` | Magic Tcl templates; views c, cc, rcc; §4.3 |
+| `obtrace/extract/` | Magic Tcl templates; views c, cc, rcc; the rcc view's resistance filter (the model file's source/drain resistance read by ngspice, a generated tech copy, the resistance by layer); §4.3 |
 | `obtrace/lvs/` | netgen LVS against the kit's CDL |
 | `obtrace/char/` | SPICE deck templates, the ngspice runner, measurement, table fitting; the output current vectors on a grid of their own per arc edge, chosen and fitted against an emulation of OpenSTA's interpolation (`ccs.py`); the step rule and stop time of every transient (`stepping.py`) and their check against 0.1 ps runs (`accuracy.py`) |
 | `obtrace/direct/` | direct runs: decks built apart from the characterisation decks, for the gates |

@@ -18,9 +18,35 @@ notes (the project's measured facts) hold what was known before; this file adds 
   extresist no node; `extract no aliases` keeps them. A wire with a port at its near end and
   plain labels every 10 um gives extresist a node at each label: ten resistors a line (see
   docs/wires.md).
-- In a21oi_1's rcc view the largest extracted resistances lie between the supply label and the
-  devices (VPWR 615 ohm) and across the p-diffusion of the series node (539 ohm): the extraction
-  includes licon, local-interconnect and diffusion resistance.
+- With the kit's tech file as it is, a21oi_1's rcc run holds 31 resistors, the largest between
+  the supply label and the devices (VPWR 615 ohm) and across the series node (539 ohm): Magic's
+  extresist extracts diffusion, well and licon-on-diffusion resistance, which the kit's
+  extraction rules leave to the device model. The rcc view is therefore extracted with a
+  generated copy of the tech file (obtrace.extract.resistance); what follows was measured on it.
+- A tech file loaded by `tech load <copy>` after the kit's magicrc gives the same extraction as the
+  kit's own (a copy with nothing changed: the same 31 resistors, every value equal).
+- A `resist` or `contact` value of 0 in the tech file joins the nodes that layer would separate:
+  a21oi_1's rcc run drops to 18 resistors with diffusion and wells at 0, 17 with licon on
+  diffusion at 0 too, and no resistor of 0 ohm is written.
+- Magic reads the tech file's resistance values as whole numbers: met1's 125 changed to 127.5 and
+  to 122.5 gave one and the same extraction, unlike either 125 or a whole number; obtrace's
+  inventory moves each value by a whole number of milliohm.
+- Two extractions of one layout may number the sub-nodes of a net differently (Y.t0 and Y.t1
+  swapped between runs that changed only met2's value) and write the resistors in another order;
+  the inventory names each sub-node by the device terminals on it.
+- The resistance by layer of a21oi_1's rcc view (each layer's value moved up and down 2% in two
+  more Magic runs; the main job, `make spine`, 2026-12-17, as reports/spine.md records it): poly 1187.0, licon on poly 456.1,
+  li1 196.3, mcon 15.4, met1 0.5 ohm; with licon on diffusion kept (the view for the ngspice
+  model file) it adds 1920.2 ohm, the largest layer. These agree with the figures of the probe
+  that filed issue 9.
+
+## The model files' source/drain resistance (ngspice)
+- `show m : nrs nrd` and `showmod m : rsh rdsmod rgeomod` after an operating point print, per
+  BSIM4 instance, its nrs/nrd and its model's rsh, in columns named by the subcircuit instance
+  (`x0:nshort_model.40`). For a21oi_1's devices at tt: libs.tech/combined gives nfet_01v8 (w 0.65)
+  rsh 580.577, nrs = nrd 0.215385 (125.0 ohm a side) and pfet_01v8_hvt (w 1) rsh 1850, nrs = nrd
+  0.14 (259.0 ohm); libs.tech/ngspice gives nrs = nrd = 0 and rsh 1 (none); rdsmod and rgeomod
+  are 0 in both.
 
 ## netgen
 - A file named `.cdl` is refused and netgen still exits 0 (the LVS step writes `.spice`).

@@ -1,38 +1,22 @@
 # The spine: sky130_fd_sc_hd__a21oi_1, corner tt
 
-Made by `make` (python -m obtrace spine, then python -m obtrace report) at commit 295b241; run started 2026-12-17 20:48:42 UTC. Figures are this run's own; nothing here is copied from a shipped library (the kit's Liberty is the reference of §9.1 only).
+Made by `make` (python -m obtrace spine, then python -m obtrace report) at commit 2f4a831 with uncommitted changes; run started 2026-12-17 22:11:01 UTC. Figures are this run's own; nothing here is copied from a shipped library (the kit's Liberty is the reference of §9.1 only).
 
 ## Run
 
-- ngspice processes: 0 (44 decks, 44 reused from an earlier run)
-- summed ngspice time: 0 s wall, 0 s CPU; wall time of the whole job: 143 s on 8 parallel ngspice processes
+- ngspice processes: 13 (47 decks, 34 reused from an earlier run)
+- summed ngspice time: 353 s wall, 343 s CPU; wall time of the whole job: 439 s on 8 parallel ngspice processes
 - scheme (obtrace.char.stepping, project.toml [char]): step rule scaled, stop expected, sweep reduced, up to 1200 points a process, ramp runs on
 
 Tool runs of this job (each bounded by project.toml [runner.bounds]; a run past its bound fails by name):
 
 | tool | runs | CPU (s) | longest (s) | its bound (s) | longest run |
 |---|---|---|---|---|---|
-| netgen | 4 | 0.1 | 0.0 | 120 | LVS of cell sky130_fd_sc_hd__a21oi_1 view rcc |
-| sta | 84 | 5.9 | 0.1 | 300 | script nldm_only |
-| yosys | 4 | 0.9 | 0.2 | 60 | map check of sky130_fd_sc_hd__a21oi_1.lib |
-
-### Benchmark (`make bench` at commit 07d2b45, 2026-12-17 20:11:04 UTC, 8 parallel processes on 8 cores)
-
-The main job of the spine run from nothing twice in one `make bench` run, with the spine's scheme of d271ea7 and with this job's scheme. Model load: `libs.tech/combined/sky130.lib.spice` 5.8 s, `libs.tech/ngspice/sky130.lib.spice` 21.6 s.
-
-| scheme | ngspice processes | ngspice CPU (s) | ngspice wall (s) | model-load share | job wall (s) | wall / (ngspice wall / processes) |
-|---|---|---|---|---|---|---|
-| spine (d271ea7) | 104 | 7057 | 7085 | 17.4% | 1432 | 1.62 |
-| main job's | 44 | 1156 | 1158 | 32.8% | 474 | 3.27 |
-
-ngspice CPU of this job's scheme against the spine's: 0.164 (wall-time sum 0.164).
-
-Step-rule check (obtrace.char.accuracy, same run): 40 points against runs at a 0.1 ps step, 0 values past 0.2% or 0.2 ps (the vectors' first and last level not counted: ill-conditioned on the flat ends, reported here, not judged; obtrace.char.accuracy). Worst of each kind, as a fraction of what is allowed:
-
-- receiver: 0.62 (rcc A1-Y-A21B10-rise point 0,14, c2)
-- table: 0.40 (rcc A1-Y-A21B10-rise point 12,2, delay)
-- vector: 0.67 (plain A1-Y-A21B10-rise point 12,2, level_90%)
-- vector end (not judged): 13.09 (cc A1-Y-A21B10-fall point 12,14, end_level_0.1%)
+| magic | 78 | 266.9 | 3.6 | 120 | extract of sky130_fd_sc_hd__a21oi_1 view rcc-ngspice inventory |
+| netgen | 5 | 0.1 | 0.0 | 120 | LVS of cell sky130_fd_sc_hd__a21oi_1 view rcc |
+| ngspice | 15 | 362.5 | 58.9 | 1880 | deck sky130_fd_sc_hd__a21oi_1-B1-Y-A10A20-fall-and-4-more (sky130_fd_sc_hd__a21oi_1 view rcc: B1-Y-A10A20-fall, B1-Y-A10A21-rise, B1-Y-A10A21-fall, B1-Y-A11A20-rise, B1-Y-A11A20-fall) |
+| sta | 89 | 4.7 | 0.1 | 300 | script nldm_only |
+| yosys | 4 | 0.6 | 0.1 | 60 | map check of sky130_fd_sc_hd__a21oi_1.lib |
 
 ## Sweep
 
@@ -48,7 +32,7 @@ Each arc is swept on its grid and the midpoints of its intervals (full), or on e
 
 Chosen: `libs.tech/combined/sky130.lib.spice`. Arc tables of sky130_fd_sc_hd__a21oi_1 within §9.1's limit, with each file:
 
-- `libs.tech/combined/sky130.lib.spice`: plain 12 of 12, c 11 of 12, cc 11 of 12, rcc 3 of 12
+- `libs.tech/combined/sky130.lib.spice`: plain 12 of 12, c 11 of 12, cc 11 of 12, rcc 11 of 12
 - `libs.tech/ngspice/sky130.lib.spice`: plain 12 of 12, c 8 of 12, cc 8 of 12, rcc 8 of 12
 
 The kit median of every arc table with each file:
@@ -91,22 +75,58 @@ The kit median of every arc table with each file:
 | plain B1->Y negative_unate cell_rise | 4.9% | 4.6% |
 | plain B1->Y negative_unate fall_transition | 7.0% | 15.8% |
 | plain B1->Y negative_unate rise_transition | 6.4% | 10.4% |
-| rcc A1->Y negative_unate cell_fall | 13.0% | 1.5% |
-| rcc A1->Y negative_unate cell_rise | 14.7% | 9.3% |
-| rcc A1->Y negative_unate fall_transition | 15.5% | 1.4% |
-| rcc A1->Y negative_unate rise_transition | 20.0% | 9.1% |
-| rcc A2->Y negative_unate cell_fall | 7.3% | 2.8% |
-| rcc A2->Y negative_unate cell_rise | 18.5% | 12.6% |
-| rcc A2->Y negative_unate fall_transition | 16.8% | 0.9% |
-| rcc A2->Y negative_unate rise_transition | 22.5% | 12.1% |
-| rcc B1->Y negative_unate cell_fall | 8.8% | 1.1% |
-| rcc B1->Y negative_unate cell_rise | 20.0% | 13.1% |
-| rcc B1->Y negative_unate fall_transition | 7.3% | 1.1% |
-| rcc B1->Y negative_unate rise_transition | 22.6% | 12.2% |
+| rcc A1->Y negative_unate cell_fall | 7.1% | 2.7% |
+| rcc A1->Y negative_unate cell_rise | 7.8% | 8.4% |
+| rcc A1->Y negative_unate fall_transition | 6.3% | 3.2% |
+| rcc A1->Y negative_unate rise_transition | 10.6% | 8.0% |
+| rcc A2->Y negative_unate cell_fall | 2.7% | 4.2% |
+| rcc A2->Y negative_unate cell_rise | 8.0% | 11.7% |
+| rcc A2->Y negative_unate fall_transition | 7.5% | 3.0% |
+| rcc A2->Y negative_unate rise_transition | 8.9% | 11.0% |
+| rcc B1->Y negative_unate cell_fall | 0.7% | 3.3% |
+| rcc B1->Y negative_unate cell_rise | 9.4% | 12.1% |
+| rcc B1->Y negative_unate fall_transition | 1.4% | 1.2% |
+| rcc B1->Y negative_unate rise_transition | 9.0% | 11.1% |
+
+## The rcc view of each model file (§4.1)
+
+Resistance is extracted only where the model file does not hold it. Each file's devices were read by ngspice (one operating point of each distinct device as Magic wrote it; source/drain resistance rsh x nrs and rsh x nrd); the rcc view of that file was extracted with a copy of the kit's tech file in which the layers the file holds have no resistance, and each resistor was split by layer by two more Magic runs a layer (its value scaled up and down). Both views passed LVS and §4.3.
+
+| | `libs.tech/combined/sky130.lib.spice` (view rcc) | `libs.tech/ngspice/sky130.lib.spice` (view rcc-ngspice) |
+|---|---|---|
+| devices read | nfet_01v8 w 0.65 um: rsh 580.6, nrs 0.2154, Rs 125 ohm; pfet_01v8_hvt w 1 um: rsh 1850, nrs 0.14, Rs 259 ohm | nfet_01v8 w 0.65 um: rsh 1, nrs 0, Rs 0 ohm; pfet_01v8_hvt w 1 um: rsh 1, nrs 0, Rs 0 ohm |
+| source/drain resistance in the model | yes | none |
+| not extracted | diffusion, licon_diffusion, well | diffusion, well |
+| diffusion (ohm) | 0.0 | 0.0 |
+| li1 (ohm) | 196.3 | 196.9 |
+| licon_diffusion (ohm) | 0.0 | 1920.2 |
+| licon_poly (ohm) | 456.1 | 456.1 |
+| mcon (ohm) | 15.4 | 15.4 |
+| met1 (ohm) | 0.5 | 0.5 |
+| poly (ohm) | 1187.0 | 1187.0 |
+| well (ohm) | 0.0 | 0.0 |
+| all resistors (ohm) | 1855.3 | 3776.0 |
 
 ## Kit median per arc table (§9.1)
 
 Limit: 10% for c, cc and rcc, 25% for plain (obtrace specification, §9.1).
+
+Every arc table, one column a view (a median past its view's limit in bold):
+
+| arc | table | plain | c | cc | rcc |
+|---|---|---|---|---|---|
+| A1->Y negative_unate | cell_fall | 6.4% | 5.8% | 6.0% | 7.1% |
+| A1->Y negative_unate | cell_rise | 7.0% | 6.7% | 6.8% | 7.8% |
+| A1->Y negative_unate | fall_transition | 5.0% | 5.8% | 4.7% | 6.3% |
+| A1->Y negative_unate | rise_transition | 7.4% | **10.4%** | **10.2%** | **10.6%** |
+| A2->Y negative_unate | cell_fall | 9.1% | 1.9% | 1.7% | 2.7% |
+| A2->Y negative_unate | cell_rise | 5.4% | 7.6% | 7.1% | 8.0% |
+| A2->Y negative_unate | fall_transition | 5.7% | 6.3% | 5.8% | 7.5% |
+| A2->Y negative_unate | rise_transition | 6.4% | 8.3% | 8.2% | 8.9% |
+| B1->Y negative_unate | cell_fall | 8.5% | 2.2% | 1.6% | 0.7% |
+| B1->Y negative_unate | cell_rise | 4.9% | 7.8% | 8.6% | 9.4% |
+| B1->Y negative_unate | fall_transition | 7.0% | 2.1% | 1.6% | 1.4% |
+| B1->Y negative_unate | rise_transition | 6.4% | 8.5% | 8.3% | 9.0% |
 
 ### View plain
 
@@ -175,18 +195,18 @@ Histogram of the pooled errors: `tt/report/hist_cc.png` in the build folder.
 
 | arc | table | median | limit | verdict |
 |---|---|---|---|---|
-| A1->Y negative_unate | cell_rise | 14.70% | 10% | MISSED |
-| A1->Y negative_unate | cell_fall | 13.02% | 10% | MISSED |
-| A1->Y negative_unate | rise_transition | 19.96% | 10% | MISSED |
-| A1->Y negative_unate | fall_transition | 15.45% | 10% | MISSED |
-| A2->Y negative_unate | cell_rise | 18.50% | 10% | MISSED |
-| A2->Y negative_unate | cell_fall | 7.32% | 10% | met |
-| A2->Y negative_unate | rise_transition | 22.53% | 10% | MISSED |
-| A2->Y negative_unate | fall_transition | 16.80% | 10% | MISSED |
-| B1->Y negative_unate | cell_rise | 20.01% | 10% | MISSED |
-| B1->Y negative_unate | cell_fall | 8.82% | 10% | met |
-| B1->Y negative_unate | rise_transition | 22.64% | 10% | MISSED |
-| B1->Y negative_unate | fall_transition | 7.25% | 10% | met |
+| A1->Y negative_unate | cell_rise | 7.76% | 10% | met |
+| A1->Y negative_unate | cell_fall | 7.12% | 10% | met |
+| A1->Y negative_unate | rise_transition | 10.62% | 10% | MISSED |
+| A1->Y negative_unate | fall_transition | 6.25% | 10% | met |
+| A2->Y negative_unate | cell_rise | 8.01% | 10% | met |
+| A2->Y negative_unate | cell_fall | 2.74% | 10% | met |
+| A2->Y negative_unate | rise_transition | 8.93% | 10% | met |
+| A2->Y negative_unate | fall_transition | 7.46% | 10% | met |
+| B1->Y negative_unate | cell_rise | 9.36% | 10% | met |
+| B1->Y negative_unate | cell_fall | 0.66% | 10% | met |
+| B1->Y negative_unate | rise_transition | 8.99% | 10% | met |
+| B1->Y negative_unate | fall_transition | 1.37% | 10% | met |
 | B1->Y negative_unate when !A1&!A2 | all | no reference group: held to §9.2 alone | | |
 | B1->Y negative_unate when !A1&A2 | all | no reference group: held to §9.2 alone | | |
 
@@ -211,10 +231,11 @@ Histogram of the pooled errors: `tt/report/hist_rcc.png` in the build folder.
 | cc | §9.1 | 12 | 1 | 1.02 |
 | cc | §9.2 | 326 | 0 | 0.86 |
 | cc | §9.3 | 2 | 0 | 0.34 |
-| rcc | §10.1 | 72 | 7 | 3.43 |
-| rcc | §10.2 | 249 | 0 | 0.23 |
-| rcc | §9.1 | 12 | 9 | 2.26 |
-| rcc | §9.2 | 318 | 0 | 0.84 |
+| rcc | §10.1 | 72 | 8 | 3.08 |
+| rcc | §10.2 | 265 | 0 | 0.21 |
+| rcc | §9.1 | 12 | 1 | 1.06 |
+| rcc | §9.2 | 322 | 0 | 0.84 |
+| rcc | §9.3 | 2 | 0 | 0.33 |
 
 ## Output current vectors (§6.1, §9.2 under ccs_ceff)
 
@@ -252,16 +273,16 @@ Each arc edge's vectors sit on a grid of their own, chosen smallest first so tha
 | cc | B1->Y negative_unate when !A1&!A2 rise | 6x4 | 0.0099 to 1.5 | 0.00015 to 0.07788 | 0.80 | 0.74 | 0.86 | 12 (12) | no |
 | cc | B1->Y negative_unate when !A1&A2 fall | 7x5 | 0.0099 to 1.5 | 0.00015 to 0.07788 | 0.80 | 0.79 | 0.85 | 11 (11) | yes |
 | cc | B1->Y negative_unate when !A1&A2 rise | 6x4 | 0.0099 to 1.5 | 0.00015 to 0.07788 | 0.80 | 0.74 | 0.72 | 12 (12) | no |
-| rcc | A1->Y negative_unate fall | 7x4 | 0.0099 to 1.5 | 0.00015 to 0.07788 | 0.80 | 0.78 | 0.73 | 12 (12) | no |
-| rcc | A1->Y negative_unate rise | 5x3 | 0.0099 to 1.5 | 0.00015 to 0.07788 | 0.80 | 0.74 | 0.75 | 10 (10) | no |
-| rcc | A2->Y negative_unate fall | 5x5 | 0.0099 to 1.5 | 0.00015 to 0.07788 | 0.80 | 0.78 | 0.66 | 10 (10) | no |
-| rcc | A2->Y negative_unate rise | 4x3 | 0.0099 to 1.5 | 0.00015 to 0.07788 | 0.80 | 0.69 | 0.65 | 9 (9) | no |
-| rcc | B1->Y negative_unate fall | 7x5 | 0.0099 to 1.5 | 0.00015 to 0.07788 | 0.80 | 0.74 | 0.83 | 11 (11) | no |
-| rcc | B1->Y negative_unate rise | 4x4 | 0.0099 to 1.5 | 0.00015 to 0.07788 | 0.80 | 0.71 | 0.71 | 11 (11) | no |
-| rcc | B1->Y negative_unate when !A1&!A2 fall | 7x5 | 0.0099 to 1.5 | 0.00015 to 0.07788 | 0.80 | 0.80 | 0.84 | 11 (11) | no |
-| rcc | B1->Y negative_unate when !A1&!A2 rise | 6x4 | 0.0099 to 1.5 | 0.00015 to 0.07788 | 0.80 | 0.74 | 0.76 | 12 (12) | no |
-| rcc | B1->Y negative_unate when !A1&A2 fall | 7x5 | 0.0099 to 1.5 | 0.00015 to 0.07788 | 0.80 | 0.76 | 0.83 | 11 (11) | no |
-| rcc | B1->Y negative_unate when !A1&A2 rise | 6x4 | 0.0099 to 1.5 | 0.00015 to 0.07788 | 0.80 | 0.72 | 0.68 | 12 (12) | no |
+| rcc | A1->Y negative_unate fall | 7x4 | 0.0099 to 1.5 | 0.00015 to 0.07788 | 0.80 | 0.76 | 0.75 | 12 (12) | no |
+| rcc | A1->Y negative_unate rise | 5x3 | 0.0099 to 1.5 | 0.00015 to 0.07788 | 0.80 | 0.74 | 0.74 | 10 (10) | no |
+| rcc | A2->Y negative_unate fall | 5x5 | 0.0099 to 1.5 | 0.00015 to 0.07788 | 0.80 | 0.74 | 0.69 | 11 (11) | yes |
+| rcc | A2->Y negative_unate rise | 4x3 | 0.0099 to 1.5 | 0.00015 to 0.07788 | 0.80 | 0.69 | 0.68 | 10 (10) | yes |
+| rcc | B1->Y negative_unate fall | 7x5 | 0.0099 to 1.5 | 0.00015 to 0.07788 | 0.80 | 0.79 | 0.84 | 11 (11) | yes |
+| rcc | B1->Y negative_unate rise | 4x5 | 0.0099 to 1.5 | 0.00015 to 0.07788 | 0.80 | 0.64 | 0.63 | 10 (10) | yes |
+| rcc | B1->Y negative_unate when !A1&!A2 fall | 8x5 | 0.0099 to 1.5 | 0.00015 to 0.07788 | 0.80 | 0.75 | 0.82 | 11 (11) | yes |
+| rcc | B1->Y negative_unate when !A1&!A2 rise | 6x4 | 0.0099 to 1.5 | 0.00015 to 0.07788 | 0.80 | 0.76 | 0.78 | 12 (12) | no |
+| rcc | B1->Y negative_unate when !A1&A2 fall | 7x6 | 0.0099 to 1.5 | 0.00015 to 0.07788 | 0.80 | 0.72 | 0.83 | 12 (12) | no |
+| rcc | B1->Y negative_unate when !A1&A2 rise | 6x4 | 0.0099 to 1.5 | 0.00015 to 0.07788 | 0.80 | 0.71 | 0.68 | 12 (12) | no |
 
 ## Left out of the written libraries (§9.5)
 
@@ -294,16 +315,15 @@ Each arc edge's vectors sit on a grid of their own, chosen smallest first so tha
 - view cc: output_current_rise vectors of arc B1->Y negative_unate when !A1&!A2: left out for size (§6.3): the file with them was 62464 bytes against the bound of 50000; NLDM alone there: error 0.0148 ns against 0.01598 (0.93 of §9.2's bound) at cc B1->Y negative_unate when !A1&!A2 rise under ccs_ceff at slew 0.988 ns, RC 500 ohm with 0.002771+0.006466 pF (emulation's worst spot (0.74 of the bound)): slew
 - view cc: output_current_rise vectors of arc B1->Y negative_unate when !A1&A2: left out for size (§6.3): the file with them was 57609 bytes against the bound of 50000; NLDM alone there: error 0.01673 ns against 0.0183 (0.91 of §9.2's bound) at cc B1->Y negative_unate when !A1&A2 rise under ccs_ceff at slew 0.988 ns, RC 500 ohm with 0.002771+0.006466 pF (emulation's worst spot (0.68 of the bound)): slew
 - view cc: output_current_fall vectors of arc B1->Y negative_unate when !A1&!A2: left out for size (§6.3): the file with them was 52742 bytes against the bound of 50000; NLDM alone there: error 0.004343 ns against 0.005259 (0.83 of §9.2's bound) at cc B1->Y negative_unate when !A1&!A2 fall under ccs_ceff at slew 0.4286 ns, RC 500 ohm with 0.001827+0.004263 pF (emulation's worst spot (0.72 of the bound)): slew
-- view rcc: arc A1->Y negative_unate: §9.1 error 0.1996 against 0.1 (rcc A1->Y negative_unate rise_transition)
-- view rcc: arc A2->Y negative_unate: §9.1 error 0.2253 against 0.1 (rcc A2->Y negative_unate rise_transition)
-- view rcc: arc B1->Y negative_unate: §9.1 error 0.2264 against 0.1 (rcc B1->Y negative_unate rise_transition)
-- view rcc: arc B1->Y negative_unate when !A1&!A2: §9.1 error 0.2264 against 0.1 (its group without when left out: rcc B1->Y negative_unate rise_transition)
-- view rcc: arc B1->Y negative_unate when !A1&A2: §9.1 error 0.2264 against 0.1 (its group without when left out: rcc B1->Y negative_unate rise_transition)
-- view rcc: receiver A1 fall: §10.1 error 0.1011 against 0.02952 (rcc pin A1 fall, source slew 0.2823 ns through 1.119e+05 ohm (time constant near the slew): slew; characterised (ideal ramp of 0.2823 ns at the pin): 2.29 fF over the tenth of the swing before the delay threshold and 2.45 fF after it, against receiver_capacitance1 2.14 fF (20-50%) and receiver_capacitance2 2.6 fF (50-80%); under this drive the pin took 2.15 fF (20-50%) and 3.57 fF (50-80%), the tables at its slew of 0.4893 ns give 2.15 and 2.92 fF)
-- view rcc: receiver A2 fall: §10.1 error 0.03533 against 0.02534 (rcc pin A2 fall, source slew 0.2823 ns through 1.215e+05 ohm (time constant near the slew): slew; characterised (ideal ramp of 0.2823 ns at the pin): 2.17 fF over the tenth of the swing before the delay threshold and 2.33 fF after it, against receiver_capacitance1 2.03 fF (20-50%) and receiver_capacitance2 2.4 fF (50-80%); under this drive the pin took 2.03 fF (20-50%) and 2.7 fF (50-80%), the tables at its slew of 0.4715 ns give 2.04 and 2.52 fF)
-- view rcc: receiver A2 rise: §10.1 error 0.003729 against 0.002 (rcc pin A2 rise, source slew 0.2823 ns through 1e+04 ohm (the fixed drive): delay; characterised (ideal ramp of 0.2823 ns at the pin): 2.84 fF over the tenth of the swing before the delay threshold and 2.66 fF after it, against receiver_capacitance1 2.45 fF (20-50%) and receiver_capacitance2 2.6 fF (50-80%); under this drive the pin took 2.47 fF (20-50%) and 2.59 fF (50-80%), the tables at its slew of 0.284 ns give 2.45 and 2.6 fF)
-- view rcc: receiver B1 fall: §10.1 error 0.06428 against 0.02852 (rcc pin B1 fall, source slew 0.2823 ns through 1.104e+05 ohm (time constant near the slew): slew; characterised (ideal ramp of 0.2823 ns at the pin): 2.21 fF over the tenth of the swing before the delay threshold and 2.39 fF after it, against receiver_capacitance1 2.08 fF (20-50%) and receiver_capacitance2 2.7 fF (50-80%); under this drive the pin took 2.08 fF (20-50%) and 3.59 fF (50-80%), the tables at its slew of 0.5061 ns give 2.09 and 3.14 fF)
-- view rcc: receiver B1 rise: §10.1 error 0.004897 against 0.002 (rcc pin B1 rise, source slew 0.2823 ns through 1e+04 ohm (the fixed drive): delay; characterised (ideal ramp of 0.2823 ns at the pin): 3.03 fF over the tenth of the swing before the delay threshold and 3.68 fF after it, against receiver_capacitance1 2.57 fF (20-50%) and receiver_capacitance2 3.24 fF (50-80%); under this drive the pin took 2.6 fF (20-50%) and 3.2 fF (50-80%), the tables at its slew of 0.2891 ns give 2.57 and 3.23 fF)
+- view rcc: arc A1->Y negative_unate: §9.1 error 0.1062 against 0.1 (rcc A1->Y negative_unate rise_transition)
+- view rcc: receiver A1 fall: §10.1 error 0.09026 against 0.02933 (rcc pin A1 fall, source slew 0.2823 ns through 1.112e+05 ohm (time constant near the slew): slew; characterised (ideal ramp of 0.2823 ns at the pin): 2.29 fF over the tenth of the swing before the delay threshold and 2.48 fF after it, against receiver_capacitance1 2.15 fF (20-50%) and receiver_capacitance2 2.67 fF (50-80%); under this drive the pin took 2.15 fF (20-50%) and 3.6 fF (50-80%), the tables at its slew of 0.4964 ns give 2.15 and 3.01 fF)
+- view rcc: receiver A2 fall: §10.1 error 0.04204 against 0.02587 (rcc pin A2 fall, source slew 0.2823 ns through 1.21e+05 ohm (time constant near the slew): slew; characterised (ideal ramp of 0.2823 ns at the pin): 2.18 fF over the tenth of the swing before the delay threshold and 2.36 fF after it, against receiver_capacitance1 2.03 fF (20-50%) and receiver_capacitance2 2.44 fF (50-80%); under this drive the pin took 2.03 fF (20-50%) and 2.79 fF (50-80%), the tables at its slew of 0.4754 ns give 2.04 and 2.57 fF)
+- view rcc: receiver A2 rise: §10.1 error 0.003824 against 0.002 (rcc pin A2 rise, source slew 0.2823 ns through 1e+04 ohm (the fixed drive): delay; characterised (ideal ramp of 0.2823 ns at the pin): 2.84 fF over the tenth of the swing before the delay threshold and 2.69 fF after it, against receiver_capacitance1 2.45 fF (20-50%) and receiver_capacitance2 2.62 fF (50-80%); under this drive the pin took 2.47 fF (20-50%) and 2.61 fF (50-80%), the tables at its slew of 0.2841 ns give 2.46 and 2.62 fF)
+- view rcc: receiver B1 fall: §10.1 error 0.05328 against 0.02835 (rcc pin B1 fall, source slew 0.2823 ns through 1.103e+05 ohm (time constant near the slew): slew; characterised (ideal ramp of 0.2823 ns at the pin): 2.22 fF over the tenth of the swing before the delay threshold and 2.42 fF after it, against receiver_capacitance1 2.08 fF (20-50%) and receiver_capacitance2 2.78 fF (50-80%); under this drive the pin took 2.09 fF (20-50%) and 3.6 fF (50-80%), the tables at its slew of 0.5138 ns give 2.09 and 3.22 fF)
+- view rcc: receiver B1 rise: §10.1 error 0.005035 against 0.002 (rcc pin B1 rise, source slew 0.2823 ns through 1e+04 ohm (the fixed drive): delay; characterised (ideal ramp of 0.2823 ns at the pin): 3.06 fF over the tenth of the swing before the delay threshold and 3.8 fF after it, against receiver_capacitance1 2.58 fF (20-50%) and receiver_capacitance2 3.22 fF (50-80%); under this drive the pin took 2.61 fF (20-50%) and 3.19 fF (50-80%), the tables at its slew of 0.2888 ns give 2.59 and 3.22 fF)
+- view rcc: output_current_rise vectors of arc B1->Y negative_unate when !A1&A2: left out for size (§6.3): the file with them was 63962 bytes against the bound of 50000; NLDM alone there: error 0.01676 ns against 0.01834 (0.91 of §9.2's bound) at rcc B1->Y negative_unate when !A1&A2 rise under ccs_ceff at slew 0.988 ns, RC 500 ohm with 0.002771+0.006466 pF (emulation's worst spot (0.69 of the bound)): slew
+- view rcc: output_current_rise vectors of arc B1->Y negative_unate when !A1&!A2: left out for size (§6.3): the file with them was 59088 bytes against the bound of 50000; NLDM alone there: error 0.01486 ns against 0.01603 (0.93 of §9.2's bound) at rcc B1->Y negative_unate when !A1&!A2 rise under ccs_ceff at slew 0.988 ns, RC 500 ohm with 0.002771+0.006466 pF (emulation's worst spot (0.72 of the bound)): slew
+- view rcc: output_current_fall vectors of arc B1->Y negative_unate when !A1&A2: left out for size (§6.3): the file with them was 54227 bytes against the bound of 50000; NLDM alone there: error 0.001915 ns against 0.002362 (0.81 of §9.2's bound) at rcc B1->Y negative_unate when !A1&A2 fall under ccs_ceff at slew 0.2024 ns, RC 500 ohm with 0.0005696+0.001329 pF (table grid: slew interval 3, load interval 1): slew
 
 ## The paths (§9.3)
 
@@ -325,8 +345,9 @@ The CCS columns time the written library with ccs_ceff (§8.2, held to §9.3's l
 | spine | cc | - | not timed: A1->Y negative_unate left out (A1->Y negative_unate: §9.1 error 0.1023 against 0.1) | | | | | | |
 | spine_a2 | cc | rise | 0.3416 | 0.3299 | -3.44% | 0.3299 | -3.44% | 10% | u1/Y: NLDM; u2/Y: NLDM |
 | spine_a2 | cc | fall | 0.4987 | 0.4987 | -0.00% | 0.4987 | -0.00% | 10% | u1/Y: NLDM; u2/Y: NLDM |
-| spine | rcc | - | not timed: A1->Y negative_unate, B1->Y negative_unate left out (A1->Y negative_unate: §9.1 error 0.1996 against 0.1; B1->Y negative_unate: §9.1 error 0.2264 against 0.1) | | | | | | |
-| spine_a2 | rcc | - | not timed: A2->Y negative_unate, B1->Y negative_unate left out (A2->Y negative_unate: §9.1 error 0.2253 against 0.1; B1->Y negative_unate: §9.1 error 0.2264 against 0.1) | | | | | | |
+| spine | rcc | - | not timed: A1->Y negative_unate left out (A1->Y negative_unate: §9.1 error 0.1062 against 0.1) | | | | | | |
+| spine_a2 | rcc | rise | 0.3463 | 0.3349 | -3.30% | 0.3327 | -3.91% | 10% | u1/Y: output_current; u2/Y: NLDM |
+| spine_a2 | rcc | fall | 0.5033 | 0.5024 | -0.18% | 0.5029 | -0.08% | 10% | u1/Y: output_current; u2/Y: NLDM |
 
 Plots of the table, one a view (ngspice, CCS and NLDM per path and edge), in the build folder: `tt/report/paths_plain.png`, `tt/report/paths_c.png`, `tt/report/paths_cc.png`, `tt/report/paths_rcc.png`.
 

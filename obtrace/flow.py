@@ -22,8 +22,9 @@ from .char.characterise import characterise_many, model_lib
 from .char.decks import Setup
 from .char.runner import STATS, jobs
 from .extract.views import check_same_total_c, extract_cell, model_files, rcc_name, view_paths
-from .gates import ccs_ceff, kit_median, playback, unseen
+from .gates import ccs_ceff, kit_median, playback, sense, unseen
 from .gates.core import Check, GateError
+from .gates.core import ratio as check_ratio
 from .liberty import checks as lib_checks
 from .liberty.reader import read_cell
 from .liberty.select import fit_size, without
@@ -133,6 +134,7 @@ def gate_view(setup: Setup, cell: Cell, corner: str) -> dict:
         raise GateError(f"{cell.name} view {view}: reference arcs not characterised: {gone}")
     k_checks, unmatched = kit_median.check_cell(back, corner)
     checks += k_checks
+    checks += sense.check_cell(setup, back)
     say(f"{view}: §9.2 unseen points (NLDM)")
     checks += unseen.check_cell(setup, back, tags)
     rounds = int(settings()["ccs"]["grow_rounds"])
@@ -153,7 +155,7 @@ def gate_view(setup: Setup, cell: Cell, corner: str) -> dict:
     checks += ccs_checks
     say(f"{view}: §10.1 receiver playback")
     checks += playback.receiver(setup, back, cand, tags)
-    say(f"{view}: §10.2 CCS charge")
+    say(f"{view}: §10.2 CCS charge and §10.3 CCS playback")
     checks += playback.ccs_charge(setup, back, cand, tags)
     return {"candidate": str(cand_path), "checks": [c.row() for c in checks], "unmatched": unmatched,
             "model": cand, "grown": grown}
@@ -161,7 +163,7 @@ def gate_view(setup: Setup, cell: Cell, corner: str) -> dict:
 
 def left_out(view_result: dict, cell: Cell) -> tuple[set, set, set, list[dict]]:
     """What missed a gate, with its worst error: whole arcs (§9.1, §9.2 on the NLDM tables), the
-    output current vectors of an arc (§9.2 under ccs_ceff, §10.2), and receiver tables (§10.1)."""
+    output current vectors of an arc (§9.2 under ccs_ceff, §10.2, §10.3), and receiver tables (§10.1)."""
     arcs, vectors, receivers, rows = set(), set(), set(), {}
     labels = {a.label(): a.key() for a in cell.arcs}
     for c in view_result["checks"]:
@@ -171,7 +173,7 @@ def left_out(view_result: dict, cell: Cell) -> tuple[set, set, set, list[dict]]:
         if "pin" in d:
             key = ("receiver", f"{d['pin']} {d['edge']}")
             receivers.add((d["pin"], d["edge"]))
-        elif "arc" in d and (c["gate"] == "10.2" or str(d.get("table", "")).startswith("ccs_ceff")):
+        elif "arc" in d and (c["gate"] in ("10.2", "10.3") or str(d.get("table", "")).startswith("ccs_ceff")):
             key = ("output_current vectors of arc", d["arc"])
             vectors.add(labels[d["arc"]])
         elif "arc" in d:
@@ -180,7 +182,7 @@ def left_out(view_result: dict, cell: Cell) -> tuple[set, set, set, list[dict]]:
         else:
             raise GateError(f"a failed check names no arc or pin: {c['item']}")
         worst = rows.get(key)
-        ratio = c["value"] / c["limit"]
+        ratio = check_ratio(c["value"], c["limit"])
         if worst is None or ratio > worst["ratio"]:
             rows[key] = {"kind": key[0], "name": key[1], "gate": c["gate"], "item": c["item"],
                          "value": c["value"], "limit": c["limit"], "ratio": ratio}

@@ -31,7 +31,8 @@ class CcsVector:
 
     index_1: float                      # input transition, ns
     index_2: float                      # output load, pF
-    reference_time: float               # ns: the input's delay-threshold crossing
+    reference_time: float | None        # ns: the input's delay-threshold crossing on the times' axis
+                                        # (None: a vector read from a Liberty that had none)
     times: list[float]                  # ns, index_3
     currents: list[float]               # mA; positive out of the cell's output pin into the load
 

@@ -12,7 +12,7 @@ import numpy as np
 
 from . import kit, spec, tools
 from .gates import kit_median
-from .gates.core import kit_median_limit
+from .gates.core import kit_median_limit, ratio
 from .liberty.reader import read_cell
 from .liberty.select import NLDM_SCALE
 from .settings import settings
@@ -186,12 +186,13 @@ def write_report(corner: str | None = None, out: Path | None = None) -> Path:
         path_checks = [c for p in vr.get("paths", {}).values() for c in p.get("checks", [])]
         for c in vr["checks"] + path_checks:
             by[c["gate"]].append(c)
-        for g in sorted(by):
+        for g in sorted(by, key=lambda g: [int(x) for x in g.split(".")]):
             cs = by[g]
-            worst = max(c["value"] / c["limit"] for c in cs)
+            worst = max(ratio(c["value"], c["limit"]) for c in cs)
             L.append(f"| {v} | §{g} | {len(cs)} | {sum(not c['passed'] for c in cs)} | {worst:.2f} |")
     L.append("")
     L += ccs_section(r, corner)
+    L += faults_section()
     L += ["## Left out of the written libraries (§9.5)", ""]
     any_out = False
     for v, vr in r["views"].items():
@@ -270,6 +271,27 @@ def write_report(corner: str | None = None, out: Path | None = None) -> Path:
     path = out or spec.REPO / "reports" / "spine.md"
     tools.write_atomic(path, "\n".join(L) + "\n")
     return path
+
+
+def faults_section() -> list[str]:
+    """The planted faults of §11 as their tests last recorded them (build/faults/, written by
+    tests/test_faults.py; a record of an older patch is not shown)."""
+    from . import unmet
+    recs = unmet.fault_records()
+    L = ["## Planted faults (§11)", ""]
+    if not recs:
+        return L + ["No record: the faults' tests (tests/test_faults.py, run by `make test`) had not "
+                    "run on this build when this report was made.", ""]
+    L += ["As recorded by each fault's test in this build folder (the tests run after the main "
+          "job; a fault without a record is not counted):", "", "| fault | caught | by | commit |",
+          "|---|---|---|---|"]
+    for f in spec.limits()["faults"]["ids"]:
+        rec = recs.get(f)
+        if rec is None:
+            L.append(f"| {f} | no record | | |")
+        else:
+            L.append(f"| {f} | {'yes' if rec['caught'] else 'no'} | {rec['note']} | {rec.get('commit', '')} |")
+    return L + [""]
 
 
 def rcc_section(r: dict) -> list[str]:

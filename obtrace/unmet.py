@@ -3,7 +3,7 @@
 Every cell, view, corner, arc kind, path, wire, format, gate, fault and later-edition item of the
 specification that is not built, and every measured miss with its error. Nothing here is typed in:
 what is built is read from the results of the main job (build/<corner>/spine.json) and from the
-planted-fault patches present under tests/patches.
+records the planted-fault tests write (build/faults/<id>.json, for the patch as it is now).
 """
 from __future__ import annotations
 
@@ -29,8 +29,33 @@ def load_results(corners: list[str]) -> dict[str, dict]:
     return out
 
 
+def fault_dir() -> Path:
+    """Where each planted fault's test writes its record (tests/test_faults.py)."""
+    return spec.build_dir() / "faults"
+
+
+def fault_records() -> dict[str, dict]:
+    """Per fault of limits.toml [faults] ids, the record its test wrote, if the record is for the
+    patch as it is now (a record of an older patch counts for nothing)."""
+    import hashlib
+    out = {}
+    for f in spec.limits()["faults"]["ids"]:
+        rec_path = fault_dir() / f"{f}.json"
+        patches = sorted(PATCHES.glob(f"{f}-*.patch"))
+        if not rec_path.is_file() or len(patches) != 1:
+            continue
+        try:
+            rec = json.loads(rec_path.read_text())
+        except json.JSONDecodeError:
+            raise UnmetError(f"{rec_path}: not a JSON record") from None
+        if rec.get("patch_sha256") == hashlib.sha256(patches[0].read_bytes()).hexdigest():
+            out[f] = rec
+    return out
+
+
 def built_faults() -> set[str]:
-    return {p.name.split("-", 1)[0] for p in PATCHES.glob("F*-*.patch")}
+    """The faults that exist as a patch and whose test ran and caught them (§11)."""
+    return {f for f, rec in fault_records().items() if rec.get("caught") is True}
 
 
 def rows(results: dict[str, dict] | None = None) -> list[str]:
@@ -91,12 +116,22 @@ def rows(results: dict[str, dict] | None = None) -> list[str]:
     for w in lim["required"]["wires"]:
         if w not in wires_built:
             out.append(f"wire {w}: not built")
+    # every gate of limits.toml [required] gates must have run somewhere (a check row of it)
+    gates_run = {ch["gate"] for r in results.values() for vr in r["views"].values()
+                 for ch in vr.get("checks", []) + [x for pr in vr.get("paths", {}).values()
+                                                   for x in pr.get("checks", [])]}
     for g in lim["required"]["gates"]:
-        if g == "10.3":
-            out.append("gate §10.3 (CCS playback): not built")
+        if g not in gates_run:
+            out.append(f"gate §{g}: no check of it ran in any view")
+    records = fault_records()
     for f in lim["faults"]["ids"]:
-        if f not in built_faults():
-            out.append(f"fault {f}: not built")
+        rec = records.get(f)
+        if rec is None:
+            have = list(PATCHES.glob(f"{f}-*.patch"))
+            out.append(f"fault {f}: " + ("its patch exists but no record of its test catching it "
+                                         "(run the tests)" if have else "not built"))
+        elif rec.get("caught") is not True:
+            out.append(f"fault {f}: not caught: {rec.get('note', 'no note')}")
     for item in lim["required"]["later"]:
         out.append(f"{item} (§14): not built")
     for c, r in results.items():

@@ -177,19 +177,24 @@ def test_node_times_hold_the_fitted_delay_and_span_and_the_measured_ends():
 
 def test_vectors_read_back_as_the_emulation_says():
     """Each vector, integrated as OpenSTA does, crosses the delay threshold at its node's fitted
-    delay (reference_time 0) and spans the fitted slew between the slew thresholds, within the
-    rounding of three digits."""
+    delay (less reference_time, the input ramp's crossing: slew x 50 / 60 as rounded) and spans
+    the fitted slew between the slew thresholds, within the rounding of three digits; a vector's
+    time less its reference_time is the rounded time from the crossing exactly."""
     sw = _sweep()
     g = ccs.choose_grid(sw)
     vecs = ccs.vectors(sw, g, "fall", VDD, TH)
     assert len(vecs) == len(g.slews) * len(g.loads)
     for k, v in enumerate(vecs):
         a, b = divmod(k, len(g.loads))
-        assert v.reference_time == 0.0 and all(c <= 0 for c in v.currents)      # fall: negative
+        assert v.reference_time == ccs.round_sig(v.index_1 * 50 / 60) > 0
+        assert all(c <= 0 for c in v.currents)                                  # fall: negative
         volts = _voltages(v.times, [-c for c in v.currents], v.index_2)
+        rel = [t - v.reference_time for t in v.times]
+        assert all(float(f"{x:.12g}") == ccs.round_sig(x, 4) or float(f"{x:.12g}") == ccs.round_sig(x)
+                   for x in rel)
 
         def at(level):
-            return float(np.interp(VDD * level / 100, volts, v.times))
+            return float(np.interp(VDD * level / 100, volts, rel))
         assert at(50) == pytest.approx(g.delay[a, b], rel=3e-3, abs=2e-5)
         assert at(80) - at(20) == pytest.approx(g.transition[a, b], rel=1e-2, abs=5e-5)
 

@@ -510,6 +510,20 @@ def test_left_out_vectors_only_where_the_ccs_checks_miss(reverse):
     assert by[("output_current vectors of arc", a1)]["item"] == "a1 ccs"
 
 
+@pytest.mark.parametrize("reverse", [False, True])
+def test_left_out_playback_and_sense_misses(reverse):
+    """A §10.3 miss leaves out the arc's vectors (like §10.2); a sense miss (§3.2) the arc."""
+    cell = _two_arc_cell()
+    a1, b1 = (a.label() for a in cell.arcs)
+    rows = [_failed("10.3", "a1 playback delay", 0.009, 0.003, arc=a1, table="output_current_fall"),
+            _failed("3.2", "b1 sense", 1.0, 0.0, arc=b1, table="timing_sense")]
+    if reverse:
+        rows = rows[::-1]
+    arcs, vectors, _, out = flow.left_out({"checks": rows}, cell)
+    assert arcs == {cell.arcs[1].key()} and vectors == {cell.arcs[0].key()}
+    assert {(r["kind"], r["name"]) for r in out} == {("output_current vectors of arc", a1), ("arc", b1)}
+
+
 def test_left_out_failed_check_naming_nothing_raises():
     with pytest.raises(GateError, match="lost"):
         flow.left_out({"checks": [_failed("9.2", "lost", 1.0, 0.5)]}, _two_arc_cell())
@@ -732,3 +746,9 @@ def test_a_receiver_row_says_what_the_pin_measured_near_the_threshold():
     assert "2.6 fF" in why and "2.14 fF (20-50%)" in why and "2.2 fF (50-80%)" in why and "0.28 ns" in why
     assert "the pin took 2.51 fF (20-50%) and 2.33 fF (50-80%)" in why and "0.2831 ns" in why
     assert "no record" in flow.receiver_reason(cell, {"pin": "A2", "edge": "fall", "slew_index": 2})
+
+
+def test_ratio_of_a_count_that_must_be_zero():
+    from obtrace.gates.core import ratio
+    assert ratio(0.003, 0.002) == pytest.approx(1.5) and ratio(0.0, 0.0) == 0.0
+    assert ratio(1.0, 0.0) == float("inf")

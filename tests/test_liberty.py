@@ -142,6 +142,19 @@ def test_reference_time_and_grid(lib):
     assert text.count("reference_time :") == text.count("vector (")
 
 
+def test_vector_without_reference_time_reads_with_none(lib, cell, tmp_path):
+    """A vector that lost its reference_time is read (OpenSTA reads it too, with a warning, and
+    times from NLDM), with no reference_time: §10.3 then says it is absent and times it from the
+    axis's 0; the writer refuses to write such a vector."""
+    cut = tmp_path / "cut.lib"
+    cut.write_text(re.sub(r"reference_time : [^;]+; ", "", lib.read_text(), count=1))
+    back = reader.read_cell(cut, cell.name, view=cell.view, corner=cell.corner)
+    vecs = [v for a in back.arcs for vs in a.ccs.values() for v in vs]
+    assert sum(v.reference_time is None for v in vecs) == 1
+    with pytest.raises(LibertyError, match="reference_time"):
+        writer.write_cell(back, tmp_path / "again.lib")
+
+
 def test_merge(tmp_path, cell):
     other = copy.deepcopy(cell)
     other.name = "sky130_fd_sc_hd__a21oi_synthb"

@@ -23,7 +23,7 @@ from obtrace.liberty.reader import read_cell
 
 pytestmark = [pytest.mark.tools, pytest.mark.slow]
 
-GATES = ("9.1", "9.2", "10.1", "10.2")
+GATES = ("9.1", "9.2", "10.1", "10.2", "10.3")
 
 
 def _views(spine):
@@ -73,7 +73,7 @@ def test_written_libraries_hold_no_arc_that_missed(spine):
             if "pin" in d:
                 assert ("receiver", f"{d['pin']} {d['edge']}") in rows, c["item"]
                 assert f"receiver_capacitance1_{d['edge']}" not in written.pins[d["pin"]].receiver
-            elif c["gate"] == "10.2" or d["table"].startswith("ccs_ceff"):
+            elif c["gate"] in ("10.2", "10.3") or d["table"].startswith("ccs_ceff"):
                 assert d["arc"] not in held or not held[d["arc"]].ccs, \
                     f"view {v}: {d['arc']} is written with the vectors that missed {c['item']}"
             else:
@@ -124,8 +124,8 @@ def _ccs_checks(vr, label, o_edge):
 def test_every_vector_written_was_timed_from_the_vectors_and_passed(spine):
     """§9.2 under ccs_ceff: each arc edge whose vectors are in a written library was timed by
     OpenSTA from them at every point (scaling the NLDM tables moved nothing) and passed, at points
-    that include the last interval of both axes of its own vector grid; §10.2 held on every vector
-    of its grid."""
+    that include the last interval of both axes of its own vector grid; §10.2 and §10.3 (delay
+    and slew, from a reference_time above 0) held on every vector of its grid."""
     for v, vr in spine["views"].items():
         for key in vr["vectors_written"]:
             label, o_edge = key.rsplit(" ", 1)
@@ -141,6 +141,11 @@ def test_every_vector_written_was_timed_from_the_vectors_and_passed(spine):
                       and c["detail"]["table"] == f"output_current_{o_edge}"]
             assert len(charge) == rec["size"][0] * rec["size"][1], f"{v} {key}: not every vector charged"
             assert all(c["passed"] for c in charge)
+            played = [c for c in vr["checks"] if c["gate"] == "10.3" and c["detail"]["arc"] == label
+                      and c["detail"]["table"] == f"output_current_{o_edge}"]
+            assert len(played) == 2 * len(charge), f"{v} {key}: not every vector played back"
+            assert sum(c["detail"]["quantity"] == "delay" for c in played) == len(charge)
+            assert all(c["passed"] and c["detail"]["reference_time"] > 0 for c in played)
 
 
 def test_every_arc_edge_has_its_vectors_or_a_row_that_says_why(spine):

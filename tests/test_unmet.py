@@ -32,11 +32,12 @@ def test_everything_not_built_is_listed():
     for kind in lim["required"]["arc_kinds"]:
         assert (f"arc kind {kind}: not built" in rows) == (kind != "combinational")
     assert "wire fanout: not built" in rows and "wire pair: not built" not in rows
-    assert "gate §10.3 (CCS playback): not built" in rows
+    # no check of any gate in these results: every gate of [required] gates is listed
+    for g in lim["required"]["gates"]:
+        assert f"gate §{g}: no check of it ran in any view" in rows
     built = unmet.built_faults()
-    assert {"F1", "F5", "F8"} <= built
     for f in lim["faults"]["ids"]:
-        assert (f"fault {f}: not built" in rows) == (f not in built)
+        assert any(r.startswith(f"fault {f}:") for r in rows) == (f not in built), f
     for item in lim["required"]["later"]:
         assert f"{item} (§14): not built" in rows
     assert any(r.startswith("paths: 0 of at least") for r in rows)
@@ -80,3 +81,38 @@ def test_edition_2_items_are_listed_until_built(tmp_path, monkeypatch):
     assert not any("the proof that OpenSTA timed" in r for r in rows)
     rec.unlink()
     assert any("resistance filter" in r for r in unmet.rows(_results()))
+
+
+def test_a_gate_counts_where_a_check_of_it_ran():
+    lim = spec.limits()
+    checks = [{"gate": g, "item": "x", "value": 0.0, "limit": 1.0, "passed": True, "detail": {}}
+              for g in lim["required"]["gates"] if g != "10.3"]
+    rows = unmet.rows(_results(c={"checks": checks}))
+    assert [r for r in rows if r.startswith("gate §")] == ["gate §10.3: no check of it ran in any view"]
+
+
+def test_a_fault_counts_only_when_its_test_caught_it(tmp_path, monkeypatch):
+    """A patch alone is not a built fault; a record of its test catching it is, for the patch as
+    it is now; a record that did not catch it lists the fault with the record's note."""
+    import hashlib
+    import json
+
+    monkeypatch.setenv("OBTRACE_BUILD", str(tmp_path))
+    patch = next(unmet.PATCHES.glob("F1-*.patch"))
+    sha = hashlib.sha256(patch.read_bytes()).hexdigest()
+    assert "F1" not in unmet.built_faults()
+    rows = unmet.rows(_results())
+    assert any(r.startswith("fault F1: its patch exists but no record") for r in rows)
+    folder = tmp_path / "faults"
+    folder.mkdir()
+    (folder / "F1.json").write_text(json.dumps({"fault": "F1", "caught": True, "patch_sha256": sha}))
+    assert "F1" in unmet.built_faults()
+    assert not any(r.startswith("fault F1:") for r in unmet.rows(_results()))
+    (folder / "F1.json").write_text(json.dumps({"fault": "F1", "caught": True, "patch_sha256": "0" * 64}))
+    assert "F1" not in unmet.built_faults()
+    (folder / "F1.json").write_text(json.dumps({"fault": "F1", "caught": False, "patch_sha256": sha,
+                                                "note": "moved the path by 3.1%"}))
+    assert "fault F1: not caught: moved the path by 3.1%" in unmet.rows(_results())
+    (folder / "F1.json").write_text("{garbled")
+    with pytest.raises(unmet.UnmetError, match="F1.json: not a JSON record"):
+        unmet.rows(_results())

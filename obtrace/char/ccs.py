@@ -15,8 +15,8 @@ waveforms; liberty/TableModel.cc, OutputWaveforms; dcalc/CcsCeffDelayCalc.cc):
   with no word.
 
 A vector here holds one time point per level of project.toml [ccs] levels_pct (the delay and slew
-thresholds among them), times from the input's delay-threshold crossing, reference_time 0, and
-non-negative currents set so that the trapezoid charge puts the voltage exactly on the threshold
+thresholds among them), times on the input ramp's axis (0 where the ramp starts), reference_time
+the input's delay-threshold crossing on that axis (reference_time()), and non-negative currents set so that the trapezoid charge puts the voltage exactly on the threshold
 levels at their time points. On a lumped load the delay OpenSTA reads at (slew, load) is then the
 bilinear interpolation of the nodes' delay-threshold times, and its slew that of the nodes'
 slew-threshold spans. The emulation is exactly that; it is checked against OpenSTA itself by the
@@ -32,6 +32,7 @@ other level times move with them.
 from __future__ import annotations
 
 from dataclasses import dataclass, field
+from decimal import Decimal
 from itertools import product
 
 import numpy as np
@@ -254,6 +255,12 @@ def thresholds(corner: str) -> tuple[float, float, float]:
         raise CcsError(f"slew_derate_from_library {header.slew_derate}: OpenSTA's CCS slew is not "
                        "derated, the NLDM transition is; not supported")
     th = header.thresholds
+    for e in ("rise", "fall"):
+        if float(th[f"input_threshold_pct_{e}"]) != 50.0:
+            # the vectors' reference_time is the input ramp's crossing at that threshold, the
+            # same for a rising and a falling input only at 50%
+            raise CcsError(f"input_threshold_pct_{e} {th[f'input_threshold_pct_{e}']}: only 50 is "
+                           "supported (one reference_time a slew for both input edges)")
     vals = []
     for name in ("output_threshold_pct", "slew_lower_threshold_pct", "slew_upper_threshold_pct"):
         r, f = th[f"{name}_rise"], th[f"{name}_fall"]
@@ -346,9 +353,27 @@ def vectors(sweep: EdgeSweep, grid: EdgeGrid, o_edge: str, vdd: float,
             if any(y <= x for x, y in zip(t, t[1:])):       # rounding met two times: a digit more
                 t = [round_sig(x, DIGITS + 1) for x in exact]
             t, i = currents(t, pct, grid.loads[b], vdd, th)
-            out.append(CcsVector(index_1=grid.slews[a], index_2=grid.loads[b], reference_time=0.0,
-                                 times=t, currents=[round_sig(sign * x) for x in i]))
+            rt = reference_time(grid.slews[a], th)
+            out.append(CcsVector(index_1=grid.slews[a], index_2=grid.loads[b], reference_time=rt,
+                                 times=[on_ramp_axis(x, rt) for x in t],
+                                 currents=[round_sig(sign * x) for x in i]))
     return out
+
+
+def reference_time(slew: float, th: tuple[float, float, float]) -> float:
+    """The input's delay-threshold crossing, in ns from the start of its ramp (a full-swing linear
+    ramp whose time between the slew thresholds is slew, slew_derate_from_library 1): the
+    vector's time axis starts with the input's ramp, as a direct run's does, and reference_time
+    is where on it the input crosses. Rounded as written; one value a slew (OpenSTA keeps one)."""
+    d, lo, hi = th
+    return round_sig(slew * d / (hi - lo))
+
+
+def on_ramp_axis(t: float, rt: float) -> float:
+    """A time from the input's crossing, as rounded, moved onto the ramp's axis by adding rt
+    exactly in decimal (so that a time less reference_time gives back the rounded time: the
+    vector's delay loses nothing to the longer numbers)."""
+    return float(Decimal(repr(float(t))) + Decimal(repr(float(rt))))
 
 
 def grid_record(grid: EdgeGrid, sweep: EdgeSweep) -> dict:

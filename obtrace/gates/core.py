@@ -34,6 +34,14 @@ class Check:
         return asdict(self)
 
 
+def ratio(value: float, limit: float) -> float:
+    """A check's value as a fraction of its limit; a limit of 0 (a count that must be 0) gives 0
+    for 0 and infinity for anything above."""
+    if limit > 0:
+        return value / limit
+    return 0.0 if value == 0 else math.inf
+
+
 def _finite(*values: float, what: str) -> None:
     for v in values:
         if (v is None or isinstance(v, (bool, np.bool_))

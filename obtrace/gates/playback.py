@@ -7,6 +7,11 @@ crossing and its slew must agree within §9.2's bound.
 
 §10.2 CCS charge: each output_current vector, integrated over its time span, against the charge
 into the same load over the same span in a direct run.
+
+§10.3 CCS playback: each output_current vector, its current integrated into its own load (index_2)
+and timed from its reference_time, gives a delay and a slew; both must agree with the same direct
+run within §9.2's bound. The integration here is exact for the current as written (linear between
+time points, so the voltage is quadratic in time between them); it is not OpenSTA's reading.
 """
 from __future__ import annotations
 
@@ -15,7 +20,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import kit
-from ..char import measure, stepping
+from ..char import ccs, measure, stepping
 from ..char.decks import Setup, fmt
 from ..char.runner import Deck, SimError, fill, run_decks
 from ..direct import HERE as DIRECT_HERE
@@ -24,7 +29,7 @@ from ..model import Cell
 from ..settings import settings
 from ..spec import corner_dir
 from ..tools import template
-from .core import Check, GateError, ccs_charge_check, interp1, unseen_check
+from .core import Check, GateError, ccs_charge_check, interp1, unseen_bound, unseen_check
 from .unseen import arc_states, in_edge_for
 
 EDGE_OF = {"output_current_rise": "rise", "output_current_fall": "fall"}
@@ -39,6 +44,64 @@ def vector_charge(times: list[float], currents: list[float]) -> float:
     if len(times) != len(currents) or len(times) < 2:
         raise GateError(f"vector of {len(times)} times and {len(currents)} currents")
     return float(np.trapezoid(np.asarray(currents, float), np.asarray(times, float)))
+
+
+def vector_playback(v, vdd: float, o_edge: str, th: tuple[float, float, float]) -> dict:
+    """§10.3: the delay and slew (ns) a vector gives on its own load.
+
+    The current (mA, positive out of the pin into the load) is integrated exactly into index_2
+    (pF) from the rail the output leaves (0 V rising, vdd falling) at the first time point; the
+    output's crossings of th's levels (percent of vdd: delay, lower and upper slew threshold) are
+    solved on each segment's quadratic. delay = the delay-threshold crossing less reference_time
+    (a vector read without reference_time is timed from its axis's 0, and "reference_time" says
+    so); slew = the time between the slew thresholds (slew_derate_from_library 1). A level the
+    voltage never reaches gives None for what needs it."""
+    t = np.asarray(v.times, float)
+    i = np.asarray(v.currents, float)
+    c = float(v.index_2)
+    if len(t) < 2 or len(t) != len(i) or c <= 0 or not np.all(np.diff(t) > 0):
+        raise GateError(f"vector at slew {v.index_1}, load {v.index_2}: {len(t)} times, {len(i)} "
+                        "currents, or a load or times that can't be integrated")
+    v0 = 0.0 if o_edge == "rise" else vdd
+    dt = np.diff(t)
+    volts = v0 + np.concatenate([[0.0], np.cumsum((i[:-1] + i[1:]) / 2 * dt)]) / c
+
+    def crossing(level: float) -> float | None:
+        for k in range(len(dt)):
+            a, b = volts[k] - level, volts[k + 1] - level
+            if a == 0.0:
+                return float(t[k])
+            if a * b > 0:
+                continue
+            # v(s) = volts[k] + (i_k s + (i_k1 - i_k) s^2 / (2 dt)) / c, s in [0, dt]
+            qa = (i[k + 1] - i[k]) / (2 * dt[k] * c)
+            qb = i[k] / c
+            roots = np.roots([qa, qb, a]) if qa != 0 else ([-a / qb] if qb != 0 else [])
+            good = [float(r.real) for r in np.atleast_1d(roots)
+                    if abs(complex(r).imag) < 1e-12 and -1e-12 <= r.real <= dt[k] * (1 + 1e-12)]
+            if good:
+                return float(t[k] + min(good))
+        return None
+
+    d, lo, hi = th
+    t_d = crossing(d / 100 * vdd)
+    t_lo, t_hi = crossing(lo / 100 * vdd), crossing(hi / 100 * vdd)
+    rt = v.reference_time if v.reference_time is not None else 0.0
+    return {"delay": None if t_d is None else t_d - rt,
+            "slew": None if t_lo is None or t_hi is None else abs(t_hi - t_lo),
+            "reference_time": ("absent: timed from the time axis's 0" if v.reference_time is None
+                               else v.reference_time)}
+
+
+def playback_check(item: str, model_ns: float | None, direct_ns: float) -> Check:
+    """§10.3 on one value: within §9.2's bound of the direct run; a vector that never reaches the
+    level fails (it can't be timed)."""
+    if model_ns is None:
+        return Check("10.3", item, float("inf"), unseen_bound(direct_ns), False,
+                     {"model_ns": None, "direct_ns": direct_ns,
+                      "why": "the vector's voltage never reaches the level"})
+    c = unseen_check(item, model_ns, direct_ns)
+    return Check("10.3", item, c.value, c.limit, c.passed, c.detail)
 
 
 def _state_at(cell: Cell, arc, o_edge: str, slew: float, load: float, states_by_tag) -> dict:
@@ -58,7 +121,8 @@ def _state_at(cell: Cell, arc, o_edge: str, slew: float, load: float, states_by_
 
 
 def ccs_charge(setup: Setup, cell: Cell, notes_cell: Cell, states_by_tag) -> list[Check]:
-    """§10.2 for every vector of cell (as read back); notes_cell carries the worst-state record."""
+    """§10.2 and §10.3 for every vector of cell (as read back), from one direct run a vector at
+    its own slew, load and state; notes_cell carries the vectors' state record."""
     groups: dict[str, list[tuple]] = {}
     for arc in cell.arcs:
         twin = next((a for a in notes_cell.arcs if a.key() == arc.key()), None)
@@ -71,7 +135,8 @@ def ccs_charge(setup: Setup, cell: Cell, notes_cell: Cell, states_by_tag) -> lis
             rows = []
             for v in vectors:
                 st = _state_at(notes_cell, twin, o_edge, v.index_1, v.index_2, states_by_tag)
-                span = (v.times[0] - v.reference_time, v.times[-1] - v.reference_time)
+                rt = v.reference_time if v.reference_time is not None else 0.0
+                span = (v.times[0] - rt, v.times[-1] - rt)
                 rows.append((arc, cname, v, Point(arc.related_pin, arc.pin, st, in_edge_for(arc, o_edge),
                                                   o_edge, v.index_1, v.index_2, spans=[span])))
             if rows:
@@ -80,13 +145,22 @@ def ccs_charge(setup: Setup, cell: Cell, notes_cell: Cell, states_by_tag) -> lis
         raise GateError(f"{cell.name}: no output_current vectors to check")
     results = run_many(setup, {k: [r[-1] for r in rows] for k, rows in groups.items()}, f"charge-{cell.name}")
     checks = []
+    vdd = setup.vpwr
+    th = ccs.thresholds(setup.corner)
     for name, rows in groups.items():
         for (arc, cname, v, p), r in zip(rows, results[name]):
             item = (f"{cell.view} {arc.label()} {cname} at slew {v.index_1:.4g} ns, load "
                     f"{v.index_2:.4g} pF")
+            where = {"arc": arc.label(), "table": cname, "view": cell.view, "slew": v.index_1,
+                     "load": v.index_2}
             c = ccs_charge_check(item, vector_charge(v.times, v.currents), r.charges[0])
-            c.detail.update({"arc": arc.label(), "table": cname, "view": cell.view})
+            c.detail.update(where)
             checks.append(c)
+            played = vector_playback(v, vdd, EDGE_OF[cname], th)
+            for what, direct in (("delay", r.delay), ("slew", r.transition)):
+                c = playback_check(f"{item}: {what}", played[what], direct)
+                c.detail.update({**where, "quantity": what, "reference_time": played["reference_time"]})
+                checks.append(c)
     return checks
 
 
@@ -175,7 +249,11 @@ def drives(slew_s: float, c_pin_f: float) -> list[tuple[str, float]]:
     return [("fixed", r_fixed), ("tau", r_slow)]
 
 
-def receiver(setup: Setup, cell: Cell, notes_cell: Cell, states_by_tag: dict) -> list[Check]:
+def receiver(setup: Setup, cell: Cell, notes_cell: Cell, states_by_tag: dict,
+             complete: bool = True) -> list[Check]:
+    """§10.1 on every input pin and edge of cell. complete: every pin must hold both tables of
+    both edges (a candidate library); else a pin edge with neither table is not judged (a written
+    library, which keeps only the tables that passed), and one table without its twin still fails."""
     header = kit.ref_header(setup.corner)
     ts, cs = header.time_scale(), header.cap_scale()
     th = header.thresholds
@@ -193,6 +271,8 @@ def receiver(setup: Setup, cell: Cell, notes_cell: Cell, states_by_tag: dict) ->
         for edge in ("rise", "fall"):
             t1 = pin.receiver.get(f"receiver_capacitance1_{edge}")
             t2 = pin.receiver.get(f"receiver_capacitance2_{edge}")
+            if t1 is None and t2 is None and not complete:
+                continue                # a written library keeps only the tables that passed
             if t1 is None or t2 is None:
                 raise GateError(f"{cell.name} pin {pname}: no receiver_capacitance tables for {edge}")
             where = notes_cell.notes.get("receiver", {}).get(f"{pname} {edge}")

@@ -490,8 +490,8 @@ def _vector(v, templates: dict, where: str) -> CcsVector:
     rows, idx = _table_values(v, templates, where)
     if len(idx) != 3 or len(idx[0]) != 1 or len(idx[1]) != 1:
         raise LibertyError(f"{where}: a vector needs one index_1, one index_2 value and index_3")
-    if "reference_time" not in v:
-        raise LibertyError(f"{where}: vector without reference_time")
-    return CcsVector(index_1=idx[0][0], index_2=idx[1][0],
-                     reference_time=_f(v, "reference_time", where), times=idx[2],
+    # A vector without reference_time is read with none (OpenSTA warns and times the arc from
+    # NLDM); the CCS playback of §10.3 then has no time origin but the axis's own and says so.
+    rt = _f(v, "reference_time", where) if "reference_time" in v else None
+    return CcsVector(index_1=idx[0][0], index_2=idx[1][0], reference_time=rt, times=idx[2],
                      currents=list(rows[0]))     # model and Liberty share the sign

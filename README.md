@@ -44,15 +44,19 @@ Every external tool run (magic, netgen, ngspice, sta, yosys) goes through one ru
 
 `reports/spine.md` is the last committed run of the main job: the rcc view of each model file
 (what the file's devices hold, what was extracted, the resistance by layer), the kit median of
-every arc table in each view side by side, the gates' verdicts, each arc edge's CCS vector grid with its emulated and measured
-worst error, what was left out of the written libraries and why (a receiver table with what the
+every arc table in each view side by side, the gates' verdicts (§9.1, §9.2 on NLDM and under
+ccs_ceff, §9.3, §10.1, §10.2, §10.3 and the timing_sense of every group against ngspice's truth
+table), each arc edge's CCS vector grid with its emulated and measured worst error, what was left out of the written libraries and why (a receiver table with what the
 pin measured at each of §10.1's two drives), each path's ngspice delay beside OpenSTA's from the
 written library (ccs_ceff) and from the same library without vectors (NLDM) with the model
 OpenSTA timed each stage from (and a plot a view in the build folder), the pair's coupling, and
 the run's ngspice count and wall time.
 `samples/tt/<view>/` holds that run's written Liberty and SPEF. `docs/notes.md` records tool
 behaviours found on the way, `docs/wires.md` how the pair is drawn and extracted. `make unmet`
-lists everything of the specification not yet built or met.
+lists everything of the specification not yet built or met. The planted faults of §11 are
+patches under `tests/patches`; each one's test (tests/test_faults.py) writes a record to
+`build/faults/`, and the unmet list counts a fault as built only from a record of its test
+catching it.
 
 ## Layout
 
@@ -69,7 +73,7 @@ One folder a stage, data flowing one way:
 | `obtrace/wires/`, `obtrace/spef/` | the pair's layout and extraction; SPEF writer and reader |
 | `obtrace/sta/` | OpenSTA Tcl templates and report parsing; many arcs timed in one run (`arcs.py`) |
 | `obtrace/paths/` | the spine path in ngspice |
-| `obtrace/gates/` | §9 and §10 verdicts |
+| `obtrace/gates/` | §9 and §10 verdicts (§10.3: each vector played back into its own load, `playback.py`); each group's timing_sense against ngspice's truth table (`sense.py`) |
 | `obtrace/flow.py`, `report.py`, `unmet.py` | the main job, its report, the unmet list |
 
 Settings the project chooses within the specification (model file, the CCS vectors' levels, load

@@ -106,6 +106,22 @@ notes (the project's measured facts) hold what was known before; this file adds 
   grid of its own per arc edge against it; vectors sampled on the table's 7x7 grid were up to 5.4%
   early in the last slew interval, on a 3x3 subset up to 27.6% (plain view, B1->Y falling at
   1.075 ns; make, 2026-12-17).
+- The vectors' time axis starts with the input ramp, and reference_time is the input's 50%
+  crossing on it (slew x 50/60 for the 20-80% slew, rounded as written); each time is the rounded
+  time from the crossing plus reference_time, added in decimal. Moving the vectors from times
+  counted from the crossing with reference_time 0 to this axis left §9.2 with no miss in the
+  main job before and after (after: worst 0.84 to 0.87 of the bound in the four views, §10.3 on
+  every vector 0.82 to 0.84; make spine, 2026-12-17) and added about 6 bytes a vector (c view: 49,974 bytes). With reference_time 0 a
+  vector that lost it would time the same, and the fault F3 of §11 could not move anything.
+- A Liberty whose time_unit is 1ps while the SDC says `set_units -time ns` gives `Warning 345:
+  ... time scale 1e-09 does not match library scale 1e-12`; the same holds for the capacitance
+  unit. A unit fault in the Liberty is therefore met by a warning (which obtrace's runner fails
+  on) before any value; the unit fault planted as F6 is the SPEF's *R_UNIT, which OpenSTA reads
+  with no word (pytest tests/test_faults.py, 2026-12-17).
+- With the groups from B1 written positive_unate in a21oi_1's cc library (they are
+  negative_unate), `report_checks -rise_from in -to out` over the spine_a2 path finds "No paths
+  found." (pytest tests/test_faults.py, 2026-12-17): the fault F7 is caught by the sense check against ngspice's
+  truth table (obtrace.gates.sense), not by §9.3.
 - With side inputs tied, OpenSTA times an instance from the timing group whose `when` holds for
   the tied state, and from the group without `when` only where none holds: on a written c library
   of a21oi_1 (B1 to Y falling, slew 0.1 ns, pi 500 ohm, 3+7 fF) the ties A1A2 = 10, 01 and 00 gave

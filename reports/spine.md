@@ -1,22 +1,21 @@
 # The spine: sky130_fd_sc_hd__a21oi_1, corner tt
 
-Made by `make` (python -m obtrace spine, then python -m obtrace report) at commit 2f4a831 with uncommitted changes; run started 2026-12-17 22:11:01 UTC. Figures are this run's own; nothing here is copied from a shipped library (the kit's Liberty is the reference of §9.1 only).
+Made by `make` (python -m obtrace spine, then python -m obtrace report) at commit 3dfaf5a with uncommitted changes; run started 2026-12-17 23:05:59 UTC. Figures are this run's own; nothing here is copied from a shipped library (the kit's Liberty is the reference of §9.1 only).
 
 ## Run
 
-- ngspice processes: 13 (47 decks, 34 reused from an earlier run)
-- summed ngspice time: 353 s wall, 343 s CPU; wall time of the whole job: 439 s on 8 parallel ngspice processes
+- ngspice processes: 0 (51 decks, 51 reused from an earlier run)
+- summed ngspice time: 0 s wall, 0 s CPU; wall time of the whole job: 188 s on 8 parallel ngspice processes
 - scheme (obtrace.char.stepping, project.toml [char]): step rule scaled, stop expected, sweep reduced, up to 1200 points a process, ramp runs on
 
 Tool runs of this job (each bounded by project.toml [runner.bounds]; a run past its bound fails by name):
 
 | tool | runs | CPU (s) | longest (s) | its bound (s) | longest run |
 |---|---|---|---|---|---|
-| magic | 78 | 266.9 | 3.6 | 120 | extract of sky130_fd_sc_hd__a21oi_1 view rcc-ngspice inventory |
-| netgen | 5 | 0.1 | 0.0 | 120 | LVS of cell sky130_fd_sc_hd__a21oi_1 view rcc |
-| ngspice | 15 | 362.5 | 58.9 | 1880 | deck sky130_fd_sc_hd__a21oi_1-B1-Y-A10A20-fall-and-4-more (sky130_fd_sc_hd__a21oi_1 view rcc: B1-Y-A10A20-fall, B1-Y-A10A21-rise, B1-Y-A10A21-fall, B1-Y-A11A20-rise, B1-Y-A11A20-fall) |
-| sta | 89 | 4.7 | 0.1 | 300 | script nldm_only |
-| yosys | 4 | 0.6 | 0.1 | 60 | map check of sky130_fd_sc_hd__a21oi_1.lib |
+| netgen | 5 | 0.1 | 0.0 | 120 | LVS of cell sky130_fd_sc_hd__a21oi_1 view rcc-ngspice |
+| ngspice | 2 | 19.8 | 15.5 | 302 | source/drain resistance of ngspice/sky130.lib.spice (/work/main/build/tt/extract/sky130_fd_sc_hd__a21oi_1/rcc-ngspice/model/source_drain.log) |
+| sta | 89 | 4.8 | 0.2 | 300 | script nldm_only |
+| yosys | 4 | 0.6 | 0.2 | 60 | map check of sky130_fd_sc_hd__a21oi_1.lib |
 
 ## Sweep
 
@@ -216,26 +215,34 @@ Histogram of the pooled errors: `tt/report/hist_rcc.png` in the build folder.
 
 | view | gate | checks | missed | worst error / limit |
 |---|---|---|---|---|
-| plain | §10.1 | 72 | 9 | 4.01 |
-| plain | §10.2 | 313 | 0 | 0.21 |
+| plain | §3.2 | 5 | 0 | 0.00 |
 | plain | §9.1 | 12 | 0 | 0.37 |
 | plain | §9.2 | 330 | 0 | 0.84 |
 | plain | §9.3 | 4 | 0 | 0.28 |
-| c | §10.1 | 72 | 6 | 2.63 |
-| c | §10.2 | 256 | 0 | 0.21 |
+| plain | §10.1 | 72 | 9 | 4.01 |
+| plain | §10.2 | 313 | 0 | 0.21 |
+| plain | §10.3 | 626 | 0 | 0.82 |
+| c | §3.2 | 5 | 0 | 0.00 |
 | c | §9.1 | 12 | 1 | 1.04 |
 | c | §9.2 | 322 | 0 | 0.87 |
 | c | §9.3 | 2 | 0 | 0.36 |
-| cc | §10.1 | 72 | 8 | 3.03 |
-| cc | §10.2 | 259 | 0 | 0.23 |
+| c | §10.1 | 72 | 6 | 2.63 |
+| c | §10.2 | 256 | 0 | 0.21 |
+| c | §10.3 | 512 | 0 | 0.82 |
+| cc | §3.2 | 5 | 0 | 0.00 |
 | cc | §9.1 | 12 | 1 | 1.02 |
 | cc | §9.2 | 326 | 0 | 0.86 |
 | cc | §9.3 | 2 | 0 | 0.34 |
-| rcc | §10.1 | 72 | 8 | 3.08 |
-| rcc | §10.2 | 265 | 0 | 0.21 |
+| cc | §10.1 | 72 | 8 | 3.03 |
+| cc | §10.2 | 259 | 0 | 0.23 |
+| cc | §10.3 | 518 | 0 | 0.82 |
+| rcc | §3.2 | 5 | 0 | 0.00 |
 | rcc | §9.1 | 12 | 1 | 1.06 |
 | rcc | §9.2 | 322 | 0 | 0.84 |
 | rcc | §9.3 | 2 | 0 | 0.33 |
+| rcc | §10.1 | 72 | 8 | 3.08 |
+| rcc | §10.2 | 265 | 0 | 0.21 |
+| rcc | §10.3 | 530 | 0 | 0.84 |
 
 ## Output current vectors (§6.1, §9.2 under ccs_ceff)
 
@@ -284,6 +291,21 @@ Each arc edge's vectors sit on a grid of their own, chosen smallest first so tha
 | rcc | B1->Y negative_unate when !A1&A2 fall | 7x6 | 0.0099 to 1.5 | 0.00015 to 0.07788 | 0.80 | 0.72 | 0.83 | 12 (12) | no |
 | rcc | B1->Y negative_unate when !A1&A2 rise | 6x4 | 0.0099 to 1.5 | 0.00015 to 0.07788 | 0.80 | 0.71 | 0.68 | 12 (12) | no |
 
+## Planted faults (§11)
+
+As recorded by each fault's test in this build folder (the tests run after the main job; a fault without a record is not counted):
+
+| fault | caught | by | commit |
+|---|---|---|---|
+| F1 | yes | §9.3 on path spine_a2, view cc: +33024.1%, +47759.2% | 3dfaf5a with uncommitted changes |
+| F2 | yes | §10.1 in view cc on A1 rise: worst 3.94 of the bound (cc pin A1 rise, source slew 0.2823 ns through 1.109e+05 ohm (time constant near the slew): delay) | 3dfaf5a with uncommitted changes |
+| F3 | yes | §10.3 delay on 48 of 51 vectors of B1->Y in view cc past the bound (worst 625.6 of it) | 3dfaf5a with uncommitted changes |
+| F4 | yes | §9.3 on path spine_a2, view cc: -17.4%, -18.8% | 3dfaf5a with uncommitted changes |
+| F5 | yes | §9.1/§9.2 on A1->Y in the written plain library: 24 of 24 checks past the bound | 3dfaf5a with uncommitted changes |
+| F6 | yes | §9.3 on path spine_a2, view rcc: +230.0%, +86.0% | 3dfaf5a with uncommitted changes |
+| F7 | yes | sense check on 3 groups from B1 in view cc: B1->Y positive_unate when !A1&!A2 1 states, B1->Y positive_unate when !A1&A2 1 states, B1->Y positive_unate 3 states | 3dfaf5a with uncommitted changes |
+| F8 | yes | §9.1 on B1->Y cell_fall in view c: 31.1% | 3dfaf5a with uncommitted changes |
+
 ## Left out of the written libraries (§9.5)
 
 - view plain: receiver A1 fall: §10.1 error 0.0468 against 0.0283 (plain pin A1 fall, source slew 0.2823 ns through 1.41e+05 ohm (time constant near the slew): slew; characterised (ideal ramp of 0.2823 ns at the pin): 1.84 fF over the tenth of the swing before the delay threshold and 2.02 fF after it, against receiver_capacitance1 1.68 fF (20-50%) and receiver_capacitance2 2.28 fF (50-80%); under this drive the pin took 1.69 fF (20-50%) and 2.78 fF (50-80%), the tables at its slew of 0.5193 ns give 1.69 and 2.55 fF)
@@ -292,38 +314,38 @@ Each arc edge's vectors sit on a grid of their own, chosen smallest first so tha
 - view plain: receiver A2 rise: §10.1 error 0.003949 against 0.002 (plain pin A2 rise, source slew 0.2823 ns through 1e+04 ohm (the fixed drive): delay; characterised (ideal ramp of 0.2823 ns at the pin): 2.6 fF over the tenth of the swing before the delay threshold and 2.3 fF after it, against receiver_capacitance1 2.14 fF (20-50%) and receiver_capacitance2 2.2 fF (50-80%); under this drive the pin took 2.14 fF (20-50%) and 2.19 fF (50-80%), the tables at its slew of 0.283 ns give 2.14 and 2.2 fF)
 - view plain: receiver B1 fall: §10.1 error 0.006888 against 0.004347 (plain pin B1 fall, source slew 0.05313 ns through 2.587e+04 ohm (time constant near the slew): slew; characterised (ideal ramp of 0.05313 ns at the pin): 1.76 fF over the tenth of the swing before the delay threshold and 1.81 fF after it, against receiver_capacitance1 1.65 fF (20-50%) and receiver_capacitance2 1.8 fF (50-80%); under this drive the pin took 1.66 fF (20-50%) and 2.04 fF (50-80%), the tables at its slew of 0.08005 ns give 1.66 and 1.88 fF)
 - view plain: receiver B1 rise: §10.1 error 0.00634 against 0.002 (plain pin B1 rise, source slew 0.01 ns through 1e+04 ohm (the fixed drive): slew; characterised (ideal ramp of 0.01 ns at the pin): 1.74 fF over the tenth of the swing before the delay threshold and 1.91 fF after it, against receiver_capacitance1 1.62 fF (20-50%) and receiver_capacitance2 2.06 fF (50-80%); under this drive the pin took 1.74 fF (20-50%) and 2.9 fF (50-80%), the tables at its slew of 0.0308 ns give 1.77 and 2.36 fF)
-- view plain: output_current_rise vectors of arc B1->Y negative_unate when !A1&A2: left out for size (§6.3): the file with them was 85588 bytes against the bound of 50000; NLDM alone there: error 0.004418 ns against 0.004252 (1.04 of §9.2's bound) at plain B1->Y negative_unate when !A1&A2 rise under ccs_ceff at slew 0.2024 ns, RC 500 ohm with 0.0005696+0.001329 pF (table grid: slew interval 3, load interval 1): slew
-- view plain: output_current_fall vectors of arc B1->Y negative_unate when !A1&A2: left out for size (§6.3): the file with them was 80496 bytes against the bound of 50000; NLDM alone there: error 0.003442 ns against 0.003632 (0.95 of §9.2's bound) at plain B1->Y negative_unate when !A1&A2 fall under ccs_ceff at slew 0.4665 ns, RC 500 ohm with 0.0005696+0.001329 pF (vector grid: slew interval 3, load interval 1): slew
-- view plain: output_current_fall vectors of arc B1->Y negative_unate when !A1&!A2: left out for size (§6.3): the file with them was 70213 bytes against the bound of 50000; NLDM alone there: error 0.003244 ns against 0.003368 (0.96 of §9.2's bound) at plain B1->Y negative_unate when !A1&!A2 fall under ccs_ceff at slew 0.4286 ns, RC 500 ohm with 0.0005235+0.001221 pF (emulation's worst spot (0.72 of the bound)): slew
-- view plain: output_current_rise vectors of arc B1->Y negative_unate when !A1&!A2: left out for size (§6.3): the file with them was 59965 bytes against the bound of 50000; NLDM alone there: error 0.003505 ns against 0.003568 (0.98 of §9.2's bound) at plain B1->Y negative_unate when !A1&!A2 rise under ccs_ceff at slew 0.2024 ns, RC 500 ohm with 0.0005696+0.001329 pF (table grid: slew interval 3, load interval 1): slew
-- view plain: state B1->Y negative_unate when !A1&A2: left out for size (§6.3): the file with it was 53884 bytes against the bound of 50000
-- view plain: state B1->Y negative_unate when !A1&!A2: left out for size (§6.3): the file with it was 50390 bytes against the bound of 50000
+- view plain: output_current_rise vectors of arc B1->Y negative_unate when !A1&A2: left out for size (§6.3): the file with them was 87421 bytes against the bound of 50000; NLDM alone there: error 0.004418 ns against 0.004252 (1.04 of §9.2's bound) at plain B1->Y negative_unate when !A1&A2 rise under ccs_ceff at slew 0.2024 ns, RC 500 ohm with 0.0005696+0.001329 pF (table grid: slew interval 3, load interval 1): slew
+- view plain: output_current_fall vectors of arc B1->Y negative_unate when !A1&A2: left out for size (§6.3): the file with them was 82145 bytes against the bound of 50000; NLDM alone there: error 0.003442 ns against 0.003632 (0.95 of §9.2's bound) at plain B1->Y negative_unate when !A1&A2 fall under ccs_ceff at slew 0.4665 ns, RC 500 ohm with 0.0005696+0.001329 pF (vector grid: slew interval 3, load interval 1): slew
+- view plain: output_current_fall vectors of arc B1->Y negative_unate when !A1&!A2: left out for size (§6.3): the file with them was 71644 bytes against the bound of 50000; NLDM alone there: error 0.003244 ns against 0.003368 (0.96 of §9.2's bound) at plain B1->Y negative_unate when !A1&!A2 fall under ccs_ceff at slew 0.4286 ns, RC 500 ohm with 0.0005235+0.001221 pF (emulation's worst spot (0.72 of the bound)): slew
+- view plain: output_current_rise vectors of arc B1->Y negative_unate when !A1&!A2: left out for size (§6.3): the file with them was 61172 bytes against the bound of 50000; NLDM alone there: error 0.003505 ns against 0.003568 (0.98 of §9.2's bound) at plain B1->Y negative_unate when !A1&!A2 rise under ccs_ceff at slew 0.2024 ns, RC 500 ohm with 0.0005696+0.001329 pF (table grid: slew interval 3, load interval 1): slew
+- view plain: state B1->Y negative_unate when !A1&A2: left out for size (§6.3): the file with it was 54876 bytes against the bound of 50000
+- view plain: state B1->Y negative_unate when !A1&!A2: left out for size (§6.3): the file with it was 51382 bytes against the bound of 50000
 - view c: arc A1->Y negative_unate: §9.1 error 0.1036 against 0.1 (c A1->Y negative_unate rise_transition)
 - view c: receiver A1 fall: §10.1 error 0.0728 against 0.02771 (c pin A1 fall, source slew 0.2823 ns through 1.154e+05 ohm (time constant near the slew): slew; characterised (ideal ramp of 0.2823 ns at the pin): 2.3 fF over the tenth of the swing before the delay threshold and 2.43 fF after it, against receiver_capacitance1 2.16 fF (20-50%) and receiver_capacitance2 2.53 fF (50-80%); under this drive the pin took 2.16 fF (20-50%) and 3.17 fF (50-80%), the tables at its slew of 0.4813 ns give 2.16 and 2.75 fF)
 - view c: receiver A2 fall: §10.1 error 0.03461 against 0.0251 (c pin A2 fall, source slew 0.2823 ns through 1.219e+05 ohm (time constant near the slew): slew; characterised (ideal ramp of 0.2823 ns at the pin): 2.18 fF over the tenth of the swing before the delay threshold and 2.31 fF after it, against receiver_capacitance1 2.04 fF (20-50%) and receiver_capacitance2 2.36 fF (50-80%); under this drive the pin took 2.04 fF (20-50%) and 2.64 fF (50-80%), the tables at its slew of 0.4673 ns give 2.04 and 2.47 fF)
 - view c: receiver A2 rise: §10.1 error 0.003813 against 0.002 (c pin A2 rise, source slew 0.2823 ns through 1e+04 ohm (the fixed drive): delay; characterised (ideal ramp of 0.2823 ns at the pin): 2.86 fF over the tenth of the swing before the delay threshold and 2.62 fF after it, against receiver_capacitance1 2.46 fF (20-50%) and receiver_capacitance2 2.53 fF (50-80%); under this drive the pin took 2.47 fF (20-50%) and 2.52 fF (50-80%), the tables at its slew of 0.2832 ns give 2.46 and 2.53 fF)
 - view c: receiver B1 fall: §10.1 error 0.05321 against 0.02741 (c pin B1 fall, source slew 0.2823 ns through 1.152e+05 ohm (time constant near the slew): slew; characterised (ideal ramp of 0.2823 ns at the pin): 2.22 fF over the tenth of the swing before the delay threshold and 2.38 fF after it, against receiver_capacitance1 2.09 fF (20-50%) and receiver_capacitance2 2.57 fF (50-80%); under this drive the pin took 2.09 fF (20-50%) and 3.22 fF (50-80%), the tables at its slew of 0.4951 ns give 2.09 and 2.89 fF)
 - view c: receiver B1 rise: §10.1 error 0.003716 against 0.002 (c pin B1 rise, source slew 0.2823 ns through 1e+04 ohm (the fixed drive): delay; characterised (ideal ramp of 0.2823 ns at the pin): 2.94 fF over the tenth of the swing before the delay threshold and 3.27 fF after it, against receiver_capacitance1 2.55 fF (20-50%) and receiver_capacitance2 2.86 fF (50-80%); under this drive the pin took 2.56 fF (20-50%) and 2.85 fF (50-80%), the tables at its slew of 0.2857 ns give 2.55 and 2.86 fF)
-- view c: output_current_fall vectors of arc B1->Y negative_unate when !A1&A2: left out for size (§6.3): the file with them was 61934 bytes against the bound of 50000; NLDM alone there: error 0.004321 ns against 0.005248 (0.82 of §9.2's bound) at c B1->Y negative_unate when !A1&A2 fall under ccs_ceff at slew 0.4286 ns, RC 500 ohm with 0.001827+0.004263 pF (emulation's worst spot (0.72 of the bound)): slew
-- view c: output_current_rise vectors of arc B1->Y negative_unate when !A1&A2: left out for size (§6.3): the file with them was 53108 bytes against the bound of 50000; NLDM alone there: error 0.0168 ns against 0.01834 (0.92 of §9.2's bound) at c B1->Y negative_unate when !A1&A2 rise under ccs_ceff at slew 0.988 ns, RC 500 ohm with 0.002771+0.006466 pF (emulation's worst spot (0.68 of the bound)): slew
+- view c: output_current_fall vectors of arc B1->Y negative_unate when !A1&A2: left out for size (§6.3): the file with them was 63215 bytes against the bound of 50000; NLDM alone there: error 0.004321 ns against 0.005248 (0.82 of §9.2's bound) at c B1->Y negative_unate when !A1&A2 fall under ccs_ceff at slew 0.4286 ns, RC 500 ohm with 0.001827+0.004263 pF (emulation's worst spot (0.72 of the bound)): slew
+- view c: output_current_rise vectors of arc B1->Y negative_unate when !A1&A2: left out for size (§6.3): the file with them was 54191 bytes against the bound of 50000; NLDM alone there: error 0.0168 ns against 0.01834 (0.92 of §9.2's bound) at c B1->Y negative_unate when !A1&A2 rise under ccs_ceff at slew 0.988 ns, RC 500 ohm with 0.002771+0.006466 pF (emulation's worst spot (0.68 of the bound)): slew
 - view cc: arc A1->Y negative_unate: §9.1 error 0.1023 against 0.1 (cc A1->Y negative_unate rise_transition)
 - view cc: receiver A1 fall: §10.1 error 0.08854 against 0.02926 (cc pin A1 fall, source slew 0.2823 ns through 1.109e+05 ohm (time constant near the slew): slew; characterised (ideal ramp of 0.2823 ns at the pin): 2.3 fF over the tenth of the swing before the delay threshold and 2.48 fF after it, against receiver_capacitance1 2.15 fF (20-50%) and receiver_capacitance2 2.68 fF (50-80%); under this drive the pin took 2.15 fF (20-50%) and 3.6 fF (50-80%), the tables at its slew of 0.4967 ns give 2.16 and 3.02 fF)
 - view cc: receiver A2 fall: §10.1 error 0.04198 against 0.02587 (cc pin A2 fall, source slew 0.2823 ns through 1.208e+05 ohm (time constant near the slew): slew; characterised (ideal ramp of 0.2823 ns at the pin): 2.18 fF over the tenth of the swing before the delay threshold and 2.37 fF after it, against receiver_capacitance1 2.03 fF (20-50%) and receiver_capacitance2 2.45 fF (50-80%); under this drive the pin took 2.04 fF (20-50%) and 2.79 fF (50-80%), the tables at its slew of 0.4754 ns give 2.04 and 2.57 fF)
 - view cc: receiver A2 rise: §10.1 error 0.003803 against 0.002 (cc pin A2 rise, source slew 0.2823 ns through 1e+04 ohm (the fixed drive): delay; characterised (ideal ramp of 0.2823 ns at the pin): 2.86 fF over the tenth of the swing before the delay threshold and 2.68 fF after it, against receiver_capacitance1 2.46 fF (20-50%) and receiver_capacitance2 2.61 fF (50-80%); under this drive the pin took 2.47 fF (20-50%) and 2.6 fF (50-80%), the tables at its slew of 0.284 ns give 2.46 and 2.61 fF)
 - view cc: receiver B1 fall: §10.1 error 0.05172 against 0.0283 (cc pin B1 fall, source slew 0.2823 ns through 1.102e+05 ohm (time constant near the slew): slew; characterised (ideal ramp of 0.2823 ns at the pin): 2.22 fF over the tenth of the swing before the delay threshold and 2.42 fF after it, against receiver_capacitance1 2.08 fF (20-50%) and receiver_capacitance2 2.79 fF (50-80%); under this drive the pin took 2.09 fF (20-50%) and 3.59 fF (50-80%), the tables at its slew of 0.5143 ns give 2.09 and 3.23 fF)
 - view cc: receiver B1 rise: §10.1 error 0.005037 against 0.002 (cc pin B1 rise, source slew 0.2823 ns through 1e+04 ohm (the fixed drive): delay; characterised (ideal ramp of 0.2823 ns at the pin): 3.08 fF over the tenth of the swing before the delay threshold and 3.83 fF after it, against receiver_capacitance1 2.59 fF (20-50%) and receiver_capacitance2 3.21 fF (50-80%); under this drive the pin took 2.62 fF (20-50%) and 3.18 fF (50-80%), the tables at its slew of 0.2886 ns give 2.59 and 3.21 fF)
-- view cc: output_current_rise vectors of arc B1->Y negative_unate when !A1&!A2: left out for size (§6.3): the file with them was 62464 bytes against the bound of 50000; NLDM alone there: error 0.0148 ns against 0.01598 (0.93 of §9.2's bound) at cc B1->Y negative_unate when !A1&!A2 rise under ccs_ceff at slew 0.988 ns, RC 500 ohm with 0.002771+0.006466 pF (emulation's worst spot (0.74 of the bound)): slew
-- view cc: output_current_rise vectors of arc B1->Y negative_unate when !A1&A2: left out for size (§6.3): the file with them was 57609 bytes against the bound of 50000; NLDM alone there: error 0.01673 ns against 0.0183 (0.91 of §9.2's bound) at cc B1->Y negative_unate when !A1&A2 rise under ccs_ceff at slew 0.988 ns, RC 500 ohm with 0.002771+0.006466 pF (emulation's worst spot (0.68 of the bound)): slew
-- view cc: output_current_fall vectors of arc B1->Y negative_unate when !A1&!A2: left out for size (§6.3): the file with them was 52742 bytes against the bound of 50000; NLDM alone there: error 0.004343 ns against 0.005259 (0.83 of §9.2's bound) at cc B1->Y negative_unate when !A1&!A2 fall under ccs_ceff at slew 0.4286 ns, RC 500 ohm with 0.001827+0.004263 pF (emulation's worst spot (0.72 of the bound)): slew
+- view cc: output_current_rise vectors of arc B1->Y negative_unate when !A1&!A2: left out for size (§6.3): the file with them was 63780 bytes against the bound of 50000; NLDM alone there: error 0.0148 ns against 0.01598 (0.93 of §9.2's bound) at cc B1->Y negative_unate when !A1&!A2 rise under ccs_ceff at slew 0.988 ns, RC 500 ohm with 0.002771+0.006466 pF (emulation's worst spot (0.74 of the bound)): slew
+- view cc: output_current_rise vectors of arc B1->Y negative_unate when !A1&A2: left out for size (§6.3): the file with them was 58735 bytes against the bound of 50000; NLDM alone there: error 0.01673 ns against 0.0183 (0.91 of §9.2's bound) at cc B1->Y negative_unate when !A1&A2 rise under ccs_ceff at slew 0.988 ns, RC 500 ohm with 0.002771+0.006466 pF (emulation's worst spot (0.68 of the bound)): slew
+- view cc: output_current_fall vectors of arc B1->Y negative_unate when !A1&!A2: left out for size (§6.3): the file with them was 53675 bytes against the bound of 50000; NLDM alone there: error 0.004343 ns against 0.005259 (0.83 of §9.2's bound) at cc B1->Y negative_unate when !A1&!A2 fall under ccs_ceff at slew 0.4286 ns, RC 500 ohm with 0.001827+0.004263 pF (emulation's worst spot (0.72 of the bound)): slew
 - view rcc: arc A1->Y negative_unate: §9.1 error 0.1062 against 0.1 (rcc A1->Y negative_unate rise_transition)
 - view rcc: receiver A1 fall: §10.1 error 0.09026 against 0.02933 (rcc pin A1 fall, source slew 0.2823 ns through 1.112e+05 ohm (time constant near the slew): slew; characterised (ideal ramp of 0.2823 ns at the pin): 2.29 fF over the tenth of the swing before the delay threshold and 2.48 fF after it, against receiver_capacitance1 2.15 fF (20-50%) and receiver_capacitance2 2.67 fF (50-80%); under this drive the pin took 2.15 fF (20-50%) and 3.6 fF (50-80%), the tables at its slew of 0.4964 ns give 2.15 and 3.01 fF)
 - view rcc: receiver A2 fall: §10.1 error 0.04204 against 0.02587 (rcc pin A2 fall, source slew 0.2823 ns through 1.21e+05 ohm (time constant near the slew): slew; characterised (ideal ramp of 0.2823 ns at the pin): 2.18 fF over the tenth of the swing before the delay threshold and 2.36 fF after it, against receiver_capacitance1 2.03 fF (20-50%) and receiver_capacitance2 2.44 fF (50-80%); under this drive the pin took 2.03 fF (20-50%) and 2.79 fF (50-80%), the tables at its slew of 0.4754 ns give 2.04 and 2.57 fF)
 - view rcc: receiver A2 rise: §10.1 error 0.003824 against 0.002 (rcc pin A2 rise, source slew 0.2823 ns through 1e+04 ohm (the fixed drive): delay; characterised (ideal ramp of 0.2823 ns at the pin): 2.84 fF over the tenth of the swing before the delay threshold and 2.69 fF after it, against receiver_capacitance1 2.45 fF (20-50%) and receiver_capacitance2 2.62 fF (50-80%); under this drive the pin took 2.47 fF (20-50%) and 2.61 fF (50-80%), the tables at its slew of 0.2841 ns give 2.46 and 2.62 fF)
 - view rcc: receiver B1 fall: §10.1 error 0.05328 against 0.02835 (rcc pin B1 fall, source slew 0.2823 ns through 1.103e+05 ohm (time constant near the slew): slew; characterised (ideal ramp of 0.2823 ns at the pin): 2.22 fF over the tenth of the swing before the delay threshold and 2.42 fF after it, against receiver_capacitance1 2.08 fF (20-50%) and receiver_capacitance2 2.78 fF (50-80%); under this drive the pin took 2.09 fF (20-50%) and 3.6 fF (50-80%), the tables at its slew of 0.5138 ns give 2.09 and 3.22 fF)
 - view rcc: receiver B1 rise: §10.1 error 0.005035 against 0.002 (rcc pin B1 rise, source slew 0.2823 ns through 1e+04 ohm (the fixed drive): delay; characterised (ideal ramp of 0.2823 ns at the pin): 3.06 fF over the tenth of the swing before the delay threshold and 3.8 fF after it, against receiver_capacitance1 2.58 fF (20-50%) and receiver_capacitance2 3.22 fF (50-80%); under this drive the pin took 2.61 fF (20-50%) and 3.19 fF (50-80%), the tables at its slew of 0.2888 ns give 2.59 and 3.22 fF)
-- view rcc: output_current_rise vectors of arc B1->Y negative_unate when !A1&A2: left out for size (§6.3): the file with them was 63962 bytes against the bound of 50000; NLDM alone there: error 0.01676 ns against 0.01834 (0.91 of §9.2's bound) at rcc B1->Y negative_unate when !A1&A2 rise under ccs_ceff at slew 0.988 ns, RC 500 ohm with 0.002771+0.006466 pF (emulation's worst spot (0.69 of the bound)): slew
-- view rcc: output_current_rise vectors of arc B1->Y negative_unate when !A1&!A2: left out for size (§6.3): the file with them was 59088 bytes against the bound of 50000; NLDM alone there: error 0.01486 ns against 0.01603 (0.93 of §9.2's bound) at rcc B1->Y negative_unate when !A1&!A2 rise under ccs_ceff at slew 0.988 ns, RC 500 ohm with 0.002771+0.006466 pF (emulation's worst spot (0.72 of the bound)): slew
-- view rcc: output_current_fall vectors of arc B1->Y negative_unate when !A1&A2: left out for size (§6.3): the file with them was 54227 bytes against the bound of 50000; NLDM alone there: error 0.001915 ns against 0.002362 (0.81 of §9.2's bound) at rcc B1->Y negative_unate when !A1&A2 fall under ccs_ceff at slew 0.2024 ns, RC 500 ohm with 0.0005696+0.001329 pF (table grid: slew interval 3, load interval 1): slew
+- view rcc: output_current_rise vectors of arc B1->Y negative_unate when !A1&A2: left out for size (§6.3): the file with them was 65302 bytes against the bound of 50000; NLDM alone there: error 0.01676 ns against 0.01834 (0.91 of §9.2's bound) at rcc B1->Y negative_unate when !A1&A2 rise under ccs_ceff at slew 0.988 ns, RC 500 ohm with 0.002771+0.006466 pF (emulation's worst spot (0.69 of the bound)): slew
+- view rcc: output_current_rise vectors of arc B1->Y negative_unate when !A1&!A2: left out for size (§6.3): the file with them was 60250 bytes against the bound of 50000; NLDM alone there: error 0.01486 ns against 0.01603 (0.93 of §9.2's bound) at rcc B1->Y negative_unate when !A1&!A2 rise under ccs_ceff at slew 0.988 ns, RC 500 ohm with 0.002771+0.006466 pF (emulation's worst spot (0.72 of the bound)): slew
+- view rcc: output_current_fall vectors of arc B1->Y negative_unate when !A1&A2: left out for size (§6.3): the file with them was 55216 bytes against the bound of 50000; NLDM alone there: error 0.001915 ns against 0.002362 (0.81 of §9.2's bound) at rcc B1->Y negative_unate when !A1&A2 fall under ccs_ceff at slew 0.2024 ns, RC 500 ohm with 0.0005696+0.001329 pF (table grid: slew interval 3, load interval 1): slew
 
 ## The paths (§9.3)
 

@@ -207,7 +207,7 @@ def left_out(view_result: dict, cell: Cell) -> tuple[set, set, set, list[dict]]:
 def receiver_reason(cell: Cell, d: dict) -> str:
     """What the characterisation measured of a pin edge whose receiver playback missed: its
     capacitance over the tenth of the swing each side of the delay threshold against the tables'
-    averages (20-50% and 50-80%) at that slew (docs/notes.md, Receiver capacitance)."""
+    averages (20-50% and 50-80%) at that slew (Tool behaviours, Receiver capacitance)."""
     where = cell.notes.get("receiver", {}).get(f"{d['pin']} {d['edge']}")
     k = d.get("slew_index")
     pin = cell.pins.get(d["pin"])
@@ -248,10 +248,15 @@ def fitted(cell: Cell, rows: list[dict], checks: list[dict]) -> tuple[Cell, list
         out, for_size = more_cell, for_size + more
 
 
-def run_spine(corner: str | None = None, views: list[str] | None = None) -> dict:
+def run_spine(corner: str | None = None, views: list[str] | None = None, cell: str | None = None) -> dict:
     cfg = settings()["spine"]
-    cell = cfg["cell"]
+    cell = cell or cfg["cell"]
     corner = corner or cfg["corner"]
+    spec.corner(corner)                               # SpecError names a corner of no table
+    kit.kit_subckt(cell)                              # KitError names a cell the kit lacks
+    if cell != cfg["cell"]:
+        raise spec.SpecError(f"cell {cell}: the main job of this edition builds project.toml [spine] "
+                             f"cell {cfg['cell']} only; the other cells stand on the unmet list")
     views = views or list(cfg["views"])
     t_start = time.monotonic()
     stats_before, runs_before = STATS.copy(), len(tools.RUNS)
@@ -318,8 +323,14 @@ def run_spine(corner: str | None = None, views: list[str] | None = None) -> dict
         bad = held & arcs
         if bad:
             raise GateError(f"{v}: the written library holds arcs that missed a gate: {sorted(bad)}")
-        lib_checks.opensta_read(path, cell, workdir=lib_dir(corner, v) / "read")
-        ymap = lib_checks.yosys_map(path, cell, workdir=lib_dir(corner, v) / "yosys")
+        if written.arcs:
+            lib_checks.opensta_read(path, cell, workdir=lib_dir(corner, v) / "read")
+            ymap = lib_checks.yosys_map(path, cell, workdir=lib_dir(corner, v) / "yosys")
+        else:
+            # every arc missed a gate: nothing for OpenSTA to time or Yosys to map (the unmet
+            # list names the view, and each arc's miss)
+            ymap = {"cells": None}
+            vr["library_without_arcs"] = True
         vr.update({"ccs": cand.notes.get("ccs", {}),
                    "vectors_written": sorted(f"{a.label()} {n.rsplit('_', 1)[1]}" for a in written.arcs
                                              for n in a.ccs),

@@ -228,19 +228,27 @@ def _split_groups(text: str) -> tuple[str, dict[str, str]]:
 
 @lru_cache(maxsize=4)
 def _liberty_split(path: str) -> tuple[str, dict[str, str]]:
-    return _split_groups(Path(path).read_text())
+    try:
+        return _split_groups(Path(path).read_text())
+    except KitError as err:
+        raise KitError(f"reference Liberty {path}: {err}") from None
 
 
-def _parse(text: str):
+def _parse(text: str, where: str = "reference Liberty"):
     from liberty.parser import parse_liberty
 
-    return parse_liberty(text)
+    try:
+        return parse_liberty(text)
+    except Exception as err:            # the parser's own errors name no file
+        first = str(err).strip().splitlines()[0] if str(err).strip() else type(err).__name__
+        raise KitError(f"{where}: can't be read: {first}") from None
 
 
 @lru_cache(maxsize=4)
 def ref_header(corner: str) -> RefHeader:
-    header_text, _ = _liberty_split(str(ref_liberty_path(corner)))
-    lib = _parse(header_text)
+    path = ref_liberty_path(corner)
+    header_text, _ = _liberty_split(str(path))
+    lib = _parse(header_text, f"reference Liberty {path} (header)")
 
     def get(name):
         if name not in lib:
@@ -290,7 +298,8 @@ def ref_cell(corner: str, cell: str) -> RefCell:
     _, cells = _liberty_split(str(path))
     if cell not in cells:
         raise KitError(f"cell {cell} not found in reference Liberty {path.name}")
-    group = _parse("library (x) {\n" + cells[cell] + "\n}\n").get_group("cell", cell)
+    group = _parse("library (x) {\n" + cells[cell] + "\n}\n",
+                   f"reference Liberty {path} (cell {cell})").get_group("cell", cell)
     pins: dict[str, RefPin] = {}
     arcs: list[RefArc] = []
     pg_pins = {_strip(pg.args[0]): {a.name: _strip(a.value) for a in pg.attributes}

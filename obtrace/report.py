@@ -77,9 +77,10 @@ def path_plot(view: str, rows: list[tuple[str, float, float, float]], path: Path
 
 def write_report(corner: str | None = None, out: Path | None = None) -> Path:
     corner = corner or settings()["spine"]["corner"]
+    spec.corner(corner)                          # SpecError names a corner of no table
     res_path = spec.corner_dir(corner) / "spine.json"
     if not res_path.is_file():
-        raise FileNotFoundError(f"no results at {res_path}: run `make` first")
+        raise ReportError(f"no results at {res_path}: run `make` first")
     r = json.loads(res_path.read_text())
     cell = r["cell"]
     L = [f"# The spine: {cell}, corner {corner}", "",
@@ -181,15 +182,8 @@ def write_report(corner: str | None = None, out: Path | None = None) -> Path:
         png = histogram(_errors(Path(vr["candidate"]), cell, v, corner), v, hist_dir / f"hist_{v}.png")
         L += ["", f"Histogram of the pooled errors: `{png.relative_to(spec.build_dir())}` in the build folder.", ""]
     L += ["## Gates per view", "", "| view | gate | checks | missed | worst error / limit |", "|---|---|---|---|---|"]
-    for v, vr in r["views"].items():
-        by = defaultdict(list)
-        path_checks = [c for p in vr.get("paths", {}).values() for c in p.get("checks", [])]
-        for c in vr["checks"] + path_checks:
-            by[c["gate"]].append(c)
-        for g in sorted(by, key=lambda g: [int(x) for x in g.split(".")]):
-            cs = by[g]
-            worst = max(ratio(c["value"], c["limit"]) for c in cs)
-            L.append(f"| {v} | §{g} | {len(cs)} | {sum(not c['passed'] for c in cs)} | {worst:.2f} |")
+    for v, g, n, missed, worst in gate_rows(r["views"]):
+        L.append(f"| {v} | §{g} | {n} | {missed} | {worst:.2f} |")
     L.append("")
     L += ccs_section(r, corner)
     L += faults_section()
@@ -271,6 +265,26 @@ def write_report(corner: str | None = None, out: Path | None = None) -> Path:
     path = out or spec.REPO / "reports" / "spine.md"
     tools.write_atomic(path, "\n".join(L) + "\n")
     return path
+
+
+def gate_rows(views: dict) -> list[tuple[str, str, int, int, float]]:
+    """Per view and gate (in section order): the checks, the misses, and the worst error as a
+    fraction of its limit (the largest, path checks included)."""
+    out = []
+    for v, vr in views.items():
+        by = defaultdict(list)
+        path_checks = [c for p in vr.get("paths", {}).values() for c in p.get("checks", [])]
+        for c in vr["checks"] + path_checks:
+            by[c["gate"]].append(c)
+        for g in sorted(by, key=lambda g: [int(x) for x in g.split(".")]):
+            cs = by[g]
+            out.append((v, g, len(cs), sum(not c["passed"] for c in cs),
+                        max(ratio(c["value"], c["limit"]) for c in cs)))
+    return out
+
+
+class ReportError(RuntimeError):
+    """The report can't be made: the run's results are missing."""
 
 
 def faults_section() -> list[str]:

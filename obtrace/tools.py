@@ -88,7 +88,7 @@ def environment(cwd: Path) -> dict[str, str]:
       from it grows with the run folder's path. Yosys 0.69 builds ABC's `source <TMPDIR>/...`
       line from it; with no terminal type, ABC's line editor scrolls that line once the prompt
       and the line fill the screen's width, and Yosys then misses ABC's end mark and waits
-      forever (measured; docs/notes.md).
+      forever (measured; Tool behaviours, Yosys 0.69 and ABC).
     - TERM=dumb, with COLUMNS far above any such line and INPUTRC empty, so that line editing
       never scrolls or rebinds a key.
     - One thread a process (OMP_NUM_THREADS=1), and the C locale for numbers in logs.

@@ -64,6 +64,13 @@ def rows(results: dict[str, dict] | None = None) -> list[str]:
     results = load_results(corners) if results is None else results
     if not results:
         raise UnmetError("no run results (build/<corner>/spine.json): run `make` first")
+    try:
+        return _rows(lim, corners, results)
+    except KeyError as err:
+        raise UnmetError(f"the run's results lack the key {err}: can't tell what is met") from None
+
+
+def _rows(lim: dict, corners: list[str], results: dict[str, dict]) -> list[str]:
     out: list[str] = []
     cells_built = {r["cell"] for r in results.values()}
     for name in lim["cells"]["names"]:
@@ -80,7 +87,7 @@ def rows(results: dict[str, dict] | None = None) -> list[str]:
             if v not in r["views"]:
                 out.append(f"view {v} of {r['cell']} at {c}: not built")
         for v, vr in r["views"].items():
-            for row in vr.get("left_out", []):
+            for row in vr["left_out"]:
                 if row["gate"] == "6.3":
                     nl = f"; {row['nldm_alone']}" if row.get("nldm_alone") else ""
                     out.append(f"{row['kind']} {row['name']} of {r['cell']}, view {v}, corner {c}: left out "
@@ -90,7 +97,14 @@ def rows(results: dict[str, dict] | None = None) -> list[str]:
                 out.append(f"{row['kind']} {row['name']} of {r['cell']}, view {v}, corner {c}: left out, "
                            f"§{row['gate']} error {row['value']:.4g} against limit {row['limit']:.4g} "
                            f"({row['item']}{why})")
-            for name, pr in vr.get("paths", {}).items():
+            # every other miss of a gate, each on its own row (the rows above give the worst of
+            # each thing left out)
+            shown = {row["item"] for row in vr["left_out"]}
+            for ch in vr["checks"]:
+                if not ch["passed"] and ch["item"] not in shown:
+                    out.append(f"§{ch['gate']} miss in view {v} of {r['cell']}, corner {c}: {ch['item']}: "
+                               f"error {ch['value']:.4g} against limit {ch['limit']:.4g}")
+            for name, pr in vr["paths"].items():
                 if not pr["timed"]:
                     why = "; ".join(f"{w['name']} §{w['gate']} error {w['value']:.4g} against {w['limit']:.4g}"
                                     for w in pr["why"]) or "its arcs are not in the library"
@@ -100,9 +114,12 @@ def rows(results: dict[str, dict] | None = None) -> list[str]:
                 for ch in pr["checks"]:
                     if not ch["passed"]:
                         out.append(f"{ch['item']}: §9.3 error {ch['value']:.4g} against {ch['limit']:.4g}")
-            if vr.get("arcs_written"):
+            if vr.get("library_without_arcs"):
+                out.append(f"view {v} of {r['cell']} at {c}: every arc left out; its library holds no "
+                           "timing arc (not read by OpenSTA, not mapped by Yosys)")
+            if vr["arcs_written"]:
                 arc_kinds_built.add("combinational")
-        timed = {n for vr in r["views"].values() for n, pr in vr.get("paths", {}).items() if pr["timed"]}
+        timed = {n for vr in r["views"].values() for n, pr in vr["paths"].items() if pr["timed"]}
         paths_built = max(paths_built, len(timed))
     for kind in lim["required"]["arc_kinds"]:
         if kind not in arc_kinds_built:
@@ -112,14 +129,28 @@ def rows(results: dict[str, dict] | None = None) -> list[str]:
         out.append(f"paths: {paths_built} of at least {want} built and timed; still to build: "
                    f"{want - paths_built} more, that together use all eight cells of §3.1 and cross "
                    "a fanout net (§8.1)")
+    # the formats of limits.toml [required] formats, each as the results show it written
+    formats_built = set()
+    for r in results.values():
+        for vr in r["views"].values():
+            if vr.get("liberty"):
+                formats_built.add("liberty")
+            for pr in vr["paths"].values():
+                if pr["timed"]:
+                    formats_built |= {k for k in ("verilog", "spef", "sdc") if pr.get("inputs", {}).get(k)}
+                    if "sdf_max_diff_ns" in pr:
+                        formats_built.add("sdf")
+    for f in lim["required"]["formats"]:
+        if f not in formats_built:
+            out.append(f"format {f}: not written by the main job")
     wires_built = {"pair"} if any("pair" in r for r in results.values()) else set()
     for w in lim["required"]["wires"]:
         if w not in wires_built:
             out.append(f"wire {w}: not built")
     # every gate of limits.toml [required] gates must have run somewhere (a check row of it)
     gates_run = {ch["gate"] for r in results.values() for vr in r["views"].values()
-                 for ch in vr.get("checks", []) + [x for pr in vr.get("paths", {}).values()
-                                                   for x in pr.get("checks", [])]}
+                 for ch in vr["checks"] + [x for pr in vr["paths"].values() if pr["timed"]
+                                           for x in pr["checks"]]}
     for g in lim["required"]["gates"]:
         if g not in gates_run:
             out.append(f"gate §{g}: no check of it ran in any view")
@@ -149,7 +180,7 @@ def rows(results: dict[str, dict] | None = None) -> list[str]:
                        "extresist's poly resistance is extracted and split by layer, but where it ends "
                        "the poly path at a transistor's gate was not measured")
         proven = any("timed_from" in ch.get("detail", {}) for vr in r["views"].values()
-                     for ch in vr.get("checks", []))
+                     for ch in vr["checks"])
         if not proven:
             out.append(f"§9.2 under ccs_ceff for {r['cell']} at {c}: the proof that OpenSTA timed each "
                        "point from the output_current vectors: not built")

@@ -50,7 +50,7 @@ def test_emulation_is_bilinear_off_the_grid_and_in_the_last_interval():
     gs, gl = [0.01, 0.1, 1.0], [0.001, 0.01, 0.1]
     nodes = np.array([[1.0, 2.0, 4.0], [1.5, 3.1, 5.9], [2.2, 4.4, 9.7]])
 
-    def by_hand(x, y):
+    def worked_out(x, y):
         a = 0 if x <= gs[1] else 1
         b = 0 if y <= gl[1] else 1
         fx = (x - gs[a]) / (gs[a + 1] - gs[a])
@@ -62,7 +62,7 @@ def test_emulation_is_bilinear_off_the_grid_and_in_the_last_interval():
     got = ccs.emulate(gs, gl, nodes, xs, ys)
     for i, x in enumerate(xs):
         for j, y in enumerate(ys):
-            assert got[i, j] == pytest.approx(by_hand(x, y), rel=1e-12)
+            assert got[i, j] == pytest.approx(worked_out(x, y), rel=1e-12)
     assert len({got[0, 0], got[0, 1], got[1, 0], got[1, 1]}) == 4
 
 

@@ -126,7 +126,7 @@ def test_bilinear_weights_agree_with_the_gate_interpolation(x, y):
         core.interp2(I1, I2, table, x, y), rel=1e-12)
 
 
-def test_bilinear_weights_hand_computed():
+def test_bilinear_weights_worked_out():
     # index_1 [0, 1, 3], index_2 [0, 2, 4, 5]; at (2.5, 1): tx 0.75 in [1, 3], ty 0.5 in [0, 2]
     values = np.array([[1.0, 2.0, 4.0, 7.0], [3.0, 5.0, 9.0, 8.0], [4.0, 10.0, 20.0, 30.0]])
     w = fit.bilinear_weights([0.0, 1.0, 3.0], [0.0, 2.0, 4.0, 5.0], 2.5, 1.0).reshape(3, 4)
@@ -428,3 +428,48 @@ def test_check_log_ignores_deck_comment_lines():
            "   * another comment: timestep too small is checked\n"
            "Circuit: a21oi\nNo. of Data Rows : 2001\n")
     runner.check_log(log, DECK_OBJ, Path("run"))
+
+
+def test_missing_or_garbled_waveform_is_a_named_error(tmp_path):
+    """A direct run's waveform that is missing, cut short, garbled or holds no numbers ends with a
+    SimError naming the deck and the file, never a numpy error."""
+    from obtrace.char.runner import SimError
+    good = "time v(out) v(in)\n" + "".join(f"{k * 1e-12} {k * 0.1} {1.8 - k * 0.1}\n" for k in range(12))
+    w = tmp_path / "wave.txt"
+    w.write_text(good)
+    assert set(measure.read_wave(w, "d")) == {"time", "v(out)", "v(in)"}
+    with pytest.raises(SimError, match="deck d: waveform missing.txt missing"):
+        measure.read_wave(tmp_path / "missing.txt", "d")
+    cases = {"cut inside a line": good[: len(good) - 9],
+             "garbled": good.replace("0.5", "0.5x", 1),
+             "too short": "".join(good.splitlines(keepends=True)[:4]),
+             "no header": "",
+             "not a number": good.replace("0.5", "nan", 1)}
+    for what, text in cases.items():
+        w.write_text(text)
+        with pytest.raises(SimError, match="deck d: waveform"):
+            measure.read_wave(w, "d")
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_edge_sweep_takes_delay_transition_and_levels_from_the_same_state(reverse):
+    """At each point the sweep of an arc edge holds the slowest state's delay, and that same
+    state's transition, output levels and name (the states' values all differ, so a mix-up of
+    state between the quantities, or min for max, fails)."""
+    shape = (2, 3)
+    rng = np.random.default_rng(7)
+    a = {"delay": rng.uniform(1, 2, shape) * 1e-10, "transition": rng.uniform(1, 2, shape) * 1e-10,
+         "levels": rng.uniform(1, 2, shape + (4,)) * 1e-10}
+    b = {"delay": a["delay"] * np.array([[1.5, 0.5, 1.2], [0.7, 1.1, 0.9]]),
+         "transition": a["transition"] * 0.6, "levels": a["levels"] * 1.3}
+    arrays, tags = ([a, b], ["A10", "A01"]) if not reverse else ([b, a], ["A01", "A10"])
+    pick = characterise.worst_state([x["delay"] for x in arrays])
+    res = {"dense_1": [0.01, 0.1], "dense_2": [0.001, 0.01, 0.1]}
+    sw = characterise._edge_sweep(res, arrays, tags, pick, 1e-9)
+    for i in range(2):
+        for j in range(3):
+            slow = max((a, "A10"), (b, "A01"), key=lambda s: s[0]["delay"][i, j])
+            assert sw.states[i][j] == slow[1]
+            assert sw.delay[i, j] == pytest.approx(slow[0]["delay"][i, j] / 1e-9)
+            assert sw.transition[i, j] == pytest.approx(slow[0]["transition"][i, j] / 1e-9)
+            assert np.allclose(sw.levels[i, j], slow[0]["levels"][i, j] / 1e-9)

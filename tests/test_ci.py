@@ -99,3 +99,17 @@ def test_make_test_fails_saying_so_when_no_test_ran(tmp_path):
                           capture_output=True, env=_bare_env(tmp_path / "home"), timeout=300)
     assert proc.returncode != 0
     assert "pytest ran no test (exit 5)" in proc.stderr
+
+
+def test_gitignore_hides_no_test_input():
+    """A new test input of any kind under tests/ is seen by git (the ignored kinds, .spef, .def,
+    .log, are committed there); build outputs stay ignored."""
+    import subprocess
+    from obtrace import spec
+    for path in ("tests/cases/new.spef", "tests/cases/wires/new.def", "tests/fixtures/run.log",
+                 "tests/cases/extract/new.ext"):
+        got = subprocess.run(["git", "check-ignore", "-q", path], cwd=spec.REPO)
+        assert got.returncode == 1, f"{path} is hidden by .gitignore"
+    for path in ("build/tt/x.spef", "samples/tt/c/run.log", "tests/__pycache__/x.pyc"):
+        got = subprocess.run(["git", "check-ignore", "-q", path], cwd=spec.REPO)
+        assert got.returncode == 0, f"{path} is not ignored"

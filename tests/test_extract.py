@@ -420,3 +420,59 @@ def test_garbled_gds_names_the_cell_and_view(tmp_path, monkeypatch):
     with pytest.raises(ExtractError, match=f"{CELL}.*cc"):
         views.extract_views(CELL, CORNER, gds=bad)
     assert not list((tmp_path / "build").rglob(f"{CELL}.spice"))
+
+
+# --------------------------------------------------------------------------------------------
+# Magic's files, garbled or cut short (no tools: written by the test)
+
+EXT_OK = """timestamp 0
+version 8.3
+tech sky130A
+style ngspice()
+scale 1000 0.5 1
+resistclasses 4400000 2200000
+port "A" 1 0 0 1 1 li
+node "A" 0 20 0 0 li 0 0
+substrate "VNB" 0 4 0 0 pw 0 0
+node "Y" 0 30 5 5 li 0 0
+cap "A" "Y" 8
+device msubckt sky130_fd_pr__nfet_01v8 1 1 2 2 "VNB" "A" 4 0 "Y" 4 0 "VNB" 4 0
+"""
+
+
+def test_ext_read_and_garbled_ext_named(tmp_path):
+    p = tmp_path / "cell.ext"
+    p.write_text(EXT_OK)
+    ext = magic.read_ext(p)
+    assert ext.cscale == 0.5 and ext.substrate == "VNB" and ext.devices == 1
+    assert ext.ground["Y"] == pytest.approx(15e-18) and ext.coupling == [("A", "Y", pytest.approx(4e-18))]
+    cases = {
+        "a number garbled": (EXT_OK.replace('node "Y" 0 30', 'node "Y" 0 3x0'), r"cell.ext:\d+: can't read node line"),
+        "a quote cut": (EXT_OK.replace('cap "A" "Y" 8', 'cap "A "Y" 8'), r"cell.ext:\d+: can't read line"),
+        "cut before the scale": ("\n".join(EXT_OK.splitlines()[:4]) + '\nnode "A" 0 20 0 0\n', "node line before the scale line"),
+        "no style": (EXT_OK.replace("style ngspice()\n", ""), "no style or scale line"),
+        "a hierarchical cell": (EXT_OK + 'use sub sub_0 1 0 0 0 1 0\n', "'use' line: obtrace reads flat cells only"),
+        "a cap line cut short": (EXT_OK.replace('cap "A" "Y" 8', 'cap "A" "Y"'), r"can't read cap line"),
+    }
+    for what, (text, match) in cases.items():
+        p.write_text(text)
+        with pytest.raises(ExtractError, match=match):
+            magic.read_ext(p)
+    with pytest.raises(ExtractError, match="Magic output missing"):
+        magic.read_ext(tmp_path / "none.ext")
+
+
+def test_res_ext_garbled_named(tmp_path):
+    p = tmp_path / "cell.res.ext"
+    p.write_text('rnode "Y.t0" 0 10 1 2 0\nresist "Y" "Y.t0" 25.5\nkillnode "Y"\n')
+    res = magic.read_res_ext(p, 0.5)
+    assert res.resistors == [("Y", "Y.t0", 25.5)] and res.killed == ["Y"]
+    for text, match in (('resist "Y" "Y.t0" 2x5\n', "can't read resist line"),
+                        ('rnode "Y.t0" 0 10\n', "can't read rnode line"),
+                        ('wobble "Y"\n', "line not understood")):
+        p.write_text(text)
+        with pytest.raises(ExtractError, match=match):
+            magic.read_res_ext(p, 0.5)
+    p.write_text('rnode "Y.t0" 0 10 1 2 0\n')
+    with pytest.raises(ExtractError, match="no capacitance scale"):
+        magic.read_res_ext(p)

@@ -164,7 +164,7 @@ def _inside_factor(k: int, m: int, lim: float) -> float:
 
 
 def _cell(view: str, override: dict | None = None) -> Cell:
-    """Our groups, one per reference group, tables = reference x factor (just inside by default);
+    """The project's groups, one per reference group, tables = reference x factor (just inside by default);
     override maps (related_pin, table) to another factor."""
     override = override or {}
     lim = _median_limit(view)
@@ -555,7 +555,7 @@ H1, H2 = [0.0, 1.0, 3.0], [0.0, 2.0, 4.0, 5.0]
 HV = [[1.0, 2.0, 4.0, 7.0],
       [3.0, 5.0, 9.0, 8.0],
       [4.0, 10.0, 20.0, 30.0]]
-HAND = [
+WORKED = [
     (0.5, 1.0, (1 + 3 + 2 + 5) / 4),                                  # first cell, centre
     (2.0, 3.0, (5 + 10 + 9 + 20) / 4),                                # middle cell, centre
     (2.5, 1.0, 0.25 * 0.5 * 3 + 0.75 * 0.5 * 4 + 0.25 * 0.5 * 5 + 0.75 * 0.5 * 10),   # 6.25
@@ -565,8 +565,8 @@ HAND = [
 ]
 
 
-@pytest.mark.parametrize("x,y,want", HAND)
-def test_interp2_hand_computed(x, y, want):
+@pytest.mark.parametrize("x,y,want", WORKED)
+def test_interp2_worked_out_values(x, y, want):
     assert core.interp2(H1, H2, HV, x, y) == pytest.approx(want, rel=1e-12)
     # the same table with its axes swapped gives the same value: no axis mix-up
     assert core.interp2(H2, H1, np.asarray(HV).T, y, x) == pytest.approx(want, rel=1e-12)
@@ -592,7 +592,7 @@ def test_interp1_reproduces_a_line(x):
 
 
 @pytest.mark.parametrize("x,want", [(0.5, 3.0), (2.0, 7.0), (3.0, 10.0), (4.0, 13.0), (-1.0, 0.0)])
-def test_interp1_hand_computed(x, want):
+def test_interp1_worked_out(x, want):
     # index [0, 1, 3], values [2, 4, 10]: slopes 2 and 3; 4.0 extrapolates the last interval
     assert core.interp1([0.0, 1.0, 3.0], [2.0, 4.0, 10.0], x) == pytest.approx(want, rel=1e-12)
 
@@ -752,3 +752,78 @@ def test_ratio_of_a_count_that_must_be_zero():
     from obtrace.gates.core import ratio
     assert ratio(0.003, 0.002) == pytest.approx(1.5) and ratio(0.0, 0.0) == 0.0
     assert ratio(1.0, 0.0) == float("inf")
+
+
+@pytest.mark.parametrize("how", ["cut in the header", "cut inside the cell", "garbled header", "no cell"])
+def test_reference_liberty_cut_short_or_garbled_is_named(tmp_path, monkeypatch, how):
+    """The kit's reference Liberty, cut short or garbled, gives a KitError naming the file: never
+    a parser's own exception, a silent default or a partly read table."""
+    from obtrace import kit
+    text = kit.ref_liberty_path("tt").read_text()
+    start = text.index("cell (\"sky130_fd_sc_hd__a21oi_1\")")
+    bad = {"cut in the header": text[: text.index("time_unit") + 20],
+           "cut inside the cell": text[: start + 3000],
+           "garbled header": text.replace('time_unit : "1ns";', 'time_unit : "1ns"; {{{', 1),
+           "no cell": text[: text.index("cell (")]}[how]
+    path = tmp_path / "ref.lib"
+    path.write_text(bad)
+    monkeypatch.setattr(kit, "ref_liberty_path", lambda corner, kit_name=None: path)
+    for fn in (kit.ref_header, kit.ref_cell, kit._liberty_split):
+        fn.cache_clear()
+    try:
+        with pytest.raises(kit.KitError, match=str(path).replace(".", r"\.")):
+            kit.ref_header("tt")
+            kit.ref_cell("tt", "sky130_fd_sc_hd__a21oi_1")
+    finally:
+        for fn in (kit.ref_header, kit.ref_cell, kit._liberty_split):
+            fn.cache_clear()
+
+
+def test_missing_receiver_table_or_records_are_named():
+    """§10.1 and §10.2/§10.3 stop with a GateError naming the pin or arc when a receiver table has
+    no twin, when the pin's measured capacitance or the record of where it was measured is
+    missing, or when the vectors' state record is missing (never a default state or value)."""
+    from pathlib import Path
+    from obtrace.char.decks import Setup
+    from obtrace.model import Pin
+    setup = Setup(CELL, "c", CORNER, Path("unused.spice"), Path("unused.lib"))
+    t = Table([0.01, 0.1], [], np.array([[0.002, 0.0021]]))
+    cell = _two_arc_cell()
+    notes = _two_arc_cell()
+    notes.pins = {"A1": Pin("A1", "input", rise_capacitance=0.002, fall_capacitance=0.0021)}
+    cell.pins = {"A1": Pin("A1", "input", receiver={"receiver_capacitance1_rise": t})}
+    with pytest.raises(GateError, match="pin A1: no receiver_capacitance tables for rise"):
+        playback.receiver(setup, cell, notes, {})
+    cell.pins["A1"].receiver["receiver_capacitance2_rise"] = t
+    cell.pins["A1"].receiver.update({"receiver_capacitance1_fall": t, "receiver_capacitance2_fall": t})
+    with pytest.raises(GateError, match="pin A1 rise: no record of where the receiver"):
+        playback.receiver(setup, cell, notes, {})
+    notes.pins = {}
+    with pytest.raises(GateError, match="pin A1: no measured pin capacitance"):
+        playback.receiver(setup, cell, notes, {})
+    # a written library that left A1 rise out entirely is judged on what it holds
+    notes.pins = {"A1": Pin("A1", "input", rise_capacitance=0.002, fall_capacitance=0.0021)}
+    for k in ("receiver_capacitance1_rise", "receiver_capacitance2_rise"):
+        del cell.pins["A1"].receiver[k]
+    with pytest.raises(GateError, match="pin A1 fall: no record of where"):
+        playback.receiver(setup, cell, notes, {}, complete=False)
+    with pytest.raises(GateError, match="no record of the vectors' states"):
+        playback._state_at(notes, notes.arcs[0], "rise", 0.01, 0.001, {})
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_report_gate_table_shows_the_worst_of_each_gate(reverse):
+    """The report's worst error per gate is the largest fraction of the limit, path checks
+    included, whichever order the checks come in; a count that must be 0 shows 0 or infinity."""
+    from obtrace import report
+    rows = [_failed("9.2", "a", 0.001, 0.002), _failed("9.2", "b", 0.003, 0.002),
+            _failed("9.2", "c", 0.0021, 0.002), _failed("3.2", "s", 0.0, 0.0),
+            _failed("10.3", "p", 0.004, 0.005)]
+    path = [_failed("9.3", "path rise", 0.05, 0.1), _failed("9.3", "path fall", 0.02, 0.1)]
+    if reverse:
+        rows, path = rows[::-1], path[::-1]
+    views = {"c": {"checks": rows, "paths": {"spine": {"checks": path}}}}
+    got = {g: (n, missed, worst) for _, g, n, missed, worst in report.gate_rows(views)}
+    assert list(got) == ["3.2", "9.2", "9.3", "10.3"]
+    assert got["9.2"] == (3, 2, pytest.approx(1.5)) and got["9.3"] == (2, 0, pytest.approx(0.5))
+    assert got["3.2"] == (1, 0, 0.0) and got["10.3"][2] == pytest.approx(0.8)

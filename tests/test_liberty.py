@@ -328,6 +328,17 @@ def test_opensta_reads_merged_library(tmp_path, cell):
 
 
 @pytest.mark.tools
+def test_opensta_read_of_a_cell_with_no_arc_fails(tmp_path, cell):
+    """A cell with no timing arc gives OpenSTA nothing to time: the check can't run and fails."""
+    from obtrace.liberty import checks
+    bare = copy.deepcopy(cell)
+    bare.arcs = []
+    path = writer.write_cell(bare, tmp_path / "bare.lib")
+    with pytest.raises(checks.LibertyCheckError, match="holds no timing arc"):
+        checks.opensta_read(path, workdir=tmp_path / "sta")
+
+
+@pytest.mark.tools
 def test_opensta_fails_on_table_cut_short(tmp_path, lib):
     from obtrace.liberty import checks
     cut = _edit(lib, tmp_path / "cut.lib", _cut_last_row)
@@ -421,7 +432,7 @@ def test_size_leaves_out_the_vectors_that_change_the_answer_least(least):
 def test_groups_with_when_carry_sdf_cond_and_come_before_the_group_without(tmp_path):
     """OpenSTA writes SDF COND only from sdf_cond, in the reverse of the library's group order,
     and reads an IOPATH without COND over every group of its pin pair: so each group with when
-    carries the matching sdf_cond and precedes the group without when (docs/notes.md)."""
+    carries the matching sdf_cond and precedes the group without when (Tool behaviours, OpenSTA)."""
     import copy as _copy
 
     cell = SYN.make_cell("none")
@@ -482,3 +493,46 @@ def test_library_copies_for_the_proofs_change_only_what_they_say():
     assert all(not a.ccs for a in bare.arcs)
     assert all(a.tables == b.tables for a, b in zip(cell.arcs, bare.arcs))
     assert writer.render_cell(cell)[0] == before
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_max_capacitance_and_transition_are_the_least_last_index(tmp_path, cell, reverse):
+    """Two arcs on unequal grids (the second's last load and slew 0.8 and 0.9 of the first's):
+    max_capacitance and max_transition are the smaller last index, in either order of the arcs
+    (a writer taking the larger fails)."""
+    assert len(cell.arcs) >= 2
+    c = copy.deepcopy(cell)
+    for t in c.arcs[1].tables.values():
+        t.index_2 = [x * 0.8 for x in t.index_2]
+        t.index_1 = [x * 0.9 for x in t.index_1]
+    for a in c.arcs[1:]:
+        a.ccs = {}
+    if reverse:
+        c.arcs = c.arcs[::-1]
+    c.pins["Y"].max_capacitance = c.pins["Y"].max_transition = None
+    path = writer.write_cell(c, tmp_path / "uneven.lib")
+    y = parse_liberty(path.read_text()).get_group("cell", c.name).get_group("pin", "Y")
+    first = cell.arcs[0].tables["cell_rise"]
+    assert float(y["max_capacitance"]) == pytest.approx(first.index_2[-1] * 0.8)
+    assert float(y["max_transition"]) == pytest.approx(first.index_1[-1] * 0.9)
+
+
+@pytest.mark.parametrize("least", ["!A1&!A2", "!A1&A2"])
+def test_size_leaves_out_the_group_with_when_that_differs_least(least):
+    """Too large with two groups with when (no vectors of their own): the group whose delays differ
+    least from its group without when (the smaller recorded spread) goes first, in either order
+    of the two spreads; a pick of the larger fails."""
+    from obtrace.liberty.select import fit_size
+
+    big = SYN.make_cell("7x7", points=6)
+    base = next(a for a in big.arcs if a.related_pin == "B1" and a.when is None)
+    for when in ("!A1&!A2", "!A1&A2"):
+        g = copy.deepcopy(base)
+        g.when, g.ccs = when, {}
+        big.arcs.append(g)
+        spread = 1.5 if when == least else 3.0
+        big.notes.setdefault("when_groups", {})[f"{base.label()} when {when} rise"] = spread
+    out, dropped = fit_size(big, [])
+    states = [r for r in dropped if r["kind"] == "state"]
+    assert states, "the case must be too large for both groups with when"
+    assert states[0]["name"] == f"{base.label()} when {least}" and states[0]["spread"] == 1.5

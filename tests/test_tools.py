@@ -3,7 +3,7 @@ environment and standard input, a bound per tool, and a named failure on a hang 
 
 The Yosys stress test runs the project's Yosys check many times, from the runner, with the
 caller's environment emptied but for PATH and the check's folder deep in a long path: the
-conditions under which Yosys 0.69 missed ABC's end mark and waited forever (docs/notes.md).
+conditions under which Yosys 0.69 missed ABC's end mark and waited forever (Tool behaviours, Yosys 0.69 and ABC).
 """
 from __future__ import annotations
 

@@ -11,7 +11,7 @@ CELL = "sky130_fd_sc_hd__a21oi_1"
 def _results(**view_extra) -> dict:
     views = {}
     for v in ("plain", "c", "cc", "rcc"):
-        views[v] = {"left_out": [], "arcs_written": ["A1->Y negative_unate"], "paths": {}}
+        views[v] = {"left_out": [], "arcs_written": ["A1->Y negative_unate"], "paths": {}, "checks": []}
     for v, extra in view_extra.items():
         views[v].update(extra)
     return {"tt": {"cell": CELL, "corner": "tt", "views": views, "pair": {}, "models": {}}}
@@ -116,3 +116,44 @@ def test_a_fault_counts_only_when_its_test_caught_it(tmp_path, monkeypatch):
     (folder / "F1.json").write_text("{garbled")
     with pytest.raises(unmet.UnmetError, match="F1.json: not a JSON record"):
         unmet.rows(_results())
+
+
+def test_every_miss_is_listed_not_only_the_worst():
+    """Three §9.1 misses of one arc: the arc's left-out row carries the worst, and the other two
+    stand on rows of their own."""
+    fails = [{"gate": "9.1", "item": f"rcc A1->Y negative_unate {t}", "value": v, "limit": 0.1,
+              "passed": False, "detail": {"arc": "A1->Y negative_unate", "table": t}}
+             for t, v in (("cell_rise", 0.147), ("rise_transition", 0.2), ("cell_fall", 0.13))]
+    left = [{"kind": "arc", "name": "A1->Y negative_unate", "gate": "9.1", "item": fails[1]["item"],
+             "value": 0.2, "limit": 0.1, "ratio": 2.0}]
+    ok = {"gate": "9.1", "item": "rcc A2->Y negative_unate cell_rise", "value": 0.05, "limit": 0.1,
+          "passed": True, "detail": {}}
+    rows = unmet.rows(_results(rcc={"left_out": left, "checks": fails + [ok]}))
+    assert sum("A1->Y negative_unate" in r and "view rcc" in r for r in rows) == 3
+    for f in fails:
+        assert sum(f["item"] in r for r in rows) == 1, f["item"]
+    assert not any("A2->Y" in r for r in rows)
+
+
+@pytest.mark.parametrize("key", ["checks", "left_out", "paths", "arcs_written"])
+def test_a_missing_results_key_cannot_be_listed(key):
+    res = _results()
+    del res["tt"]["views"]["cc"][key]
+    with pytest.raises(unmet.UnmetError, match=f"lack the key '{key}'"):
+        unmet.rows(res)
+
+
+def test_formats_are_read_from_the_results():
+    """Each format of limits.toml [required] formats stands on the list until the results show it
+    written: a Liberty file, and a timed path's Verilog, SPEF and SDC inputs and SDF round trip."""
+    lim = spec.limits()
+    rows = unmet.rows(_results())
+    for f in lim["required"]["formats"]:                  # _results holds no library and no path
+        assert f"format {f}: not written by the main job" in rows
+    path = {"spine": {"timed": True, "checks": [], "sdf_max_diff_ns": 0.0,
+                      "inputs": {"verilog": "x.v", "spef": "x.spef", "sdc": "x.sdc"}}}
+    rows = unmet.rows(_results(cc={"liberty": "x.lib", "paths": path}))
+    assert not any(r.startswith("format ") for r in rows)
+    path["spine"].pop("sdf_max_diff_ns")
+    rows = unmet.rows(_results(cc={"liberty": "x.lib", "paths": path}))
+    assert [r for r in rows if r.startswith("format ")] == ["format sdf: not written by the main job"]

@@ -331,7 +331,7 @@ def _currents(t: list[float], levels: list, load_pf: float, vdd: float, th: set)
         a_ub += [np.concatenate([step, e]), np.concatenate([-step, e])]
         b_ub += [0.0, 0.0]
         # every segment carries charge: OpenSTA's time lookup divides by a segment's voltage step,
-        # and a flat first segment gives NaN and an abort (docs/notes.md)
+        # and a flat first segment gives NaN and an abort (Tool behaviours, OpenSTA)
         a_ub.append(np.concatenate([-np.abs(step), np.zeros(ns + nd)]))
         b_ub.append(-FLOOR * i_ref)
     res = linprog(c, A_ub=np.array(a_ub), b_ub=np.array(b_ub), A_eq=a_eq, b_eq=b_eq,

@@ -484,7 +484,7 @@ def _reduce_unit(folder: Path, setup: "Setup", lv: _Levels, unit: Unit, u: int, 
             c1 = measure.integrate(t, iin, t_a, t_mid) / (mid_v - a_v)
             c2 = measure.integrate(t, iin, t_mid, t_b) / (b_v - mid_v)
             # the pin's capacitance over the tenth of the swing on each side of the delay
-            # threshold (not written: the receiver check's reason where it misses, docs/notes.md)
+            # threshold (not written: the receiver check's reason where it misses, Tool behaviours, Receiver capacitance)
             tenth = 0.1 * (v_to - v_from)
             t_near_a = measure.crossing(t, vin, mid_v - tenth, rising_in)
             t_near_b = measure.crossing(t, vin, mid_v + tenth, rising_in)

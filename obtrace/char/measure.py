@@ -51,9 +51,16 @@ def read_wave(path: Path, deck: str) -> dict[str, np.ndarray]:
         raise SimError(f"deck {deck}: waveform {path.name} missing")
     with open(path) as fh:
         names = fh.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != len(names) or data.shape[0] < 10:
-        raise SimError(f"deck {deck}: waveform {path.name} malformed ({data.shape})")
+    if not names:
+        raise SimError(f"deck {deck}: waveform {path.name} is empty")
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as err:           # a line cut short, or not numbers
+        raise SimError(f"deck {deck}: waveform {path} can't be read: {err}") from None
+    if not names or data.shape[1] != len(names) or data.shape[0] < 10:
+        raise SimError(f"deck {deck}: waveform {path.name} malformed ({data.shape}, columns {names})")
+    if not np.all(np.isfinite(data)):
+        raise SimError(f"deck {deck}: waveform {path.name} holds values that are not numbers")
     return {name.lower(): data[:, k] for k, name in enumerate(names)}
 
 

@@ -20,7 +20,7 @@ figure a group left without vectors is timed with.
 Which group OpenSTA times: with the side inputs tied, OpenSTA 3.1.0 takes an instance's delay from
 the group whose when holds for the tied state, and from the group without when only where no
 group's when holds; but the slew it reports at the output pin is the largest over every group of
-the pin pair (both measured 2026-12-17, docs/notes.md). So each group is timed from a copy of the
+the pin pair (both measured 2026-12-17; Tool behaviours, OpenSTA). So each group is timed from a copy of the
 library in which its pin pair holds that group alone (liberty.select.alone), tied to its own state (a group
 with when) or to a state without a group of its own where there is one (tie_state).
 """

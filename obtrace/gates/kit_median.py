@@ -1,6 +1,6 @@
 """§9.1: per arc and table, the median over the grid of |ours - reference| / reference.
 
-Our timing groups are matched to the reference's by related_pin, timing_type, timing_sense and
+The project's timing groups are matched to the reference's by related_pin, timing_type, timing_sense and
 when; a group without when is matched to the reference's group without when. A group of ours
 whose when has no reference counterpart is held to §9.2 alone, and is listed so.
 """

@@ -19,7 +19,7 @@ given to abc beside the file; any helper in the result fails the check. ABC skip
 outputs and a buffer's function synthesises to a wire, so such cells can't pass this check (the
 error says so). Yosys runs, like every tool, through obtrace.tools.run, whose TMPDIR is the run
 folder's own `tmp`: abc's Liberty cache stays private to the run, and ABC's command lines stay
-short enough that Yosys 0.69 does not miss ABC's end mark (docs/notes.md).
+short enough that Yosys 0.69 does not miss ABC's end mark (Tool behaviours, Yosys 0.69 and ABC).
 """
 from __future__ import annotations
 
@@ -120,10 +120,12 @@ def opensta_read(lib_path: Path, cell: str | None = None, workdir: Path | None =
         c = _one_cell(lib_path, cell)
         ins, outs = _ports(c)
         reader_error = None
-        if c.arcs:
-            slew, cap = _operating_point(c)
-        else:
-            c, ins, outs = None, [], []     # a cell whose every arc was left out: read it alone
+        if not c.arcs:
+            raise LibertyCheckError(f"{lib_path.name}: cell {c.name} holds no timing arc: OpenSTA "
+                                    "would time nothing (the check can't run)")
+        slew, cap = _operating_point(c)
+    except LibertyCheckError:
+        raise
     except LibertyError as e:
         c, ins, outs, reader_error = None, [], [], str(e)
     top = "obtrace_check"

@@ -28,7 +28,7 @@ def without_vectors(cell: Cell) -> Cell:
 def alone(cell: Cell, arc) -> Cell:
     """A copy of cell whose pin pair of arc holds that group alone: OpenSTA reports at an output
     pin the largest slew over every group of the pin pair, whichever group's when holds
-    (docs/notes.md), so a group's own slew is read only where it stands alone."""
+    (Tool behaviours, OpenSTA), so a group's own slew is read only where it stands alone."""
     out = copy.deepcopy(cell)
     pair = (arc.pin, arc.related_pin, arc.timing_sense)
     out.arcs = [a for a in out.arcs if (a.pin, a.related_pin, a.timing_sense) != pair or a.key() == arc.key()]

@@ -278,7 +278,7 @@ def _vectors_text(name: str, vectors: list[CcsVector], depth: int, what: str) ->
         flat = [k for k in range(len(cur) - 1) if float(cur[k]) == 0.0 == float(cur[k + 1])]
         if flat:
             # OpenSTA 3.1.0 divides by each segment's voltage step when it looks a time up; a
-            # segment with no charge gives NaN and an abort (docs/notes.md)
+            # segment with no charge gives NaN and an abort (Tool behaviours, OpenSTA)
             raise LibertyError(f"{w}: segment {flat[0]} of index_3 carries no current as written")
         charge = sum((float(v.currents[i]) + float(v.currents[i + 1])) / 2
                      * (float(v.times[i + 1]) - float(v.times[i])) for i in range(len(t) - 1))
@@ -318,7 +318,7 @@ def _arc_text(arc: Arc, cell: Cell, tmpl: _Templates, depth: int) -> tuple[str, 
     if arc.when:
         lines.append(f"{pad}{IND}when : {_quote(arc.when, what)};")
         # OpenSTA writes an SDF IOPATH's COND from sdf_cond, not from when: without it the groups
-        # of one pin pair come out as bare IOPATHs and a read-back takes the last (docs/notes.md)
+        # of one pin pair come out as bare IOPATHs and a read-back takes the last (Tool behaviours, OpenSTA)
         lines.append(f"{pad}{IND}sdf_cond : {_quote(sdf_cond(arc.when, what), what)};")
     for key in lim["nldm_tables"]:
         if key in arc.tables:
@@ -392,7 +392,7 @@ def _pin_text(pin: Pin, cell: Cell, tmpl: _Templates, arcs: list[Arc],
     nvec = vbytes = 0
     # Per pin pair the groups with when come before the group without when: OpenSTA writes an SDF
     # cell's IOPATHs in the reverse order, and on reading one back an IOPATH without COND
-    # overwrites every group of its pin pair, so it must come first (docs/notes.md).
+    # overwrites every group of its pin pair, so it must come first (Tool behaviours, OpenSTA).
     order = {id(a): k for k, a in enumerate(arcs)}
     for arc in sorted(arcs, key=lambda a: (a.related_pin, a.timing_sense, a.when is None, order[id(a)])):
         text, n, b = _arc_text(arc, cell, tmpl, 3)

@@ -296,7 +296,7 @@ def parse_path(lines: list[str], from_port: str, to_port: str, input_edge: str) 
     if points[0]["edge"] != input_edge:
         raise StaError(f"path report starts with a {points[0]['edge']} edge, expected {input_edge}")
     # The digits printed and OpenSTA's single-precision arithmetic (a relative 2**-23 a value)
-    # bound the rounding; anything beyond it is a report we misread.
+    # bound the rounding; anything beyond it is a report misread here.
     step = max(_decimals(line) for line in lines if _POINT.fullmatch(line))
 
     def tol(value: float) -> float:

@@ -14,9 +14,10 @@
 *L_UNIT 1 HENRY
 
 // Test input for obtrace.sta (tests/test_sta.py), not an extraction result: the spine's
-// parallel met1 pair as one pi section per line. Values are sized after the measured-facts
-// note's Magic probe of two 100 um met1 lines at 0.14 um width and spacing (R 89.3 ohm per
-// line, coupling 11.28 fF, ground 4.62 fF per line), each total split evenly over the two ends.
+// parallel met1 pair as one pi section per line. Values are sized after the Magic probe of
+// two 100 um met1 lines at 0.14 um width and spacing in "Measured facts about the tools on this
+// machine" (Magic): R 89.3 ohm per line, coupling 11.28 fF, ground 4.62 fF per line, each total
+// split evenly over the two ends.
 
 *NAME_MAP
 *1 a

@@ -1,0 +1,34 @@
+"""The command line (python -m obtrace): a corner or cell the kit does not hold, a missing
+specification folder or a missing kit ends with one line naming the problem and exit status 1,
+never a Python traceback."""
+from __future__ import annotations
+
+import os
+import subprocess
+import sys
+
+import pytest
+
+from obtrace import spec
+
+
+def _run(args: list[str], **env) -> subprocess.CompletedProcess:
+    full = {**os.environ, "OBTRACE_SPEC_DIR": str(spec.spec_dir()), **env}
+    return subprocess.run([sys.executable, "-m", "obtrace", *args], cwd=spec.REPO, env=full,
+                          capture_output=True, text=True, timeout=120)
+
+
+@pytest.mark.parametrize("args, env, says", [
+    (["spine", "--corner", "nokit"], {}, "SpecError: corner 'nokit' is not in limits.toml"),
+    (["spine", "--cell", "sky130_fd_sc_hd__nokit_1"], {}, "KitError: cell sky130_fd_sc_hd__nokit_1 not found"),
+    (["spine", "--cell", "sky130_fd_sc_hd__xnor2_1"], {}, "builds project.toml [spine] cell"),
+    (["spine"], {"OBTRACE_SPEC_DIR": "nokit-spec"}, "SpecError: limits.toml not found"),
+    (["spine"], {"PDK_ROOT": "nokit-pdk"}, "KitError: kit 'sky130A' not found under $PDK_ROOT"),
+    (["report", "--corner", "nokit"], {}, "corner 'nokit'"),
+])
+def test_bad_input_ends_with_one_line(args, env, says, tmp_path):
+    got = _run(args, OBTRACE_BUILD=str(tmp_path), **env)
+    assert got.returncode == 1, got.stderr
+    lines = [ln for ln in got.stderr.splitlines() if ln.strip()]
+    assert len(lines) == 1 and "Traceback" not in got.stderr, got.stderr
+    assert lines[0].startswith(f"obtrace {args[0]}: ") and says in lines[0], lines[0]

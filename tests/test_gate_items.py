@@ -1,0 +1,279 @@
+"""Gates that combine many items, each judged through its own entry point with one item planted
+just past its limit while every other item sits inside: the gate must fail on that item alone,
+for each side of the limit and each term (5% and 2 ps).
+
+The direct ngspice runs are replaced here by values worked out from the model under test
+(obtrace.direct.run_many is patched for the test): so the model and the "direct" value agree
+everywhere but at the planted item, and a swap of model and direct value, of delay and slew, of
+the state taken (slowest against fastest) or of the item judged fails a test. The real direct
+runs are compared in the main job (tests/test_spine.py)."""
+from __future__ import annotations
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from obtrace import spec
+from obtrace.char.decks import Setup
+from obtrace.direct import Result
+from obtrace.gates import core, playback, unseen
+from obtrace.gates.core import interp2
+
+CASES = Path(__file__).resolve().parent / "cases" / "liberty"
+ACC = spec.limits()["accuracy"]
+
+
+def _synth():
+    s = importlib.util.spec_from_file_location("a21oi_synth", CASES / "a21oi_synth.py")
+    mod = importlib.util.module_from_spec(s)
+    s.loader.exec_module(mod)
+    return mod
+
+
+SYN = _synth()
+SETUP = Setup("sky130_fd_sc_hd__a21oi_1", "c", "tt", Path("unused.spice"), Path("unused.lib"))
+STATES = {"A10": {"A1": 1, "A2": 0}, "A01": {"A1": 0, "A2": 1}, "A00": {"A1": 0, "A2": 0}}
+
+
+def _moved(direct: float, side: int, term: str) -> float:
+    """A model value just past the bound (1.01 of it) on one side, on a direct value whose bound
+    is set by the given term."""
+    return direct + side * 1.01 * core.unseen_bound(direct)
+
+
+def _terms():
+    # direct values whose bound is set by the relative term (100 ps) and by the absolute one (20 ps)
+    return [("rel", 0.1), ("abs", 0.02)]
+
+
+# ---- §9.2 on NLDM: points x states x arcs ---------------------------------------------------
+
+def _nldm_cell():
+    cell = SYN.make_cell("none")
+    for a in cell.arcs:
+        a.states = ["A10", "A01"] if a.related_pin == "B1" else ["A00"]
+    return cell
+
+
+def _stub_unseen(monkeypatch, plant):
+    """run_many answers each point with the model's own value (the slowest state), a faster value
+    for the other states; plant(arc, o_edge, x, y, state) may return (delay, transition) instead."""
+    def fake(setup, groups, name):
+        out = {}
+        for key, points in groups.items():
+            rs = []
+            for p in points:
+                arc = next(a for a in CELL.arcs if a.related_pin == p.related_pin)
+                d_name, t_name = unseen.EDGES[p.out_edge]
+                d = interp2(*_idx(arc, d_name), p.slew, p.load)
+                t = interp2(*_idx(arc, t_name), p.slew, p.load)
+                slow = p.state == unseen.arc_states(arc, STATES)[0]
+                got = plant(arc, p.out_edge, p.slew, p.load, p.state)
+                if got is None:
+                    got = (d, t) if slow else (0.8 * d, 1.3 * t)       # faster state, other slew
+                rs.append(Result(delay=got[0], transition=got[1], charges=[]))
+            out[key] = rs
+        return out
+    monkeypatch.setattr(unseen, "run_many", fake)
+
+
+def _idx(arc, table):
+    tab = arc.tables[table]
+    return tab.index_1, tab.index_2, tab.array()
+
+
+CELL = _nldm_cell()
+
+
+def test_unseen_all_inside_passes(monkeypatch):
+    _stub_unseen(monkeypatch, lambda *a: None)
+    cs = unseen.check_cell(SETUP, CELL, STATES)
+    assert cs and all(c.passed for c in cs)
+    # every arc, edge and table is judged
+    assert {(c.detail["arc"], c.detail["table"]) for c in cs} == {
+        (a.label(), t) for a in CELL.arcs for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+
+
+@pytest.mark.parametrize("side", [1, -1])
+@pytest.mark.parametrize("quantity", ["delay", "transition"])
+def test_unseen_one_point_of_one_state_of_one_arc_fails_alone(monkeypatch, side, quantity):
+    """B1's slowest state at one point, moved just past the bound on one side: that check fails and
+    no other. The move is on the direct side, so the model's distance is what is judged."""
+    arc = next(a for a in CELL.arcs if a.related_pin == "B1")
+    x, y, _ = core.unseen_points(arc.tables["cell_rise"].index_1, arc.tables["cell_rise"].index_2)[-1]
+    target = {}
+
+    def plant(a, o_edge, px, py, state):
+        if a is arc and o_edge == "rise" and (px, py) == (x, y) and state == STATES["A10"]:
+            d = interp2(*_idx(a, "cell_rise"), px, py)
+            t = interp2(*_idx(a, "rise_transition"), px, py)
+            # the direct value that puts the model just past the bound: model = direct - side*1.01*b
+            if quantity == "delay":
+                direct = _solve(d, side)
+                target["v"] = direct
+                return (direct, t)
+            direct = _solve(t, side)
+            target["v"] = direct
+            return (d, direct)
+        return None
+    _stub_unseen(monkeypatch, plant)
+    cs = unseen.check_cell(SETUP, CELL, STATES)
+    bad = [c for c in cs if not c.passed]
+    table = "cell_rise" if quantity == "delay" else "rise_transition"
+    assert len(bad) == 1 and bad[0].detail["arc"] == arc.label() and bad[0].detail["table"] == table
+    assert bad[0].detail["direct_ns"] == pytest.approx(target["v"])
+    assert 1.0 < bad[0].value / bad[0].limit < 1.02
+
+
+def test_unseen_takes_the_slowest_state_not_the_fastest(monkeypatch):
+    """A fast state far off the model does not fail the point: the group stands for the slowest."""
+    arc = next(a for a in CELL.arcs if a.related_pin == "B1")
+
+    def plant(a, o_edge, px, py, state):
+        if a is arc and state == STATES["A01"]:
+            d = interp2(*_idx(a, unseen.EDGES[o_edge][0]), px, py)
+            t = interp2(*_idx(a, unseen.EDGES[o_edge][1]), px, py)
+            return (0.5 * d, 3.0 * t)
+        return None
+    _stub_unseen(monkeypatch, plant)
+    assert all(c.passed for c in unseen.check_cell(SETUP, CELL, STATES))
+
+
+def _solve(model: float, side: int) -> float:
+    """The direct value D with model - D = side x 1.01 x bound(D)."""
+    d = model
+    for _ in range(60):
+        d = model - side * 1.01 * core.unseen_bound(d)
+    return d
+
+
+# ---- §10.2 and §10.3 over vectors -----------------------------------------------------------
+
+def _ccs_cell():
+    cell = SYN.make_cell("3x3")
+    cell.arcs = [a for a in cell.arcs if a.related_pin == "B1"]
+    notes = SYN.make_cell("3x3")
+    notes.arcs = [a for a in notes.arcs if a.related_pin == "B1"]
+    for a in notes.arcs:
+        for edge in ("rise", "fall"):
+            vs = a.ccs[f"output_current_{edge}"]
+            s1 = sorted({v.index_1 for v in vs})
+            s2 = sorted({v.index_2 for v in vs})
+            notes.notes.setdefault("ccs", {})[f"{a.label()} {edge}"] = {
+                "index_1": s1, "index_2": s2, "states": [["A10"] * len(s2) for _ in s1]}
+    return cell, notes
+
+
+def _stub_ccs(monkeypatch, cell, plant):
+    """run_many answers each vector's point with the vector's own charge, delay and slew (the
+    playback of the vector as written), or what plant(k, value) returns for item k."""
+    th = playback.ccs.thresholds("tt")
+    vdd = SETUP.vpwr
+
+    def fake(setup, groups, name):
+        out = {}
+        for key, points in groups.items():
+            arc = cell.arcs[0]
+            edge = "rise" if key.endswith("rise") else "fall"
+            vecs = arc.ccs[f"output_current_{edge}"]
+            rs = []
+            for p, v in zip(points, vecs):
+                q = playback.vector_charge(v.times, v.currents)
+                played = playback.vector_playback(v, vdd, edge, th)
+                r = {"charge": q, "delay": played["delay"], "slew": played["slew"]}
+                for what in r:
+                    moved = plant((edge, v.index_1, v.index_2, what), r[what])
+                    if moved is not None:
+                        r[what] = moved
+                rs.append(Result(delay=r["delay"], transition=r["slew"], charges=[r["charge"]]))
+            out[key] = rs
+        return out
+    monkeypatch.setattr(playback, "run_many", fake)
+
+
+def test_ccs_all_inside_passes(monkeypatch):
+    cell, notes = _ccs_cell()
+    _stub_ccs(monkeypatch, cell, lambda k, v: None)
+    cs = playback.ccs_charge(SETUP, cell, notes, STATES)
+    assert {c.gate for c in cs} == {"10.2", "10.3"} and all(c.passed for c in cs)
+    assert sum(c.gate == "10.3" for c in cs) == 2 * sum(c.gate == "10.2" for c in cs)
+
+
+@pytest.mark.parametrize("side", [1, -1])
+@pytest.mark.parametrize("what", ["charge", "delay", "slew"])
+def test_ccs_one_vector_fails_alone(monkeypatch, side, what):
+    """One vector's charge (§10.2, 2%), delay or slew (§10.3, §9.2's bound) moved just past its
+    limit on one side in the direct run: that vector's check alone fails."""
+    cell, notes = _ccs_cell()
+    v = cell.arcs[0].ccs["output_current_fall"][-1]
+    key = ("fall", v.index_1, v.index_2, what)
+    lim = spec.limits()["playback"]["ccs_charge_rel"]
+
+    def plant(k, value):
+        if k != key:
+            return None
+        if what == "charge":
+            return value / (1 + side * 1.01 * lim)
+        return _solve(value, side)
+    _stub_ccs(monkeypatch, cell, plant)
+    cs = playback.ccs_charge(SETUP, cell, notes, STATES)
+    bad = [c for c in cs if not c.passed]
+    assert len(bad) == 1, [c.item for c in bad]
+    assert bad[0].gate == ("10.2" if what == "charge" else "10.3")
+    assert bad[0].detail["table"] == "output_current_fall"
+    assert (bad[0].detail["slew"], bad[0].detail["load"]) == (v.index_1, v.index_2)
+    if what != "charge":
+        assert bad[0].detail["quantity"] == what
+    assert 1.0 < bad[0].value / bad[0].limit < 1.03
+
+
+@pytest.mark.parametrize("term, direct", _terms())
+@pytest.mark.parametrize("side", [1, -1])
+def test_playback_bound_terms_each_side(term, direct, side):
+    """§10.3's value check, for each term and side, just past and just inside."""
+    c = playback.playback_check("x", _moved(direct, side, term), direct)
+    assert not c.passed
+    inside = direct + side * 0.99 * core.unseen_bound(direct)
+    assert playback.playback_check("x", inside, direct).passed
+    assert core.unseen_bound(direct) == (ACC["unseen_abs_ns"] if term == "abs" else ACC["unseen_rel"] * direct)
+
+
+# ---- §9.3 over paths x views x edges ---------------------------------------------------------
+
+def _stub_paths(monkeypatch, plant):
+    """spine.check with OpenSTA's and ngspice's answers planted: ngspice 0.5 ns on every path,
+    view and edge; OpenSTA 0.52 ns (4% off), or what plant(path, view, edge) returns."""
+    from obtrace.paths import spine as sp
+    monkeypatch.setattr(sp, "write_inputs", lambda corner, view, path: {"verilog": "v", "spef": "s", "sdc": "c"})
+    monkeypatch.setattr(sp, "library_copy", lambda liberty, corner, view, path, what: Path(what))
+
+    def sta(corner, view, path, liberty, inputs, sub="", calculator=None):
+        out = {}
+        for edge in ("rise", "fall"):
+            got = plant(path["name"], view, edge)
+            out[edge] = {"total_ns": 0.52 if got is None or sub else got, "stages": []}
+        return out
+    monkeypatch.setattr(sp, "sta_time", sta)
+    monkeypatch.setattr(sp, "spice_time", lambda corner, view, path, netlist: {
+        e: {"total_ns": 0.5} for e in ("rise", "fall")})
+    monkeypatch.setattr(sp, "stage_models", lambda stages, scaled: [])
+    return sp
+
+
+@pytest.mark.parametrize("side", [1, -1])
+def test_path_gate_one_edge_of_one_path_in_one_view_fails_alone(monkeypatch, side):
+    """One edge of one path in one view, OpenSTA just past 10% of ngspice on one side: that check
+    alone fails, over two paths, four views and both edges."""
+    lim = ACC["path_rel"]
+    sp = _stub_paths(monkeypatch, lambda name, view, edge: (0.5 * (1 + side * 1.01 * lim)
+                                                            if (name, view, edge) == ("spine_a2", "cc", "fall") else None))
+    bad = []
+    for view in ("plain", "c", "cc", "rcc"):
+        for path in sp.paths():
+            checks, _ = sp.check("tt", view, path, Path("lib"), Path("net"))
+            assert [c.item.rsplit(" ", 1)[-1] for c in checks] == ["rise", "fall"]
+            bad += [c for c in checks if not c.passed]
+    assert [c.item for c in bad] == ["path spine_a2, view cc, in fall"]
+    assert 1.0 < bad[0].value / lim < 1.02 and bad[0].detail["spice_ns"] == 0.5
+    assert bad[0].detail["signed_rel"] == pytest.approx(side * 1.01 * lim)

@@ -1,4 +1,4 @@
-# Tool behaviours found while building the spine
+# Tool behaviours
 
 Measured on 2026-12-17 on this machine (Magic 8.3.629, netgen 1.5.321, ngspice 45, OpenSTA 3.1.0,
 Yosys 0.69), in the runs that built obtrace's spine; re-measure before relying on one. The shared
@@ -52,7 +52,7 @@ notes (the project's measured facts) hold what was known before; this file adds 
 - A file named `.cdl` is refused and netgen still exits 0 (the LVS step writes `.spice`).
 
 ## ngspice
-- In a `.control` loop, `alterparam slew = $&slews[$&i]` left the parameter unchanged in our
+- In a `.control` loop, `alterparam slew = $&slews[$&i]` left the parameter unchanged in a
   probe; literal values (one `alterparam` line a point, written out by the deck template) work.
 - 169 points of a21oi_1 (the 7x7 grid and the geometric midpoints of its intervals) in one
   process: 27 to 50 s with libs.tech/combined/sky130.lib.spice, about 11 s more with

@@ -194,7 +194,6 @@ def test_f3_reference_time_dropped_caught_by_playback(spine, tmp_path):
     out = run_copy(dst, tmp_path / "build", _rewritten(spine, view, tmp_path / "F3.lib") + f"""
         from obtrace.gates import playback, kit_median
         assert "reference_time" not in lib.read_text()
-        notes.notes["ccs"] = json.loads({json.dumps(vr['ccs'])!r})
         medians = [c.row() for c in kit_median.check_cell(back, {corner!r})[0]]
         # one arc's vectors: the fault moves every vector alike
         back.arcs = [a for a in back.arcs if a.related_pin == "B1" and a.when is None]

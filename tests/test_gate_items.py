@@ -156,18 +156,14 @@ def _ccs_cell():
     notes = SYN.make_cell("3x3")
     notes.arcs = [a for a in notes.arcs if a.related_pin == "B1"]
     for a in notes.arcs:
-        for edge in ("rise", "fall"):
-            vs = a.ccs[f"output_current_{edge}"]
-            s1 = sorted({v.index_1 for v in vs})
-            s2 = sorted({v.index_2 for v in vs})
-            notes.notes.setdefault("ccs", {})[f"{a.label()} {edge}"] = {
-                "index_1": s1, "index_2": s2, "states": [["A10"] * len(s2) for _ in s1]}
+        a.states = ["A01", "A10"]          # A10 is the slowest here (the stub below)
     return cell, notes
 
 
 def _stub_ccs(monkeypatch, cell, plant):
-    """run_many answers each vector's point with the vector's own charge, delay and slew (the
-    playback of the vector as written), or what plant(k, value) returns for item k."""
+    """run_many answers each vector's point in the slowest state (A10) with the vector's own
+    charge, delay and slew (the playback of the vector as written), or what plant(k, value)
+    returns for item k; in the other state with a faster delay and another charge and slew."""
     th = playback.ccs.thresholds("tt")
     vdd = SETUP.vpwr
 
@@ -176,16 +172,20 @@ def _stub_ccs(monkeypatch, cell, plant):
         for key, points in groups.items():
             arc = cell.arcs[0]
             edge = "rise" if key.endswith("rise") else "fall"
-            vecs = arc.ccs[f"output_current_{edge}"]
+            vecs = {(v.index_1, v.index_2): v for v in arc.ccs[f"output_current_{edge}"]}
             rs = []
-            for p, v in zip(points, vecs):
+            for p in points:
+                v = vecs[(p.slew, p.load)]
                 q = playback.vector_charge(v.times, v.currents)
                 played = playback.vector_playback(v, vdd, edge, th)
                 r = {"charge": q, "delay": played["delay"], "slew": played["slew"]}
-                for what in r:
-                    moved = plant((edge, v.index_1, v.index_2, what), r[what])
-                    if moved is not None:
-                        r[what] = moved
+                if p.state == STATES["A10"]:
+                    for what in r:
+                        moved = plant((edge, v.index_1, v.index_2, what), r[what])
+                        if moved is not None:
+                            r[what] = moved
+                else:
+                    r = {"charge": 1.1 * q, "delay": 0.8 * r["delay"], "slew": 1.3 * r["slew"]}
                 rs.append(Result(delay=r["delay"], transition=r["slew"], charges=[r["charge"]]))
             out[key] = rs
         return out
@@ -277,3 +277,124 @@ def test_path_gate_one_edge_of_one_path_in_one_view_fails_alone(monkeypatch, sid
     assert [c.item for c in bad] == ["path spine_a2, view cc, in fall"]
     assert 1.0 < bad[0].value / lim < 1.02 and bad[0].detail["spice_ns"] == 0.5
     assert bad[0].detail["signed_rel"] == pytest.approx(side * 1.01 * lim)
+
+
+def test_a_group_with_when_is_compared_in_its_own_state_only():
+    """§9.2's direct points of a group with when run in that group's state, and a group without
+    when in every state it stands for (the slowest taken)."""
+    cell = SYN.make_cell("none")
+    base = next(a for a in cell.arcs if a.related_pin == "B1")
+    base.states = ["A10", "A01", "A00"]
+    import copy
+    g = copy.deepcopy(base)
+    g.when, g.states = "!A1&A2", ["A01"]
+    cell.arcs = [base, g]
+    plans = unseen.plan(cell, STATES)
+    for name, rows in plans.items():
+        states = {tuple(sorted(r[5].items())) for r in rows}
+        if "nA1_A2" in name:
+            assert states == {(("A1", 0), ("A2", 1))}
+        else:
+            assert len(states) == 3
+
+
+# ---- §9.2 under ccs_ceff: points x states x groups --------------------------------------------
+
+def _f_delay(x, y):
+    return 0.05 + 0.3 * x + 2.0 * y
+
+
+def _f_slew(x, y):
+    return 0.03 + 0.5 * x + 3.0 * y
+
+
+def _stub_ccs_ceff(monkeypatch, tmp_path, plant_direct=None, plant_scaled=None):
+    """OpenSTA's answers (obtrace.sta.arcs.time_points) and the direct runs planted: the library
+    times every point at (f_delay, f_slew) of its slew and total load, the NLDM-scaled copy the
+    same (timed from the vectors), the copy without vectors 10% off; ngspice's slowest state
+    (A10 for B1, the only state for A1 and A2) the same as the library, B1's other state faster. plant_direct / plant_scaled(arc, edge,
+    slew, load) may return other (delay, slew) pairs."""
+    from obtrace.gates import ccs_ceff
+    monkeypatch.setenv("OBTRACE_BUILD", str(tmp_path))
+
+    def time_points(lib, cell, points, wd, name):
+        out = []
+        for p in points:
+            y = p.c_near_pf + p.c_far_pf
+            got = (_f_delay(p.slew_ns, y), _f_slew(p.slew_ns, y))
+            if name == "nldm_only":
+                got = (1.1 * got[0], 1.1 * got[1])
+            elif name == "nldm_scaled" and plant_scaled:
+                o_edge = "fall" if p.input_edge == "rise" else "rise"      # a21oi_1: negative unate
+                got = plant_scaled(p.related_pin, o_edge, p.slew_ns, y) or got
+            out.append(got)
+        return out
+    monkeypatch.setattr(ccs_ceff.sta_arcs, "time_points", time_points)
+
+    def fake(setup, groups, name):
+        out = {}
+        for key, points in groups.items():
+            rs = []
+            for p in points:
+                y = p.pi[0] + p.pi[2]
+                got = (_f_delay(p.slew, y), _f_slew(p.slew, y))
+                if p.state == STATES["A01"]:          # B1's faster state
+                    got = (0.7 * got[0], 1.4 * got[1])
+                elif plant_direct:
+                    got = plant_direct(p.related_pin, p.out_edge, p.slew, y) or got
+                rs.append(Result(delay=got[0], transition=got[1], charges=[]))
+            out[key] = rs
+        return out
+    monkeypatch.setattr(ccs_ceff, "run_many", fake)
+    return ccs_ceff
+
+
+def _ccs_ceff_cell():
+    cell = SYN.make_cell("3x3")
+    for a in cell.arcs:
+        a.states = ["A10", "A01"] if a.related_pin == "B1" else ["A00"]
+    return cell
+
+
+def test_ccs_ceff_all_inside_passes(monkeypatch, tmp_path):
+    gate = _stub_ccs_ceff(monkeypatch, tmp_path)
+    cs = gate.check_cell(SETUP, _ccs_ceff_cell(), STATES)
+    assert cs and all(c.passed and c.detail["timed_from"] == "output_current" for c in cs)
+
+
+@pytest.mark.parametrize("side", [1, -1])
+@pytest.mark.parametrize("what", ["delay", "slew"])
+def test_ccs_ceff_one_point_of_one_group_fails_alone(monkeypatch, tmp_path, side, what):
+    """ngspice's slowest state at one point of B1's group, falling output, moved so that OpenSTA's
+    answer is just past the bound on one side: that check alone fails."""
+    cell = _ccs_ceff_cell()
+    rows = __import__("obtrace.gates.ccs_ceff", fromlist=["plan"]).plan(cell, STATES)
+    target = next(r for r in rows if r["arc"].related_pin == "B1" and r["o_edge"] == "fall")
+    x, y = target["x"], target["pi"][0] + target["pi"][2]
+
+    def plant(pin, edge, px, py):
+        if (pin, edge) == ("B1", "fall") and (px, py) == (x, y):
+            d, s = _f_delay(px, py), _f_slew(px, py)
+            return (_solve(d, side), s) if what == "delay" else (d, _solve(s, side))
+        return None
+    gate = _stub_ccs_ceff(monkeypatch, tmp_path, plant_direct=plant)
+    cs = gate.check_cell(SETUP, cell, STATES)
+    bad = [c for c in cs if not c.passed]
+    assert len(bad) == 1 and bad[0].detail["arc"].startswith("B1->") and bad[0].detail["what"] == what
+    assert (bad[0].detail["slew_ns"], bad[0].detail["o_edge"]) == (x, "fall")
+    assert 1.0 < bad[0].value / bad[0].limit < 1.02
+
+
+def test_ccs_ceff_a_point_timed_from_nldm_fails_alone(monkeypatch, tmp_path):
+    """One point whose answer moved with the NLDM tables fails (both its checks), however small
+    its error; the rest pass."""
+    cell = _ccs_ceff_cell()
+    rows = __import__("obtrace.gates.ccs_ceff", fromlist=["plan"]).plan(cell, STATES)
+    target = next(r for r in rows if r["arc"].related_pin == "A1" and r["o_edge"] == "rise")
+    x, y = target["x"], target["pi"][0] + target["pi"][2]
+    gate = _stub_ccs_ceff(monkeypatch, tmp_path, plant_scaled=lambda pin, edge, px, py: (
+        (1.25 * _f_delay(px, py), _f_slew(px, py)) if (pin, edge, px, py) == ("A1", "rise", x, y) else None))
+    cs = gate.check_cell(SETUP, cell, STATES)
+    bad = [c for c in cs if not c.passed]
+    assert len(bad) == 2 and all(c.detail["timed_from"] == "NLDM" for c in bad)
+    assert {c.detail["what"] for c in bad} == {"delay", "slew"} and all(c.detail["slew_ns"] == x for c in bad)

@@ -782,7 +782,7 @@ def test_reference_liberty_cut_short_or_garbled_is_named(tmp_path, monkeypatch, 
 def test_missing_receiver_table_or_records_are_named():
     """§10.1 and §10.2/§10.3 stop with a GateError naming the pin or arc when a receiver table has
     no twin, when the pin's measured capacitance or the record of where it was measured is
-    missing, or when the vectors' state record is missing (never a default state or value)."""
+    missing, or when the states a group stands for are not recorded (never a default state)."""
     from pathlib import Path
     from obtrace.char.decks import Setup
     from obtrace.model import Pin
@@ -807,8 +807,11 @@ def test_missing_receiver_table_or_records_are_named():
         del cell.pins["A1"].receiver[k]
     with pytest.raises(GateError, match="pin A1 fall: no record of where"):
         playback.receiver(setup, cell, notes, {}, complete=False)
-    with pytest.raises(GateError, match="no record of the vectors' states"):
-        playback._state_at(notes, notes.arcs[0], "rise", 0.01, 0.001, {})
+    # a group whose states the characterised model does not name
+    vcell = _two_arc_cell()
+    vcell.arcs[0].ccs["output_current_rise"] = [object()]
+    with pytest.raises(GateError, match="no states recorded"):
+        playback.ccs_charge(setup, vcell, notes, {})
 
 
 @pytest.mark.parametrize("reverse", [False, True])

@@ -339,6 +339,22 @@ def test_opensta_read_of_a_cell_with_no_arc_fails(tmp_path, cell):
 
 
 @pytest.mark.tools
+def test_opensta_read_of_a_merged_library_fails_on_one_cell_cut_short(tmp_path, cell):
+    """A merged library of two cells whose second cell alone has a table cut short: the read
+    fails on that table while the first cell, the one timed, is whole."""
+    from obtrace.liberty import checks
+    other = copy.deepcopy(cell)
+    other.name = "sky130_fd_sc_hd__a21oi_synthb"
+    merged = writer.write_library([cell, other], tmp_path / "m.lib")
+    text = merged.read_text()
+    k = text.index(f'cell ("{other.name}")')
+    cut = tmp_path / "m_cut.lib"
+    cut.write_text(text[:k] + _cut_last_row(text[k:]))
+    with pytest.raises(checks.LibertyCheckError, match=r"Warning 1261: .*cell_rise has 6 rows"):
+        checks.opensta_read(cut, cell=cell.name, workdir=tmp_path / "sta")
+
+
+@pytest.mark.tools
 def test_opensta_fails_on_table_cut_short(tmp_path, lib):
     from obtrace.liberty import checks
     cut = _edit(lib, tmp_path / "cut.lib", _cut_last_row)

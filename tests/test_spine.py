@@ -294,11 +294,11 @@ def test_timing_sense_and_function_against_direct_runs(spine, view):
             assert c.passed, (c.item, c.detail)
 
 
-@pytest.mark.parametrize("view", ["plain", "rcc"])
+@pytest.mark.parametrize("view", ["plain", "c", "cc", "rcc"])
 def test_pin_capacitance_against_direct_runs(spine, view):
-    """rise_capacitance and fall_capacitance against the charge into the pin in direct runs at the
-    middle input transition of the grid, over every sensitising state and load; tight enough to
-    catch a factor of 2 or rise for fall."""
+    """rise_capacitance, fall_capacitance and capacitance against the charge into the pin in
+    direct runs at the middle input transition of the grid, over every sensitising state and load,
+    in every view; tight enough to catch a factor of 2 or rise for fall."""
     cell = read_cell(Path(spine["views"][view]["liberty"]), spine["cell"], view=view, corner=spine["corner"])
     s = _setup(spine, view)
     vdd = s.vpwr
@@ -324,6 +324,9 @@ def test_pin_capacitance_against_direct_runs(spine, view):
     for (p, e), c in best.items():
         model = getattr(cell.pins[p], f"{e}_capacitance")
         assert model == pytest.approx(c, rel=0.02), (p, e, model, c)
+    for p in pins.inputs:
+        both = (best[(p, "rise")] + best[(p, "fall")]) / 2
+        assert cell.pins[p].capacitance == pytest.approx(both, rel=0.02), (p, cell.pins[p].capacitance, both)
 
 
 def test_max_capacitance_and_transition_are_the_last_indices(spine):

@@ -104,41 +104,28 @@ def playback_check(item: str, model_ns: float | None, direct_ns: float) -> Check
     return Check("10.3", item, c.value, c.limit, c.passed, c.detail)
 
 
-def _state_at(cell: Cell, arc, o_edge: str, slew: float, load: float, states_by_tag) -> dict:
-    """The side-input state a vector of arc was taken in: its when state, or the state the
-    vectors' grid record (char.ccs, notes["ccs"]) names at that node."""
-    if arc.when:
-        return arc_states(arc, states_by_tag)[0]
-    rec = cell.notes.get("ccs", {}).get(f"{arc.label()} {o_edge}")
-    if not rec or "states" not in rec:
-        raise GateError(f"{cell.name} {arc.label()} {o_edge}: no record of the vectors' states")
-    try:
-        a, b = rec["index_1"].index(slew), rec["index_2"].index(load)
-    except ValueError:
-        raise GateError(f"{cell.name} {arc.label()} {o_edge}: no vector node at slew {slew}, "
-                        f"load {load}") from None
-    return states_by_tag[rec["states"][a][b]]
-
-
 def ccs_charge(setup: Setup, cell: Cell, notes_cell: Cell, states_by_tag) -> list[Check]:
-    """§10.2 and §10.3 for every vector of cell (as read back), from one direct run a vector at
-    its own slew, load and state; notes_cell carries the vectors' state record."""
+    """§10.2 and §10.3 for every vector of cell (as read back), against direct runs at the vector's
+    own slew and load: a group with when in its state; a group without when in every state it
+    stands for (notes_cell's arcs name them), the slowest there taken (§3.2), as the direct runs
+    find it, not as the characterisation recorded it."""
     groups: dict[str, list[tuple]] = {}
     for arc in cell.arcs:
         twin = next((a for a in notes_cell.arcs if a.key() == arc.key()), None)
         if twin is None:
             raise GateError(f"{cell.name} {arc.label()}: not in the characterised model")
+        states = arc_states(twin, states_by_tag)
         for cname, vectors in arc.ccs.items():
             o_edge = EDGE_OF[cname]
             name = f"charge-{cell.name}-{arc.related_pin}-{arc.timing_sense}-{arc.when or 'all'}-{o_edge}"
             name = name.replace("!", "n").replace("&", "_")
             rows = []
-            for v in vectors:
-                st = _state_at(notes_cell, twin, o_edge, v.index_1, v.index_2, states_by_tag)
+            for k, v in enumerate(vectors):
                 rt = v.reference_time if v.reference_time is not None else 0.0
                 span = (v.times[0] - rt, v.times[-1] - rt)
-                rows.append((arc, cname, v, Point(arc.related_pin, arc.pin, st, in_edge_for(arc, o_edge),
-                                                  o_edge, v.index_1, v.index_2, spans=[span])))
+                for st in states:
+                    rows.append((k, arc, cname, v, Point(arc.related_pin, arc.pin, st, in_edge_for(arc, o_edge),
+                                                         o_edge, v.index_1, v.index_2, spans=[span])))
             if rows:
                 groups[name] = rows
     if not groups:
@@ -148,11 +135,16 @@ def ccs_charge(setup: Setup, cell: Cell, notes_cell: Cell, states_by_tag) -> lis
     vdd = setup.vpwr
     th = ccs.thresholds(setup.corner)
     for name, rows in groups.items():
-        for (arc, cname, v, p), r in zip(rows, results[name]):
+        slowest: dict[int, tuple] = {}
+        for (k, arc, cname, v, p), r in zip(rows, results[name]):
+            if k not in slowest or r.delay > slowest[k][-1].delay:
+                slowest[k] = (arc, cname, v, p, r)
+        for k in sorted(slowest):
+            arc, cname, v, p, r = slowest[k]
             item = (f"{cell.view} {arc.label()} {cname} at slew {v.index_1:.4g} ns, load "
                     f"{v.index_2:.4g} pF")
             where = {"arc": arc.label(), "table": cname, "view": cell.view, "slew": v.index_1,
-                     "load": v.index_2}
+                     "load": v.index_2, "state": "".join(f"{q}{b}" for q, b in sorted(p.state.items()))}
             c = ccs_charge_check(item, vector_charge(v.times, v.currents), r.charges[0])
             c.detail.update(where)
             checks.append(c)

@@ -398,3 +398,65 @@ def test_ccs_ceff_a_point_timed_from_nldm_fails_alone(monkeypatch, tmp_path):
     bad = [c for c in cs if not c.passed]
     assert len(bad) == 2 and all(c.detail["timed_from"] == "NLDM" for c in bad)
     assert {c.detail["what"] for c in bad} == {"delay", "slew"} and all(c.detail["slew_ns"] == x for c in bad)
+
+
+# ---- §10.1 over pins x edges x slews x drives --------------------------------------------------
+
+def _receiver_cell():
+    cell = SYN.make_cell("none")
+    for a in cell.arcs:
+        a.states = ["A10", "A01"] if a.related_pin == "B1" else ["A00"]
+    tags = {"A1": "A00", "A2": "A00", "B1": "A10"}
+    for p in ("A1", "A2", "B1"):
+        for edge in ("rise", "fall"):
+            cell.notes.setdefault("receiver", {})[f"{p} {edge}"] = [{"c1": [tags[p], 2]}] * 7
+    return cell
+
+
+def _stub_receiver(monkeypatch, cell, plant):
+    """The receiver deck's direct run answered with the model's own playback of each copy (so every
+    item passes), or what plant(pin, edge, slew index, drive, quantity, value) returns."""
+    def fake(deck, root, view, rows):
+        out = {}
+        for r in rows:
+            pin = cell.pins[r["pin"]]
+            t1 = pin.receiver[f"receiver_capacitance1_{r['edge']}"]
+            t2 = pin.receiver[f"receiver_capacitance2_{r['edge']}"]
+            t0 = 2 * 0.05e-9
+            d, s, c1, c2 = playback.model_timing("tt", SETUP.vpwr, t0, r, t1, t2, "stub")
+            got = {"delay": d, "slew": s}
+            for q in got:
+                moved = plant(r["pin"], r["edge"], r["k"], r["drive"], q, got[q])
+                if moved is not None:
+                    got[q] = moved
+            out[r["n"]] = {**got, "c1_drive": c1, "c2_drive": c2}
+        return [out[n] for n in sorted(out)]
+    monkeypatch.setattr(playback, "run_receiver_deck", fake)
+
+
+def test_receiver_all_inside_passes(monkeypatch):
+    cell = _receiver_cell()
+    _stub_receiver(monkeypatch, cell, lambda *a: None)
+    cs = playback.receiver(SETUP, cell, cell, STATES)
+    assert len(cs) == 3 * 2 * 3 * 2 * 2 and all(c.passed for c in cs)     # pins x edges x slews x drives x quantities
+
+
+@pytest.mark.parametrize("side", [1, -1])
+@pytest.mark.parametrize("quantity", ["delay", "slew"])
+def test_receiver_one_pin_edge_slew_drive_fails_alone(monkeypatch, side, quantity):
+    """One copy (pin B1, falling, the middle slew, the fixed drive), its pin delay or slew in the
+    direct run moved so that the model is just past §9.2's bound on one side: that check alone."""
+    cell = _receiver_cell()
+    ts = 1e-9
+
+    def plant(pin, edge, k, drive, q, value):
+        if (pin, edge, k, drive, q) == ("B1", "fall", 2, "fixed", quantity):
+            return _solve(value / ts, side) * ts
+        return None
+    _stub_receiver(monkeypatch, cell, plant)
+    cs = playback.receiver(SETUP, cell, cell, STATES)
+    bad = [c for c in cs if not c.passed]
+    assert len(bad) == 1, [c.item for c in bad]
+    d = bad[0].detail
+    assert (d["pin"], d["edge"], d["slew_index"], d["drive"], d["what"]) == ("B1", "fall", 2, "fixed", quantity)
+    assert 1.0 < bad[0].value / bad[0].limit < 1.02

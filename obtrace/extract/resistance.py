@@ -20,7 +20,8 @@ resistance; poly, contacts to poly, local interconnect, mcon, vias and metal alw
   a sum of terms each proportional to one layer's sheet or contact resistance (series and parallel
   combinations keep this to first order), so a resistor's share of layer k is
   rho_k dR/d rho_k, measured by a central difference: two more Magic runs per layer with that
-  layer's value scaled by 1 +- step. The shares of a resistor must add up to its value (check), and
+  layer's value scaled by 1 +- s (s near 2%, a whole number of milliohm). The shares of a
+  resistor must add up to its value (checked), and
   the view must hold no share on a layer it must not extract (check_view).
 """
 from __future__ import annotations
@@ -394,9 +395,10 @@ def inventory(cell: str, base: Path, copy_text: str, variant: str, run_one, fold
     """Split each resistor of the Magic netlist `base` (made with the tech copy copy_text) by layer.
 
     run_one(tech_text, run_dir) runs the same Magic script with that tech file in run_dir and
-    returns the path of its netlist. Every layer whose value in the copy is not zero is scaled by
-    1 + STEP and 1 - STEP in a run of its own. Returns {"resistors": {name: {"nodes", "ohm",
-    "layers": {layer: ohm}}}, "layers": {layer: ohm over the view}, "step": STEP}.
+    returns the path of its netlist. Every layer with a value above zero in the style's variant is
+    scaled by 1 + s and 1 - s (kind_step: s near STEP) in a run of each. Returns {"resistors":
+    {name: {"nodes", "ohm", "layers": {layer: ohm}}}, "layers": {layer: ohm over the view},
+    "variant", "steps": {layer: s}, "magic_runs"}.
     """
     base_r, base_labels = _resistors(base, cell)
     base_k = _keyed(base_r, base_labels)

@@ -159,6 +159,37 @@ def ccs_charge(setup: Setup, cell: Cell, notes_cell: Cell, states_by_tag) -> lis
 # ---- §10.1 ------------------------------------------------------------------------------------
 
 
+def run_receiver_deck(deck: Deck, root: Path, view: str, rows: list[dict]) -> list[dict]:
+    """The direct run of every copy of the receiver deck: per copy (rows[k]["n"]) the pin's delay
+    and slew (s) and the capacitance it took (F, c1_drive and c2_drive)."""
+    return run_decks([deck], root, label=f"receiver {view}")[deck.name]["points"]
+
+
+def model_timing(corner: str, vdd: float, t0: float, r: dict, t1, t2, name: str) -> tuple[float, float, float, float]:
+    """The modelled pin's delay and slew (s) under one copy's drive, and the two capacitances (F)
+    looked up at the modelled pin slew (project.toml [gates] receiver_lookups times)."""
+    header = kit.ref_header(corner)
+    ts, cs = header.time_scale(), header.cap_scale()
+    th = header.thresholds
+    cfg = settings()["gates"]
+    edge = r["edge"]
+    v_mid = th[f"input_threshold_pct_{edge}"] / 100 * vdd
+    t_src50 = t0 + r["tramp"] * th[f"input_threshold_pct_{edge}"] / 100
+    pin_slew = r["slew"]
+    d_model = c1 = c2 = None
+    for _ in range(int(cfg["receiver_lookups"])):
+        c1 = interp1(t1.index_1, t1.values[0], pin_slew / ts) * cs
+        c2 = interp1(t2.index_1, t2.values[0], pin_slew / ts) * cs
+        t_end = t0 + r["tramp"] + 20 * r["r"] * max(c1, c2)
+        t, v = model_pin_wave(t0, r["tramp"], r["v_from"], r["v_to"], r["r"], c1, c2, v_mid, t_end,
+                              int(cfg["receiver_steps"]))
+        try:
+            d_model, pin_slew = _pin_timing(t, v, vdd, th, edge, header.slew_derate, t_src50)
+        except ValueError as e:
+            raise GateError(f"{name}: model playback: {e}") from None
+    return d_model, pin_slew, c1, c2
+
+
 def model_pin_wave(t_src0: float, tramp: float, v_from: float, v_to: float, r: float,
                    c1: float, c2: float, v_mid: float, t_end: float, steps: int) -> tuple[np.ndarray, np.ndarray]:
     """The pin voltage of a ramp source through r into a capacitance that is c1 until the pin
@@ -303,7 +334,7 @@ def receiver(setup: Setup, cell: Cell, notes_cell: Cell, states_by_tag: dict,
                         "load": fmt(load)}))
                     settle = max(settle, _settle(r_drive, c_pin))
                     row = {"k": k, "n": n, "slew": slew, "tramp": tramp, "v_from": v_from, "v_to": v_to,
-                           "tag": tag, "edge": edge, "drive": drive, "r": r_drive}
+                           "tag": tag, "edge": edge, "drive": drive, "r": r_drive, "pin": pname}
                     rows.append(row)
                     every.append(row)
             plans[f"receiver-{cell.name}-{pname}-{edge}"] = (pname, edge, t1, t2, rows)
@@ -337,25 +368,13 @@ def receiver(setup: Setup, cell: Cell, notes_cell: Cell, states_by_tag: dict,
                 code=[Path(__file__), Path(measure.__file__)],
                 note=f"receiver playback of {cell.name}, every input pin and edge")
     root = corner_dir(setup.corner) / "direct" / setup.view
-    points = run_decks([deck], root, label=f"receiver {setup.view}")[name]["points"]
+    points = run_receiver_deck(deck, root, setup.view, every)
     results = {key: {"points": [points[r["n"]] for r in rows]} for key, (*_, rows) in plans.items()}
     checks = []
-    steps = int(cfg["receiver_steps"])
     for name, (pname, edge, t1, t2, rows) in plans.items():
         for r, direct in zip(rows, results[name]["points"]):
-            v_mid = th[f"input_threshold_pct_{edge}"] / 100 * vdd
-            t_src50 = t0 + r["tramp"] * th[f"input_threshold_pct_{edge}"] / 100
-            pin_slew = r["slew"]
             r_drive = r["r"]
-            for _ in range(int(cfg["receiver_lookups"])):
-                c1 = interp1(t1.index_1, t1.values[0], pin_slew / ts) * cs
-                c2 = interp1(t2.index_1, t2.values[0], pin_slew / ts) * cs
-                t_end = t0 + r["tramp"] + 20 * r_drive * max(c1, c2)
-                t, v = model_pin_wave(t0, r["tramp"], r["v_from"], r["v_to"], r_drive, c1, c2, v_mid, t_end, steps)
-                try:
-                    d_model, pin_slew = _pin_timing(t, v, vdd, th, edge, header.slew_derate, t_src50)
-                except ValueError as e:
-                    raise GateError(f"{name}: model playback: {e}") from None
+            d_model, pin_slew, c1, c2 = model_timing(setup.corner, vdd, t0, r, t1, t2, name)
             item = (f"{cell.view} pin {pname} {edge}, source slew {r['slew'] / ts:.4g} ns through "
                     f"{r_drive:.4g} ohm ({'the fixed drive' if r['drive'] == 'fixed' else 'time constant near the slew'})")
             for what, m, dval in (("delay", d_model, direct["delay"]), ("slew", pin_slew, direct["slew"])):

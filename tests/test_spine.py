@@ -345,3 +345,14 @@ def test_max_capacitance_and_transition_are_the_last_indices(spine):
             for a in cell.arcs:
                 if a.pin == pin.name:
                     assert pin.max_capacitance == pytest.approx(a.tables["cell_rise"].index_2[-1])
+
+
+def test_report_holds_no_machine_path(spine, tmp_path):
+    """The report written from this run names no folder of this machine (the repository, the
+    build folder, the temporary folder, the kit's root)."""
+    import os
+    import tempfile
+    from obtrace import report, spec
+    text = report.write_report(spine["corner"], out=tmp_path / "report.md").read_text()
+    for root in (str(spec.REPO), str(spec.build_dir()), tempfile.gettempdir(), os.environ["PDK_ROOT"]):
+        assert root not in text, root

@@ -264,8 +264,9 @@ def source_drain(devices: list[Element], model_lib: Path, corner: str, folder: P
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     tools.write_atomic(folder / "source_drain.sp", deck)
-    where = f"source/drain resistance of {model_lib.parent.name}/{model_lib.name} ({folder / 'source_drain.log'})"
-    proc = tools.run(["ngspice", "-b", "source_drain.sp"], cwd=folder, step=where,
+    step = f"source/drain resistance of {model_lib.parent.name}/{model_lib.name}"
+    where = f"{step} (log {folder / 'source_drain.log'})"
+    proc = tools.run(["ngspice", "-b", "source_drain.sp"], cwd=folder, step=step,
                      log=folder / "source_drain.log", check=False, analyses=1)
     text = proc.stdout
     if proc.returncode != 0 or "OBTRACE-DONE" not in text or "OBTRACE-SHOWMOD" not in text:

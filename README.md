@@ -26,7 +26,10 @@ Run the tests (they run the spine's gates too, reusing finished ngspice decks):
 
 Print the unmet list (§12): `make unmet`. Measure speed: `make bench` runs the main job from nothing twice,
 with the spine's scheme of d271ea7 and with today's, and reports both side by side (in the report's Run
-section once `make report` runs after it).
+section once `make report` runs after it). The make targets call `python -m obtrace
+{spine,report,samples,unmet,bench} [--corner C]`; a corner or cell the kit does not hold, a missing
+specification folder or kit, or a run that fails ends it with one line naming the problem and
+exit status 1.
 
 Needs on PATH: magic, netgen, ngspice, sta (OpenSTA), yosys; `$PDK_ROOT/sky130A`; Python 3.11
 with venv. `make` creates `.venv` with numpy, scipy, pandas, matplotlib, liberty-parser, pytest.

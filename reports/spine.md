@@ -1,11 +1,11 @@
 # The spine: sky130_fd_sc_hd__a21oi_1, corner tt
 
-Made by `make` (python -m obtrace spine, then python -m obtrace report) at commit 2668167 with uncommitted changes; run started 2026-12-17 23:41:23 UTC. Figures are this run's own; nothing here is copied from a shipped library (the kit's Liberty is the reference of §9.1 only).
+Made by `make` (python -m obtrace spine, then python -m obtrace report) at commit 3bb1c42; run started 2026-12-18 01:01:58 UTC. Figures are this run's own; nothing here is copied from a shipped library (the kit's Liberty is the reference of §9.1 only).
 
 ## Run
 
 - ngspice processes: 0 (51 decks, 51 reused from an earlier run)
-- summed ngspice time: 0 s wall, 0 s CPU; wall time of the whole job: 241 s on 8 parallel ngspice processes
+- summed ngspice time: 0 s wall, 0 s CPU; wall time of the whole job: 265 s on 8 parallel ngspice processes
 - scheme (obtrace.char.stepping, project.toml [char]): step rule scaled, stop expected, sweep reduced, up to 1200 points a process, ramp runs on
 
 Tool runs of this job (each bounded by project.toml [runner.bounds]; a run past its bound fails by name):
@@ -13,8 +13,8 @@ Tool runs of this job (each bounded by project.toml [runner.bounds]; a run past 
 | tool | runs | CPU (s) | longest (s) | its bound (s) | longest run |
 |---|---|---|---|---|---|
 | netgen | 5 | 0.1 | 0.0 | 120 | LVS of cell sky130_fd_sc_hd__a21oi_1 view plain |
-| ngspice | 2 | 34.5 | 30.1 | 302 | source/drain resistance of ngspice/sky130.lib.spice (/work/main/build/tt/extract/sky130_fd_sc_hd__a21oi_1/rcc-ngspice/model/source_drain.log) |
-| sta | 89 | 5.4 | 0.1 | 300 | script nldm_only |
+| ngspice | 2 | 25.9 | 20.1 | 302 | source/drain resistance of ngspice/sky130.lib.spice |
+| sta | 89 | 6.3 | 0.2 | 300 | script vectors |
 | yosys | 4 | 0.7 | 0.2 | 60 | map check of sky130_fd_sc_hd__a21oi_1.lib |
 
 ## Sweep
@@ -297,14 +297,14 @@ As recorded by each fault's test in this build folder (the tests run after the m
 
 | fault | caught | by | commit |
 |---|---|---|---|
-| F1 | yes | §9.3 on path spine_a2, view cc: +33024.1%, +47759.2% | 2668167 with uncommitted changes |
-| F2 | yes | §10.1 in view cc on A1 rise: worst 3.94 of the bound (cc pin A1 rise, source slew 0.2823 ns through 1.109e+05 ohm (time constant near the slew): delay) | 2668167 with uncommitted changes |
-| F3 | yes | §10.3 delay on 48 of 51 vectors of B1->Y in view cc past the bound (worst 625.7 of it) | 2668167 with uncommitted changes |
-| F4 | yes | §9.3 on path spine_a2, view cc: -17.4%, -18.8% | 2668167 with uncommitted changes |
-| F5 | yes | §9.1/§9.2 on A1->Y in the written plain library: 24 of 24 checks past the bound | 2668167 with uncommitted changes |
-| F6 | yes | §9.3 on path spine_a2, view rcc: +230.0%, +86.0% | 2668167 with uncommitted changes |
-| F7 | yes | sense check on 3 groups from B1 in view cc: B1->Y positive_unate when !A1&!A2 1 states, B1->Y positive_unate when !A1&A2 1 states, B1->Y positive_unate 3 states | 2668167 with uncommitted changes |
-| F8 | yes | §9.1 on B1->Y cell_fall in view c: 31.1% | 2668167 with uncommitted changes |
+| F1 | yes | §9.3 on path spine_a2, view cc: +33024.1%, +47759.2% | 3bb1c42 |
+| F2 | yes | §10.1 in view cc on A1 rise: worst 3.94 of the bound (cc pin A1 rise, source slew 0.2823 ns through 1.109e+05 ohm (time constant near the slew): delay) | 3bb1c42 |
+| F3 | yes | §10.3 delay on 48 of 51 vectors of B1->Y in view cc past the bound (worst 625.7 of it) | 3bb1c42 |
+| F4 | yes | §9.3 on path spine_a2, view cc: -17.4%, -18.8% | 3bb1c42 |
+| F5 | yes | §9.1/§9.2 on A1->Y in the written plain library: 24 of 24 checks past the bound | 3bb1c42 |
+| F6 | yes | §9.3 on path spine_a2, view rcc: +230.0%, +86.0% | 3bb1c42 |
+| F7 | yes | sense check on 3 groups from B1 in view cc: B1->Y positive_unate when !A1&!A2 1 states, B1->Y positive_unate when !A1&A2 1 states, B1->Y positive_unate 3 states | 3bb1c42 |
+| F8 | yes | §9.1 on B1->Y cell_fall in view c: 31.1% | 3bb1c42 |
 
 ## Left out of the written libraries (§9.5)
 

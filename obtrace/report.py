@@ -336,7 +336,8 @@ def rcc_section(r: dict) -> list[str]:
         "yes" if rv[m]["model_holds_source_drain_resistance"] else "none" for m in files) + " |")
     L.append("| not extracted | " + " | ".join(", ".join(k for k, v in rv[m]["layers"].items()
                                                       if v.startswith("not extracted")) for m in files) + " |")
-    kinds = sorted({k for m in files for k in rv[m]["inventory_ohm"]} | {"diffusion", "well", "licon_diffusion"})
+    from .extract.resistance import NEVER, SD_CONTACT     # the layers held by the model: shown at 0 too
+    kinds = sorted({k for m in files for k in rv[m]["inventory_ohm"]} | set(NEVER) | {SD_CONTACT})
     for k in kinds:
         L.append(f"| {k} (ohm) | " + " | ".join(f"{rv[m]['inventory_ohm'].get(k, 0.0):.1f}" for m in files) + " |")
     L.append("| all resistors (ohm) | " + " | ".join(

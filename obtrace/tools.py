@@ -131,6 +131,15 @@ def _kill_group(pid: int, ended: threading.Event) -> None:
             return
 
 
+def jobs() -> int:
+    """Parallel tool runs a pool may start: project.toml [runner] jobs (0: one a core), or
+    OBTRACE_JOBS where it is set."""
+    from .settings import settings
+    env = os.environ.get("OBTRACE_JOBS")
+    n = int(env) if env else int(settings()["runner"]["jobs"])
+    return n if n > 0 else (os.cpu_count() or 1)
+
+
 def run(cmd: list[str], cwd: Path, step: str, log: Path | None = None, stdin: str | None = None,
         check: bool = True, env: dict | None = None, analyses: int = 0,
         seconds: float | None = None) -> subprocess.CompletedProcess:

@@ -9,7 +9,6 @@ the state taken (slowest against fastest) or of the item judged fails a test. Th
 runs are compared in the main job (tests/test_spine.py)."""
 from __future__ import annotations
 
-import importlib.util
 from pathlib import Path
 
 import pytest
@@ -19,26 +18,17 @@ from obtrace.char.decks import Setup
 from obtrace.direct import Result
 from obtrace.gates import core, playback, unseen
 from obtrace.gates.core import interp2
+from synth_cell import SYN
 
-CASES = Path(__file__).resolve().parent / "cases" / "liberty"
 ACC = spec.limits()["accuracy"]
 
 
-def _synth():
-    s = importlib.util.spec_from_file_location("a21oi_synth", CASES / "a21oi_synth.py")
-    mod = importlib.util.module_from_spec(s)
-    s.loader.exec_module(mod)
-    return mod
-
-
-SYN = _synth()
 SETUP = Setup("sky130_fd_sc_hd__a21oi_1", "c", "tt", Path("unused.spice"), Path("unused.lib"))
 STATES = {"A10": {"A1": 1, "A2": 0}, "A01": {"A1": 0, "A2": 1}, "A00": {"A1": 0, "A2": 0}}
 
 
-def _moved(direct: float, side: int, term: str) -> float:
-    """A model value just past the bound (1.01 of it) on one side, on a direct value whose bound
-    is set by the given term."""
+def _moved(direct: float, side: int) -> float:
+    """A model value just past the bound (1.01 of it) on one side of a direct value."""
     return direct + side * 1.01 * core.unseen_bound(direct)
 
 
@@ -49,8 +39,10 @@ def _terms():
 
 # ---- §9.2 on NLDM: points x states x arcs ---------------------------------------------------
 
-def _nldm_cell():
-    cell = SYN.make_cell("none")
+def _cell_with_states(ccs: str = "none"):
+    """The synthetic cell with its groups' states: B1 stands for A10 (its slowest) and A01; A1 and
+    A2 for one state each."""
+    cell = SYN.make_cell(ccs)
     for a in cell.arcs:
         a.states = ["A10", "A01"] if a.related_pin == "B1" else ["A00"]
     return cell
@@ -83,7 +75,7 @@ def _idx(arc, table):
     return tab.index_1, tab.index_2, tab.array()
 
 
-CELL = _nldm_cell()
+CELL = _cell_with_states()
 
 
 def test_unseen_all_inside_passes(monkeypatch):
@@ -232,7 +224,7 @@ def test_ccs_one_vector_fails_alone(monkeypatch, side, what):
 @pytest.mark.parametrize("side", [1, -1])
 def test_playback_bound_terms_each_side(term, direct, side):
     """§10.3's value check, for each term and side, just past and just inside."""
-    c = playback.playback_check("x", _moved(direct, side, term), direct)
+    c = playback.playback_check("x", _moved(direct, side), direct)
     assert not c.passed
     inside = direct + side * 0.99 * core.unseen_bound(direct)
     assert playback.playback_check("x", inside, direct).passed
@@ -349,16 +341,9 @@ def _stub_ccs_ceff(monkeypatch, tmp_path, plant_direct=None, plant_scaled=None):
     return ccs_ceff
 
 
-def _ccs_ceff_cell():
-    cell = SYN.make_cell("3x3")
-    for a in cell.arcs:
-        a.states = ["A10", "A01"] if a.related_pin == "B1" else ["A00"]
-    return cell
-
-
 def test_ccs_ceff_all_inside_passes(monkeypatch, tmp_path):
     gate = _stub_ccs_ceff(monkeypatch, tmp_path)
-    cs = gate.check_cell(SETUP, _ccs_ceff_cell(), STATES)
+    cs = gate.check_cell(SETUP, _cell_with_states("3x3"), STATES)
     assert cs and all(c.passed and c.detail["timed_from"] == "output_current" for c in cs)
 
 
@@ -367,7 +352,7 @@ def test_ccs_ceff_all_inside_passes(monkeypatch, tmp_path):
 def test_ccs_ceff_one_point_of_one_group_fails_alone(monkeypatch, tmp_path, side, what):
     """ngspice's slowest state at one point of B1's group, falling output, moved so that OpenSTA's
     answer is just past the bound on one side: that check alone fails."""
-    cell = _ccs_ceff_cell()
+    cell = _cell_with_states("3x3")
     rows = __import__("obtrace.gates.ccs_ceff", fromlist=["plan"]).plan(cell, STATES)
     target = next(r for r in rows if r["arc"].related_pin == "B1" and r["o_edge"] == "fall")
     x, y = target["x"], target["pi"][0] + target["pi"][2]
@@ -388,7 +373,7 @@ def test_ccs_ceff_one_point_of_one_group_fails_alone(monkeypatch, tmp_path, side
 def test_ccs_ceff_a_point_timed_from_nldm_fails_alone(monkeypatch, tmp_path):
     """One point whose answer moved with the NLDM tables fails (both its checks), however small
     its error; the rest pass."""
-    cell = _ccs_ceff_cell()
+    cell = _cell_with_states("3x3")
     rows = __import__("obtrace.gates.ccs_ceff", fromlist=["plan"]).plan(cell, STATES)
     target = next(r for r in rows if r["arc"].related_pin == "A1" and r["o_edge"] == "rise")
     x, y = target["x"], target["pi"][0] + target["pi"][2]

@@ -7,7 +7,6 @@ header (§2.3), so $PDK_ROOT must hold the kit; tests marked tools run sta and y
 from __future__ import annotations
 
 import copy
-import importlib.util
 import re
 from pathlib import Path
 
@@ -17,18 +16,10 @@ from liberty.parser import parse_liberty
 
 from obtrace import kit, spec
 from obtrace.liberty import LibertyError, LibertySizeError, reader, writer
-
-CASES = Path(__file__).resolve().parent / "cases" / "liberty"
-
-
-def _synth():
-    s = importlib.util.spec_from_file_location("a21oi_synth", CASES / "a21oi_synth.py")
-    mod = importlib.util.module_from_spec(s)
-    s.loader.exec_module(mod)
-    return mod
+from synth_cell import SYN
 
 
-SYN = _synth()
+
 LIMIT = spec.limits()["liberty"]["max_file_bytes"]
 
 

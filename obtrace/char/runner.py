@@ -19,7 +19,7 @@ from pathlib import Path
 from typing import Callable
 
 from .. import tools
-from ..settings import settings
+from ..tools import jobs
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
@@ -97,11 +97,6 @@ class RunStats:
 STATS = RunStats()          # totals over the process, for the report and the benchmark
 _LOCK = threading.Lock()
 
-
-def jobs() -> int:
-    env = os.environ.get("OBTRACE_JOBS")
-    n = int(env) if env else int(settings()["runner"]["jobs"])
-    return n if n > 0 else (os.cpu_count() or 1)
 
 
 _SLOTS: dict[int, threading.BoundedSemaphore] = {}

@@ -556,9 +556,8 @@ def _inventory(cell: str, corner: str, name: str, gds: Path, base: Path, copy_te
         magic.run(_script(cell, corner, "rcc", gds, out, tech), where, cell, f"{name} inventory")
         return where / out
 
-    from ..char.runner import jobs           # the project's one setting of parallel tool runs
     variant = resistance.style_variant(spec.corner(corner)["rc_style"])
-    inv = resistance.inventory(cell, base, copy_text, variant, run_one, folder, jobs(),
+    inv = resistance.inventory(cell, base, copy_text, variant, run_one, folder, tools.jobs(),
                                tech_path=portable(kit.magic_tech()))
     _say(f"{cell} {name}: resistance by layer from {inv['magic_runs']} Magic runs: "
          + ", ".join(f"{k} {v:.1f}" for k, v in inv["layers"].items()) + " ohm")

@@ -4,7 +4,10 @@ kit -> extract (views) -> lvs -> char -> liberty (candidate) -> gates -> liberty
 reads (OpenSTA, Yosys) -> wires and SPEF -> path -> results, report and the unmet list.
 
 An arc, a receiver table or a corner whose model misses a gate is left out of the written library
-and recorded with its measured error (§9.5); a gate that cannot run raises.
+and recorded with its measured error (§9.5); the library as written is then judged again from its
+file by every gate (gates.written), and a written entry that misses, an entry the committed samples
+hold and the run left out, or a timed path that misses §9.3 ends the run with an error; a gate that
+cannot run raises.
 """
 from __future__ import annotations
 
@@ -158,7 +161,7 @@ def gate_view(setup: Setup, cell: Cell, corner: str) -> dict:
     say(f"{view}: §10.2 CCS charge and §10.3 CCS playback")
     checks += playback.ccs_charge(setup, back, cand, tags)
     return {"candidate": str(cand_path), "checks": [c.row() for c in checks], "unmatched": unmatched,
-            "model": cand, "grown": grown}
+            "model": cand, "back": back, "grown": grown}
 
 
 def left_out(view_result: dict, cell: Cell) -> tuple[set, set, set, list[dict]]:
@@ -229,6 +232,107 @@ def receiver_reason(cell: Cell, d: dict) -> str:
             f"{t2.values[0][k] * 1e3:.3g} fF (50-80%){under}")
 
 
+def vectors_not_built(cell: Cell) -> tuple[set, list[dict]]:
+    """The group edges whose output current vectors the characterisation could not build (its
+    record's error, char.ccs): each is written NLDM alone and listed with the reason."""
+    keys, rows = set(), []
+    for a in cell.arcs:
+        for o_edge in ("rise", "fall"):
+            name = f"output_current_{o_edge}"
+            if a.ccs.get(name):
+                continue
+            rec = cell.notes.get("ccs", {}).get(f"{a.label()} {o_edge}", {})
+            rows.append({"kind": f"{name} vectors of arc", "name": a.label(), "gate": "6.1",
+                         "not_built": rec.get("error", "no vectors and no record of why"),
+                         "item": "not built", "value": None, "limit": None, "ratio": None})
+            keys.add(a.key())
+    return keys, rows
+
+
+def as_written_left_out(missed: list[Check], written: Cell) -> tuple[set, set, list[dict]]:
+    """What to leave out after §9.2 under ccs_ceff misses on the library as written: a group with
+    when that misses goes out (OpenSTA reports its pin pair's largest slew, so a sibling's larger
+    slew, or a sibling timed from NLDM, overtakes its own); where a group without when misses, its
+    pin pair's groups with when go out if it has any (they are what differs from the group timed
+    alone), else its vectors. Returns (arc keys, vector keys, rows with the worst miss of each)."""
+    arcs, vectors, rows = set(), set(), {}
+    by_label = {a.label(): a for a in written.arcs}
+    for c in missed:
+        g = by_label.get(c.detail["arc"])
+        if g is None:
+            raise GateError(f"a miss on the written library names no written group: {c.item}")
+        pair = (g.pin, g.related_pin, g.timing_sense)
+        sibs = [a for a in written.arcs if a.when and (a.pin, a.related_pin, a.timing_sense) == pair]
+        if g.when:
+            out = [(g, "arc", "")]
+        elif sibs:
+            out = [(a, "arc", f"its group without when, {g.label()}, timed with it as written: ") for a in sibs]
+        else:
+            out = [(g, "output_current vectors of arc", "")]
+        for a, kind, pre in out:
+            (arcs if kind == "arc" else vectors).add(a.key())
+            r = check_ratio(c.value, c.limit)
+            key = (kind, a.label())
+            nldm = c.detail.get("timed_from") == "NLDM"
+            if nldm:
+                r = max(r, 1.0)                 # a failed check however small its error
+            if key not in rows or r > rows[key]["ratio"]:
+                rows[key] = {"kind": kind, "name": a.label(), "gate": c.gate, "item": pre + c.item,
+                             "value": c.value, "limit": c.limit, "ratio": r}
+                if nldm:
+                    rows[key]["timed_from"] = "NLDM"
+    return arcs, vectors, sorted(rows.values(), key=lambda r: (r["kind"], r["name"]))
+
+
+def read_written(path: Path, cand: Cell, corner: str) -> Cell:
+    """The written library as the project's reader reads it, with the candidate's records (the
+    states each group stands for, the characterisation's notes) attached."""
+    return _read_back(cand, path, corner)
+
+
+def write_view(setup: Setup, cand: Cell, back: Cell, vr: dict, corner: str) -> tuple[Cell, Path, list[dict], list[Check]]:
+    """Write a view's library and judge it as written (§9.5): what missed on the candidate is left
+    out; the file is written, read back and timed under ccs_ceff as a whole (gates.ccs_ceff.
+    check_written); what misses there is left out too and the file written again, until the
+    library as written passes. Then every gate runs on the written file (gates.written.judge),
+    and any miss there, or an entry the committed samples hold and this run left out, raises.
+    Returns the written cell, its path, the rows left out and the checks of the written file."""
+    from .gates import written as written_gate
+
+    view = cand.view
+    tags = states_by_tag(cand.name)
+    arcs, vectors, receivers, rows = left_out(vr, cand)
+    no_vec, no_vec_rows = vectors_not_built(cand)
+    rows = rows + [r for r in no_vec_rows if r["name"] not in {a.label() for a in cand.arcs if a.key() in arcs}]
+    as_written_misses: list[dict] = []
+    for rnd in range(len(cand.arcs) + 1):
+        final, every = fitted(without(cand, arcs, receivers, vectors), rows, vr["checks"])
+        path = write_cell(final, lib_dir(corner, view) / f"{cand.name}.lib")
+        written = read_written(path, cand, corner)
+        say(f"{view}: §9.2 under ccs_ceff on the library as written" + (f", round {rnd + 1}" if rnd else ""))
+        as_written = ccs_ceff.check_written(setup, written, tags, back)
+        missed = [c for c in as_written if not c.passed]
+        if not missed:
+            break
+        as_written_misses += [c.row() for c in missed]
+        more_arcs, more_vectors, more_rows = as_written_left_out(missed, written)
+        arcs |= more_arcs
+        vectors |= more_vectors - arcs
+        rows = rows + more_rows
+    else:
+        raise GateError(f"{cand.name} view {view}: the library as written still misses §9.2 under "
+                        f"ccs_ceff after {len(cand.arcs) + 1} rounds of leaving out")
+    vr["as_written_misses"] = as_written_misses
+    held = {a.key() for a in written.arcs}
+    if held & arcs:
+        raise GateError(f"{view}: the written library holds arcs that missed a gate: {sorted(held & arcs)}")
+    say(f"{view}: every gate on the library as written")
+    checks = written_gate.judge(setup, written, back, cand, tags, as_written)
+    written_gate.misses(checks, path)
+    written_gate.hold_samples(written, corner, view)
+    return written, path, every, checks
+
+
 def fitted(cell: Cell, rows: list[dict], checks: list[dict]) -> tuple[Cell, list[dict]]:
     """The cell as written: fitted to §6.3's bound (fit_size) with a comment for each row left
     out; the comments count towards the bound, so fitting runs again until the text fits with
@@ -239,8 +343,11 @@ def fitted(cell: Cell, rows: list[dict], checks: list[dict]) -> tuple[Cell, list
         every = rows + for_size
         out.comments = base + [
             f"left out for size (obtrace specification, 6.3): {r['kind']} {r['name']}" if r["gate"] == "6.3"
+            else f"left out (obtrace specification, {r['gate']}): {r['kind']} {r['name']}: not built"
+            if r.get("not_built")
             else f"left out (obtrace specification, {r['gate']}): {r['kind']} {r['name']}, error "
-                 f"{r['value']:.4g} against {r['limit']:.4g}" for r in every]
+                 f"{r['value']:.4g} against {r['limit']:.4g}"
+                 + (", timed from NLDM" if r.get("timed_from") == "NLDM" else "") for r in every]
         out.left_out = every
         more_cell, more = fit_size(out, checks)
         if not more:
@@ -302,27 +409,22 @@ def run_spine(corner: str | None = None, views: list[str] | None = None, cell: s
         m: {c.view: {ch.item: ch.value for ch in kit_median.check_cell(c, corner)[0]} for c in these}
         for m, these in by_file.items()}}
 
-    def judge(c: Cell) -> dict:
+    def judge(c: Cell) -> tuple[dict, Cell, Path, list[dict], list[Check]]:
         setup = Setup(cell, c.view, corner, Path(netlists[c.view]).resolve(), model_lib(),
                       estimates=c.notes.get("estimates"))
         say(f"{c.view}: gates on the candidate library")
-        return gate_view(setup, c, corner)
+        vr = gate_view(setup, c, corner)
+        cand, back = vr.pop("model"), vr.pop("back")
+        return (vr, cand, *write_view(setup, cand, back, vr, corner))
 
-    # the views' gates at once (each view's runs are its own); then each view written in turn
+    # the views' gates and written libraries at once (each view's runs are its own); then the
+    # tools' reads of each view in turn
     with ThreadPoolExecutor(max_workers=max(1, len(cells))) as pool:
         judged = list(pool.map(judge, cells))
-    for c, vr in zip(cells, judged):
+    for c, (vr, cand, written, path, rows, written_checks) in zip(cells, judged):
         v = c.view
-        cand = vr.pop("model")
-        arcs, vectors, receivers, rows = left_out(vr, cand)
-        final, rows = fitted(without(cand, arcs, receivers, vectors), rows, vr["checks"])
-        path = write_cell(final, lib_dir(corner, v) / f"{cell}.lib")
         merged = merge_files([path], corner=corner, view=v)
-        written = read_cell(path, cell, view=v, corner=corner)
-        held = {a.key() for a in written.arcs}
-        bad = held & arcs
-        if bad:
-            raise GateError(f"{v}: the written library holds arcs that missed a gate: {sorted(bad)}")
+        vr["written_checks"] = [ch.row() for ch in written_checks]
         if written.arcs:
             lib_checks.opensta_read(path, cell, workdir=lib_dir(corner, v) / "read")
             ymap = lib_checks.yosys_map(path, cell, workdir=lib_dir(corner, v) / "yosys")
@@ -333,7 +435,7 @@ def run_spine(corner: str | None = None, views: list[str] | None = None, cell: s
             vr["library_without_arcs"] = True
         vr.update({"ccs": cand.notes.get("ccs", {}),
                    "vectors_written": sorted(f"{a.label()} {n.rsplit('_', 1)[1]}" for a in written.arcs
-                                             for n in a.ccs),
+                                             for n in a.ccs if a.ccs[n]),
                    "liberty": str(path), "merged": str(merged), "left_out": rows,
                    "arcs_written": sorted(a.label() for a in written.arcs),
                    "bytes": path.stat().st_size, "yosys": ymap.get("cells")})
@@ -375,4 +477,10 @@ def run_spine(corner: str | None = None, views: list[str] | None = None, cell: s
                     "tool_runs": tools.runs_summary(runs_before)}
     tools.write_atomic(results_path(corner), json.dumps(out, indent=1, default=str))
     say(f"results: {results_path(corner)}")
+    # §9.5: a timed path that misses §9.3 fails the run (the results above show it)
+    missed = [c for v in views for p in out["views"][v]["paths"].values() if p["timed"]
+              for c in p["checks"] if not c["passed"]]
+    if missed:
+        raise GateError(f"{len(missed)} timed path check(s) miss §9.3: " + "; ".join(
+            f"{c['item']}: error {c['value']:.4g} against {c['limit']:.4g}" for c in missed[:4]))
     return out

@@ -185,6 +185,23 @@ def write_report(corner: str | None = None, out: Path | None = None) -> Path:
     for v, g, n, missed, worst in gate_rows(r["views"]):
         L.append(f"| {v} | §{g} | {n} | {missed} | {worst:.2f} |")
     L.append("")
+    L += ["### The libraries as written (§9.5)", "",
+          "Each written library read back from its file and judged again by every gate of the entry "
+          "types it holds, against the direct runs made for the candidate (§9.2 under ccs_ceff: the "
+          "whole file in one OpenSTA run, each instance tied to its group's state; §6.2: pin "
+          "capacitances against direct runs, max_capacitance and max_transition against the least "
+          "last index). A miss here ends the main job with an error; the rows below are of a run "
+          "that ended.", "",
+          "| view | gate | checks | missed | worst (of limit) |", "|---|---|---|---|---|"]
+    for v, g, n, missed, worst in gate_rows({v: {"checks": vr.get("written_checks", [])}
+                                             for v, vr in r["views"].items()}):
+        L.append(f"| {v} | §{g} | {n} | {missed} | {worst:.2f} |")
+    for v, vr in r["views"].items():
+        n = len(vr.get("as_written_misses", []))
+        if n:
+            L.append(f"- view {v}: {n} checks of §9.2 under ccs_ceff missed on a library as first "
+                     "written, and what they judged was left out (listed below)")
+    L.append("")
     L += ccs_section(r, corner)
     L += faults_section()
     L += ["## Left out of the written libraries (§9.5)", ""]
@@ -192,6 +209,9 @@ def write_report(corner: str | None = None, out: Path | None = None) -> Path:
     for v, vr in r["views"].items():
         for row in vr.get("left_out", []):
             any_out = True
+            if row.get("not_built"):
+                L.append(f"- view {v}: {row['kind']} {row['name']}: not built: {row['not_built']}")
+                continue
             if row["gate"] == "6.3":
                 nl = f"; {row['nldm_alone']}" if row.get("nldm_alone") else ""
                 L.append(f"- view {v}: {row['kind']} {row['name']}: left out for size (§6.3): "

@@ -88,6 +88,10 @@ def _rows(lim: dict, corners: list[str], results: dict[str, dict]) -> list[str]:
                 out.append(f"view {v} of {r['cell']} at {c}: not built")
         for v, vr in r["views"].items():
             for row in vr["left_out"]:
+                if row.get("not_built"):
+                    out.append(f"{row['kind']} {row['name']} of {r['cell']}, view {v}, corner {c}: not "
+                               f"built: {row['not_built']}")
+                    continue
                 if row["gate"] == "6.3":
                     nl = f"; {row['nldm_alone']}" if row.get("nldm_alone") else ""
                     out.append(f"{row['kind']} {row['name']} of {r['cell']}, view {v}, corner {c}: left out "
@@ -100,7 +104,7 @@ def _rows(lim: dict, corners: list[str], results: dict[str, dict]) -> list[str]:
             # every other miss of a gate, each on its own row (the rows above give the worst of
             # each thing left out)
             shown = {row["item"] for row in vr["left_out"]}
-            for ch in vr["checks"]:
+            for ch in vr["checks"] + vr["as_written_misses"]:
                 if not ch["passed"] and ch["item"] not in shown:
                     out.append(f"§{ch['gate']} miss in view {v} of {r['cell']}, corner {c}: {ch['item']}: "
                                f"error {ch['value']:.4g} against limit {ch['limit']:.4g}")

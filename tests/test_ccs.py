@@ -8,7 +8,6 @@ from __future__ import annotations
 
 import copy
 import math
-import shutil
 
 import numpy as np
 import pytest
@@ -216,7 +215,9 @@ def test_a_result_that_moves_with_nldm_is_a_failed_check():
     assert [c.passed for c in cs] == [False, True]
 
 
-needs_sta = pytest.mark.skipif(shutil.which("sta") is None, reason="no sta on PATH")
+# A test that needs OpenSTA runs it through the project's runner, which fails by name when sta is
+# not on PATH: such a test fails then, never skips.
+needs_sta = pytest.mark.tools
 
 
 @needs_sta

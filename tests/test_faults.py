@@ -178,8 +178,7 @@ def test_f2_receiver_caps_swapped_caught_on_that_pin(spine, tmp_path):
     note = (f"§10.1 in view {view} on {', '.join(f'{p} {e}' for p, e in sorted(written))}: worst "
             f"{worst['value'] / worst['limit']:.2f} of the bound ({worst['item']})")
     save_record("F2", bool(caught), note, rows=rows)
-    if not caught:
-        pytest.xfail(f"F2 not caught: {note}")
+    assert caught, f"F2 not caught: {note}"
 
 
 def test_f3_reference_time_dropped_caught_by_playback(spine, tmp_path):

@@ -42,7 +42,7 @@ def _terms():
 def _cell_with_states(ccs: str = "none"):
     """The synthetic cell with its groups' states: B1 stands for A10 (its slowest) and A01; A1 and
     A2 for one state each."""
-    cell = SYN.make_cell(ccs)
+    cell = SYN.with_spots(SYN.make_cell(ccs))
     for a in cell.arcs:
         a.states = ["A10", "A01"] if a.related_pin == "B1" else ["A00"]
     return cell
@@ -398,25 +398,35 @@ def _receiver_cell():
     return cell
 
 
-def _stub_receiver(monkeypatch, cell, plant):
-    """The receiver deck's direct run answered with the model's own playback of each copy (so every
-    item passes), or what plant(pin, edge, slew index, drive, quantity, value) returns."""
-    def fake(deck, root, view, rows):
-        out = {}
+def _stub_receiver(monkeypatch, cell, plant, most=None):
+    """The receiver decks' direct runs answered with the model's own playback of each copy at the
+    copy where the pin takes the most charge (so every item passes), or what plant(pin, edge, slew
+    index, drive, quantity, value) returns there. most(pin) gives that copy's (state tag, load
+    index), by default the pin's last state and the middle load (index 3 of 7); every other copy takes 10% less
+    charge and is 15% faster, so a check that takes another copy fails."""
+    most = most or (lambda pin: (list(playback.pin_conditions(cell, cell, pin, STATES)[0])[-1], 3))
+
+    def fake(decks, root, view, rows):
+        out, model = {}, {}
         for r in rows:
-            pin = cell.pins[r["pin"]]
-            t1 = pin.receiver[f"receiver_capacitance1_{r['edge']}"]
-            t2 = pin.receiver[f"receiver_capacitance2_{r['edge']}"]
-            t0 = 2 * 0.05e-9
-            d, s, c1, c2 = playback.model_timing("tt", SETUP.vpwr, t0, r, t1, t2, "stub")
+            key = (r["pin"], r["edge"], r["k"], r["drive"])
+            if key not in model:            # the model's playback: one a pin edge, slew and drive
+                pin = cell.pins[r["pin"]]
+                t1 = pin.receiver[f"receiver_capacitance1_{r['edge']}"]
+                t2 = pin.receiver[f"receiver_capacitance2_{r['edge']}"]
+                model[key] = playback.model_timing("tt", SETUP.vpwr, 2 * 0.05e-9, r, t1, t2, "stub")
+            d, s, c1, c2 = model[key]
+            if (r["tag"], r["load_index"]) != most(r["pin"]):
+                out[r["n"]] = {"delay": 0.85 * d, "slew": 0.85 * s, "c1_drive": 0.9 * c1, "c2_drive": 0.9 * c2}
+                continue
             got = {"delay": d, "slew": s}
             for q in got:
                 moved = plant(r["pin"], r["edge"], r["k"], r["drive"], q, got[q])
                 if moved is not None:
                     got[q] = moved
             out[r["n"]] = {**got, "c1_drive": c1, "c2_drive": c2}
-        return [out[n] for n in sorted(out)]
-    monkeypatch.setattr(playback, "run_receiver_deck", fake)
+        return out
+    monkeypatch.setattr(playback, "run_receiver_decks", fake)
 
 
 def test_receiver_all_inside_passes(monkeypatch):
@@ -445,3 +455,91 @@ def test_receiver_one_pin_edge_slew_drive_fails_alone(monkeypatch, side, quantit
     d = bad[0].detail
     assert (d["pin"], d["edge"], d["slew_index"], d["drive"], d["what"]) == ("B1", "fall", 2, "fixed", quantity)
     assert 1.0 < bad[0].value / bad[0].limit < 1.02
+
+
+@pytest.mark.parametrize("where", ["first", "last"])
+def test_receiver_takes_the_copy_of_most_charge_from_its_own_runs(monkeypatch, where):
+    """The direct runs try every sensitising state and load; the check takes the copy where the pin
+    took the most charge, found in those runs (not the characterisation's record, which names
+    another state and load here), wherever it lies: the first state and load, or the last."""
+    cell = _receiver_cell()
+
+    def most(pin):
+        states, loads = playback.pin_conditions(cell, cell, pin, STATES)
+        n = max(len(g) for g in loads.values())
+        return (list(states)[0], 0) if where == "first" else (list(states)[-1], n - 1)    # loads tried: 0, 3, 6
+    _stub_receiver(monkeypatch, cell, lambda *a: None, most=most)
+    cs = playback.receiver(SETUP, cell, cell, STATES)
+    assert cs and all(c.passed for c in cs), [c.item for c in cs if not c.passed]
+    for c in cs:
+        assert (c.detail["state"], c.detail["load_index"]) == most(c.detail["pin"])
+        assert c.detail["characterised_at"] is not None
+
+
+def test_receiver_tries_every_state_and_load():
+    """B1 of the synthetic cell stands for two states; A1 and A2 for one; the load grid is the
+    pin's arcs' own."""
+    cell = _receiver_cell()
+    states, loads = playback.pin_conditions(cell, cell, "B1", STATES)
+    assert list(states) == ["A10", "A01"]
+    assert list(loads) == ["Y"] and len(loads["Y"]) == len(cell.arcs[0].tables["cell_rise"].index_2)
+    with pytest.raises(core.GateError, match="pin Z: no arc"):
+        playback.pin_conditions(cell, cell, "Z", STATES)
+
+
+def test_receiver_most_charge_both_orders():
+    """most_charge keeps the copy of the larger c1 + c2 whichever comes first."""
+    a = {"k": 0, "n": 0, "drive": "fixed"}
+    b = {"k": 0, "n": 1, "drive": "fixed"}
+    small = {"c1_drive": 1.0, "c2_drive": 1.0, "delay": 1, "slew": 1}
+    big = {"c1_drive": 1.5, "c2_drive": 1.0, "delay": 2, "slew": 2}
+    assert playback.most_charge([a, b], {0: small, 1: big}, "t") == [(b, big)]
+    assert playback.most_charge([a, b], {0: big, 1: small}, "t") == [(a, big)]
+    with pytest.raises(core.GateError, match="no direct result for copy 1"):
+        playback.most_charge([a, b], {0: big}, "t")
+
+
+def test_receiver_copies_are_states_times_loads(monkeypatch):
+    """Each pin edge, slew and drive has a copy for every state the pin stands for at the loads of
+    project.toml [gates] receiver_load_positions (first, middle and last of a 7-load grid)."""
+    cell = _receiver_cell()
+    seen = []
+
+    def fake(decks, root, view, rows):
+        seen.extend(rows)
+        raise core.GateError("stop after the plan")
+    monkeypatch.setattr(playback, "run_receiver_decks", fake)
+    with pytest.raises(core.GateError, match="stop after the plan"):
+        playback.receiver(SETUP, cell, cell, STATES)
+    got = {}
+    for r in seen:
+        got.setdefault((r["pin"], r["edge"], r["k"], r["drive"]), set()).add((r["tag"], r["load_index"]))
+    assert len(got) == 3 * 2 * 3 * 2
+    for (pin, *_), tried in got.items():
+        tags = ["A10", "A01"] if pin == "B1" else ["A00"]
+        assert tried == {(t, j) for t in tags for j in (0, 3, 6)}
+
+
+def test_ccs_ceff_a_point_outside_the_vectors_fails_never_dropped(monkeypatch, tmp_path):
+    """An emulation spot below the vectors' first load can't be timed from the vectors: it stays
+    in the plan as a failed check (both quantities), alone; a spot whose near capacitor would lie
+    below the vectors' first load gets that load as its near capacitor and passes."""
+    from obtrace.gates import ccs_ceff as gate_mod
+    cell = _cell_with_states("3x3")
+    arc = next(a for a in cell.arcs if a.related_pin == "A2")
+    vecs = arc.ccs["output_current_fall"]
+    l0 = min(v.index_2 for v in vecs)
+    s_mid = sorted({v.index_1 for v in vecs})[1]
+    key = f"{arc.label()} fall"
+    cell.notes["ccs"][key] = {"spots": [(s_mid, 0.5 * l0, 0.9), (s_mid, 1.5 * l0, 0.8)]}
+    rows = gate_mod.plan(cell, STATES)
+    out = [r for r in rows if r["arc"] is arc and r["o_edge"] == "fall" and r["y"] == 0.5 * l0]
+    raised = [r for r in rows if r["arc"] is arc and r["o_edge"] == "fall" and r["y"] == 1.5 * l0]
+    assert len(out) == 1 and out[0]["outside"]
+    assert len(raised) == 1 and not raised[0]["outside"] and raised[0]["pi"][0] == pytest.approx(l0)
+    gate = _stub_ccs_ceff(monkeypatch, tmp_path)
+    cs = gate.check_cell(SETUP, cell, STATES)
+    bad = [c for c in cs if not c.passed]
+    assert len(bad) == 2 and {c.detail["what"] for c in bad} == {"delay", "slew"}
+    assert all(c.detail["load_pf"] == 0.5 * l0 and c.detail["timed_from"] == "NLDM" for c in bad)
+    assert all("outside the vectors'" in c.item for c in bad)

@@ -781,8 +781,8 @@ def test_reference_liberty_cut_short_or_garbled_is_named(tmp_path, monkeypatch, 
 
 def test_missing_receiver_table_or_records_are_named():
     """§10.1 and §10.2/§10.3 stop with a GateError naming the pin or arc when a receiver table has
-    no twin, when the pin's measured capacitance or the record of where it was measured is
-    missing, or when the states a group stands for are not recorded (never a default state)."""
+    no twin, when the pin's measured capacitance is missing, or when the states a group stands for
+    are not recorded (never a default state)."""
     from pathlib import Path
     from obtrace.char.decks import Setup
     from obtrace.model import Pin
@@ -796,7 +796,8 @@ def test_missing_receiver_table_or_records_are_named():
         playback.receiver(setup, cell, notes, {})
     cell.pins["A1"].receiver["receiver_capacitance2_rise"] = t
     cell.pins["A1"].receiver.update({"receiver_capacitance1_fall": t, "receiver_capacitance2_fall": t})
-    with pytest.raises(GateError, match="pin A1 rise: no record of where the receiver"):
+    # the direct runs choose the state and load themselves: a pin whose arcs name no states
+    with pytest.raises(GateError, match="A1->Y negative_unate: no states recorded"):
         playback.receiver(setup, cell, notes, {})
     notes.pins = {}
     with pytest.raises(GateError, match="pin A1: no measured pin capacitance"):
@@ -805,7 +806,7 @@ def test_missing_receiver_table_or_records_are_named():
     notes.pins = {"A1": Pin("A1", "input", rise_capacitance=0.002, fall_capacitance=0.0021)}
     for k in ("receiver_capacitance1_rise", "receiver_capacitance2_rise"):
         del cell.pins["A1"].receiver[k]
-    with pytest.raises(GateError, match="pin A1 fall: no record of where"):
+    with pytest.raises(GateError, match="A1->Y negative_unate: no states recorded"):
         playback.receiver(setup, cell, notes, {}, complete=False)
     # a group whose states the characterised model does not name
     vcell = _two_arc_cell()

@@ -543,3 +543,39 @@ def test_size_leaves_out_the_group_with_when_that_differs_least(least):
     states = [r for r in dropped if r["kind"] == "state"]
     assert states, "the case must be too large for both groups with when"
     assert states[0]["name"] == f"{base.label()} when {least}" and states[0]["spread"] == 1.5
+
+
+def test_two_groups_of_one_key_are_refused_by_writer_and_reader(tmp_path):
+    """Two timing groups with the same related_pin, timing_type, timing_sense and when: the writer
+    refuses the cell, and the reader refuses a file that holds them (a second group written by
+    copying the first one's text), each with an error naming the group."""
+    import copy as _copy
+
+    cell = SYN.make_cell("none")
+    base = next(a for a in cell.arcs if a.related_pin == "B1")
+    for when in ("!A1&A2", "!A1&A2"):
+        g = _copy.deepcopy(base)
+        g.when = when
+        cell.arcs.append(g)
+    with pytest.raises(LibertyError, match=r"B1->Y negative_unate when !A1&A2 .*a second timing group"):
+        writer.render_cell(cell)
+    cell.arcs.pop()
+    text = writer.render_cell(cell)[0]
+    i = text.index('related_pin : "B1";')
+    start = text.rindex("timing () {", 0, i)
+    depth, k = 0, start
+    while True:                              # the whole group, braces matched
+        if text[k] == "{":
+            depth += 1
+        elif text[k] == "}":
+            depth -= 1
+            if depth == 0:
+                break
+        k += 1
+    twice = text[:k + 1] + "\n" + text[start:k + 1] + text[k + 1:]
+    path = tmp_path / "twice.lib"
+    lib_text = writer.write_cell(SYN.make_cell("none"), tmp_path / "one.lib").read_text()
+    path.write_text(lib_text.replace(writer.render_cell(SYN.make_cell("none"))[0], twice))
+    assert path.read_text() != lib_text
+    with pytest.raises(LibertyError, match=r"a second timing group B1->Y negative_unate when !A1&A2"):
+        reader.read_cell(path, cell.name, view="c", corner="tt")

@@ -11,7 +11,8 @@ CELL = "sky130_fd_sc_hd__a21oi_1"
 def _results(**view_extra) -> dict:
     views = {}
     for v in ("plain", "c", "cc", "rcc"):
-        views[v] = {"left_out": [], "arcs_written": ["A1->Y negative_unate"], "paths": {}, "checks": []}
+        views[v] = {"left_out": [], "arcs_written": ["A1->Y negative_unate"], "paths": {}, "checks": [],
+                    "as_written_misses": []}
     for v, extra in view_extra.items():
         views[v].update(extra)
     return {"tt": {"cell": CELL, "corner": "tt", "views": views, "pair": {}, "models": {}}}
@@ -135,7 +136,7 @@ def test_every_miss_is_listed_not_only_the_worst():
     assert not any("A2->Y" in r for r in rows)
 
 
-@pytest.mark.parametrize("key", ["checks", "left_out", "paths", "arcs_written"])
+@pytest.mark.parametrize("key", ["checks", "left_out", "paths", "arcs_written", "as_written_misses"])
 def test_a_missing_results_key_cannot_be_listed(key):
     res = _results()
     del res["tt"]["views"]["cc"][key]
@@ -157,3 +158,19 @@ def test_formats_are_read_from_the_results():
     path["spine"].pop("sdf_max_diff_ns")
     rows = unmet.rows(_results(cc={"liberty": "x.lib", "paths": path}))
     assert [r for r in rows if r.startswith("format ")] == ["format sdf: not written by the main job"]
+
+
+def test_misses_on_the_library_as_written_and_vectors_not_built_are_listed():
+    """Each check of §9.2 under ccs_ceff that missed on a library as first written stands on the
+    list (what it judged was left out), and a group edge whose vectors the characterisation could
+    not build stands with its reason."""
+    miss = {"gate": "9.2", "item": "c B1->Y negative_unate when !A1&A2 fall under ccs_ceff (the library as "
+            "written) at slew 0.1 ns: slew", "value": 0.004, "limit": 0.002, "passed": False,
+            "detail": {"arc": "B1->Y negative_unate when !A1&A2"}}
+    nb = {"kind": "output_current_fall vectors of arc", "name": "B1->Y negative_unate when !A1&A2",
+          "gate": "6.1", "not_built": "no grid within the margin", "item": "not built", "value": None,
+          "limit": None, "ratio": None}
+    rows = unmet.rows(_results(c={"as_written_misses": [miss], "left_out": [nb]}))
+    assert sum(miss["item"] in r for r in rows) == 1
+    assert ("output_current_fall vectors of arc B1->Y negative_unate when !A1&A2 of "
+            f"{CELL}, view c, corner tt: not built: no grid within the margin") in rows

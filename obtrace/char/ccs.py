@@ -1,8 +1,11 @@
 """Output current vectors (obtrace specification §6.1) on a grid of their own per arc edge, chosen
 and fitted against an emulation of how OpenSTA reads them.
 
-How OpenSTA 3.1.0 reads a vector (read in its source: liberty/LibertyReader.cc, the output
-waveforms; liberty/TableModel.cc, OutputWaveforms; dcalc/CcsCeffDelayCalc.cc):
+How OpenSTA 3.1.0 reads a vector, as this module assumes it. An earlier session took this from a
+reading of OpenSTA's source, which was refused to this project and is not to be used; the
+description stands only as the emulation's assumption, held to OpenSTA's own answers by the §9.2
+gate under ccs_ceff (gates.ccs_ceff, every point timed in OpenSTA against ngspice) and not yet
+re-measured item by item from runs of OpenSTA:
 - the vector's current is integrated into the vector's own load by the trapezoid rule from 0 V at
   its first time point, and its last point is set to VPWR; nothing normalises the charge;
 - the time at a voltage is read linearly between the vector's time points, for each of the four

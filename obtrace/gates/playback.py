@@ -3,7 +3,10 @@
 §10.1 receiver capacitance: an input pin driven from a ramp through a resistor, in ngspice with the
 cell's netlist, against the same drive into the modelled capacitance (receiver_capacitance1 up to
 the delay threshold, receiver_capacitance2 after it), integrated here. The pin's delay-threshold
-crossing and its slew must agree within §9.2's bound.
+crossing and its slew must agree within §9.2's bound. The direct runs try every sensitising state
+at several loads of the pin's arcs, and the check takes the one in which the pin took the most
+charge (the tables' own definition), so the state and load come from these runs, not from the
+characterisation's record.
 
 §10.2 CCS charge: each output_current vector, integrated over its time span, against the charge
 into the same load over the same span in a direct run.
@@ -104,11 +107,9 @@ def playback_check(item: str, model_ns: float | None, direct_ns: float) -> Check
     return Check("10.3", item, c.value, c.limit, c.passed, c.detail)
 
 
-def ccs_charge(setup: Setup, cell: Cell, notes_cell: Cell, states_by_tag) -> list[Check]:
-    """§10.2 and §10.3 for every vector of cell (as read back), against direct runs at the vector's
-    own slew and load: a group with when in its state; a group without when in every state it
-    stands for (notes_cell's arcs name them), the slowest there taken (§3.2), as the direct runs
-    find it, not as the characterisation recorded it."""
+def _charge_plan(cell: Cell, notes_cell: Cell, states_by_tag) -> dict[str, list[tuple]]:
+    """Direct points per arc edge: [(vector number, arc, group name, vector, Point)], each
+    vector's slew and load in every state its group stands for."""
     groups: dict[str, list[tuple]] = {}
     for arc in cell.arcs:
         twin = next((a for a in notes_cell.arcs if a.key() == arc.key()), None)
@@ -128,15 +129,36 @@ def ccs_charge(setup: Setup, cell: Cell, notes_cell: Cell, states_by_tag) -> lis
                                                          o_edge, v.index_1, v.index_2, spans=[span])))
             if rows:
                 groups[name] = rows
+    return groups
+
+
+def ccs_charge(setup: Setup, cell: Cell, notes_cell: Cell, states_by_tag, runs_of: Cell | None = None) -> list[Check]:
+    """§10.2 and §10.3 for every vector of cell (as read back), against direct runs at the vector's
+    own slew and load: a group with when in its state; a group without when in every state it
+    stands for (notes_cell's arcs name them), the slowest there taken (§3.2), as the direct runs
+    find it, not as the characterisation recorded it. The runs are those of runs_of's vectors (the
+    candidate as read back; default cell): a written library's vectors, a part of the candidate's,
+    are judged against the runs already made. A cell without any vector has nothing to judge here
+    (its groups' vectors stand on the unmet list as left out)."""
+    groups = _charge_plan(cell, notes_cell, states_by_tag)
     if not groups:
-        raise GateError(f"{cell.name}: no output_current vectors to check")
-    results = run_many(setup, {k: [r[-1] for r in rows] for k, rows in groups.items()}, f"charge-{cell.name}")
+        return []
+    ran = _charge_plan(runs_of, notes_cell, states_by_tag) if runs_of is not None else groups
+    results = run_many(setup, {k: [r[-1] for r in rows] for k, rows in ran.items()}, f"charge-{cell.name}")
+    found: dict[tuple, object] = {}
+    for name, rows in ran.items():
+        for (k, arc, cname, v, p), r in zip(rows, results[name]):
+            found[(arc.key(), cname, v.index_1, v.index_2, tuple(p.spans), tuple(sorted(p.state.items())))] = r
     checks = []
     vdd = setup.vpwr
     th = ccs.thresholds(setup.corner)
     for name, rows in groups.items():
         slowest: dict[int, tuple] = {}
-        for (k, arc, cname, v, p), r in zip(rows, results[name]):
+        for (k, arc, cname, v, p) in rows:
+            r = found.get((arc.key(), cname, v.index_1, v.index_2, tuple(p.spans), tuple(sorted(p.state.items()))))
+            if r is None:
+                raise GateError(f"{cell.name} {arc.label()} {cname} at slew {v.index_1:g} ns, load "
+                                f"{v.index_2:g} pF: no direct run")
             if k not in slowest or r.delay > slowest[k][-1].delay:
                 slowest[k] = (arc, cname, v, p, r)
         for k in sorted(slowest):
@@ -157,12 +179,6 @@ def ccs_charge(setup: Setup, cell: Cell, notes_cell: Cell, states_by_tag) -> lis
 
 
 # ---- §10.1 ------------------------------------------------------------------------------------
-
-
-def run_receiver_deck(deck: Deck, root: Path, view: str, rows: list[dict]) -> list[dict]:
-    """The direct run of every copy of the receiver deck: per copy (rows[k]["n"]) the pin's delay
-    and slew (s) and the capacitance it took (F, c1_drive and c2_drive)."""
-    return run_decks([deck], root, label=f"receiver {view}")[deck.name]["points"]
 
 
 def model_timing(corner: str, vdd: float, t0: float, r: dict, t1, t2, name: str) -> tuple[float, float, float, float]:
@@ -272,11 +288,49 @@ def drives(slew_s: float, c_pin_f: float) -> list[tuple[str, float]]:
     return [("fixed", r_fixed), ("tau", r_slow)]
 
 
+def run_receiver_decks(decks: list[Deck], root: Path, view: str, rows: list[dict]) -> dict[int, dict]:
+    """The direct runs of the receiver decks: per copy n (rows[k]["n"], numbered across the
+    decks) the pin's delay and slew (s) and the capacitance it took (F, c1_drive and c2_drive)."""
+    out: dict[int, dict] = {}
+    for name, res in run_decks(decks, root, label=f"receiver {view}").items():
+        out.update({int(n): p for n, p in res["points"].items()})
+    missing = [r["n"] for r in rows if r["n"] not in out]
+    if missing:
+        raise GateError(f"receiver {view}: no direct result for copies {missing[:5]}")
+    return out
+
+
+def pin_conditions(cell: Cell, notes_cell: Cell, pname: str, states_by_tag: dict) -> tuple[dict[str, dict], dict[str, list[float]]]:
+    """Every side-input state in which a pin is sensitised (the states its groups without when
+    stand for) and, per output it drives, the load grid (pF) of its group's tables: the conditions
+    §10.1's direct runs try, so that the run itself finds where the pin takes the most charge."""
+    groups = [a for a in notes_cell.arcs if a.related_pin == pname and a.when is None]
+    if not groups:
+        raise GateError(f"{cell.name} pin {pname}: no arc from the pin in the characterised model")
+    states: dict[str, dict] = {}               # tag (states_by_tag's) -> state
+    loads: dict[str, list[float]] = {}
+    for a in groups:
+        for st in arc_states(a, states_by_tag):
+            tag = next(t for t, s in states_by_tag.items() if s == st)
+            states.setdefault(tag, st)
+        if not a.tables:
+            raise GateError(f"{cell.name} {a.label()}: no table to take the output loads from")
+        grid = list(a.tables[next(iter(a.tables))].index_2)
+        if loads.setdefault(a.pin, grid) != grid:
+            raise GateError(f"{cell.name} pin {pname}: groups to {a.pin} on different load grids")
+    return states, loads
+
+
 def receiver(setup: Setup, cell: Cell, notes_cell: Cell, states_by_tag: dict,
              complete: bool = True) -> list[Check]:
-    """§10.1 on every input pin and edge of cell. complete: every pin must hold both tables of
-    both edges (a candidate library); else a pin edge with neither table is not judged (a written
-    library, which keeps only the tables that passed), and one table without its twin still fails."""
+    """§10.1 on every input pin and edge of cell. At each source slew and drive the direct runs
+    try every state that sensitises the pin, each at the loads of its arcs' grids that
+    project.toml [gates] receiver_load_positions names (on every output it drives at once), and
+    the check takes the one in which the pin took the most charge over its
+    swing (c1 + c2 under that drive: the tables' own definition, §6.1), as this run finds it, not
+    as the characterisation recorded it. complete: every pin must hold both tables of both edges
+    (a candidate library); else a pin edge with neither table is not judged (a written library,
+    which keeps only the tables that passed), and one table without its twin still fails."""
     header = kit.ref_header(setup.corner)
     ts, cs = header.time_scale(), header.cap_scale()
     th = header.thresholds
@@ -284,9 +338,10 @@ def receiver(setup: Setup, cell: Cell, notes_cell: Cell, states_by_tag: dict,
     cfg = settings()["gates"]
     pins = kit.cell_pins(setup.cell)
     copy_t = template(DIRECT_HERE, "receiver_copy.sp")
-    copies, every, plans = [], [], {}           # every copy of every pin edge, in one deck
+    deck_t = template(DIRECT_HERE, "receiver.sp")
     t0 = 2 * float(settings()["char"]["t0_ns"]) * 1e-9
-    settle = 0.0
+    decks, plans = [], {}
+    n = 0                                       # copies are numbered across the decks
     for pname, pin in cell.pins.items():
         if pin.direction != "input":
             continue
@@ -298,81 +353,70 @@ def receiver(setup: Setup, cell: Cell, notes_cell: Cell, states_by_tag: dict,
                 continue                # a written library keeps only the tables that passed
             if t1 is None or t2 is None:
                 raise GateError(f"{cell.name} pin {pname}: no receiver_capacitance tables for {edge}")
-            where = notes_cell.notes.get("receiver", {}).get(f"{pname} {edge}")
-            if where is None:
-                raise GateError(f"{cell.name} pin {pname} {edge}: no record of where the receiver "
-                                "capacitance was measured")
-            rows = []
+            states, loads = pin_conditions(cell, notes_cell, pname, states_by_tag)
+            n_loads = max(len(g) for g in loads.values())
+            at_loads = sorted({round(float(f) * (n_loads - 1)) for f in cfg["receiver_load_positions"]})
+            if not at_loads or at_loads[0] < 0 or at_loads[-1] > n_loads - 1:
+                raise GateError(f"project.toml [gates] receiver_load_positions "
+                                f"{cfg['receiver_load_positions']}: positions lie in 0 to 1")
+            copies, rows, settle = [], [], 0.0
             for k in cfg["receiver_slew_index"]:
                 slew = t1.index_1[k] * ts
-                tag, j = where[k]["c1"]
-                state = states_by_tag[tag]
-                arc = next(a for a in notes_cell.arcs if a.related_pin == pname)
-                load = arc.tables[next(iter(arc.tables))].index_2[j] * cs
                 lo, hi = th[f"slew_lower_threshold_pct_{edge}"], th[f"slew_upper_threshold_pct_{edge}"]
                 tramp = slew * header.slew_derate / ((hi - lo) / 100.0)
                 v_from, v_to = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
                 for drive, r_drive in drives(slew, c_pin):
-                    n = len(every)
-                    here = []
-                    for port in pins.ports:
-                        if port == pname:
-                            here.append(f"pin{n}")
-                        elif port == arc.pin:
-                            here.append(f"out{n}")
-                        elif port in state:
-                            here.append("VPWR" if state[port] else "VGND")
-                        elif port in pins.pg_pins:
-                            here.append(port)
-                        else:
-                            here.append(f"open{n}_{port}")
-                    copies.append(fill(copy_t, {
-                        "k": n, "what": f"pin {pname} {edge}, source slew {t1.index_1[k]:.6g} ns, state "
-                                        f"{tag}, drive {r_drive:.6g} ohm",
-                        "v_from": fmt(v_from), "v_to": fmt(v_to), "t0": fmt(t0), "tramp": fmt(tramp),
-                        "r_drive": fmt(r_drive), "ports": " ".join(here), "cell": setup.cell,
-                        "load": fmt(load)}))
-                    settle = max(settle, _settle(r_drive, c_pin))
-                    row = {"k": k, "n": n, "slew": slew, "tramp": tramp, "v_from": v_from, "v_to": v_to,
-                           "tag": tag, "edge": edge, "drive": drive, "r": r_drive, "pin": pname}
-                    rows.append(row)
-                    every.append(row)
-            plans[f"receiver-{cell.name}-{pname}-{edge}"] = (pname, edge, t1, t2, rows)
-    if not every:
+                    for tag, state in states.items():
+                        for j in at_loads:
+                            at = {o: g[min(j, len(g) - 1)] for o, g in loads.items()}
+                            here, load_lines = [], []
+                            for port in pins.ports:
+                                if port == pname:
+                                    here.append(f"pin{n}")
+                                elif port in at:
+                                    here.append(f"out{n}_{port}")
+                                    load_lines.append(f"Cl{n}_{port} out{n}_{port} 0 {fmt(at[port] * cs)}")
+                                elif port in state:
+                                    here.append("VPWR" if state[port] else "VGND")
+                                elif port in pins.pg_pins:
+                                    here.append(port)
+                                else:
+                                    here.append(f"open{n}_{port}")
+                            copies.append(fill(copy_t, {
+                                "k": n, "what": f"pin {pname} {edge}, source slew {t1.index_1[k]:.6g} ns, "
+                                                f"state {tag}, load "
+                                                + ", ".join(f"{o} {c:.6g} pF" for o, c in at.items())
+                                                + f", drive {r_drive:.6g} ohm",
+                                "v_from": fmt(v_from), "v_to": fmt(v_to), "t0": fmt(t0), "tramp": fmt(tramp),
+                                "r_drive": fmt(r_drive), "ports": " ".join(here), "cell": setup.cell,
+                                "loads": "\n".join(load_lines)}))
+                            settle = max(settle, _settle(r_drive, c_pin))
+                            rows.append({"k": k, "n": n, "slew": slew, "tramp": tramp, "v_from": v_from,
+                                         "v_to": v_to, "tag": tag, "load_index": j, "loads_pf": at,
+                                         "edge": edge, "drive": drive, "r": r_drive, "pin": pname})
+                            n += 1
+            name = f"receiver-{cell.name}-{pname}-{edge}"
+            values = setup.common()
+            values.pop("ports")
+            values.update({"title": name, "copies": "\n".join(copies),
+                           "tstep": fmt(float(settings()["char"]["tstep_ps"]) * 1e-12),
+                           "tstop": fmt(t0 + max(r["tramp"] for r in rows) + settle),
+                           "vectors": " ".join(f"v(pin{r['n']}) v(src{r['n']})" for r in rows)})
+            decks.append(Deck(name=name, text=fill(deck_t, values), includes=[setup.netlist],
+                              reduce=_reduce_receiver(name, rows, t0, vdd, th, header.slew_derate),
+                              code=[Path(__file__), Path(measure.__file__)],
+                              note=f"receiver playback of {cell.name} pin {pname} {edge}"))
+            plans[name] = (pname, edge, t1, t2, rows)
+    if not decks:
+        if not complete:
+            return []               # a written library that keeps no receiver table
         raise GateError(f"{cell.name}: no input pin to play back")
-    name = f"receiver-{cell.name}"
-    values = setup.common()
-    values.pop("ports")
-    values.update({"title": name, "copies": "\n".join(copies),
-                   "tstep": fmt(float(settings()["char"]["tstep_ps"]) * 1e-12),
-                   "tstop": fmt(t0 + max(r["tramp"] for r in every) + settle),
-                   "vectors": " ".join(f"v(pin{r['n']}) v(src{r['n']})" for r in every)})
-    text = fill(template(DIRECT_HERE, "receiver.sp"), values)
-
-    def reduce(folder: Path) -> dict:
-        w = measure.read_wave(folder / "wave.txt", name)
-        out = []
-        for r in every:
-            t_src50 = t0 + r["tramp"] * th[f"input_threshold_pct_{r['edge']}"] / 100
-            try:
-                d, s = _pin_timing(w["time"], w[f"v(pin{r['n']})"], vdd, th, r["edge"],
-                                   header.slew_derate, t_src50)
-                c1, c2 = _pin_caps(w["time"], w[f"v(src{r['n']})"], w[f"v(pin{r['n']})"], r["r"],
-                                   vdd, th, r["edge"])
-            except ValueError as e:
-                raise SimError(f"{name} copy {r['n']}: {e}") from None
-            out.append({"delay": d, "slew": s, "c1_drive": c1, "c2_drive": c2})
-        return {"points": out}
-
-    deck = Deck(name=name, text=text, includes=[setup.netlist], reduce=reduce,
-                code=[Path(__file__), Path(measure.__file__)],
-                note=f"receiver playback of {cell.name}, every input pin and edge")
     root = corner_dir(setup.corner) / "direct" / setup.view
-    points = run_receiver_deck(deck, root, setup.view, every)
-    results = {key: {"points": [points[r["n"]] for r in rows]} for key, (*_, rows) in plans.items()}
+    points = run_receiver_decks(decks, root, setup.view, [r for *_, rows in plans.values() for r in rows])
     checks = []
     for name, (pname, edge, t1, t2, rows) in plans.items():
-        for r, direct in zip(rows, results[name]["points"]):
+        char_where = notes_cell.notes.get("receiver", {}).get(f"{pname} {edge}")
+        for r, direct in most_charge(rows, points, name):
             r_drive = r["r"]
             d_model, pin_slew, c1, c2 = model_timing(setup.corner, vdd, t0, r, t1, t2, name)
             item = (f"{cell.view} pin {pname} {edge}, source slew {r['slew'] / ts:.4g} ns through "
@@ -382,6 +426,50 @@ def receiver(setup: Setup, cell: Cell, notes_cell: Cell, states_by_tag: dict,
                 c.detail.update({"pin": pname, "edge": edge, "view": cell.view, "what": what,
                                  "c1_pf": c1 / cs, "c2_pf": c2 / cs, "drive": r["drive"], "slew_index": r["k"],
                                  "c1_drive_pf": direct["c1_drive"] / cs, "c2_drive_pf": direct["c2_drive"] / cs,
-                                 "r_ohm": r_drive, "pin_slew_ns": pin_slew / ts})
+                                 "r_ohm": r_drive, "pin_slew_ns": pin_slew / ts,
+                                 "state": r["tag"], "load_index": r["load_index"], "loads_pf": r["loads_pf"],
+                                 "characterised_at": _char_at(char_where, r["k"])})
                 checks.append(c)
     return checks
+
+
+def _char_at(where, k: int):
+    """Where the characterisation took the tables at slew index k (state tag, load index), for the
+    record beside the direct run's own choice; None where it kept no record."""
+    try:
+        tag, j = where[k]["c1"]
+        return [tag, j]
+    except (TypeError, KeyError, IndexError, ValueError):
+        return None
+
+
+def most_charge(rows: list[dict], points: dict[int, dict], name: str) -> list[tuple[dict, dict]]:
+    """Per (source slew, drive) the copy, of every state and load tried, in which the pin took the
+    most charge over its swing (c1_drive + c2_drive largest), with its direct result; in the order
+    the rows first name each (slew, drive)."""
+    best: dict[tuple, tuple[dict, dict]] = {}
+    for r in rows:
+        if r["n"] not in points:
+            raise GateError(f"{name}: no direct result for copy {r['n']}")
+        p = points[r["n"]]
+        key = (r["k"], r["drive"])
+        if key not in best or p["c1_drive"] + p["c2_drive"] > best[key][1]["c1_drive"] + best[key][1]["c2_drive"]:
+            best[key] = (r, p)
+    return list(best.values())
+
+
+def _reduce_receiver(name: str, rows: list[dict], t0: float, vdd: float, th: dict, derate: float):
+    def reduce(folder: Path) -> dict:
+        w = measure.read_wave(folder / "wave.txt", name)
+        out = {}
+        for r in rows:
+            t_src50 = t0 + r["tramp"] * th[f"input_threshold_pct_{r['edge']}"] / 100
+            try:
+                d, s = _pin_timing(w["time"], w[f"v(pin{r['n']})"], vdd, th, r["edge"], derate, t_src50)
+                c1, c2 = _pin_caps(w["time"], w[f"v(src{r['n']})"], w[f"v(pin{r['n']})"], r["r"],
+                                   vdd, th, r["edge"])
+            except ValueError as e:
+                raise SimError(f"{name} copy {r['n']}: {e}") from None
+            out[str(r["n"])] = {"delay": d, "slew": s, "c1_drive": c1, "c2_drive": c2}
+        return {"points": out}
+    return reduce

@@ -57,15 +57,29 @@ def plan(cell: Cell, states_by_tag: dict[str, dict[str, int]]) -> dict[str, list
     return groups
 
 
-def check_cell(setup: Setup, cell: Cell, states_by_tag: dict[str, dict[str, int]]) -> list[Check]:
+def check_cell(setup: Setup, cell: Cell, states_by_tag: dict[str, dict[str, int]],
+               runs_of: Cell | None = None) -> list[Check]:
+    """§9.2 on every group's NLDM tables of cell against direct runs at the fixed unseen points,
+    the slowest of the group's states taken. The runs are those of runs_of's plan (the candidate
+    as read back, default cell itself): a written library, whose groups and grids are a part of
+    the candidate's, is judged against the runs already made (reused, not run again)."""
     groups = plan(cell, states_by_tag)
-    results = run_many(setup, {k: [r[-1] for r in rows] for k, rows in groups.items()}, f"unseen-{cell.name}")
+    ran = plan(runs_of, states_by_tag) if runs_of is not None else groups
+    results = run_many(setup, {k: [r[-1] for r in rows] for k, rows in ran.items()}, f"unseen-{cell.name}")
+    found: dict[tuple, object] = {}
+    for name, rows in ran.items():
+        for row, r in zip(rows, results[name]):
+            arc, o_edge, x, y, _, st = row[:6]
+            found[(arc.key(), o_edge, x, y, logic.state_tag(st))] = r
     checks = []
     for name, rows in groups.items():
-        res = results[name]
         by_point: dict[tuple, list] = {}
-        for row, r in zip(rows, res):
-            arc, o_edge, x, y, where = row[:5]
+        for row in rows:
+            arc, o_edge, x, y, where, st = row[:6]
+            r = found.get((arc.key(), o_edge, x, y, logic.state_tag(st)))
+            if r is None:
+                raise GateError(f"{cell.name} {arc.label()} {o_edge} at slew {x:g} ns, load {y:g} pF, "
+                                f"state {logic.state_tag(st)}: no direct run")
             by_point.setdefault((id(arc), o_edge, x, y), [arc, o_edge, x, y, where, []])[5].append(
                 (r.delay, r.transition))
         for arc, o_edge, x, y, where, rs in by_point.values():

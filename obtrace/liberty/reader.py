@@ -480,6 +480,9 @@ def _cell(g, node: Node | None, templates: dict, wheres: dict, view: str, corner
                 elif sub.group_name in lim["ccs_groups"]:
                     arc.ccs[sub.group_name] = [_vector(v, templates, where(v))
                                                for v in sub.get_groups("vector")]
+            if any(a.key() == arc.key() for a in arcs):
+                raise LibertyError(f"{wt}: a second timing group {arc.label()} ({arc.timing_type}) with "
+                                   "the same related_pin, timing_type, timing_sense and when")
             arcs.append(arc)
     comments = [c for _, c in node.comments] if node is not None else []
     return Cell(name=cname, view=view, corner=corner, area=area,

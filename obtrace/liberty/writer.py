@@ -15,9 +15,8 @@ it on the unmet list, §3.2, §12).
 Sign of the CCS currents. Liberty's CCS vectors hold the current positive OUT of the output pin
 into the load: output_current_rise values are positive (the cell charges the net) and
 output_current_fall values negative. Sources read: the Liberty User Guide's CCS example (an
-output_current_fall vector whose values are all negative), and OpenSTA's
-OutputWaveforms::findVoltages (liberty/TableModel.cc), which integrates a rise vector as
-dv = i dt / C from 0 V and negates a fall vector before integrating. Probe run on 2026-12-17
+output_current_fall vector whose values are all negative); an earlier session also read OpenSTA's
+source on it, which this project may not use, so what counts is the probe's measurement. Probe run on 2026-12-17
 (sta 3.1.0, report_checks from A1 to Y of the synthetic a21oi case of tests/test_liberty.py, input
 slew 0.1 ns, output net 250+250 ohm with 4+3+3 fF): with this sign ccs_ceff gave 0.199 ns (Y
 rising) and 0.109 ns (Y falling) beside dmp_ceff_elmore's 0.196 and 0.107 ns; with every vector's
@@ -405,7 +404,12 @@ def _pin_text(pin: Pin, cell: Cell, tmpl: _Templates, arcs: list[Arc],
 
 def _cell_text(cell: Cell, tmpl: _Templates) -> tuple[str, int, int]:
     what = cell.name
+    seen: set[tuple] = set()
     for arc in cell.arcs:
+        if arc.key() in seen:
+            raise LibertyError(f"{what} {arc.label()} ({arc.timing_type}): a second timing group with the "
+                               "same related_pin, timing_type, timing_sense and when")
+        seen.add(arc.key())
         if arc.pin not in cell.pins:
             raise LibertyError(f"{what} {arc.label()}: pin {arc.pin} is not a pin of the cell")
         if cell.pins[arc.pin].direction == "input":

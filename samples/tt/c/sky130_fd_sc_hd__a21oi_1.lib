@@ -50,13 +50,13 @@ library ("obtrace_c_tt__sky130_fd_sc_hd__a21oi_1") {
     /* filtering (obtrace specification, 4.2): view c: Magic 8.3.629 extraction style ngspice(); ext2spice cthresh 0 fF rthresh 0 ohm; decoupled: each coupling capacitor between nets a and b written as a ground capacitor of the same value on a and one on b */
     /* models: libs.tech/combined/sky130.lib.spice section tt */
     /* left out (obtrace specification, 9.1): arc A1->Y negative_unate, error 0.1036 against 0.1 */
-    /* left out (obtrace specification, 10.1): receiver A1 fall, error 0.0728 against 0.02771 */
+    /* left out (obtrace specification, 10.1): receiver A1 fall, error 0.0725 against 0.02769 */
     /* left out (obtrace specification, 10.1): receiver A2 fall, error 0.03461 against 0.0251 */
     /* left out (obtrace specification, 10.1): receiver A2 rise, error 0.003813 against 0.002 */
     /* left out (obtrace specification, 10.1): receiver B1 fall, error 0.05321 against 0.02741 */
     /* left out (obtrace specification, 10.1): receiver B1 rise, error 0.003716 against 0.002 */
-    /* left out for size (obtrace specification, 6.3): output_current_fall vectors of arc B1->Y negative_unate when !A1&A2 */
-    /* left out for size (obtrace specification, 6.3): output_current_rise vectors of arc B1->Y negative_unate when !A1&A2 */
+    /* left out (obtrace specification, 9.2): arc B1->Y negative_unate when !A1&!A2, error 0.05221 against 0.004889 */
+    /* left out (obtrace specification, 9.2): arc B1->Y negative_unate when !A1&A2, error 0.02183 against 0.02609 */
     area : 5.0048;
     pg_pin ("VGND") {
       pg_type : "primary_ground";
@@ -207,171 +207,6 @@ library ("obtrace_c_tt__sky130_fd_sc_hd__a21oi_1") {
           vector ("ccs_current") { reference_time : 1.25; index_1 ("1.5"); index_2 ("0.0140109"); index_3 ("1.095,1.434,1.613,1.74,1.795,1.933"); values ("-0.0048,-0.025,-0.0596,-0.0596,-0.0321,-0.000761"); }
           vector ("ccs_current") { reference_time : 1.25; index_1 ("1.5"); index_2 ("0.032236"); index_3 ("1.11,1.557,1.801,1.989,2.082,2.34"); values ("-0.00183,-0.0501,-0.0926,-0.0926,-0.0322,-0.00829"); }
           vector ("ccs_current") { reference_time : 1.25; index_1 ("1.5"); index_2 ("0.0778761"); index_3 ("1.13,1.763,2.129,2.46,2.64,3.19"); values ("0,-0.0886,-0.141,-0.113,-0.0429,-0.003"); }
-        }
-      }
-      timing () {
-        related_pin : "B1";
-        timing_type : combinational;
-        timing_sense : negative_unate;
-        when : "!A1&!A2";
-        sdf_cond : "A1 == 1'b0 && A2 == 1'b0";
-        cell_rise ("del_7x7_ae16d7c4") {
-          index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
-          values ("0.0373843,0.0451447,0.0625117,0.101425,0.189617,0.39143,0.855096", \
-                "0.0417992,0.0494912,0.0668942,0.106079,0.194675,0.396815,0.860672", \
-                "0.0544296,0.0618826,0.0790106,0.11808,0.206918,0.409487,0.873686", \
-                "0.082798,0.091938,0.10955,0.148049,0.236564,0.439303,0.903918", \
-                "0.12932,0.143253,0.172897,0.220135,0.307446,0.509593,0.974241", \
-                "0.205458,0.227595,0.273287,0.350795,0.475861,0.680996,1.13719", \
-                "0.33747,0.371935,0.434239,0.559002,0.754081,1.05718,1.52086");
-        }
-        cell_fall ("del_7x7_ae16d7c4") {
-          index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
-          values ("0.0147092,0.016924,0.0219179,0.0330785,0.0586057,0.117179,0.25185", \
-                "0.0194769,0.0217189,0.0267888,0.0380222,0.0636152,0.122229,0.256921", \
-                "0.0269166,0.0305036,0.0373276,0.0493966,0.0750306,0.13369,0.26841", \
-                "0.035338,0.041072,0.051973,0.070893,0.101571,0.160129,0.294824", \
-                "0.0417086,0.050599,0.0699683,0.098146,0.152487,0.221662,0.355988", \
-                "0.0366271,0.0516541,0.0806741,0.130964,0.202961,0.334234,0.498055", \
-                "-0.011244,0.0123201,0.0570008,0.134844,0.263015,0.446359,0.74818");
-        }
-        rise_transition ("del_7x7_ae16d7c4") {
-          index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
-          values ("0.0372487,0.047399,0.070643,0.123912,0.246276,0.527674,1.17504", \
-                "0.0371153,0.047324,0.070617,0.12391,0.246275,0.527675,1.17504", \
-                "0.037749,0.047261,0.070475,0.123903,0.246279,0.527678,1.17503", \
-                "0.050002,0.057127,0.075718,0.124393,0.246302,0.52769,1.17504", \
-                "0.0770092,0.0869829,0.10775,0.143457,0.246747,0.519299,1.18214", \
-                "0.1229,0.139547,0.169275,0.221504,0.310054,0.533816,1.16441", \
-                "0.194173,0.217673,0.267817,0.349846,0.480736,0.672581,1.19467");
-        }
-        fall_transition ("del_7x7_ae16d7c4") {
-          index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
-          values ("0.0094937,0.0122385,0.0185385,0.0330697,0.0665249,0.143504,0.320626", \
-                "0.0105172,0.0128593,0.018545,0.0330706,0.066525,0.143504,0.320626", \
-                "0.016535,0.018877,0.023489,0.035127,0.066543,0.143512,0.32063", \
-                "0.027811,0.03125,0.037921,0.050054,0.074595,0.144119,0.320652", \
-                "0.0481904,0.0535805,0.0641374,0.0822853,0.113174,0.16338,0.31702", \
-                "0.0847538,0.0931076,0.110075,0.137695,0.184814,0.254782,0.373871", \
-                "0.151506,0.165585,0.191294,0.236888,0.307364,0.419252,0.590011");
-        }
-        output_current_rise () {
-          vector ("ccs_current") { reference_time : 0.00825; index_1 ("0.0099"); index_2 ("0.00015"); index_3 ("0.02075,0.02855,0.04135,0.06035,0.07525,0.12425"); values ("0.00692,0.00692,0.00573,0.00279,0.000831,0.000161"); }
-          vector ("ccs_current") { reference_time : 0.00825; index_1 ("0.0099"); index_2 ("0.00401472"); index_3 ("0.02285,0.04695,0.08645,0.13925,0.17325,0.27725"); values ("0.06,0.06,0.0498,0.0323,0.0102,0.00232"); }
-          vector ("ccs_current") { reference_time : 0.00825; index_1 ("0.0099"); index_2 ("0.0212522"); index_3 ("0.02435,0.12125,0.27825,0.47925,0.59925,0.96125"); values ("0.079,0.079,0.0672,0.047,0.0168,0.00222"); }
-          vector ("ccs_current") { reference_time : 0.00825; index_1 ("0.0099"); index_2 ("0.0778761"); index_3 ("0.02575,0.36125,0.90425,1.58825,1.99825,3.20825"); values ("0.0836,0.0836,0.0713,0.0516,0.0167,0.00411"); }
-          vector ("ccs_current") { reference_time : 0.0443; index_1 ("0.0531329"); index_2 ("0.00015"); index_3 ("0.0644,0.081,0.0947,0.1131,0.1276,0.1773"); values ("0.000594,0.00591,0.00591,0.00289,0.000832,0.000146"); }
-          vector ("ccs_current") { reference_time : 0.0443; index_1 ("0.0531329"); index_2 ("0.00401472"); index_3 ("0.069,0.0997,0.139,0.1913,0.2253,0.3303"); values ("0.0366,0.0575,0.0528,0.0301,0.0124,0"); }
-          vector ("ccs_current") { reference_time : 0.0443; index_1 ("0.0531329"); index_2 ("0.0212522"); index_3 ("0.0747,0.1753,0.3323,0.5333,0.6533,1.0153"); values ("0.0754,0.0767,0.0695,0.0447,0.019,0"); }
-          vector ("ccs_current") { reference_time : 0.0443; index_1 ("0.0531329"); index_2 ("0.0778761"); index_3 ("0.0786,0.4163,0.9593,1.6443,2.0543,3.2643"); values ("0.083,0.083,0.0719,0.0509,0.0175,0.00338"); }
-          vector ("ccs_current") { reference_time : 0.102; index_1 ("0.122474"); index_2 ("0.00015"); index_3 ("0.1219,0.1575,0.1806,0.203,0.218,0.266"); values ("0.000159,0.00287,0.00414,0.00309,0.000506,0.000506"); }
-          vector ("ccs_current") { reference_time : 0.102; index_1 ("0.122474"); index_2 ("0.00401472"); index_3 ("0.1293,0.1861,0.227,0.278,0.311,0.418"); values ("0,0.0509,0.0551,0.0299,0.0126,0"); }
-          vector ("ccs_current") { reference_time : 0.102; index_1 ("0.122474"); index_2 ("0.0212522"); index_3 ("0.141,0.262,0.419,0.62,0.74,1.102"); values ("0.0497,0.0767,0.0695,0.0447,0.019,0"); }
-          vector ("ccs_current") { reference_time : 0.102; index_1 ("0.122474"); index_2 ("0.0778761"); index_3 ("0.1507,0.504,1.047,1.732,2.142,3.352"); values ("0.0791,0.0796,0.0753,0.0475,0.0209,0"); }
-          vector ("ccs_current") { reference_time : 0.235; index_1 ("0.282311"); index_2 ("0.00015"); index_3 ("0.24449,0.3179,0.358,0.391,0.411,0.484"); values ("0,0.00147,0.00257,0.00234,0.00036,0.000306"); }
-          vector ("ccs_current") { reference_time : 0.235; index_1 ("0.282311"); index_2 ("0.00401472"); index_3 ("0.2547,0.368,0.432,0.49,0.524,0.623"); values ("0,0.0255,0.0422,0.0325,0.00999,0.00315"); }
-          vector ("ccs_current") { reference_time : 0.235; index_1 ("0.282311"); index_2 ("0.0212522"); index_3 ("0.2743,0.471,0.623,0.817,0.934,1.305"); values ("0,0.0778,0.0732,0.0451,0.019,0"); }
-          vector ("ccs_current") { reference_time : 0.235; index_1 ("0.282311"); index_2 ("0.0778761"); index_3 ("0.2968,0.703,1.255,1.955,2.365,3.555"); values ("0.0586,0.0794,0.073,0.0472,0.0212,0"); }
-          vector ("ccs_current") { reference_time : 0.542; index_1 ("0.650743"); index_2 ("0.00015"); index_3 ("0.5144,0.674,0.738,0.789,0.812,0.901"); values ("0,0.000677,0.00185,0.00132,0.000645,0"); }
-          vector ("ccs_current") { reference_time : 0.542; index_1 ("0.650743"); index_2 ("0.00401472"); index_3 ("0.5264,0.747,0.855,0.942,0.985,1.103"); values ("0,0.0131,0.027,0.0228,0.0108,0.000206"); }
-          vector ("ccs_current") { reference_time : 0.542; index_1 ("0.650743"); index_2 ("0.0212522"); index_3 ("0.5572,0.922,1.116,1.317,1.438,1.782"); values ("0,0.0419,0.0764,0.0378,0.0214,0"); }
-          vector ("ccs_current") { reference_time : 0.542; index_1 ("0.650743"); index_2 ("0.0778761"); index_3 ("0.5993,1.197,1.722,2.382,2.782,4.022"); values ("0.0113,0.0825,0.0777,0.0497,0.0203,0"); }
-          vector ("ccs_current") { reference_time : 1.25; index_1 ("1.5"); index_2 ("0.00015"); index_3 ("1.117,1.472,1.573,1.654,1.685,1.777"); values ("0,0.000304,0.0013,0.0007,0.000658,0"); }
-          vector ("ccs_current") { reference_time : 1.25; index_1 ("1.5"); index_2 ("0.00401472"); index_3 ("1.131,1.578,1.751,1.887,1.944,2.076"); values ("0,0.00647,0.0186,0.0133,0.0105,0"); }
-          vector ("ccs_current") { reference_time : 1.25; index_1 ("1.5"); index_2 ("0.0212522"); index_3 ("1.173,1.844,2.157,2.41,2.54,2.87"); values ("0,0.0228,0.0505,0.0402,0.0187,0.00221"); }
-          vector ("ccs_current") { reference_time : 1.25; index_1 ("1.5"); index_2 ("0.0778761"); index_3 ("1.24541,2.25,2.81,3.47,3.86,5.11"); values ("0,0.0558,0.0944,0.0331,0.0246,0"); }
-        }
-        output_current_fall () {
-          vector ("ccs_current") { reference_time : 0.00825; index_1 ("0.0099"); index_2 ("0.00015"); index_3 ("0.01558,0.01814,0.02175,0.02615,0.02875,0.03635"); values ("-0.0197,-0.0224,-0.0224,-0.0144,-0.00639,-6.01e-06"); }
-          vector ("ccs_current") { reference_time : 0.00825; index_1 ("0.0099"); index_2 ("0.00174494"); index_3 ("0.01599,0.02075,0.02725,0.03485,0.03915,0.05265"); values ("-0.118,-0.146,-0.144,-0.104,-0.0419,0"); }
-          vector ("ccs_current") { reference_time : 0.00825; index_1 ("0.0099"); index_2 ("0.00608965"); index_3 ("0.01632,0.02595,0.04125,0.05905,0.06865,0.09645"); values ("-0.228,-0.228,-0.202,-0.167,-0.0611,-0.00989"); }
-          vector ("ccs_current") { reference_time : 0.00825; index_1 ("0.0099"); index_2 ("0.0212522"); index_3 ("0.01658,0.04495,0.09015,0.14225,0.16925,0.24925"); values ("-0.27,-0.27,-0.238,-0.202,-0.0809,-0.00514"); }
-          vector ("ccs_current") { reference_time : 0.00825; index_1 ("0.0099"); index_2 ("0.0778761"); index_3 ("0.01699,0.11525,0.27225,0.45125,0.54625,0.81725"); values ("-0.285,-0.285,-0.25,-0.219,-0.0756,-0.0175"); }
-          vector ("ccs_current") { reference_time : 0.0443; index_1 ("0.0531329"); index_2 ("0.00015"); index_3 ("0.05246,0.061,0.0692,0.0762,0.0797,0.0903"); values ("-0.00446,-0.00818,-0.0116,-0.0116,-0.00386,-0.000728"); }
-          vector ("ccs_current") { reference_time : 0.0443; index_1 ("0.0531329"); index_2 ("0.00174494"); index_3 ("0.0545,0.0673,0.0785,0.0881,0.0927,0.1049"); values ("-0.028,-0.0701,-0.0982,-0.0982,-0.0384,-0.00793"); }
-          vector ("ccs_current") { reference_time : 0.0443; index_1 ("0.0531329"); index_2 ("0.00608965"); index_3 ("0.0566,0.0768,0.0937,0.1109,0.1202,0.1483"); values ("-0.0225,-0.195,-0.195,-0.188,-0.0479,-0.0223"); }
-          vector ("ccs_current") { reference_time : 0.0443; index_1 ("0.0531329"); index_2 ("0.0212522"); index_3 ("0.0582,0.0975,0.1427,0.1943,0.2223,0.3013"); values ("-0.135,-0.254,-0.254,-0.191,-0.0823,-0.00483"); }
-          vector ("ccs_current") { reference_time : 0.0443; index_1 ("0.0531329"); index_2 ("0.0778761"); index_3 ("0.0597,0.1673,0.3243,0.5033,0.5983,0.8693"); values ("-0.253,-0.268,-0.268,-0.202,-0.0931,-9.92e-06"); }
-          vector ("ccs_current") { reference_time : 0.102; index_1 ("0.122474"); index_2 ("0.00015"); index_3 ("0.101746,0.1198,0.134,0.1456,0.1503,0.1645"); values ("-0.000472,-0.00551,-0.0059,-0.00807,-0.00342,0"); }
-          vector ("ccs_current") { reference_time : 0.102; index_1 ("0.122474"); index_2 ("0.00174494"); index_3 ("0.10552,0.1293,0.1485,0.164,0.1705,0.1882"); values ("-0.0116,-0.0413,-0.0569,-0.0647,-0.0319,0"); }
-          vector ("ccs_current") { reference_time : 0.102; index_1 ("0.122474"); index_2 ("0.00608965"); index_3 ("0.11041,0.1471,0.1748,0.1972,0.207,0.233"); values ("-0.0279,-0.0916,-0.146,-0.148,-0.0759,0"); }
-          vector ("ccs_current") { reference_time : 0.102; index_1 ("0.122474"); index_2 ("0.0212522"); index_3 ("0.1148,0.1795,0.227,0.278,0.304,0.385"); values ("0,-0.237,-0.247,-0.203,-0.0864,0"); }
-          vector ("ccs_current") { reference_time : 0.102; index_1 ("0.122474"); index_2 ("0.0778761"); index_3 ("0.1183,0.252,0.409,0.588,0.683,0.954"); values ("-0.152,-0.268,-0.268,-0.202,-0.0931,-9.92e-06"); }
-          vector ("ccs_current") { reference_time : 0.235; index_1 ("0.282311"); index_2 ("0.00015"); index_3 ("0.2048,0.2471,0.2724,0.2923,0.2996,0.3163"); values ("-0.00022,-0.00233,-0.00407,-0.00407,-0.00304,0"); }
-          vector ("ccs_current") { reference_time : 0.235; index_1 ("0.282311"); index_2 ("0.00174494"); index_3 ("0.2109,0.2623,0.2951,0.3207,0.3301,0.351"); values ("-0.00379,-0.0206,-0.0368,-0.0368,-0.028,0"); }
-          vector ("ccs_current") { reference_time : 0.235; index_1 ("0.282311"); index_2 ("0.00608965"); index_3 ("0.2205,0.2899,0.337,0.373,0.388,0.419"); values ("-0.0149,-0.0483,-0.0913,-0.0913,-0.0548,-0.00884"); }
-          vector ("ccs_current") { reference_time : 0.235; index_1 ("0.282311"); index_2 ("0.0212522"); index_3 ("0.23217,0.347,0.421,0.48,0.507,0.58"); values ("-0.0176,-0.116,-0.195,-0.195,-0.0889,-0.00547"); }
-          vector ("ccs_current") { reference_time : 0.235; index_1 ("0.282311"); index_2 ("0.0778761"); index_3 ("0.24072,0.449,0.603,0.778,0.87,1.148"); values ("0,-0.269,-0.277,-0.204,-0.0933,0"); }
-          vector ("ccs_current") { reference_time : 0.542; index_1 ("0.650743"); index_2 ("0.00015"); index_3 ("0.425,0.5241,0.569,0.6041,0.6161,0.6409"); values ("0,-0.00109,-0.00252,-0.0021,-0.0021,-1.04e-05"); }
-          vector ("ccs_current") { reference_time : 0.542; index_1 ("0.650743"); index_2 ("0.00174494"); index_3 ("0.434,0.54832,0.6055,0.649,0.664,0.694"); values ("0,-0.011,-0.022,-0.0214,-0.0194,0"); }
-          vector ("ccs_current") { reference_time : 0.542; index_1 ("0.650743"); index_2 ("0.00608965"); index_3 ("0.45,0.5924,0.672,0.732,0.754,0.795"); values ("-0.00297,-0.0278,-0.0548,-0.0548,-0.0448,-0.00328"); }
-          vector ("ccs_current") { reference_time : 0.542; index_1 ("0.650743"); index_2 ("0.0212522"); index_3 ("0.4762,0.682,0.806,0.901,0.938,1.018"); values ("-0.0101,-0.0643,-0.121,-0.121,-0.086,-9.52e-05"); }
-          vector ("ccs_current") { reference_time : 0.542; index_1 ("0.650743"); index_2 ("0.0778761"); index_3 ("0.5012,0.847,1.055,1.234,1.328,1.592"); values ("0,-0.162,-0.242,-0.228,-0.0706,-0.025"); }
-          vector ("ccs_current") { reference_time : 0.823; index_1 ("0.987985"); index_2 ("0.00015"); index_3 ("0.617,0.7714,0.8315,0.8784,0.8943,0.926"); values ("0,-0.000699,-0.002,-0.00146,-0.00146,-0.000316"); }
-          vector ("ccs_current") { reference_time : 0.823; index_1 ("0.987985"); index_2 ("0.00174494"); index_3 ("0.628,0.8013,0.8773,0.935,0.955,0.991"); values ("0,-0.00725,-0.0175,-0.0151,-0.0151,-0.00125"); }
-          vector ("ccs_current") { reference_time : 0.823; index_1 ("0.987985"); index_2 ("0.00608965"); index_3 ("0.648,0.8573,0.961,1.039,1.066,1.116"); values ("0,-0.0209,-0.0425,-0.0418,-0.0394,-0.000111"); }
-          vector ("ccs_current") { reference_time : 0.823; index_1 ("0.987985"); index_2 ("0.0212522"); index_3 ("0.684,0.972,1.131,1.252,1.297,1.387"); values ("-0.00362,-0.0495,-0.0948,-0.0948,-0.0752,-0.00133"); }
-          vector ("ccs_current") { reference_time : 0.823; index_1 ("0.987985"); index_2 ("0.0778761"); index_3 ("0.7252,1.178,1.444,1.651,1.746,2.013"); values ("-0.0108,-0.113,-0.203,-0.203,-0.092,-0.00255"); }
-          vector ("ccs_current") { reference_time : 1.25; index_1 ("1.5"); index_2 ("0.00015"); index_3 ("0.902,1.143,1.2242,1.2874,1.3089,1.352"); values ("0,-0.000448,-0.00155,-0.00102,-0.00102,-0.00035"); }
-          vector ("ccs_current") { reference_time : 1.25; index_1 ("1.5"); index_2 ("0.00174494"); index_3 ("0.914,1.1797,1.2807,1.358,1.383,1.43"); values ("0,-0.00473,-0.0139,-0.0104,-0.0104,-0.00383"); }
-          vector ("ccs_current") { reference_time : 1.25; index_1 ("1.5"); index_2 ("0.00608965"); index_3 ("0.938,1.25024,1.386,1.488,1.523,1.583"); values ("0,-0.014,-0.0344,-0.0301,-0.0301,-0.00425"); }
-          vector ("ccs_current") { reference_time : 1.25; index_1 ("1.5"); index_2 ("0.0212522"); index_3 ("0.987,1.394,1.6,1.755,1.81,1.915"); values ("-0.000217,-0.0374,-0.074,-0.074,-0.0651,-0.000513"); }
-          vector ("ccs_current") { reference_time : 1.25; index_1 ("1.5"); index_2 ("0.0778761"); index_3 ("1.051,1.663,2,2.26,2.37,2.63"); values ("-0.00379,-0.0878,-0.162,-0.162,-0.0931,-0.00392"); }
-        }
-      }
-      timing () {
-        related_pin : "B1";
-        timing_type : combinational;
-        timing_sense : negative_unate;
-        when : "!A1&A2";
-        sdf_cond : "A1 == 1'b0 && A2 == 1'b1";
-        cell_rise ("del_7x7_ae16d7c4") {
-          index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
-          values ("0.0469577,0.0575967,0.0813937,0.134671,0.255354,0.531476,1.16584", \
-                "0.0505152,0.0610602,0.0849192,0.138583,0.259833,0.536412,1.17104", \
-                "0.0620976,0.0723186,0.0958316,0.149363,0.270969,0.548151,1.18325", \
-                "0.091371,0.102069,0.124519,0.177375,0.298602,0.576056,1.21176", \
-                "0.141373,0.157287,0.192079,0.245756,0.365739,0.64244,1.27824", \
-                "0.222726,0.247407,0.298879,0.387426,0.53363,0.799584,1.4335", \
-                "0.36194,0.399993,0.469602,0.609483,0.831891,1.16716,1.79854");
-        }
-        cell_fall ("del_7x7_ae16d7c4") {
-          index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
-          values ("0.0147673,0.0169822,0.0219734,0.0331366,0.0586657,0.117239,0.25191", \
-                "0.0196,0.0218432,0.0269113,0.0381412,0.0637372,0.122351,0.257043", \
-                "0.0272186,0.0307786,0.0375596,0.0495876,0.0752186,0.133878,0.268597", \
-                "0.035778,0.041505,0.052377,0.071229,0.101813,0.160363,0.295055", \
-                "0.0421007,0.051011,0.0704203,0.098598,0.152867,0.221924,0.356244", \
-                "0.0366864,0.0518011,0.0809698,0.131454,0.203412,0.334638,0.498328", \
-                "-0.0127584,0.0110354,0.0561415,0.134612,0.263015,0.446804,0.748462");
-        }
-        rise_transition ("del_7x7_ae16d7c4") {
-          index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
-          values ("0.052892,0.0666959,0.0981198,0.169879,0.334512,0.713011,1.58369", \
-                "0.0525698,0.0665,0.09806,0.169875,0.334512,0.713013,1.58369", \
-                "0.051829,0.065724,0.097797,0.169861,0.334519,0.713015,1.58368", \
-                "0.060873,0.071958,0.099621,0.169423,0.334537,0.713027,1.58369", \
-                "0.088102,0.10253,0.126108,0.179796,0.329781,0.713083,1.58371", \
-                "0.135842,0.154897,0.190678,0.25377,0.370619,0.705866,1.58379", \
-                "0.209119,0.2358,0.293427,0.38917,0.547152,0.811138,1.58414");
-        }
-        fall_transition ("del_7x7_ae16d7c4") {
-          index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
-          values ("0.0094985,0.0122372,0.018541,0.033071,0.0665254,0.143504,0.320626", \
-                "0.0104599,0.0128168,0.0185416,0.0330726,0.066525,0.143504,0.320627", \
-                "0.016342,0.0187,0.023326,0.035046,0.066538,0.143512,0.320629", \
-                "0.027449,0.030886,0.037581,0.049768,0.074445,0.144094,0.320651", \
-                "0.0477819,0.0531808,0.063674,0.0818632,0.112787,0.163199,0.316988", \
-                "0.0845903,0.0929027,0.109812,0.137302,0.184347,0.254237,0.373776", \
-                "0.15212,0.166251,0.19182,0.237173,0.307183,0.418872,0.589574");
         }
       }
       timing () {

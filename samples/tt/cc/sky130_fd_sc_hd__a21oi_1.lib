@@ -50,14 +50,13 @@ library ("obtrace_cc_tt__sky130_fd_sc_hd__a21oi_1") {
     /* filtering (obtrace specification, 4.2): view cc: Magic 8.3.629 extraction style ngspice(); ext2spice cthresh 0 fF rthresh 0 ohm; coupling capacitors kept between nets */
     /* models: libs.tech/combined/sky130.lib.spice section tt */
     /* left out (obtrace specification, 9.1): arc A1->Y negative_unate, error 0.1023 against 0.1 */
-    /* left out (obtrace specification, 10.1): receiver A1 fall, error 0.08854 against 0.02926 */
-    /* left out (obtrace specification, 10.1): receiver A2 fall, error 0.04198 against 0.02587 */
+    /* left out (obtrace specification, 10.1): receiver A1 fall, error 0.08827 against 0.02925 */
+    /* left out (obtrace specification, 10.1): receiver A2 fall, error 0.04183 against 0.02586 */
     /* left out (obtrace specification, 10.1): receiver A2 rise, error 0.003803 against 0.002 */
     /* left out (obtrace specification, 10.1): receiver B1 fall, error 0.05172 against 0.0283 */
-    /* left out (obtrace specification, 10.1): receiver B1 rise, error 0.005037 against 0.002 */
-    /* left out for size (obtrace specification, 6.3): output_current_rise vectors of arc B1->Y negative_unate when !A1&!A2 */
-    /* left out for size (obtrace specification, 6.3): output_current_rise vectors of arc B1->Y negative_unate when !A1&A2 */
-    /* left out for size (obtrace specification, 6.3): output_current_fall vectors of arc B1->Y negative_unate when !A1&!A2 */
+    /* left out (obtrace specification, 10.1): receiver B1 rise, error 0.006937 against 0.0021 */
+    /* left out (obtrace specification, 9.2): arc B1->Y negative_unate when !A1&!A2, error 0.022 against 0.02612 */
+    /* left out (obtrace specification, 9.2): arc B1->Y negative_unate when !A1&A2, error 0.009222 against 0.002348 */
     area : 5.0048;
     pg_pin ("VGND") {
       pg_type : "primary_ground";
@@ -211,145 +210,6 @@ library ("obtrace_cc_tt__sky130_fd_sc_hd__a21oi_1") {
           vector ("ccs_current") { reference_time : 1.25; index_1 ("1.5"); index_2 ("0.00608965"); index_3 ("1.086,1.351,1.489,1.584,1.621,1.707"); values ("-0.0035,-0.013,-0.0346,-0.0346,-0.0235,0"); }
           vector ("ccs_current") { reference_time : 1.25; index_1 ("1.5"); index_2 ("0.0212522"); index_3 ("1.103,1.492,1.701,1.854,1.926,2.101"); values ("-0.00452,-0.0348,-0.075,-0.075,-0.0313,-0.00809"); }
           vector ("ccs_current") { reference_time : 1.25; index_1 ("1.5"); index_2 ("0.0778761"); index_3 ("1.132,1.764,2.13,2.46,2.65,3.18"); values ("0,-0.0887,-0.141,-0.114,-0.0338,-0.0138"); }
-        }
-      }
-      timing () {
-        related_pin : "B1";
-        timing_type : combinational;
-        timing_sense : negative_unate;
-        when : "!A1&!A2";
-        sdf_cond : "A1 == 1'b0 && A2 == 1'b0";
-        cell_rise ("del_7x7_ae16d7c4") {
-          index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
-          values ("0.0388243,0.0467007,0.0642387,0.103333,0.191656,0.393546,0.857247", \
-                "0.0430372,0.0508082,0.0683642,0.107765,0.196569,0.398851,0.862781", \
-                "0.0555656,0.0630616,0.0802746,0.119511,0.20859,0.411378,0.875717", \
-                "0.083944,0.093121,0.110719,0.149296,0.237984,0.440973,0.905808", \
-                "0.13034,0.144309,0.174038,0.221307,0.308691,0.511007,0.975901", \
-                "0.20621,0.228433,0.274172,0.351871,0.477041,0.682221,1.13855", \
-                "0.33795,0.372521,0.434987,0.559905,0.755113,1.05836,1.5221");
-        }
-        cell_fall ("del_7x7_ae16d7c4") {
-          index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
-          values ("0.0152724,0.0175142,0.0225481,0.0337302,0.0592757,0.117858,0.252534", \
-                "0.0199899,0.0222644,0.0273861,0.0386532,0.0642762,0.122904,0.257603", \
-                "0.0274856,0.0310866,0.0379236,0.0499906,0.0756706,0.134355,0.269088", \
-                "0.035926,0.041673,0.052591,0.071521,0.102182,0.160771,0.295491", \
-                "0.042318,0.051215,0.070595,0.098791,0.15314,0.222285,0.356633", \
-                "0.0371976,0.0522618,0.0812945,0.131585,0.203609,0.334929,0.498654", \
-                "-0.0106561,0.0128136,0.0575636,0.135501,0.263605,0.447016,0.748869");
-        }
-        rise_transition ("del_7x7_ae16d7c4") {
-          index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
-          values ("0.0366244,0.0467715,0.0700158,0.123292,0.245661,0.527064,1.17443", \
-                "0.0365238,0.046715,0.069997,0.123289,0.245662,0.527064,1.17443", \
-                "0.037,0.046523,0.069904,0.12329,0.245666,0.527069,1.17443", \
-                "0.049391,0.056461,0.075002,0.123713,0.245688,0.527079,1.17444", \
-                "0.0765061,0.0865303,0.107238,0.142753,0.24603,0.518647,1.1813", \
-                "0.122342,0.139046,0.168791,0.221025,0.309463,0.533127,1.16418", \
-                "0.19358,0.217011,0.267211,0.349386,0.480219,0.671975,1.19391");
-        }
-        fall_transition ("del_7x7_ae16d7c4") {
-          index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
-          values ("0.0094948,0.0122304,0.0185356,0.0330717,0.0665224,0.143505,0.320626", \
-                "0.0104094,0.0127429,0.0185374,0.0330714,0.066523,0.143504,0.320626", \
-                "0.016398,0.018749,0.023305,0.035002,0.066541,0.143512,0.320629", \
-                "0.027636,0.031062,0.03772,0.049852,0.074438,0.144083,0.320648", \
-                "0.0479939,0.0534104,0.0638919,0.0820812,0.112884,0.163215,0.316957", \
-                "0.0845662,0.0928864,0.109879,0.137458,0.18455,0.254471,0.37371", \
-                "0.15123,0.165334,0.191072,0.236647,0.307126,0.418985,0.589715");
-        }
-      }
-      timing () {
-        related_pin : "B1";
-        timing_type : combinational;
-        timing_sense : negative_unate;
-        when : "!A1&A2";
-        sdf_cond : "A1 == 1'b0 && A2 == 1'b1";
-        cell_rise ("del_7x7_ae16d7c4") {
-          index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
-          values ("0.0489537,0.0597407,0.0837597,0.13727,0.258124,0.534342,1.16875", \
-                "0.0522002,0.0628492,0.0869072,0.140858,0.26239,0.539157,1.17388", \
-                "0.0636206,0.0738956,0.0975176,0.151272,0.273204,0.550689,1.18598", \
-                "0.092842,0.103505,0.12607,0.179022,0.300481,0.578278,1.21429", \
-                "0.142539,0.158533,0.193494,0.247297,0.367368,0.644311,1.28046", \
-                "0.223372,0.248181,0.299831,0.388718,0.535201,0.801204,1.43537", \
-                "0.36209,0.400294,0.470227,0.610372,0.833129,1.16868,1.80016");
-        }
-        cell_fall ("del_7x7_ae16d7c4") {
-          index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
-          values ("0.0153447,0.0175826,0.022608,0.033789,0.0593357,0.117918,0.252595", \
-                "0.0201235,0.0223963,0.0275143,0.0387752,0.0643992,0.123028,0.257728", \
-                "0.0277936,0.0313706,0.0381666,0.0501886,0.0758626,0.134547,0.269279", \
-                "0.036376,0.042114,0.053007,0.07187,0.10243,0.161011,0.295727", \
-                "0.0427051,0.051627,0.0710641,0.099265,0.153545,0.222549,0.356897", \
-                "0.0372048,0.0523776,0.0815797,0.132094,0.204097,0.335337,0.498941", \
-                "-0.012356,0.0114018,0.056636,0.135196,0.263715,0.447504,0.749135");
-        }
-        rise_transition ("del_7x7_ae16d7c4") {
-          index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
-          values ("0.0516101,0.0653968,0.096807,0.168576,0.333223,0.711731,1.58241", \
-                "0.051359,0.065245,0.096764,0.168573,0.333224,0.711736,1.58241", \
-                "0.050514,0.064652,0.09657,0.168564,0.333233,0.711737,1.58241", \
-                "0.059787,0.070792,0.098389,0.16824,0.333246,0.711753,1.58241", \
-                "0.08731,0.101842,0.125207,0.178643,0.328489,0.711803,1.58244", \
-                "0.134997,0.153803,0.189857,0.252661,0.369465,0.70449,1.58252", \
-                "0.207956,0.23472,0.292653,0.388421,0.547162,0.809968,1.5829");
-        }
-        fall_transition ("del_7x7_ae16d7c4") {
-          index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
-          values ("0.0094779,0.012215,0.0185207,0.0330595,0.0665188,0.143504,0.320626", \
-                "0.010334,0.0126902,0.0185292,0.0330626,0.066522,0.143503,0.320626", \
-                "0.016176,0.018541,0.023131,0.034918,0.066539,0.143511,0.32063", \
-                "0.027259,0.030692,0.037367,0.049556,0.074274,0.144055,0.320647", \
-                "0.0475844,0.0529845,0.063428,0.0816171,0.112498,0.163018,0.316914", \
-                "0.0843649,0.0926682,0.109613,0.137033,0.184067,0.253863,0.37373", \
-                "0.151758,0.165907,0.191611,0.236912,0.306926,0.418583,0.589292");
-        }
-        output_current_fall () {
-          vector ("ccs_current") { reference_time : 0.00825; index_1 ("0.0099"); index_2 ("0.00015"); index_3 ("0.01641,0.01875,0.02235,0.02675,0.02925,0.03695"); values ("-0.0227,-0.0235,-0.0215,-0.0153,-0.00631,0"); }
-          vector ("ccs_current") { reference_time : 0.00825; index_1 ("0.0099"); index_2 ("0.00174494"); index_3 ("0.01683,0.02145,0.02785,0.03535,0.03965,0.05325"); values ("-0.124,-0.148,-0.147,-0.105,-0.0416,0"); }
-          vector ("ccs_current") { reference_time : 0.00825; index_1 ("0.0099"); index_2 ("0.00608965"); index_3 ("0.01713,0.02675,0.04205,0.05985,0.06945,0.09715"); values ("-0.228,-0.228,-0.202,-0.168,-0.0608,-0.0104"); }
-          vector ("ccs_current") { reference_time : 0.00825; index_1 ("0.0099"); index_2 ("0.0212522"); index_3 ("0.01737,0.04565,0.09085,0.14325,0.17025,0.24925"); values ("-0.271,-0.271,-0.237,-0.201,-0.0826,-0.00456"); }
-          vector ("ccs_current") { reference_time : 0.00825; index_1 ("0.0099"); index_2 ("0.0778761"); index_3 ("0.01776,0.11525,0.27225,0.45125,0.54625,0.81825"); values ("-0.288,-0.288,-0.248,-0.222,-0.0734,-0.0194"); }
-          vector ("ccs_current") { reference_time : 0.0443; index_1 ("0.0531329"); index_2 ("0.00015"); index_3 ("0.0543,0.0621,0.07,0.077,0.0804,0.0909"); values ("-0.00491,-0.00893,-0.0116,-0.0116,-0.00431,-0.000318"); }
-          vector ("ccs_current") { reference_time : 0.0443; index_1 ("0.0531329"); index_2 ("0.00174494"); index_3 ("0.0564,0.0683,0.0793,0.0888,0.0933,0.1056"); values ("-0.0334,-0.0721,-0.0992,-0.0992,-0.0404,-0.00556"); }
-          vector ("ccs_current") { reference_time : 0.0443; index_1 ("0.0531329"); index_2 ("0.00608965"); index_3 ("0.0585,0.0778,0.0945,0.1117,0.121,0.1493"); values ("-0.0303,-0.197,-0.197,-0.185,-0.0503,-0.0195"); }
-          vector ("ccs_current") { reference_time : 0.0443; index_1 ("0.0531329"); index_2 ("0.0212522"); index_3 ("0.0601,0.0984,0.1436,0.1953,0.2233,0.3023"); values ("-0.146,-0.254,-0.254,-0.19,-0.0832,-0.00397"); }
-          vector ("ccs_current") { reference_time : 0.0443; index_1 ("0.0531329"); index_2 ("0.0778761"); index_3 ("0.0616,0.1683,0.3253,0.5043,0.5993,0.8703"); values ("-0.258,-0.268,-0.268,-0.202,-0.0931,-9.92e-06"); }
-          vector ("ccs_current") { reference_time : 0.102; index_1 ("0.122474"); index_2 ("0.00015"); index_3 ("0.10497,0.1211,0.135,0.1464,0.1512,0.1662"); values ("-0.00124,-0.00545,-0.0062,-0.00801,-0.00324,0"); }
-          vector ("ccs_current") { reference_time : 0.102; index_1 ("0.122474"); index_2 ("0.00174494"); index_3 ("0.1089,0.1306,0.1495,0.1648,0.1714,0.1899"); values ("-0.0167,-0.0412,-0.0586,-0.0646,-0.0306,0"); }
-          vector ("ccs_current") { reference_time : 0.102; index_1 ("0.122474"); index_2 ("0.00608965"); index_3 ("0.1138,0.1484,0.1758,0.198,0.208,0.234"); values ("-0.0348,-0.0919,-0.148,-0.148,-0.0711,-0.00479"); }
-          vector ("ccs_current") { reference_time : 0.102; index_1 ("0.122474"); index_2 ("0.0212522"); index_3 ("0.1181,0.1807,0.228,0.279,0.305,0.386"); values ("0,-0.244,-0.241,-0.209,-0.085,0"); }
-          vector ("ccs_current") { reference_time : 0.102; index_1 ("0.122474"); index_2 ("0.0778761"); index_3 ("0.1213,0.253,0.41,0.589,0.684,0.955"); values ("-0.158,-0.268,-0.268,-0.202,-0.0931,-9.92e-06"); }
-          vector ("ccs_current") { reference_time : 0.235; index_1 ("0.282311"); index_2 ("0.00015"); index_3 ("0.2101,0.2485,0.2734,0.2932,0.3005,0.3175"); values ("-0.000397,-0.00242,-0.00409,-0.00409,-0.00299,0"); }
-          vector ("ccs_current") { reference_time : 0.235; index_1 ("0.282311"); index_2 ("0.00174494"); index_3 ("0.2166,0.2636,0.2959,0.3213,0.3307,0.353"); values ("-0.00548,-0.0212,-0.0371,-0.0371,-0.0267,0"); }
-          vector ("ccs_current") { reference_time : 0.235; index_1 ("0.282311"); index_2 ("0.00608965"); index_3 ("0.22663,0.2904,0.337,0.373,0.388,0.421"); values ("-0.019,-0.0498,-0.0913,-0.0913,-0.0548,-0.00498"); }
-          vector ("ccs_current") { reference_time : 0.235; index_1 ("0.282311"); index_2 ("0.0212522"); index_3 ("0.23805,0.348,0.422,0.48,0.508,0.581"); values ("-0.0269,-0.112,-0.198,-0.198,-0.0754,-0.0189"); }
-          vector ("ccs_current") { reference_time : 0.235; index_1 ("0.282311"); index_2 ("0.0778761"); index_3 ("0.246,0.45,0.604,0.779,0.871,1.149"); values ("0,-0.275,-0.271,-0.209,-0.0919,0"); }
-          vector ("ccs_current") { reference_time : 0.542; index_1 ("0.650743"); index_2 ("0.00015"); index_3 ("0.433,0.5249,0.5695,0.6045,0.6165,0.6415"); values ("0,-0.00118,-0.00246,-0.00217,-0.00207,0"); }
-          vector ("ccs_current") { reference_time : 0.542; index_1 ("0.650743"); index_2 ("0.00174494"); index_3 ("0.4431,0.54959,0.6061,0.65,0.665,0.695"); values ("0,-0.0118,-0.0216,-0.0214,-0.0194,0"); }
-          vector ("ccs_current") { reference_time : 0.542; index_1 ("0.650743"); index_2 ("0.00608965"); index_3 ("0.4606,0.5936,0.673,0.734,0.755,0.797"); values ("-0.00404,-0.0289,-0.0539,-0.0539,-0.0481,0"); }
-          vector ("ccs_current") { reference_time : 0.542; index_1 ("0.650743"); index_2 ("0.0212522"); index_3 ("0.4874,0.685,0.808,0.903,0.94,1.02"); values ("-0.0116,-0.0658,-0.121,-0.121,-0.086,-9.52e-05"); }
-          vector ("ccs_current") { reference_time : 0.542; index_1 ("0.650743"); index_2 ("0.0778761"); index_3 ("0.5109,0.849,1.056,1.235,1.328,1.602"); values ("0,-0.166,-0.24,-0.229,-0.0721,-0.02"); }
-          vector ("ccs_current") { reference_time : 0.823; index_1 ("0.987985"); index_2 ("0.00015"); index_3 ("0.628,0.7718,0.83128,0.8778,0.8936,0.926"); values ("0,-0.000751,-0.00197,-0.00151,-0.00151,-0.000184"); }
-          vector ("ccs_current") { reference_time : 0.823; index_1 ("0.987985"); index_2 ("0.00174494"); index_3 ("0.639,0.8024,0.8777,0.935,0.955,0.992"); values ("0,-0.00769,-0.0173,-0.0156,-0.0155,0"); }
-          vector ("ccs_current") { reference_time : 0.823; index_1 ("0.987985"); index_2 ("0.00608965"); index_3 ("0.661,0.859,0.962,1.04,1.067,1.117"); values ("-0.000451,-0.0217,-0.0422,-0.0422,-0.039,-0.000425"); }
-          vector ("ccs_current") { reference_time : 0.823; index_1 ("0.987985"); index_2 ("0.0212522"); index_3 ("0.7,0.974,1.133,1.253,1.298,1.389"); values ("-0.00713,-0.0487,-0.0956,-0.0956,-0.0744,-0.00128"); }
-          vector ("ccs_current") { reference_time : 0.823; index_1 ("0.987985"); index_2 ("0.0778761"); index_3 ("0.7385,1.179,1.444,1.651,1.746,2.013"); values ("-0.0131,-0.114,-0.203,-0.203,-0.092,-0.00255"); }
-          vector ("ccs_current") { reference_time : 1.25; index_1 ("1.5"); index_2 ("0.00015"); index_3 ("0.915,1.142,1.2226,1.2859,1.3075,1.351"); values ("0,-0.000476,-0.00153,-0.00103,-0.00103,-0.000316"); }
-          vector ("ccs_current") { reference_time : 1.25; index_1 ("1.5"); index_2 ("0.00174494"); index_3 ("0.928,1.1791,1.28,1.357,1.383,1.43"); values ("0,-0.005,-0.0137,-0.0108,-0.0108,-0.00264"); }
-          vector ("ccs_current") { reference_time : 1.25; index_1 ("1.5"); index_2 ("0.00608965"); index_3 ("0.955,1.25027,1.386,1.488,1.523,1.584"); values ("0,-0.0148,-0.0336,-0.0309,-0.0309,-0.00198"); }
-          vector ("ccs_current") { reference_time : 1.25; index_1 ("1.5"); index_2 ("0.0212522"); index_3 ("1.007,1.396,1.602,1.757,1.812,1.916"); values ("-0.00196,-0.0374,-0.074,-0.074,-0.0651,-0.00114"); }
-          vector ("ccs_current") { reference_time : 1.25; index_1 ("1.5"); index_2 ("0.0778761"); index_3 ("1.07,1.664,2,2.26,2.36,2.63"); values ("-0.00582,-0.0886,-0.162,-0.162,-0.1,0"); }
         }
       }
       timing () {

@@ -50,14 +50,13 @@ library ("obtrace_rcc_tt__sky130_fd_sc_hd__a21oi_1") {
     /* filtering (obtrace specification, 4.2): view rcc: Magic 8.3.629 extraction style ngspice(); ext2spice cthresh 0 fF rthresh 0 ohm; extresist tolerance 1; coupling capacitors kept between nets; no resistance extracted on diffusion, licon_diffusion, well (the model file libs.tech/combined/sky130.lib.spice gives its devices source/drain resistance); resistance by layer in this cell: li1 196.3, licon_poly 456.1, mcon 15.4, met1 0.5, poly 1187.0 ohm */
     /* models: libs.tech/combined/sky130.lib.spice section tt */
     /* left out (obtrace specification, 9.1): arc A1->Y negative_unate, error 0.1062 against 0.1 */
-    /* left out (obtrace specification, 10.1): receiver A1 fall, error 0.09026 against 0.02933 */
-    /* left out (obtrace specification, 10.1): receiver A2 fall, error 0.04204 against 0.02587 */
+    /* left out (obtrace specification, 10.1): receiver A1 fall, error 0.09 against 0.02932 */
+    /* left out (obtrace specification, 10.1): receiver A2 fall, error 0.04188 against 0.02587 */
     /* left out (obtrace specification, 10.1): receiver A2 rise, error 0.003824 against 0.002 */
     /* left out (obtrace specification, 10.1): receiver B1 fall, error 0.05328 against 0.02835 */
-    /* left out (obtrace specification, 10.1): receiver B1 rise, error 0.005035 against 0.002 */
-    /* left out for size (obtrace specification, 6.3): output_current_rise vectors of arc B1->Y negative_unate when !A1&A2 */
-    /* left out for size (obtrace specification, 6.3): output_current_rise vectors of arc B1->Y negative_unate when !A1&!A2 */
-    /* left out for size (obtrace specification, 6.3): output_current_fall vectors of arc B1->Y negative_unate when !A1&A2 */
+    /* left out (obtrace specification, 10.1): receiver B1 rise, error 0.007341 against 0.002115 */
+    /* left out (obtrace specification, 9.2): arc B1->Y negative_unate when !A1&!A2, error 0.008777 against 0.002384 */
+    /* left out (obtrace specification, 9.2): arc B1->Y negative_unate when !A1&A2, error 0.02201 against 0.0263 */
     area : 5.0048;
     pg_pin ("VGND") {
       pg_type : "primary_ground";
@@ -208,150 +207,6 @@ library ("obtrace_rcc_tt__sky130_fd_sc_hd__a21oi_1") {
           vector ("ccs_current") { reference_time : 1.25; index_1 ("1.5"); index_2 ("0.0140109"); index_3 ("1.097,1.436,1.615,1.743,1.799,1.938"); values ("-0.00433,-0.0254,-0.0591,-0.0591,-0.031,-0.0017"); }
           vector ("ccs_current") { reference_time : 1.25; index_1 ("1.5"); index_2 ("0.032236"); index_3 ("1.112,1.559,1.804,1.994,2.09,2.35"); values ("-0.00144,-0.0505,-0.0916,-0.0916,-0.0293,-0.0109"); }
           vector ("ccs_current") { reference_time : 1.25; index_1 ("1.5"); index_2 ("0.0778761"); index_3 ("1.134,1.767,2.134,2.47,2.66,3.22"); values ("0,-0.0886,-0.141,-0.11,-0.0378,-0.00723"); }
-        }
-      }
-      timing () {
-        related_pin : "B1";
-        timing_type : combinational;
-        timing_sense : negative_unate;
-        when : "!A1&!A2";
-        sdf_cond : "A1 == 1'b0 && A2 == 1'b0";
-        cell_rise ("del_7x7_ae16d7c4") {
-          index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
-          values ("0.0395091,0.0474307,0.0650577,0.104352,0.193159,0.396204,0.862596", \
-                "0.0437002,0.0515282,0.0691922,0.108808,0.198092,0.401515,0.868125", \
-                "0.0562036,0.0637496,0.0810816,0.120561,0.21014,0.414067,0.881071", \
-                "0.084645,0.093841,0.111487,0.150309,0.239527,0.443682,0.911188", \
-                "0.131145,0.145139,0.175029,0.222177,0.310183,0.513687,0.981271", \
-                "0.207201,0.229321,0.275205,0.353103,0.478604,0.684572,1.14381", \
-                "0.33908,0.373688,0.436261,0.561395,0.757076,1.06111,1.52709");
-        }
-        cell_fall ("del_7x7_ae16d7c4") {
-          index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
-          values ("0.0159144,0.0181904,0.023289,0.0346064,0.0604537,0.11972,0.255969", \
-                "0.0206099,0.0229173,0.028107,0.0395092,0.0654322,0.124745,0.261018", \
-                "0.0282036,0.0318106,0.0386706,0.0508216,0.0768056,0.136178,0.272484", \
-                "0.036748,0.042508,0.053459,0.072464,0.103273,0.162559,0.298856", \
-                "0.0432644,0.052183,0.0716195,0.099925,0.154564,0.223986,0.359915", \
-                "0.0382752,0.0534122,0.0824988,0.132928,0.205387,0.337203,0.502062", \
-                "-0.00909326,0.0141532,0.0590568,0.137162,0.265842,0.450161,0.75321");
-        }
-        rise_transition ("del_7x7_ae16d7c4") {
-          index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
-          values ("0.0369577,0.04717,0.0705572,0.124143,0.247209,0.530192,1.18119", \
-                "0.0368505,0.047108,0.070534,0.124142,0.247209,0.530193,1.1812", \
-                "0.037264,0.046861,0.070424,0.124139,0.247214,0.5302,1.18119", \
-                "0.04958,0.056715,0.075439,0.124501,0.247234,0.530211,1.18121", \
-                "0.0768088,0.0867961,0.107691,0.143224,0.247464,0.521781,1.18822", \
-                "0.122817,0.139436,0.16927,0.221666,0.310532,0.535965,1.17067", \
-                "0.193942,0.217746,0.267895,0.350225,0.481533,0.674266,1.20014");
-        }
-        fall_transition ("del_7x7_ae16d7c4") {
-          index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
-          values ("0.0097018,0.012482,0.0189081,0.0336877,0.0677123,0.146003,0.326132", \
-                "0.0105405,0.0129452,0.0189058,0.0336867,0.067714,0.146003,0.326132", \
-                "0.016532,0.018916,0.023556,0.035549,0.067731,0.146011,0.326136", \
-                "0.027808,0.03126,0.037977,0.050282,0.07545,0.146528,0.326159", \
-                "0.048225,0.0537319,0.0641695,0.0826469,0.113584,0.165322,0.322265", \
-                "0.084928,0.0932915,0.110342,0.138108,0.18551,0.256392,0.377706", \
-                "0.151757,0.165859,0.191759,0.237492,0.308462,0.421035,0.593807");
-        }
-        output_current_fall () {
-          vector ("ccs_current") { reference_time : 0.00825; index_1 ("0.0099"); index_2 ("0.00015"); index_3 ("0.01682,0.01945,0.02295,0.02725,0.02985,0.03805"); values ("-0.0176,-0.0235,-0.0228,-0.0148,-0.00593,0"); }
-          vector ("ccs_current") { reference_time : 0.00825; index_1 ("0.0099"); index_2 ("0.00174494"); index_3 ("0.01725,0.02215,0.02855,0.03625,0.04055,0.05495"); values ("-0.0999,-0.157,-0.138,-0.107,-0.0393,0"); }
-          vector ("ccs_current") { reference_time : 0.00825; index_1 ("0.0099"); index_2 ("0.00608965"); index_3 ("0.01757,0.02735,0.04285,0.06105,0.07105,0.10045"); values ("-0.224,-0.224,-0.2,-0.161,-0.058,-0.00909"); }
-          vector ("ccs_current") { reference_time : 0.00825; index_1 ("0.0099"); index_2 ("0.0212522"); index_3 ("0.01782,0.04655,0.09225,0.14525,0.17425,0.25825"); values ("-0.266,-0.266,-0.236,-0.197,-0.0667,-0.0153"); }
-          vector ("ccs_current") { reference_time : 0.00825; index_1 ("0.0099"); index_2 ("0.0778761"); index_3 ("0.01823,0.11725,0.27625,0.45925,0.55925,0.84925"); values ("-0.283,-0.283,-0.246,-0.214,-0.0666,-0.0204"); }
-          vector ("ccs_current") { reference_time : 0.0443; index_1 ("0.0531329"); index_2 ("0.00015"); index_3 ("0.05401,0.0623,0.0704,0.0775,0.081,0.0917"); values ("-0.00444,-0.00859,-0.0114,-0.0114,-0.00402,-0.000522"); }
-          vector ("ccs_current") { reference_time : 0.0443; index_1 ("0.0531329"); index_2 ("0.00174494"); index_3 ("0.0562,0.0686,0.0798,0.0895,0.0942,0.1071"); values ("-0.0302,-0.0711,-0.0971,-0.0971,-0.0365,-0.00731"); }
-          vector ("ccs_current") { reference_time : 0.0443; index_1 ("0.0531329"); index_2 ("0.00608965"); index_3 ("0.0585,0.0783,0.0952,0.1129,0.1226,0.1523"); values ("-0.0269,-0.195,-0.195,-0.177,-0.049,-0.0174"); }
-          vector ("ccs_current") { reference_time : 0.0443; index_1 ("0.0531329"); index_2 ("0.0212522"); index_3 ("0.0601,0.0986,0.1443,0.1973,0.2263,0.3113"); values ("-0.145,-0.252,-0.25,-0.183,-0.081,0"); }
-          vector ("ccs_current") { reference_time : 0.0443; index_1 ("0.0531329"); index_2 ("0.0778761"); index_3 ("0.0617,0.1703,0.3293,0.5123,0.6123,0.9013"); values ("-0.252,-0.264,-0.264,-0.195,-0.0852,-0.00207"); }
-          vector ("ccs_current") { reference_time : 0.102; index_1 ("0.122474"); index_2 ("0.00015"); index_3 ("0.10363,0.1212,0.1354,0.147,0.1518,0.1675"); values ("-0.000549,-0.0056,-0.00581,-0.00815,-0.0031,0"); }
-          vector ("ccs_current") { reference_time : 0.102; index_1 ("0.122474"); index_2 ("0.00174494"); index_3 ("0.1076,0.1307,0.1499,0.1655,0.1722,0.1916"); values ("-0.0124,-0.042,-0.0562,-0.0646,-0.0291,0"); }
-          vector ("ccs_current") { reference_time : 0.102; index_1 ("0.122474"); index_2 ("0.00608965"); index_3 ("0.1127,0.1487,0.1764,0.199,0.209,0.237"); values ("-0.0266,-0.0952,-0.142,-0.149,-0.0705,0"); }
-          vector ("ccs_current") { reference_time : 0.102; index_1 ("0.122474"); index_2 ("0.0212522"); index_3 ("0.1174,0.181,0.229,0.281,0.309,0.395"); values ("-0.0015,-0.239,-0.239,-0.202,-0.0709,-0.00913"); }
-          vector ("ccs_current") { reference_time : 0.102; index_1 ("0.122474"); index_2 ("0.0778761"); index_3 ("0.1209,0.254,0.413,0.596,0.696,0.985"); values ("-0.157,-0.264,-0.264,-0.195,-0.0852,-0.00207"); }
-          vector ("ccs_current") { reference_time : 0.235; index_1 ("0.282311"); index_2 ("0.00015"); index_3 ("0.2074,0.2475,0.2727,0.2926,0.2999,0.3188"); values ("-0.000335,-0.00236,-0.00407,-0.00407,-0.00278,0"); }
-          vector ("ccs_current") { reference_time : 0.235; index_1 ("0.282311"); index_2 ("0.00174494"); index_3 ("0.2136,0.2629,0.2958,0.3214,0.3311,0.354"); values ("-0.00501,-0.0205,-0.0368,-0.0368,-0.0257,0"); }
-          vector ("ccs_current") { reference_time : 0.235; index_1 ("0.282311"); index_2 ("0.00608965"); index_3 ("0.2236,0.291,0.338,0.375,0.389,0.424"); values ("-0.014,-0.0511,-0.0889,-0.0889,-0.0596,0"); }
-          vector ("ccs_current") { reference_time : 0.235; index_1 ("0.282311"); index_2 ("0.0212522"); index_3 ("0.23571,0.349,0.423,0.482,0.511,0.59"); values ("-0.0194,-0.116,-0.195,-0.195,-0.0693,-0.0179"); }
-          vector ("ccs_current") { reference_time : 0.235; index_1 ("0.282311"); index_2 ("0.0778761"); index_3 ("0.2446,0.45,0.607,0.786,0.883,1.179"); values ("-0.00336,-0.27,-0.266,-0.204,-0.0852,0"); }
-          vector ("ccs_current") { reference_time : 0.357; index_1 ("0.428616"); index_2 ("0.00015"); index_3 ("0.2973,0.35931,0.3928,0.4191,0.4284,0.4503"); values ("0,-0.00174,-0.0031,-0.00306,-0.00238,0"); }
-          vector ("ccs_current") { reference_time : 0.357; index_1 ("0.428616"); index_2 ("0.00174494"); index_3 ("0.3049,0.3786,0.422,0.4555,0.468,0.494"); values ("-0.00175,-0.0153,-0.0281,-0.0281,-0.0219,0"); }
-          vector ("ccs_current") { reference_time : 0.357; index_1 ("0.428616"); index_2 ("0.00608965"); index_3 ("0.318,0.4139,0.475,0.522,0.54,0.578"); values ("-0.00805,-0.0377,-0.07,-0.07,-0.0518,-9.55e-05"); }
-          vector ("ccs_current") { reference_time : 0.357; index_1 ("0.428616"); index_2 ("0.0212522"); index_3 ("0.3364,0.488,0.583,0.657,0.689,0.767"); values ("-0.0144,-0.0865,-0.155,-0.155,-0.084,-0.00427"); }
-          vector ("ccs_current") { reference_time : 0.357; index_1 ("0.428616"); index_2 ("0.0778761"); index_3 ("0.35134,0.614,0.787,0.969,1.068,1.357"); values ("0,-0.213,-0.273,-0.189,-0.089,0"); }
-          vector ("ccs_current") { reference_time : 0.542; index_1 ("0.650743"); index_2 ("0.00015"); index_3 ("0.429,0.5253,0.57,0.605,0.617,0.643"); values ("0,-0.00112,-0.0025,-0.00213,-0.00203,0"); }
-          vector ("ccs_current") { reference_time : 0.542; index_1 ("0.650743"); index_2 ("0.00174494"); index_3 ("0.438,0.54997,0.6071,0.651,0.666,0.697"); values ("0,-0.0112,-0.0218,-0.0212,-0.019,0"); }
-          vector ("ccs_current") { reference_time : 0.542; index_1 ("0.650743"); index_2 ("0.00608965"); index_3 ("0.4546,0.5945,0.674,0.735,0.756,0.8"); values ("-0.00252,-0.0288,-0.0539,-0.0539,-0.0467,0"); }
-          vector ("ccs_current") { reference_time : 0.542; index_1 ("0.650743"); index_2 ("0.0212522"); index_3 ("0.4814,0.685,0.809,0.904,0.943,1.028"); values ("-0.0109,-0.0643,-0.121,-0.121,-0.0754,-0.00564"); }
-          vector ("ccs_current") { reference_time : 0.542; index_1 ("0.650743"); index_2 ("0.0778761"); index_3 ("0.5066,0.848,1.059,1.243,1.343,1.632"); values ("0,-0.164,-0.234,-0.223,-0.0576,-0.0297"); }
-          vector ("ccs_current") { reference_time : 0.823; index_1 ("0.987985"); index_2 ("0.00015"); index_3 ("0.622,0.7731,0.8332,0.8801,0.8961,0.929"); values ("0,-0.000715,-0.00198,-0.00147,-0.00147,-0.000212"); }
-          vector ("ccs_current") { reference_time : 0.823; index_1 ("0.987985"); index_2 ("0.00174494"); index_3 ("0.633,0.8033,0.8792,0.937,0.957,0.994"); values ("0,-0.00738,-0.0175,-0.0152,-0.0152,-0.000724"); }
-          vector ("ccs_current") { reference_time : 0.823; index_1 ("0.987985"); index_2 ("0.00608965"); index_3 ("0.654,0.8594,0.963,1.041,1.069,1.121"); values ("-2.27e-05,-0.0213,-0.0422,-0.0422,-0.0361,-0.00181"); }
-          vector ("ccs_current") { reference_time : 0.823; index_1 ("0.987985"); index_2 ("0.0212522"); index_3 ("0.691,0.975,1.134,1.255,1.301,1.397"); values ("-0.00437,-0.0495,-0.0948,-0.0948,-0.0715,-0.000249"); }
-          vector ("ccs_current") { reference_time : 0.823; index_1 ("0.987985"); index_2 ("0.0778761"); index_3 ("0.732,1.182,1.449,1.659,1.759,2.043"); values ("-0.00985,-0.115,-0.2,-0.2,-0.0801,-0.00874"); }
-          vector ("ccs_current") { reference_time : 1.25; index_1 ("1.5"); index_2 ("0.00015"); index_3 ("0.908,1.145,1.2259,1.2892,1.3107,1.355"); values ("0,-0.000456,-0.00155,-0.00101,-0.00101,-0.000321"); }
-          vector ("ccs_current") { reference_time : 1.25; index_1 ("1.5"); index_2 ("0.00174494"); index_3 ("0.921,1.1817,1.2826,1.36,1.385,1.433"); values ("0,-0.00482,-0.0139,-0.0105,-0.0105,-0.00345"); }
-          vector ("ccs_current") { reference_time : 1.25; index_1 ("1.5"); index_2 ("0.00608965"); index_3 ("0.946,1.25173,1.388,1.491,1.525,1.588"); values ("0,-0.0143,-0.0339,-0.0299,-0.0299,-0.00388"); }
-          vector ("ccs_current") { reference_time : 1.25; index_1 ("1.5"); index_2 ("0.0212522"); index_3 ("0.995,1.398,1.604,1.759,1.815,1.925"); values ("-0.00059,-0.0374,-0.074,-0.074,-0.0626,-1.6e-05"); }
-          vector ("ccs_current") { reference_time : 1.25; index_1 ("1.5"); index_2 ("0.0778761"); index_3 ("1.059,1.667,2.006,2.27,2.38,2.66"); values ("-0.00341,-0.0888,-0.159,-0.159,-0.0917,0"); }
-        }
-      }
-      timing () {
-        related_pin : "B1";
-        timing_type : combinational;
-        timing_sense : negative_unate;
-        when : "!A1&A2";
-        sdf_cond : "A1 == 1'b0 && A2 == 1'b1";
-        cell_rise ("del_7x7_ae16d7c4") {
-          index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
-          values ("0.0495397,0.0603627,0.0844477,0.138107,0.25935,0.536525,1.17319", \
-                "0.0527792,0.0634762,0.0876242,0.141745,0.263657,0.541361,1.17832", \
-                "0.0641776,0.0745006,0.0982216,0.152183,0.274525,0.552939,1.19045", \
-                "0.093438,0.104097,0.126741,0.179904,0.301816,0.580578,1.2188", \
-                "0.143224,0.159231,0.194231,0.248121,0.368646,0.646603,1.285", \
-                "0.224167,0.248993,0.300685,0.389701,0.536418,0.803384,1.43989", \
-                "0.36303,0.40127,0.471238,0.611556,0.834603,1.17066,1.80441");
-        }
-        cell_fall ("del_7x7_ae16d7c4") {
-          index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
-          values ("0.0159898,0.0182615,0.0233511,0.0346681,0.0605157,0.119783,0.256032", \
-                "0.0207482,0.0230542,0.0282389,0.0396342,0.0655582,0.124872,0.261144", \
-                "0.0285156,0.0321006,0.0389156,0.0510226,0.0769996,0.136371,0.272676", \
-                "0.037203,0.042954,0.053878,0.072814,0.103523,0.162801,0.299092", \
-                "0.0436582,0.0526,0.0720902,0.100399,0.154963,0.224258,0.360179", \
-                "0.0382839,0.0535272,0.0827847,0.133432,0.205706,0.337829,0.502024", \
-                "-0.0107559,0.0127489,0.0581283,0.136859,0.265924,0.450318,0.754003");
-        }
-        rise_transition ("del_7x7_ae16d7c4") {
-          index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
-          values ("0.0519054,0.065753,0.097289,0.169322,0.334547,0.714366,1.58805", \
-                "0.051645,0.065597,0.097244,0.169318,0.334548,0.714364,1.58805", \
-                "0.050765,0.064983,0.097043,0.16931,0.334558,0.714368,1.58804", \
-                "0.059956,0.071027,0.098785,0.168968,0.334576,0.714385,1.58805", \
-                "0.087538,0.102024,0.125508,0.179239,0.329742,0.714431,1.58808", \
-                "0.13517,0.154282,0.190266,0.253243,0.370534,0.706973,1.5882", \
-                "0.20834,0.23517,0.29297,0.389099,0.547798,0.811993,1.58863");
-        }
-        fall_transition ("del_7x7_ae16d7c4") {
-          index_1 ("0.01,0.0230506,0.0531329,0.122474,0.282311,0.650743,1.5");
-          index_2 ("0.0005,0.00115039,0.00264678,0.00608965,0.0140109,0.032236,0.0741677");
-          values ("0.0096885,0.0124694,0.0188953,0.0336752,0.0677091,0.146003,0.326133", \
-                "0.0104772,0.0128984,0.0188972,0.0336811,0.067712,0.146003,0.326133", \
-                "0.016312,0.018708,0.023376,0.035459,0.067729,0.14601,0.326136", \
-                "0.027433,0.030889,0.037629,0.049991,0.07529,0.146501,0.326159", \
-                "0.0478168,0.053294,0.0637137,0.0821754,0.113212,0.165117,0.322229", \
-                "0.0847247,0.0930687,0.110071,0.137684,0.185026,0.255769,0.377666", \
-                "0.15224,0.16646,0.192258,0.237743,0.308258,0.42064,0.593399");
         }
       }
       timing () {

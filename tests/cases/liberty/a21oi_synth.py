@@ -92,7 +92,15 @@ def make_cell(ccs: str = "3x3", points: int = 20, view: str = "c", corner: str =
           "VNB": {"pg_type": "pwell", "physical_connection": "device_layer", "voltage_name": "VNB"},
           "VPB": {"pg_type": "nwell", "physical_connection": "device_layer", "voltage_name": "VPB"},
           "VPWR": {"pg_type": "primary_power", "related_bias_pin": "VPB", "voltage_name": "VPWR"}}
-    return Cell(name=NAME, view=view, corner=corner, area=5.0048, pins=pins, arcs=arcs, pg_pins=pg,
+    cell = Cell(name=NAME, view=view, corner=corner, area=5.0048, pins=pins, arcs=arcs, pg_pins=pg,
                 comments=["synthetic test case (tests/cases/liberty/a21oi_synth.py): no extraction run",
                           "filter: cthresh 0 rthresh 0 (made up for the test)",
                           "models: $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice section tt (not run)"])
+    return cell
+
+
+def with_spots(cell: Cell) -> Cell:
+    """cell with the record the characterisation keeps of each vector grid, its emulation's worst
+    spots (none here: the vectors sit on the table's own grid points); a record, not Liberty."""
+    cell.notes["ccs"] = {f"{a.label()} {n.rsplit('_', 1)[1]}": {"spots": []} for a in cell.arcs for n in a.ccs}
+    return cell

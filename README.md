@@ -54,6 +54,12 @@ pin measured at each of §10.1's two drives), each path's ngspice delay beside O
 written library (ccs_ceff) and from the same library without vectors (NLDM) with the model
 OpenSTA timed each stage from (and a plot a view in the build folder), the pair's coupling, and
 the run's ngspice count and wall time.
+After writing, each view's library is read back from its file and judged again by every gate of
+the entry types it holds (§9.5): §9.2 under ccs_ceff on the whole file as written (OpenSTA reports
+an output's largest slew over a pin pair's groups, so a group with when that a sibling overtakes is
+left out and the file written again until it passes), and pin capacitances against direct runs. A
+written entry that misses, an entry the committed samples hold that the run left out, or a timed
+path that misses §9.3 ends the main job with an error naming it, not a longer unmet list.
 `samples/tt/<view>/` holds that run's written Liberty and SPEF. `docs/notes.md` records tool
 behaviours found on the way, `docs/wires.md` how the pair is drawn and extracted. `make unmet`
 lists everything of the specification not yet built or met. The planted faults of §11 are
@@ -76,7 +82,7 @@ One folder a stage, data flowing one way:
 | `obtrace/wires/`, `obtrace/spef/` | the pair's layout and extraction; SPEF writer and reader |
 | `obtrace/sta/` | OpenSTA Tcl templates and report parsing; many arcs timed in one run (`arcs.py`) |
 | `obtrace/paths/` | the spine path in ngspice |
-| `obtrace/gates/` | §9 and §10 verdicts (§10.3: each vector played back into its own load, `playback.py`); each group's timing_sense against ngspice's truth table (`sense.py`) |
+| `obtrace/gates/` | §9 and §10 verdicts (§10.3: each vector played back into its own load, `playback.py`); each group's timing_sense against ngspice's truth table (`sense.py`); pin capacitances against direct runs (`pin_cap.py`); the written library judged again from its file (§9.5, `written.py`) |
 | `obtrace/flow.py`, `report.py`, `unmet.py` | the main job, its report, the unmet list |
 
 Settings the project chooses within the specification (model file, the CCS vectors' levels, load

@@ -94,14 +94,17 @@ notes (the project's measured facts) hold what was known before; this file adds 
   A misspelt attribute is ignored silently.
 - A SPEF net without `*RES` drops every pin that no resistor reaches, with no warning (so a view
   without resistance joins a line's two end pins with a 0-ohm `*RES`).
-- ccs_ceff integrates an output current vector into its load from 0 V at the vector's first time
-  point and sets its last point to VPWR, with no normalisation of the charge (OpenSTA source,
-  liberty/TableModel.cc, OutputWaveforms::findVoltages), and between vectors it interpolates the
-  time at each voltage bilinearly in slew and load (OutputWaveforms::voltageTime). Delay is that
+- How ccs_ceff reads a vector (the next lines) was taken by an earlier session from a reading of
+  OpenSTA's source, which was refused to this project and may not be used; it is not a measured
+  behaviour. It stands as obtrace.char.ccs's assumption, held to OpenSTA's own answers only by the
+  §9.2 gate under ccs_ceff, until each item is measured from runs of OpenSTA. As read then:
+  ccs_ceff integrates an output current vector into its load from 0 V at the vector's first time
+  point and sets its last point to VPWR, with no normalisation of the charge, and between vectors
+  it interpolates the time at each voltage bilinearly in slew and load. Delay is that
   time at the delay threshold less reference_time (linear in slew); slew the time between the slew
   thresholds, without slew_derate_from_library. It falls back to NLDM silently unless the input
   slew, the pi's near capacitor and the total load all lie within the vectors' ranges, ends
-  included (dcalc/CcsCeffDelayCalc.cc). So obtrace.char.ccs writes vectors with a time point at
+  included. So obtrace.char.ccs writes vectors with a time point at
   each threshold and the charge exact there, emulates that interpolation, and chooses and fits a
   grid of its own per arc edge against it; vectors sampled on the table's 7x7 grid were up to 5.4%
   early in the last slew interval, on a 3x3 subset up to 27.6% (plain view, B1->Y falling at
@@ -132,14 +135,16 @@ notes (the project's measured facts) hold what was known before; this file adds 
   with 1.31+3.06 fF: 0.1273 ns with the library's three B1 groups, 0.0827 ns with the group
   `!A1&!A2` alone (ngspice 0.0833 ns); the delay was 0.0816 ns in every case (2026-12-17). A path
   through a cell with groups with when therefore carries the largest group's slew onward.
-  gates.ccs_ceff times each group from a copy of the library in which its pin pair holds it
-  alone.
+  gates.ccs_ceff judges the library as written (check_written: the whole file, each instance
+  tied to its group's state), so a group with when whose slew a sibling's overtakes misses and is
+  left out, and the file is written again until it passes; the copy in which a pin pair holds one
+  group alone (check_cell) remains a diagnosis of each group's own vectors.
 - A vector whose first segment carries no current (its first two currents 0) makes OpenSTA abort
   (an assertion on a vector<float> index, exit 134) under ccs_ceff wherever that vector is one of
   the four around a lookup: its first voltage step is 0, the time at 0 V comes out 0/0 = NaN, the
   regions' ceff turn NaN and the capacitance axis search indexes out of range (found with
-  `sta::set_debug ccs_dcalc 3` and a reading of dcalc/CcsCeffDelayCalc.cc and
-  liberty/TableModel.cc; a21oi_1 plain, B1->Y falling, vectors at slews 0.988 and 1.5 ns and
+  `sta::set_debug ccs_dcalc 3`; the explanation of the NaN was taken by an earlier session from a
+  reading of OpenSTA's source, which this project may not use, and is not measured; a21oi_1 plain, B1->Y falling, vectors at slews 0.988 and 1.5 ns and
   0.15 fF, 2026-12-17). Giving those segments a current removed the abort. char.ccs keeps every
   segment's current above 1% of the vector's mean, and the writer refuses a segment without one.
 - write_sdf writes a COND on an IOPATH only from a timing group's `sdf_cond`, never from its

@@ -464,7 +464,8 @@ def run_spine(corner: str | None = None, views: list[str] | None = None, cell: s
                                     spine_path.workdir(corner, v, name) / "sdf", top="spine",
                                     from_port="in", to_port="out")
             out["views"][v]["paths"][name] = {"timed": True, "checks": [c.row() for c in checks], **figs,
-                                              "sdf_max_diff_ns": sdf["max_diff_ns"]}
+                                              "sdf_max_diff_ns": sdf["max_diff_ns"],
+                                              **spine_path.facts(path)}
         _save(out, corner)
 
     st = STATS.since(stats_before)

@@ -1,4 +1,4 @@
-"""reports/spine.md from the main job's results (build/<corner>/spine.json).
+"""The report of the main job's results (build/<corner>/spine.json).
 
 Histograms of the kit-median errors go to the build folder as PNG, never into the repository.
 """
@@ -41,7 +41,7 @@ def histogram(errors: list[float], view: str, path: Path) -> Path:
     fig, ax = plt.subplots(figsize=(6, 3.2))
     e = np.clip(np.asarray(errors) * 100, -50, 50)
     ax.hist(e, bins=np.arange(-50, 51, 2.5), color="#4a7", edgecolor="black")
-    ax.set_xlabel("(ours - kit) / kit, % (clipped to +-50)")
+    ax.set_xlabel("(model - kit) / kit, % (clipped to +-50)")
     ax.set_ylabel("table points")
     ax.set_title(f"a21oi_1, view {view}: {len(errors)} points, all arcs and tables")
     fig.tight_layout()
@@ -273,7 +273,7 @@ def write_report(corner: str | None = None, out: Path | None = None) -> Path:
     cr = r["pair"]["coupling"]
     sm = r["pair"]["summary"]
     L += ["## The parallel met1 pair (§7.4)", "",
-          "Two met1 lines at the kit's minimum width and spacing, drawn by the project (docs/wires.md). "
+          "Two met1 lines at the kit's minimum width and spacing, drawn by the project ("Wires: the parallel met1 pair and its SPEF"). "
           "Total coupling capacitance between them, as Magic reported it and as each SPEF carries it "
           "(the c view turns coupling into ground capacitance by definition):", "",
           "| view | Magic (fF) | SPEF, net A (fF) | SPEF, net B (fF) | R a line (ohm) | ground C a line (fF) |",
@@ -285,6 +285,11 @@ def write_report(corner: str | None = None, out: Path | None = None) -> Path:
     path = out or spec.REPO / "reports" / "spine.md"
     tools.write_atomic(path, "\n".join(L) + "\n")
     return path
+
+
+def measured_worst(checks: list[dict]) -> float:
+    """The largest error of checks as a fraction of its limit."""
+    return max(ratio(c["value"], c["limit"]) for c in checks)
 
 
 def gate_rows(views: dict) -> list[tuple[str, str, int, int, float]]:
@@ -411,7 +416,7 @@ def ccs_section(r: dict, corner: str) -> list[str]:
             label, o_edge = key.rsplit(" ", 1)
             mine = [c for c in vr["checks"] if c["gate"] == "9.2" and c["detail"].get("arc") == label
                     and c["detail"].get("o_edge") == o_edge]
-            meas = f"{max(c['value'] / c['limit'] for c in mine):.2f}" if mine else "not timed"
+            meas = f"{measured_worst(mine):.2f}" if mine else "not timed"
             n_vec = sum(c["detail"]["timed_from"] == "output_current" for c in mine) // 2
             grid = f"{rec['size'][0]}x{rec['size'][1]}" + (f" (grown from {rec['grown_from'][0]}x"
                                                            f"{rec['grown_from'][1]})" if "grown_from" in rec else "")

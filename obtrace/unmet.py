@@ -82,6 +82,7 @@ def _rows(lim: dict, corners: list[str], results: dict[str, dict]) -> list[str]:
     views = lim["views"]["extracted"] + [lim["views"]["baseline"]]
     arc_kinds_built = set()
     paths_built = 0
+    path_facts: dict[str, dict] = {}
     for c, r in results.items():
         for v in views:
             if v not in r["views"]:
@@ -115,9 +116,6 @@ def _rows(lim: dict, corners: list[str], results: dict[str, dict]) -> list[str]:
                     out.append(f"path {name}, view {v}, corner {c}: not timed, arcs left out of the "
                                f"library ({why})")
                     continue
-                for ch in pr["checks"]:
-                    if not ch["passed"]:
-                        out.append(f"{ch['item']}: §9.3 error {ch['value']:.4g} against {ch['limit']:.4g}")
             if vr.get("library_without_arcs"):
                 out.append(f"view {v} of {r['cell']} at {c}: every arc left out; its library holds no "
                            "timing arc (not read by OpenSTA, not mapped by Yosys)")
@@ -125,14 +123,19 @@ def _rows(lim: dict, corners: list[str], results: dict[str, dict]) -> list[str]:
                 arc_kinds_built.add("combinational")
         timed = {n for vr in r["views"].values() for n, pr in vr["paths"].items() if pr["timed"]}
         paths_built = max(paths_built, len(timed))
+        for vr in r["views"].values():
+            for n, pr in vr["paths"].items():
+                if pr["timed"]:
+                    facts = path_facts.setdefault(n, {"cells": set(), "wires": set(), "from_clock": False,
+                                                      "to_data_pin": False})
+                    facts["cells"] |= set(pr["cells"])
+                    facts["wires"] |= set(pr["wires"])
+                    facts["from_clock"] |= bool(pr["from_clock"])
+                    facts["to_data_pin"] |= bool(pr["to_data_pin"])
     for kind in lim["required"]["arc_kinds"]:
         if kind not in arc_kinds_built:
             out.append(f"arc kind {kind}: not built")
-    want = lim["paths"]["min_count"]
-    if paths_built < want:
-        out.append(f"paths: {paths_built} of at least {want} built and timed; still to build: "
-                   f"{want - paths_built} more, that together use all eight cells of §3.1 and cross "
-                   "a fanout net (§8.1)")
+    out += path_terms(lim, paths_built, path_facts)
     # the formats of limits.toml [required] formats, each as the results show it written
     formats_built = set()
     for r in results.values():
@@ -147,7 +150,8 @@ def _rows(lim: dict, corners: list[str], results: dict[str, dict]) -> list[str]:
     for f in lim["required"]["formats"]:
         if f not in formats_built:
             out.append(f"format {f}: not written by the main job")
-    wires_built = {"pair"} if any("pair" in r for r in results.values()) else set()
+    # a wire counts as built only where its extraction gave nets (the pair's summary)
+    wires_built = {"pair"} if any((r.get("pair") or {}).get("summary") for r in results.values()) else set()
     for w in lim["required"]["wires"]:
         if w not in wires_built:
             out.append(f"wire {w}: not built")
@@ -167,6 +171,8 @@ def _rows(lim: dict, corners: list[str], results: dict[str, dict]) -> list[str]:
                                          "(run the tests)" if have else "not built"))
         elif rec.get("caught") is not True:
             out.append(f"fault {f}: not caught: {rec.get('note', 'no note')}")
+    for f in lim["faults"].get("pending", []):
+        out.append(f"fault {f}: not built (limits.toml [faults] pending: its item is not built yet)")
     for item in lim["required"]["later"]:
         out.append(f"{item} (§14): not built")
     for c, r in results.items():
@@ -188,6 +194,31 @@ def _rows(lim: dict, corners: list[str], results: dict[str, dict]) -> list[str]:
         if not proven:
             out.append(f"§9.2 under ccs_ceff for {r['cell']} at {c}: the proof that OpenSTA timed each "
                        "point from the output_current vectors: not built")
+    return out
+
+
+def path_terms(lim: dict, count: int, facts: dict[str, dict]) -> list[str]:
+    """Each term of §8.1 that the paths built do not meet: their count (min_count to max_count),
+    all the cells of §3.1 used, a path over each wire of must_cross, one from a clock, one to a
+    flip-flop's data pin."""
+    p = lim["paths"]
+    out = []
+    if count < p["min_count"]:
+        out.append(f"paths: {count} of at least {p['min_count']} built and timed (§8.1)")
+    if count > p["max_count"]:
+        out.append(f"paths: {count} built, more than the {p['max_count']} of §8.1")
+    used = set().union(*(f["cells"] for f in facts.values())) if facts else set()
+    missing = [c for c in lim["cells"]["names"] if c not in used]
+    if missing:
+        out.append(f"paths: no path uses {len(missing)} of the cells of §3.1: {', '.join(missing)} (§8.1)")
+    crossed = set().union(*(f["wires"] for f in facts.values())) if facts else set()
+    for w in p["must_cross"]:
+        if w not in crossed:
+            out.append(f"paths: no path crosses the {w} net (§8.1)")
+    if p["must_start_at_clock"] and not any(f["from_clock"] for f in facts.values()):
+        out.append("paths: no path starts at a flip-flop's clock (§8.1)")
+    if p["must_end_at_data_pin"] and not any(f["to_data_pin"] for f in facts.values()):
+        out.append("paths: no path ends at a flip-flop's data pin (§8.1)")
     return out
 
 

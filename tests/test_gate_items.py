@@ -87,13 +87,29 @@ def test_unseen_all_inside_passes(monkeypatch):
         (a.label(), t) for a in CELL.arcs for t in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
 
 
+def _scaled(cell, factor: float):
+    """A copy of cell with every NLDM table scaled by factor (states kept)."""
+    import copy as _copy
+    out = _copy.deepcopy(cell)
+    for a in out.arcs:
+        for t in a.tables.values():
+            t.values = [[v * factor for v in row] for row in t.values]
+    return out
+
+
+@pytest.mark.parametrize("term", ["rel", "abs"])
 @pytest.mark.parametrize("side", [1, -1])
 @pytest.mark.parametrize("quantity", ["delay", "transition"])
-def test_unseen_one_point_of_one_state_of_one_arc_fails_alone(monkeypatch, side, quantity):
+def test_unseen_one_point_of_one_state_of_one_arc_fails_alone(monkeypatch, side, quantity, term):
     """B1's slowest state at one point, moved just past the bound on one side: that check fails and
-    no other. The move is on the direct side, so the model's distance is what is judged."""
+    no other. The move is on the direct side, so the model's distance is what is judged. Term rel:
+    the last unseen point of the synthetic cell (values of 0.6 to 1.7 ns: 5% is the larger term);
+    term abs: the first point of a copy whose tables are scaled by 0.2 (values under 30 ps: 2 ps is
+    the larger)."""
+    monkeypatch.setitem(globals(), "CELL", _scaled(CELL, 0.2) if term == "abs" else CELL)
     arc = next(a for a in CELL.arcs if a.related_pin == "B1")
-    x, y, _ = core.unseen_points(arc.tables["cell_rise"].index_1, arc.tables["cell_rise"].index_2)[-1]
+    x, y, _ = core.unseen_points(arc.tables["cell_rise"].index_1, arc.tables["cell_rise"].index_2)[
+        0 if term == "abs" else -1]
     target = {}
 
     def plant(a, o_edge, px, py, state):
@@ -116,6 +132,8 @@ def test_unseen_one_point_of_one_state_of_one_arc_fails_alone(monkeypatch, side,
     assert len(bad) == 1 and bad[0].detail["arc"] == arc.label() and bad[0].detail["table"] == table
     assert bad[0].detail["direct_ns"] == pytest.approx(target["v"])
     assert 1.0 < bad[0].value / bad[0].limit < 1.02
+    binding = ACC["unseen_abs_ns"] if term == "abs" else ACC["unseen_rel"] * target["v"]
+    assert core.unseen_bound(target["v"]) == pytest.approx(binding)
 
 
 def test_unseen_takes_the_slowest_state_not_the_fastest(monkeypatch):
@@ -192,13 +210,16 @@ def test_ccs_all_inside_passes(monkeypatch):
     assert sum(c.gate == "10.3" for c in cs) == 2 * sum(c.gate == "10.2" for c in cs)
 
 
+@pytest.mark.parametrize("term", ["rel", "abs"])
 @pytest.mark.parametrize("side", [1, -1])
 @pytest.mark.parametrize("what", ["charge", "delay", "slew"])
-def test_ccs_one_vector_fails_alone(monkeypatch, side, what):
+def test_ccs_one_vector_fails_alone(monkeypatch, side, what, term):
     """One vector's charge (§10.2, 2%), delay or slew (§10.3, §9.2's bound) moved just past its
-    limit on one side in the direct run: that vector's check alone fails."""
+    limit on one side in the direct run: that vector's check alone fails. Term rel: the last fall
+    vector (delay 0.92 ns: 5% is the larger term of §9.2's bound); abs: the first (delay 29 ps,
+    slew 20 ps: 2 ps is the larger)."""
     cell, notes = _ccs_cell()
-    v = cell.arcs[0].ccs["output_current_fall"][-1]
+    v = cell.arcs[0].ccs["output_current_fall"][0 if term == "abs" else -1]
     key = ("fall", v.index_1, v.index_2, what)
     lim = spec.limits()["playback"]["ccs_charge_rel"]
 
@@ -217,6 +238,9 @@ def test_ccs_one_vector_fails_alone(monkeypatch, side, what):
     assert (bad[0].detail["slew"], bad[0].detail["load"]) == (v.index_1, v.index_2)
     if what != "charge":
         assert bad[0].detail["quantity"] == what
+        direct = bad[0].detail["direct_ns"]
+        binding = ACC["unseen_abs_ns"] if term == "abs" else ACC["unseen_rel"] * direct
+        assert core.unseen_bound(direct) == pytest.approx(binding)
     assert 1.0 < bad[0].value / bad[0].limit < 1.03
 
 
@@ -292,12 +316,15 @@ def test_a_group_with_when_is_compared_in_its_own_state_only():
 
 # ---- §9.2 under ccs_ceff: points x states x groups --------------------------------------------
 
+_K = 1.0      # the scale of both answers below (0.15 for a test of the 2 ps term)
+
+
 def _f_delay(x, y):
-    return 0.05 + 0.3 * x + 2.0 * y
+    return _K * (0.05 + 0.3 * x + 2.0 * y)
 
 
 def _f_slew(x, y):
-    return 0.03 + 0.5 * x + 3.0 * y
+    return _K * (0.03 + 0.5 * x + 3.0 * y)
 
 
 def _stub_ccs_ceff(monkeypatch, tmp_path, plant_direct=None, plant_scaled=None):
@@ -347,14 +374,19 @@ def test_ccs_ceff_all_inside_passes(monkeypatch, tmp_path):
     assert cs and all(c.passed and c.detail["timed_from"] == "output_current" for c in cs)
 
 
+@pytest.mark.parametrize("term", ["rel", "abs"])
 @pytest.mark.parametrize("side", [1, -1])
 @pytest.mark.parametrize("what", ["delay", "slew"])
-def test_ccs_ceff_one_point_of_one_group_fails_alone(monkeypatch, tmp_path, side, what):
+def test_ccs_ceff_one_point_of_one_group_fails_alone(monkeypatch, tmp_path, side, what, term):
     """ngspice's slowest state at one point of B1's group, falling output, moved so that OpenSTA's
-    answer is just past the bound on one side: that check alone fails."""
+    answer is just past the bound on one side: that check alone fails. Term rel: answers of 50 ps
+    and more (5% is the larger term); abs: every answer scaled by 0.15 and the point of the
+    smallest load and slew (under 40 ps: 2 ps is the larger)."""
+    monkeypatch.setitem(globals(), "_K", 0.15 if term == "abs" else 1.0)
     cell = _cell_with_states("3x3")
     rows = __import__("obtrace.gates.ccs_ceff", fromlist=["plan"]).plan(cell, STATES)
-    target = next(r for r in rows if r["arc"].related_pin == "B1" and r["o_edge"] == "fall")
+    mine = [r for r in rows if r["arc"].related_pin == "B1" and r["o_edge"] == "fall"]
+    target = min(mine, key=lambda r: (r["y"], r["x"])) if term == "abs" else mine[0]
     x, y = target["x"], target["pi"][0] + target["pi"][2]
 
     def plant(pin, edge, px, py):
@@ -368,6 +400,9 @@ def test_ccs_ceff_one_point_of_one_group_fails_alone(monkeypatch, tmp_path, side
     assert len(bad) == 1 and bad[0].detail["arc"].startswith("B1->") and bad[0].detail["what"] == what
     assert (bad[0].detail["slew_ns"], bad[0].detail["o_edge"]) == (x, "fall")
     assert 1.0 < bad[0].value / bad[0].limit < 1.02
+    direct = bad[0].detail["direct_ns"]
+    binding = ACC["unseen_abs_ns"] if term == "abs" else ACC["unseen_rel"] * direct
+    assert core.unseen_bound(direct) == pytest.approx(binding)
 
 
 def test_ccs_ceff_a_point_timed_from_nldm_fails_alone(monkeypatch, tmp_path):
@@ -436,16 +471,20 @@ def test_receiver_all_inside_passes(monkeypatch):
     assert len(cs) == 3 * 2 * 3 * 2 * 2 and all(c.passed for c in cs)     # pins x edges x slews x drives x quantities
 
 
+@pytest.mark.parametrize("term", ["rel", "abs"])
 @pytest.mark.parametrize("side", [1, -1])
 @pytest.mark.parametrize("quantity", ["delay", "slew"])
-def test_receiver_one_pin_edge_slew_drive_fails_alone(monkeypatch, side, quantity):
-    """One copy (pin B1, falling, the middle slew, the fixed drive), its pin delay or slew in the
-    direct run moved so that the model is just past §9.2's bound on one side: that check alone."""
+def test_receiver_one_pin_edge_slew_drive_fails_alone(monkeypatch, side, quantity, term):
+    """One copy (pin B1, falling), its pin delay or slew in the direct run moved so that the model
+    is just past §9.2's bound on one side: that check alone. Term abs: the first slew through the
+    fixed drive (pin delay and slew under 40 ps: 2 ps is the larger term); rel: the last slew
+    through the drive whose time constant is near the slew (5% is the larger)."""
     cell = _receiver_cell()
     ts = 1e-9
+    at = (0, "fixed") if term == "abs" else (4, "tau")
 
     def plant(pin, edge, k, drive, q, value):
-        if (pin, edge, k, drive, q) == ("B1", "fall", 2, "fixed", quantity):
+        if (pin, edge, k, drive, q) == ("B1", "fall", *at, quantity):
             return _solve(value / ts, side) * ts
         return None
     _stub_receiver(monkeypatch, cell, plant)
@@ -453,8 +492,11 @@ def test_receiver_one_pin_edge_slew_drive_fails_alone(monkeypatch, side, quantit
     bad = [c for c in cs if not c.passed]
     assert len(bad) == 1, [c.item for c in bad]
     d = bad[0].detail
-    assert (d["pin"], d["edge"], d["slew_index"], d["drive"], d["what"]) == ("B1", "fall", 2, "fixed", quantity)
+    assert (d["pin"], d["edge"], d["slew_index"], d["drive"], d["what"]) == ("B1", "fall", *at, quantity)
     assert 1.0 < bad[0].value / bad[0].limit < 1.02
+    direct = d["direct_ns"]
+    binding = ACC["unseen_abs_ns"] if term == "abs" else ACC["unseen_rel"] * direct
+    assert core.unseen_bound(direct) == pytest.approx(binding)
 
 
 @pytest.mark.parametrize("where", ["first", "last"])

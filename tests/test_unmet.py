@@ -15,7 +15,11 @@ def _results(**view_extra) -> dict:
                     "as_written_misses": []}
     for v, extra in view_extra.items():
         views[v].update(extra)
-    return {"tt": {"cell": CELL, "corner": "tt", "views": views, "pair": {}, "models": {}}}
+    return {"tt": {"cell": CELL, "corner": "tt", "views": views, "pair": {"summary": {"nets": ["a", "b"]}},
+                   "models": {}}}
+
+
+FACTS = {"cells": [CELL, CELL], "wires": ["pair"], "from_clock": False, "to_data_pin": False}
 
 
 def test_no_results_cannot_be_listed():
@@ -42,13 +46,43 @@ def test_everything_not_built_is_listed():
     for item in lim["required"]["later"]:
         assert f"{item} (§14): not built" in rows
     assert any(r.startswith("paths: 0 of at least") for r in rows)
+    for f in lim["faults"]["pending"]:
+        assert any(r.startswith(f"fault {f}: not built") for r in rows), f
+
+
+def test_a_wire_without_extracted_nets_is_not_built():
+    res = _results()
+    assert "wire pair: not built" not in unmet.rows(res)
+    res["tt"]["pair"] = {}
+    assert "wire pair: not built" in unmet.rows(res)
+
+
+def test_every_term_of_8_1_stands_until_it_holds():
+    """Eleven paths all of a21oi_1 over the pair: too many, seven cells unused, no fanout or long
+    net crossed, none from a clock or to a data pin: each term its own row; five paths that meet
+    every term list none."""
+    lim = spec.limits()
+    paths = {f"p{k}": {"timed": True, "checks": [], **FACTS} for k in range(11)}
+    rows = [r for r in unmet.rows(_results(c={"paths": paths})) if r.startswith("paths:")]
+    assert "paths: 11 built, more than the 10 of §8.1" in rows
+    assert any(r.startswith("paths: no path uses 7 of the cells") for r in rows)
+    assert "paths: no path crosses the fanout net (§8.1)" in rows
+    assert "paths: no path crosses the long net (§8.1)" in rows
+    assert "paths: no path crosses the pair net (§8.1)" not in rows
+    assert "paths: no path starts at a flip-flop's clock (§8.1)" in rows
+    assert "paths: no path ends at a flip-flop's data pin (§8.1)" in rows
+    cells = lim["cells"]["names"]
+    good = {f"p{k}": {"timed": True, "checks": [], "cells": cells[k:k + 4] if k < 4 else cells[4:],
+                      "wires": [["pair", "fanout", "long"][k % 3]], "from_clock": k == 0,
+                      "to_data_pin": k == 1} for k in range(5)}
+    assert not [r for r in unmet.rows(_results(c={"paths": good})) if r.startswith("paths:")]
 
 
 def test_measured_misses_and_untimed_paths_are_listed_with_their_error():
     left = [{"kind": "arc", "name": "A1->Y negative_unate", "gate": "9.1", "item": "c A1 rise_transition",
              "value": 0.1036, "limit": 0.1, "ratio": 1.036}]
     paths = {"spine": {"timed": False, "absent_arcs": ["A1->Y negative_unate"], "why": left},
-             "spine_a2": {"timed": True, "checks": [
+             "spine_a2": {"timed": True, **FACTS, "checks": [
                  {"gate": "9.3", "item": "path spine_a2, view c, in rise", "value": 0.12, "limit": 0.1,
                   "passed": False, "detail": {}},
                  {"gate": "9.3", "item": "path spine_a2, view c, in fall", "value": 0.01, "limit": 0.1,
@@ -56,7 +90,8 @@ def test_measured_misses_and_untimed_paths_are_listed_with_their_error():
     rows = unmet.rows(_results(c={"left_out": left, "paths": paths}))
     assert any("arc A1->Y negative_unate" in r and "view c" in r and "0.1036" in r for r in rows)
     assert any(r.startswith("path spine, view c") and "not timed" in r and "0.1036" in r for r in rows)
-    assert any(r.startswith("path spine_a2, view c, in rise: §9.3 error 0.12") for r in rows)
+    # a §9.3 miss fails the main job (§9.5), it is not an unmet row
+    assert not any(r.startswith("path spine_a2, view c, in rise") for r in rows)
     assert not any("in fall" in r for r in rows)
     assert any(r.startswith("paths: 1 of at least") for r in rows)
 
@@ -151,7 +186,7 @@ def test_formats_are_read_from_the_results():
     rows = unmet.rows(_results())
     for f in lim["required"]["formats"]:                  # _results holds no library and no path
         assert f"format {f}: not written by the main job" in rows
-    path = {"spine": {"timed": True, "checks": [], "sdf_max_diff_ns": 0.0,
+    path = {"spine": {"timed": True, "checks": [], "sdf_max_diff_ns": 0.0, **FACTS,
                       "inputs": {"verilog": "x.v", "spef": "x.spef", "sdc": "x.sdc"}}}
     rows = unmet.rows(_results(cc={"liberty": "x.lib", "paths": path}))
     assert not any(r.startswith("format ") for r in rows)

@@ -43,6 +43,12 @@ def arcs_needed(path: dict) -> list[str]:
             for pin in (path["u1"], path["u2"])]
 
 
+def facts(path: dict) -> dict:
+    """What a path is built from, for §8.1's terms: its cells (u1 and u2), the wires it crosses,
+    whether it starts at a flip-flop's clock and whether it ends at a flip-flop's data pin."""
+    return {"cells": [CELL, CELL], "wires": ["pair"], "from_clock": False, "to_data_pin": False}
+
+
 def workdir(corner: str, view: str, name: str) -> Path:
     return spec.corner_dir(corner) / "paths" / name / view
 

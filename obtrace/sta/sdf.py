@@ -37,6 +37,20 @@ def roundtrip(liberty: Path, verilog: Path, spef: Path, sdc: Path, workdir: Path
     not_annotated = read["sdf_annotation"]["total"][2]
     if not_annotated:
         raise StaError(f"SDF {sdf} left {not_annotated} arcs unannotated")
+    worst = compare_arrivals(written, read, digits)
+    return {"sdf": sdf, "written": written, "read": read, "max_diff_ns": worst}
+
+
+def tolerance(k: int, digits: int) -> float:
+    """The agreement allowed at the k-th pin of a path (0 first): k SDF entries of half a unit in
+    the last digit each, plus the two reports' own unit and 1e-6 ns."""
+    return (k * 0.5 + 1.0) * 10.0 ** (-digits) + 1e-6
+
+
+def compare_arrivals(written: dict, read: dict, digits: int) -> float:
+    """The largest |arrival| difference (ns) between the path timed from the Liberty (written) and
+    from the SDF read back (read), per edge and pin; a different path, or a difference past
+    tolerance(k, digits) at any pin, raises StaError."""
     worst = 0.0
     for edge in ("rise", "fall"):
         a, b = written[edge]["points"], read[edge]["points"]
@@ -45,11 +59,9 @@ def roundtrip(liberty: Path, verilog: Path, spef: Path, sdc: Path, workdir: Path
             raise StaError(f"SDF read back gives a different {edge} path: "
                            f"{[p['pin'] for p in a]} vs {[p['pin'] for p in b]}")
         for k, (pa, pb) in enumerate(zip(a, b)):
-            # k SDF entries of half a unit in the last digit each, plus the two reports' own.
-            tol = (k * 0.5 + 1.0) * 10.0 ** (-digits) + 1e-6
             diff = abs(pa["arrival_ns"] - pb["arrival_ns"])
             worst = max(worst, diff)
-            if diff > tol:
+            if diff > tolerance(k, digits):
                 raise StaError(f"SDF read back: {edge} arrival at {pa['pin']} is "
                                f"{pb['arrival_ns']} ns, timed {pa['arrival_ns']} ns")
-    return {"sdf": sdf, "written": written, "read": read, "max_diff_ns": worst}
+    return worst

@@ -35,10 +35,10 @@ notes (the project's measured facts) hold what was known before; this file adds 
   swapped between runs that changed only met2's value) and write the resistors in another order;
   the inventory names each sub-node by the device terminals on it.
 - The resistance by layer of a21oi_1's rcc view (each layer's value moved up and down 2% in two
-  more Magic runs; the main job, `make spine`, 2026-12-17, as reports/spine.md records it): poly 1187.0, licon on poly 456.1,
+  more Magic runs; the main job, `make spine`, 2026-12-17, as the committed report of that run records it): poly 1187.0, licon on poly 456.1,
   li1 196.3, mcon 15.4, met1 0.5 ohm; with licon on diffusion kept (the view for the ngspice
   model file) it adds 1920.2 ohm, the largest layer. These agree with the figures of the probe
-  that filed issue 9.
+  outside the project that asked for the rcc view's resistance filter.
 
 ## The model files' source/drain resistance (ngspice)
 - `show m : nrs nrd` and `showmod m : rsh rdsmod rgeomod` after an operating point print, per

@@ -273,7 +273,7 @@ def write_report(corner: str | None = None, out: Path | None = None) -> Path:
     cr = r["pair"]["coupling"]
     sm = r["pair"]["summary"]
     L += ["## The parallel met1 pair (§7.4)", "",
-          "Two met1 lines at the kit's minimum width and spacing, drawn by the project ("Wires: the parallel met1 pair and its SPEF"). "
+          "Two met1 lines at the kit's minimum width and spacing, drawn by the project ('Wires: the parallel met1 pair and its SPEF'). "
           "Total coupling capacitance between them, as Magic reported it and as each SPEF carries it "
           "(the c view turns coupling into ground capacitance by definition):", "",
           "| view | Magic (fF) | SPEF, net A (fF) | SPEF, net B (fF) | R a line (ohm) | ground C a line (fF) |",

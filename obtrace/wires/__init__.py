@@ -3,5 +3,5 @@
 pair: the parallel met1 pair, its three views (§4.1), SPEF (§7.2, §7.3) and coupling report (§7.4).
 magic: Magic runs (templates/pair.tcl, templates/extract.tcl) and the reading of their outputs.
 parasitics: the extracted nets handed on (Parasitics, WireNet, WiresError).
-How each view is made and why: "Wires: the parallel met1 pair and its SPEF" (the docs).
+How each view is made and why: 'Wires: the parallel met1 pair and its SPEF' (the docs).
 """

@@ -4,7 +4,7 @@ written as SPEF (§7.2), read back (§7.3) and its coupling reported (§7.4).
 Drawing: obtrace/wires/templates/pair.tcl paints the two lines in Magic at limits.toml [wires]
 width, spacing and length, with labels at both ends and SEGMENTS - 1 inner points. Extraction:
 templates/extract.tcl, once per view, in build/<corner>/wires/<view>/. How each view is made from
-Magic's netlist, and why, is in "Wires: the parallel met1 pair and its SPEF" (the docs):
+Magic's netlist, and why, is in 'Wires: the parallel met1 pair and its SPEF' (the docs):
 - cc: Magic's coupled extraction as written (ground caps, one coupling cap between the lines);
 - c: the same extraction with each coupling cap turned into a ground cap of the same value on both
   lines (Magic's "extract no coupling" drops coupling instead);
@@ -34,7 +34,7 @@ from .parasitics import Parasitics, WireNet, WiresError
 
 CELL = "pair"
 LINES = ("A", "B")
-SEGMENTS = 10            # labelled segments per line: extresist's sub-nodes ("Wires: the parallel met1 pair and its SPEF")
+SEGMENTS = 10            # labelled segments per line: extresist's sub-nodes ('Wires: the parallel met1 pair and its SPEF')
 CTHRESH_FF = 0           # ext2spice cthresh: its default (2 fF) would drop caps
 RTHRESH_OHM = 0          # ext2spice rthresh
 EXTRESIST_TOLERANCE = 1  # extresist tolerance (rcc); 1, 10 and 100 measured alike
@@ -191,12 +191,12 @@ def _build_rcc(s, run, ext, resext, res, gnd, cpl) -> tuple[dict, list, dict]:
             raise WiresError(
                 f"rcc view: line {line}'s extresist sub-node caps sum to {dup[line]:.6g} F, its "
                 f"coupling to {coupling_total:.6g} F; Magic no longer duplicates coupling as "
-                f"measured (re-measure, see "Wires: the parallel met1 pair and its SPEF")")
+                f"measured (re-measure, see 'Wires: the parallel met1 pair and its SPEF')")
         own = {n: gnd.get(n, 0.0) - share[n] for n in net.nodes}
         if min(own.values()) < -CHECK_REL * max(dup[line], 1e-30):
             raise WiresError(f"rcc view: line {line}: Magic no longer duplicates coupling as "
                              f"measured: a sub-node's ground cap is below its extresist share "
-                             f"({own}); re-measure, see "Wires: the parallel met1 pair and its SPEF"")
+                             f"({own}); re-measure, see 'Wires: the parallel met1 pair and its SPEF'")
         ground_total = sum(own.values())
         ext_ground = sum(v for n, v in ext.ground.items() if n != ext.substrate and _line_of(n) == line)
         if not _rel_ok(ground_total, ext_ground):

@@ -15,7 +15,6 @@ from __future__ import annotations
 import hashlib
 import json
 import os
-import shutil
 import subprocess
 import sys
 import textwrap
@@ -24,6 +23,7 @@ from pathlib import Path
 import pytest
 
 from obtrace import spec, unmet
+from patched import copy_with
 
 pytestmark = [pytest.mark.tools, pytest.mark.slow]
 
@@ -34,12 +34,7 @@ def patched_copy(tmp_path: Path, fault: str) -> Path:
     [patch] = PATCHES.glob(f"{fault}-*.patch")
     head = patch.read_text().splitlines()[0].lower()
     assert head.startswith(f"deliberate test bug {fault.lower()}"), "a patch's first line must say so"
-    dst = tmp_path / "project"
-    shutil.copytree(spec.REPO / "obtrace", dst / "obtrace", ignore=shutil.ignore_patterns("__pycache__"))
-    shutil.copy(spec.REPO / "pyproject.toml", dst)
-    subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-i", str(patch)], cwd=dst, check=True,
-                   capture_output=True, text=True)
-    return dst
+    return copy_with(tmp_path, patch)
 
 
 def run_copy(dst: Path, build: Path, code: str) -> object:

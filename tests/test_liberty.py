@@ -48,6 +48,16 @@ def _cut_last_row(text: str, table: str = "cell_rise") -> str:
     return text[:j] + ", \\\n".join(rows[:-1]) + text[k:]
 
 
+def _with_b1_whens(cell, whens):
+    """cell with a copy of B1's group for each when of whens appended."""
+    base = next(a for a in cell.arcs if a.related_pin == "B1")
+    for when in whens:
+        g = copy.deepcopy(base)
+        g.when = when
+        cell.arcs.append(g)
+    return cell
+
+
 def _line_of(text: str, needle: str) -> int:
     return text[:text.index(needle)].count("\n") + 1
 
@@ -440,14 +450,7 @@ def test_groups_with_when_carry_sdf_cond_and_come_before_the_group_without(tmp_p
     """OpenSTA writes SDF COND only from sdf_cond, in the reverse of the library's group order,
     and reads an IOPATH without COND over every group of its pin pair: so each group with when
     carries the matching sdf_cond and precedes the group without when (Tool behaviours, OpenSTA)."""
-    import copy as _copy
-
-    cell = SYN.make_cell("none")
-    base = next(a for a in cell.arcs if a.related_pin == "B1")
-    for when in ("!A1&!A2", "!A1&A2"):
-        g = _copy.deepcopy(base)
-        g.when = when
-        cell.arcs.append(g)
+    cell = _with_b1_whens(SYN.make_cell("none"), ("!A1&!A2", "!A1&A2"))
     text = writer.render_cell(cell)[0]
     assert 'when : "!A1&A2";\n' in text and 'sdf_cond : "A1 == 1\'b0 && A2 == 1\'b1";' in text
     assert 'sdf_cond : "A1 == 1\'b0 && A2 == 1\'b0";' in text
@@ -549,14 +552,7 @@ def test_two_groups_of_one_key_are_refused_by_writer_and_reader(tmp_path):
     """Two timing groups with the same related_pin, timing_type, timing_sense and when: the writer
     refuses the cell, and the reader refuses a file that holds them (a second group written by
     copying the first one's text), each with an error naming the group."""
-    import copy as _copy
-
-    cell = SYN.make_cell("none")
-    base = next(a for a in cell.arcs if a.related_pin == "B1")
-    for when in ("!A1&A2", "!A1&A2"):
-        g = _copy.deepcopy(base)
-        g.when = when
-        cell.arcs.append(g)
+    cell = _with_b1_whens(SYN.make_cell("none"), ("!A1&A2", "!A1&A2"))
     with pytest.raises(LibertyError, match=r"B1->Y negative_unate when !A1&A2 .*a second timing group"):
         writer.render_cell(cell)
     cell.arcs.pop()

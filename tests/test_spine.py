@@ -85,9 +85,16 @@ def test_written_libraries_hold_no_arc_that_missed(spine):
 
 
 def test_left_out_rows_name_their_error(spine):
+    """Each row left out names an error past its limit, or says why it missed inside it (timed
+    from NLDM under ccs_ceff: a failed check whatever its error), or says why it was not built."""
     for v, vr in spine["views"].items():
         for row in vr["left_out"]:
-            assert row["value"] > row["limit"], row
+            if row.get("not_built"):
+                assert row["item"] == "not built" and row["not_built"].strip(), row
+            elif row.get("timed_from") == "NLDM":
+                assert "timed from NLDM" in row["item"] and row["ratio"] >= 1.0, row
+            else:
+                assert row["value"] > row["limit"], row
 
 
 def test_liberty_size_and_samples(spine, limits):

@@ -14,7 +14,6 @@ from __future__ import annotations
 import copy
 import json
 import os
-import shutil
 import subprocess
 import sys
 import textwrap
@@ -29,6 +28,7 @@ from obtrace.gates import ccs_ceff, core, pin_cap, playback, written
 from obtrace.gates import pins as pins_mod
 from obtrace.gates.core import interp2
 from obtrace.liberty import reader, writer
+from patched import copy_with
 from synth_cell import SYN
 
 SETUP = Setup("sky130_fd_sc_hd__a21oi_1", "c", "tt", Path("unused.spice"), Path("unused.lib"))
@@ -326,15 +326,8 @@ PATCHES = spec.REPO / "tests" / "patches"
 
 
 def _patched(tmp_path: Path, name: str) -> Path:
-    """A copy of the project (its package and pyproject) with tests/patches/<name> applied."""
-    patch = PATCHES / name
-    assert patch.read_text().splitlines()[0].lower().startswith("deliberate test bug")
-    dst = tmp_path / "project"
-    shutil.copytree(spec.REPO / "obtrace", dst / "obtrace", ignore=shutil.ignore_patterns("__pycache__"))
-    shutil.copy(spec.REPO / "pyproject.toml", dst)
-    subprocess.run(["patch", "-p1", "--no-backup-if-mismatch", "-i", str(patch)], cwd=dst, check=True,
-                   capture_output=True, text=True)
-    return dst
+    """A copy of the project with tests/patches/<name> applied."""
+    return copy_with(tmp_path, PATCHES / name)
 
 
 def _run(dst: Path, tmp_path: Path, corner: str, code: str) -> dict:

@@ -1,13 +1,13 @@
-# obtrace: `make` runs the main job (the spine, corner tt) and writes reports/spine.md and the
+# obtrace: `make` runs the main job (the library of project.toml [library], corner tt) and writes reports/library.md and the
 # samples in samples/tt;
 # `make test` runs the tests, which run the gates; `make unmet` prints the unmet list.
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 
-.PHONY: all spine report samples test unmet bench venv clean
+.PHONY: all library report samples test unmet bench venv clean
 
-all: spine report samples
+all: library report samples
 
 $(PY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -17,8 +17,8 @@ $(PY): pyproject.toml
 
 venv: $(PY)
 
-spine: $(PY)
-	$(PY) -m obtrace spine
+library: $(PY)
+	$(PY) -m obtrace library
 
 report: $(PY)
 	$(PY) -m obtrace report
@@ -27,7 +27,7 @@ samples: $(PY)
 	$(PY) -m obtrace samples
 
 test: $(PY)
-	@$(PY) -m pytest -q -rs; rc=$$?; \
+	@$(PY) -m pytest -q -rs --durations=15; rc=$$?; \
 	if [ $$rc -eq 5 ]; then echo "obtrace: pytest ran no test (exit 5): that is a failure" >&2; fi; \
 	exit $$rc
 

@@ -1,4 +1,4 @@
-"""obtrace command line: python -m obtrace {spine,report,samples,unmet,bench} [--corner tt]
+"""obtrace command line: python -m obtrace {library,report,samples,unmet,bench} [--corner tt]
 [--cell sky130_fd_sc_hd__a21oi_1].
 
 An error of the project's own (a corner, cell, kit, specification folder or tool input that is
@@ -12,9 +12,9 @@ import sys
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="obtrace")
-    ap.add_argument("command", choices=["spine", "report", "samples", "unmet", "bench"])
+    ap.add_argument("command", choices=["library", "report", "samples", "unmet", "bench"])
     ap.add_argument("--corner", default=None)
-    ap.add_argument("--cell", default=None, help="spine: the cell (default: project.toml [spine] cell)")
+    ap.add_argument("--cell", default=None, help="library: the cell (default: project.toml [library] cell)")
     args = ap.parse_args(argv)
     try:
         return _run(args)
@@ -27,10 +27,10 @@ def main(argv: list[str] | None = None) -> int:
 
 
 def _run(args) -> int:
-    if args.command == "spine":
-        from .flow import run_spine
+    if args.command == "library":
+        from .flow import run_library
 
-        run_spine(args.corner, cell=args.cell)
+        run_library(args.corner, cell=args.cell)
         return 0
     if args.command == "report":
         from .report import write_report

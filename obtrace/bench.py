@@ -1,8 +1,8 @@
 """The speed benchmark (not a timed test): `make bench`.
 
-In one run it times the main job of the spine (a21oi_1, four views, both model files, every gate
-and path) twice from nothing, each in a build folder of its own: once with the spine's scheme of
-d271ea7 (char.stepping.SPINE: a fixed 1 ps step, the settle rule's stop, the full sweep, reset
+In one run it times the main job (a21oi_1, four views, both model files, every gate
+and path) twice from nothing, each in a build folder of its own: once with the fixed-step scheme of
+d271ea7 (char.stepping.FIXED: a fixed 1 ps step, the settle rule's stop, the full sweep, reset
 before each point, one arc edge a process) and once with the main job's own scheme (project.toml
 [char]). For each it reports the ngspice processes, their summed CPU and wall time, the share of
 ngspice time spent loading models, and the job's wall time against the summed ngspice time
@@ -76,12 +76,12 @@ def _build(folder: Path):
 
 
 def _phase(name: str, sch: stepping.Scheme, root: Path, corner: str, loads: dict) -> dict:
-    from .flow import run_spine
+    from .flow import run_library
 
     print(f"bench: the main job with the {name} scheme, from nothing, in {root}", flush=True)
     t0 = time.monotonic()
     with _build(root), stepping.using(sch):
-        st = run_spine(corner)["stats"]
+        st = run_library(corner)["stats"]
     if st["reused"]:
         raise RuntimeError(f"bench: {st['reused']} decks of the {name} run were reused: not a fresh run")
     ideal = st["ngspice_seconds"] / max(1, st["jobs"])
@@ -96,25 +96,25 @@ def _phase(name: str, sch: stepping.Scheme, root: Path, corner: str, loads: dict
 
 
 def main(corner: str | None = None) -> int:
-    corner = corner or settings()["spine"]["corner"]
+    corner = corner or settings()["library"]["corner"]
     here = spec.corner_dir(corner)
     if not (spec.view_dir(corner, "plain") / f"{accuracy.CELL}.spice").is_file():
         print(f"bench: no views of {accuracy.CELL} in {here}; run `make` first")
         return 2
     loads = {m: load_seconds(m, corner) for m in spec.limits()["kit"]["models"]}
     bench_root = here / "bench"
-    spine = _phase("spine (d271ea7)", stepping.SPINE, bench_root / "spine", corner, loads)
+    fixed = _phase("fixed-step scheme (d271ea7)", stepping.FIXED, bench_root / "fixed", corner, loads)
     ours = _phase("main job's", stepping.scheme(), bench_root / "scheme", corner, loads)
     print("bench: the step-rule check against runs at 0.1 ps", flush=True)
-    rows = accuracy.differences(accuracy.pairs(corner, list(settings()["spine"]["views"])))
+    rows = accuracy.differences(accuracy.pairs(corner, list(settings()["library"]["views"])))
     worst = {k: {**r, "value": float(r["value"]), "reference": float(r["reference"])}
              for k, r in accuracy.worst_by_kind(rows).items()}
     out = {"date": time.strftime("%Y-%m-%d %H:%M:%S UTC", time.gmtime()), "commit": spec.commit(),
            "cores": os.cpu_count(),
            "jobs": jobs(), "model_load_seconds": {m: round(v, 2) for m, v in loads.items()},
-           "runs": [spine, ours],
-           "cpu_ratio": round(ours["ngspice_cpu_seconds"] / spine["ngspice_cpu_seconds"], 4),
-           "ngspice_time_ratio": round(ours["ngspice_seconds"] / spine["ngspice_seconds"], 4),
+           "runs": [fixed, ours],
+           "cpu_ratio": round(ours["ngspice_cpu_seconds"] / fixed["ngspice_cpu_seconds"], 4),
+           "ngspice_time_ratio": round(ours["ngspice_seconds"] / fixed["ngspice_seconds"], 4),
            "step_rule_check": {"points": len({(r['view'], r['unit'], r['point']) for r in rows}),
                                "misses": sum(r["ratio"] > 1 for r in rows if not r["quantity"].startswith("end_")),
                                "worst": worst}}

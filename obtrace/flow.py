@@ -1,4 +1,4 @@
-"""The main job: one cell through every step and every check (the spine), for one corner.
+"""The main job: a library of one cell through every step and every check, for one corner.
 
 kit -> extract (views) -> lvs -> char -> liberty (candidate) -> gates -> liberty (written) ->
 reads (OpenSTA, Yosys) -> wires and SPEF -> path -> results, report and the unmet list.
@@ -25,7 +25,7 @@ from .char.characterise import characterise_many, model_lib
 from .char.decks import Setup
 from .char.runner import STATS, jobs
 from .extract.views import check_same_total_c, extract_cell, model_files, rcc_name, view_paths
-from .gates import ccs_ceff, kit_median, playback, sense, unseen
+from .gates import ccs_ceff, kit_median, registry
 from .gates.core import Check, GateError
 from .gates.core import ratio as check_ratio
 from .liberty import checks as lib_checks
@@ -34,7 +34,7 @@ from .liberty.select import fit_size, without
 from .liberty.writer import merge_files, write_cell, write_copy
 from .lvs.netgen import run_lvs
 from .model import Cell
-from .paths import spine as spine_path
+from .paths import pair_paths
 from .settings import settings
 from .sta import sdf as sta_sdf
 from .wires import pair
@@ -45,12 +45,12 @@ def say(msg: str) -> None:
 
 
 def results_path(corner: str) -> Path:
-    return spec.corner_dir(corner) / "spine.json"
+    return spec.corner_dir(corner) / "library.json"
 
 
 def _save(out: dict, corner: str, partial: bool = True) -> None:
-    """Results so far (spine.partial.json), so that a run that stops shows where."""
-    name = "spine.partial.json" if partial else "spine.json"
+    """Results so far (library.partial.json), so that a run that stops shows where."""
+    name = "library.partial.json" if partial else "library.json"
     tools.write_atomic(spec.corner_dir(corner) / name, json.dumps(out, indent=1, default=str))
 
 
@@ -135,11 +135,9 @@ def gate_view(setup: Setup, cell: Cell, corner: str) -> dict:
     gone = kit_median.missing(back, corner)
     if gone:
         raise GateError(f"{cell.name} view {view}: reference arcs not characterised: {gone}")
-    k_checks, unmatched = kit_median.check_cell(back, corner)
-    checks += k_checks
-    checks += sense.check_cell(setup, back)
-    say(f"{view}: §9.2 unseen points (NLDM)")
-    checks += unseen.check_cell(setup, back, tags)
+    unmatched = kit_median.check_cell(back, corner)[1]
+    subject = registry.Subject(setup, back, cand, tags)
+    checks += registry.judge(subject, only={"kit median", "timing_sense", "unseen points, NLDM"}, say=say)
     rounds = int(settings()["ccs"]["grow_rounds"])
     grown: list[list[str]] = []
     for rnd in range(rounds + 1):
@@ -156,10 +154,8 @@ def gate_view(setup: Setup, cell: Cell, corner: str) -> dict:
         cand_path = _write_candidate(cand, corner)
         back = _read_back(cand, cand_path, corner)
     checks += ccs_checks
-    say(f"{view}: §10.1 receiver playback")
-    checks += playback.receiver(setup, back, cand, tags)
-    say(f"{view}: §10.2 CCS charge and §10.3 CCS playback")
-    checks += playback.ccs_charge(setup, back, cand, tags)
+    subject.cell = back                          # the candidate as its vector grids ended
+    checks += registry.judge(subject, only={"receiver playback", "CCS charge and playback"}, say=say)
     return {"candidate": str(cand_path), "checks": [c.row() for c in checks], "unmatched": unmatched,
             "model": cand, "back": back, "grown": grown}
 
@@ -355,14 +351,14 @@ def fitted(cell: Cell, rows: list[dict], checks: list[dict]) -> tuple[Cell, list
         out, for_size = more_cell, for_size + more
 
 
-def run_spine(corner: str | None = None, views: list[str] | None = None, cell: str | None = None) -> dict:
-    cfg = settings()["spine"]
+def run_library(corner: str | None = None, views: list[str] | None = None, cell: str | None = None) -> dict:
+    cfg = settings()["library"]
     cell = cell or cfg["cell"]
     corner = corner or cfg["corner"]
     spec.corner(corner)                               # SpecError names a corner of no table
     kit.kit_subckt(cell)                              # KitError names a cell the kit lacks
     if cell != cfg["cell"]:
-        raise spec.SpecError(f"cell {cell}: the main job of this edition builds project.toml [spine] "
+        raise spec.SpecError(f"cell {cell}: the main job of this edition builds project.toml [library] "
                              f"cell {cfg['cell']} only; the other cells stand on the unmet list")
     views = views or list(cfg["views"])
     t_start = time.monotonic()
@@ -447,9 +443,9 @@ def run_spine(corner: str | None = None, views: list[str] | None = None, cell: s
 
     for v in views:
         out["views"][v]["paths"] = {}
-        for path in spine_path.paths():
+        for path in pair_paths.paths():
             name = path["name"]
-            needed = spine_path.arcs_needed(path)
+            needed = pair_paths.arcs_needed(path)
             absent = [a for a in needed if a not in out["views"][v]["arcs_written"]]
             if absent:
                 why = [r for r in out["views"][v]["left_out"] if r["kind"] == "arc" and r["name"] in absent]
@@ -458,14 +454,14 @@ def run_spine(corner: str | None = None, views: list[str] | None = None, cell: s
                 continue
             say(f"{v}: path {name}")
             lib = Path(out["views"][v]["liberty"])
-            checks, figs = spine_path.check(corner, v, path, lib, netlists[v])
+            checks, figs = pair_paths.check(corner, v, path, lib, netlists[v])
             inp = figs["inputs"]
             sdf = sta_sdf.roundtrip(lib, Path(inp["verilog"]), Path(inp["spef"]), Path(inp["sdc"]),
-                                    spine_path.workdir(corner, v, name) / "sdf", top="spine",
+                                    pair_paths.workdir(corner, v, name) / "sdf", top="path",
                                     from_port="in", to_port="out")
             out["views"][v]["paths"][name] = {"timed": True, "checks": [c.row() for c in checks], **figs,
                                               "sdf_max_diff_ns": sdf["max_diff_ns"],
-                                              **spine_path.facts(path)}
+                                              **pair_paths.facts(path)}
         _save(out, corner)
 
     st = STATS.since(stats_before)

@@ -1,4 +1,4 @@
-"""The report of the main job's results (build/<corner>/spine.json).
+"""The report of the main job's results (build/<corner>/library.json).
 
 Histograms of the kit-median errors go to the build folder as PNG, never into the repository.
 """
@@ -76,15 +76,15 @@ def path_plot(view: str, rows: list[tuple[str, float, float, float]], path: Path
 
 
 def write_report(corner: str | None = None, out: Path | None = None) -> Path:
-    corner = corner or settings()["spine"]["corner"]
+    corner = corner or settings()["library"]["corner"]
     spec.corner(corner)                          # SpecError names a corner of no table
-    res_path = spec.corner_dir(corner) / "spine.json"
+    res_path = spec.corner_dir(corner) / "library.json"
     if not res_path.is_file():
         raise ReportError(f"no results at {res_path}: run `make` first")
     r = json.loads(res_path.read_text())
     cell = r["cell"]
-    L = [f"# The spine: {cell}, corner {corner}", "",
-         f"Made by `make` (python -m obtrace spine, then python -m obtrace report) at commit "
+    L = [f"# The library: {cell}, corner {corner}", "",
+         f"Made by `make` (python -m obtrace library, then python -m obtrace report) at commit "
          f"{r.get('commit', 'unknown (not recorded by the run)')}; "
          f"run started {r['started']} UTC. Figures are this run's own; nothing here is copied from a "
          "shipped library (the kit's Liberty is the reference of §9.1 only).", ""]
@@ -114,8 +114,8 @@ def write_report(corner: str | None = None, out: Path | None = None) -> Path:
         loads = ", ".join(f"`{m}` {v:.1f} s" for m, v in b["model_load_seconds"].items())
         L += [f"### Benchmark (`make bench` at commit {b.get('commit', 'unknown')}, {b['date']}, "
               f"{b['jobs']} parallel processes on {b['cores']} cores)", "",
-              "The main job of the spine run from nothing twice in one `make bench` run, with the "
-              "spine's scheme of d271ea7 and with this job's scheme. Model load: " + loads + ".", "",
+              "The main job run from nothing twice in one `make bench` run, with the "
+              "fixed-step scheme of d271ea7 and with this job's scheme. Model load: " + loads + ".", "",
               "| scheme | ngspice processes | ngspice CPU (s) | ngspice wall (s) | model-load share "
               "| job wall (s) | wall / (ngspice wall / processes) |", "|---|---|---|---|---|---|---|"]
         for run in b["runs"]:
@@ -123,7 +123,7 @@ def write_report(corner: str | None = None, out: Path | None = None) -> Path:
                      f"{run['ngspice_seconds']:.0f} | {run['model_load_share'] * 100:.1f}% | "
                      f"{run['job_wall_seconds']:.0f} | {run['wall_over_ngspice_per_process']:.2f} |")
         chk = b["step_rule_check"]
-        L += ["", f"ngspice CPU of this job's scheme against the spine's: {b['cpu_ratio']:.3f} "
+        L += ["", f"ngspice CPU of this job's scheme against the fixed-step scheme's: {b['cpu_ratio']:.3f} "
               f"(wall-time sum {b['ngspice_time_ratio']:.3f}).", "",
               f"Step-rule check (obtrace.char.accuracy, same run): {chk['points']} points against runs "
               f"at a 0.1 ps step, {chk['misses']} values past 0.2% or 0.2 ps (the vectors' first and "
@@ -228,7 +228,7 @@ def write_report(corner: str | None = None, out: Path | None = None) -> Path:
           "u2 (a21oi_1), whose output carries the [sdc] load; line B is held quiet. ngspice uses the "
           "view's cell netlists and the pair's extracted RC; OpenSTA (ccs_ceff) the view's written "
           "Liberty and the pair's SPEF. The plain view uses the "
-          f"{settings()['spine']['plain_wire_view']} wire. A path whose arcs were left out of a view's "
+          f"{settings()['library']['plain_wire_view']} wire. A path whose arcs were left out of a view's "
           "library is not timed there.", "",
           "The last column names the model OpenSTA timed each cell stage from: output_current where "
           "the stage's delay and slew did not move when every NLDM table of the library was scaled "
@@ -282,7 +282,7 @@ def write_report(corner: str | None = None, out: Path | None = None) -> Path:
         L.append(f"| {v} | {cr['magic_fF'][v]:.4f} | {cr['spef_fF'][v]:.4f} | {cr['spef_fF_B'][v]:.4f} | "
                  f"{sm[v]['r_ohm']['A']:.2f} | {sm[v]['ground_fF']['A']:.4f} |")
     L.append("")
-    path = out or spec.REPO / "reports" / "spine.md"
+    path = out or spec.REPO / "reports" / "library.md"
     tools.write_atomic(path, "\n".join(L) + "\n")
     return path
 
@@ -434,8 +434,8 @@ def write_samples(corner: str | None = None) -> list[Path]:
 
     from .wires import pair
 
-    corner = corner or settings()["spine"]["corner"]
-    r = json.loads((spec.corner_dir(corner) / "spine.json").read_text())
+    corner = corner or settings()["library"]["corner"]
+    r = json.loads((spec.corner_dir(corner) / "library.json").read_text())
     out = []
     for v in spec.limits()["views"]["extracted"]:
         src = Path(r["views"][v]["liberty"])

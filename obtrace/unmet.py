@@ -2,7 +2,7 @@
 
 Every cell, view, corner, arc kind, path, wire, format, gate, fault and later-edition item of the
 specification that is not built, and every measured miss with its error. Nothing here is typed in:
-what is built is read from the results of the main job (build/<corner>/spine.json) and from the
+what is built is read from the results of the main job (build/<corner>/library.json) and from the
 records the planted-fault tests write (build/faults/<id>.json, for the patch as it is now).
 """
 from __future__ import annotations
@@ -23,7 +23,7 @@ class UnmetError(RuntimeError):
 def load_results(corners: list[str]) -> dict[str, dict]:
     out = {}
     for c in corners:
-        path = spec.corner_dir(c) / "spine.json"
+        path = spec.corner_dir(c) / "library.json"
         if path.is_file():
             out[c] = json.loads(path.read_text())
     return out
@@ -63,7 +63,7 @@ def rows(results: dict[str, dict] | None = None) -> list[str]:
     corners = list(lim["corners"])
     results = load_results(corners) if results is None else results
     if not results:
-        raise UnmetError("no run results (build/<corner>/spine.json): run `make` first")
+        raise UnmetError("no run results (build/<corner>/library.json): run `make` first")
     try:
         return _rows(lim, corners, results)
     except KeyError as err:
@@ -176,7 +176,7 @@ def _rows(lim: dict, corners: list[str], results: dict[str, dict]) -> list[str]:
     for item in lim["required"]["later"]:
         out.append(f"{item} (§14): not built")
     for c, r in results.items():
-        if r["cell"] == settings()["spine"]["cell"] and "models" not in r:
+        if r["cell"] == settings()["library"]["cell"] and "models" not in r:
             out.append(f"model file record (§2.1) at {c}: not built")
         # edition 2: the rcc view's resistance filter (§4.1) and the proof that ccs_ceff timed a
         # point from the vectors (§9.2)

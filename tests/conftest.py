@@ -1,4 +1,4 @@
-"""Shared fixtures. The spine fixture runs the main job once per session (finished ngspice decks
+"""Shared fixtures. The main_run fixture runs the main job once per session (finished ngspice decks
 whose inputs are unchanged are reused) so the gates of §9 and §10 run in CI."""
 from __future__ import annotations
 
@@ -11,15 +11,15 @@ from obtrace.settings import settings
 
 
 @pytest.fixture(scope="session")
-def spine():
-    from obtrace.flow import run_spine
+def main_run():
+    from obtrace.flow import run_library
 
-    return json.loads(json.dumps(run_spine(), default=str))
+    return json.loads(json.dumps(run_library(), default=str))
 
 
 @pytest.fixture(scope="session")
-def spine_cfg():
-    return settings()["spine"]
+def library_cfg():
+    return settings()["library"]
 
 
 @pytest.fixture(scope="session")

@@ -312,7 +312,7 @@ def test_a_vector_whose_first_segment_carries_no_current_aborts_opensta(tmp_path
 
 def test_stage_models_name_the_model_each_stage_was_timed_from():
     from obtrace.gates.core import GateError
-    from obtrace.paths.spine import stage_models
+    from obtrace.paths.pair_paths import stage_models
 
     def st(kind, d, s, to="u1/Y"):
         return {"from": "u1/A1", "to": to, "kind": kind, "edge": "rise", "delay_ns": d, "slew_ns": s}

@@ -1,7 +1,7 @@
 """§10.3 CCS playback (obtrace specification, §10.3): a vector's current integrated into its own
 load, timed from its reference_time, against values worked out here in closed form; and the check
 on either side of §9.2's bound, for each term. The gate on a21oi_1's written libraries runs in the
-main job (tests/test_spine.py reads its rows)."""
+main job (tests/test_main_job.py reads its rows)."""
 from __future__ import annotations
 
 import math

@@ -19,11 +19,11 @@ def _run(args: list[str], **env) -> subprocess.CompletedProcess:
 
 
 @pytest.mark.parametrize("args, env, says", [
-    (["spine", "--corner", "nokit"], {}, "SpecError: corner 'nokit' is not in limits.toml"),
-    (["spine", "--cell", "sky130_fd_sc_hd__nokit_1"], {}, "KitError: cell sky130_fd_sc_hd__nokit_1 not found"),
-    (["spine", "--cell", "sky130_fd_sc_hd__xnor2_1"], {}, "builds project.toml [spine] cell"),
-    (["spine"], {"OBTRACE_SPEC_DIR": "nokit-spec"}, "SpecError: limits.toml not found"),
-    (["spine"], {"PDK_ROOT": "nokit-pdk"}, "KitError: kit 'sky130A' not found under $PDK_ROOT"),
+    (["library", "--corner", "nokit"], {}, "SpecError: corner 'nokit' is not in limits.toml"),
+    (["library", "--cell", "sky130_fd_sc_hd__nokit_1"], {}, "KitError: cell sky130_fd_sc_hd__nokit_1 not found"),
+    (["library", "--cell", "sky130_fd_sc_hd__xnor2_1"], {}, "builds project.toml [library] cell"),
+    (["library"], {"OBTRACE_SPEC_DIR": "nokit-spec"}, "SpecError: limits.toml not found"),
+    (["library"], {"PDK_ROOT": "nokit-pdk"}, "KitError: kit 'sky130A' not found under $PDK_ROOT"),
     (["report", "--corner", "nokit"], {}, "corner 'nokit'"),
 ])
 def test_bad_input_ends_with_one_line(args, env, says, tmp_path):

@@ -70,11 +70,11 @@ REWRITE = """
 """
 
 
-def _rewritten(spine, view: str, out: Path) -> str:
+def _rewritten(main_run, view: str, out: Path) -> str:
     """Code for the copy: the main run's written library of view written again by the copy's
     (patched) writer to out and read back (back), with the characterised model's notes (notes),
     the view's Setup (setup) and the states by tag (tags)."""
-    corner, cell = spine["corner"], spine["cell"]
+    corner, cell = main_run["corner"], main_run["cell"]
     char_json = spec.view_dir(corner, view) / f"{cell}.char.json"
     netlist = spec.view_dir(corner, view) / f"{cell}.spice"
     return REWRITE + f"""
@@ -82,7 +82,7 @@ def _rewritten(spine, view: str, out: Path) -> str:
         from obtrace.char.decks import Setup
         from obtrace.char.characterise import model_lib
         from obtrace.flow import states_by_tag
-        lib = rewritten({spine['views'][view]['liberty']!r}, {cell!r}, {view!r}, {corner!r}, {str(out)!r})
+        lib = rewritten({main_run['views'][view]['liberty']!r}, {cell!r}, {view!r}, {corner!r}, {str(out)!r})
         back = read_cell(lib, {cell!r}, view={view!r}, corner={corner!r})
         notes = Cell.from_json(Path({str(char_json)!r}))
         setup = Setup({cell!r}, {view!r}, {corner!r}, Path({str(netlist)!r}), model_lib(),
@@ -91,19 +91,19 @@ def _rewritten(spine, view: str, out: Path) -> str:
 """
 
 
-def _path_run(spine, view: str, name: str) -> dict:
-    vr = spine["views"][view]
+def _path_run(main_run, view: str, name: str) -> dict:
+    vr = main_run["views"][view]
     assert vr["paths"][name]["timed"], f"path {name} is not timed in view {view}"
     assert all(c["passed"] for c in vr["paths"][name]["checks"]), f"path {name} must pass before the fault"
     return vr
 
 
-def _path_code(spine, view: str, name: str, liberty: str) -> str:
-    netlist = spec.view_dir(spine["corner"], view) / f"{spine['cell']}.spice"
+def _path_code(main_run, view: str, name: str, liberty: str) -> str:
+    netlist = spec.view_dir(main_run["corner"], view) / f"{main_run['cell']}.spice"
     return f"""
-        from obtrace.paths import spine as spine_path
-        path = next(p for p in spine_path.paths() if p["name"] == {name!r})
-        checks, figs = spine_path.check({spine['corner']!r}, {view!r}, path, Path({liberty}), Path({str(netlist)!r}))
+        from obtrace.paths import pair_paths
+        path = next(p for p in pair_paths.paths() if p["name"] == {name!r})
+        checks, figs = pair_paths.check({main_run['corner']!r}, {view!r}, path, Path({liberty}), Path({str(netlist)!r}))
         rows = [c.row() for c in checks]
 """
 
@@ -127,39 +127,39 @@ def test_patches_apply_and_say_so(tmp_path):
     assert {p.name.split("-", 1)[0] for p in PATCHES.glob("F*-*.patch")} == set(spec.limits()["faults"]["ids"])
 
 
-def test_unpatched_rewrite_is_the_same_file(spine, tmp_path):
+def test_unpatched_rewrite_is_the_same_file(main_run, tmp_path):
     """The read-and-write-again that plants a writer fault changes nothing by itself."""
     from obtrace.liberty.reader import read_cell
     from obtrace.liberty.writer import write_cell
-    for view, vr in spine["views"].items():
+    for view, vr in main_run["views"].items():
         src = Path(vr["liberty"])
-        out = write_cell(read_cell(src, spine["cell"], view=view, corner=spine["corner"]), tmp_path / f"{view}.lib")
+        out = write_cell(read_cell(src, main_run["cell"], view=view, corner=main_run["corner"]), tmp_path / f"{view}.lib")
         assert out.read_bytes() == src.read_bytes(), view
 
 
-def test_f1_spef_c_unit_caught_by_path_gate(spine, tmp_path):
+def test_f1_spef_c_unit_caught_by_path_gate(main_run, tmp_path):
     """F1: *C_UNIT written as PF while the values are in fF; caught by §9.3 on the path over the
     pair (OpenSTA reads the SPEF; ngspice uses the extracted RC)."""
     # the first path timed in a coupled view (cc or rcc), over the pair
-    view, name = next((v, n) for v in ("cc", "rcc") for n, p in spine["views"][v]["paths"].items() if p["timed"])
-    vr = _path_run(spine, view, name)
+    view, name = next((v, n) for v in ("cc", "rcc") for n, p in main_run["views"][v]["paths"].items() if p["timed"])
+    vr = _path_run(main_run, view, name)
     dst = patched_copy(tmp_path, "F1")
-    rows = run_copy(dst, tmp_path / "build", _path_code(spine, view, name, repr(vr["liberty"])) + """
+    rows = run_copy(dst, tmp_path / "build", _path_code(main_run, view, name, repr(vr["liberty"])) + """
         print(json.dumps(rows))
     """)
     _path_caught("F1", rows, vr, view, name)
 
 
-def test_f2_receiver_caps_swapped_caught_on_that_pin(spine, tmp_path):
+def test_f2_receiver_caps_swapped_caught_on_that_pin(main_run, tmp_path):
     """F2: receiver_capacitance1 and receiver_capacitance2 swapped in every receiver table written;
     caught by §10.1 on a pin whose two tables differ, in the written library of a view that holds
     one. The pins whose tables the fault does not move (none written) are not judged."""
     view = next(v for v in ("cc", "rcc", "c", "plain")
-                if "receiver_capacitance1" in Path(spine["views"][v]["liberty"]).read_text())
-    vr = spine["views"][view]
+                if "receiver_capacitance1" in Path(main_run["views"][v]["liberty"]).read_text())
+    vr = main_run["views"][view]
     before = {c["item"]: c for c in vr["checks"] if c["gate"] == "10.1"}
     dst = patched_copy(tmp_path, "F2")
-    rows = run_copy(dst, tmp_path / "build", _rewritten(spine, view, tmp_path / "F2.lib") + """
+    rows = run_copy(dst, tmp_path / "build", _rewritten(main_run, view, tmp_path / "F2.lib") + """
         from obtrace.gates import playback
         rows = playback.receiver(setup, back, notes, tags, complete=False)
         print(json.dumps([c.row() for c in rows]))
@@ -176,16 +176,16 @@ def test_f2_receiver_caps_swapped_caught_on_that_pin(spine, tmp_path):
     assert caught, f"F2 not caught: {note}"
 
 
-def test_f3_reference_time_dropped_caught_by_playback(spine, tmp_path):
+def test_f3_reference_time_dropped_caught_by_playback(main_run, tmp_path):
     """F3: reference_time dropped from every vector written; caught by §10.3 (each vector timed
     from its reference_time) on the arcs of a written library; its NLDM tables, which the fault
     does not move, still pass §9.1 as before."""
     view = "cc"
-    vr = spine["views"][view]
-    corner, cell = spine["corner"], spine["cell"]
+    vr = main_run["views"][view]
+    corner, cell = main_run["corner"], main_run["cell"]
     before = {c["item"]: c for c in vr["checks"] if c["gate"] == "9.1"}
     dst = patched_copy(tmp_path, "F3")
-    out = run_copy(dst, tmp_path / "build", _rewritten(spine, view, tmp_path / "F3.lib") + f"""
+    out = run_copy(dst, tmp_path / "build", _rewritten(main_run, view, tmp_path / "F3.lib") + f"""
         from obtrace.gates import playback, kit_median
         assert "reference_time" not in lib.read_text()
         medians = [c.row() for c in kit_median.check_cell(back, {corner!r})[0]]
@@ -206,18 +206,18 @@ def test_f3_reference_time_dropped_caught_by_playback(spine, tmp_path):
         assert r["passed"] == before[r["item"]]["passed"] and r["value"] == pytest.approx(before[r["item"]]["value"])
 
 
-def test_f4_coupling_to_ground_at_half_caught_by_path_gate(spine, tmp_path):
+def test_f4_coupling_to_ground_at_half_caught_by_path_gate(main_run, tmp_path):
     """F4: the pair's coupling capacitors written to ground at half value in the coupled SPEF;
     caught by §9.3 on a path over the pair in a coupled view. The c view, whose SPEF holds no
     coupling capacitor, is not moved: its path still passes with the same figures."""
-    name = "spine_a2"
-    view = next(v for v in ("cc", "rcc") if spine["views"][v]["paths"].get(name, {}).get("timed"))
-    vr = _path_run(spine, view, name)
-    vc = _path_run(spine, "c", name)
+    name = "a2_pair_b1"
+    view = next(v for v in ("cc", "rcc") if main_run["views"][v]["paths"].get(name, {}).get("timed"))
+    vr = _path_run(main_run, view, name)
+    vc = _path_run(main_run, "c", name)
     dst = patched_copy(tmp_path, "F4")
-    out = run_copy(dst, tmp_path / "build", _path_code(spine, view, name, repr(vr["liberty"])) + """
+    out = run_copy(dst, tmp_path / "build", _path_code(main_run, view, name, repr(vr["liberty"])) + """
         coupled = rows
-    """ + _path_code(spine, "c", name, repr(vc["liberty"])) + """
+    """ + _path_code(main_run, "c", name, repr(vc["liberty"])) + """
         print(json.dumps({"coupled": coupled, "c": rows}))
     """)
     _path_caught("F4", out["coupled"], vr, view, name)
@@ -226,19 +226,19 @@ def test_f4_coupling_to_ground_at_half_caught_by_path_gate(spine, tmp_path):
         assert r["passed"] and r["detail"]["sta_ns"] == pytest.approx(before[r["item"]]["detail"]["sta_ns"], rel=1e-6)
 
 
-def test_f5_rise_fall_swapped_caught_on_that_arc(spine, tmp_path):
+def test_f5_rise_fall_swapped_caught_on_that_arc(main_run, tmp_path):
     """F5: rise and fall swapped in the tables of the arcs from A1, where they differ by more than
     the tolerance; caught by §9.1 or §9.2 on that arc, in the written library of the plain view
     (which holds A1->Y); the other arcs are not moved."""
     view = "plain"
-    corner, cell = spine["corner"], spine["cell"]
-    vr = spine["views"][view]
+    corner, cell = main_run["corner"], main_run["cell"]
+    vr = main_run["views"][view]
     assert any(a.startswith("A1->") for a in vr["arcs_written"]), "A1's arc must be in the written library"
     base = [c for c in vr["checks"] if c["detail"].get("arc", "").startswith("A1->") and c["gate"] in ("9.1", "9.2")]
     assert base and all(c["passed"] for c in base if c["detail"]["table"].startswith("cell_")), \
         "the arc's delay tables must pass before the fault"
     dst = patched_copy(tmp_path, "F5")
-    rows = run_copy(dst, tmp_path / "build", _rewritten(spine, view, tmp_path / "F5.lib") + f"""
+    rows = run_copy(dst, tmp_path / "build", _rewritten(main_run, view, tmp_path / "F5.lib") + f"""
         from obtrace.gates import kit_median, unseen
         for a in back.arcs:
             a.states = next(m.states for m in notes.arcs if m.key() == a.key())
@@ -257,29 +257,29 @@ def test_f5_rise_fall_swapped_caught_on_that_arc(spine, tmp_path):
     assert others and all(r["passed"] == before.get((r["gate"], r["item"]), r["passed"]) for r in others)
 
 
-def test_f6_spef_r_unit_off_by_1000_caught_by_path_gate(spine, tmp_path):
+def test_f6_spef_r_unit_off_by_1000_caught_by_path_gate(main_run, tmp_path):
     """F6: the SPEF's *R_UNIT written as 1 KOHM while its resistances stay in ohm (a unit off by
     1000); caught by §9.3 on the path over the pair in the rcc view, whose wires carry resistance.
     ngspice's side, which takes the RC from the extraction, is not moved."""
-    name = "spine_a2"
+    name = "a2_pair_b1"
     view = "rcc"
-    vr = _path_run(spine, view, name)
+    vr = _path_run(main_run, view, name)
     dst = patched_copy(tmp_path, "F6")
-    rows = run_copy(dst, tmp_path / "build", _path_code(spine, view, name, repr(vr["liberty"])) + """
+    rows = run_copy(dst, tmp_path / "build", _path_code(main_run, view, name, repr(vr["liberty"])) + """
         assert "*R_UNIT 1 KOHM" in Path(figs["inputs"]["spef"]).read_text()
         print(json.dumps(rows))
     """)
     _path_caught("F6", rows, vr, view, name)
 
 
-def test_f7_wrong_timing_sense_caught_by_sense_check(spine, tmp_path):
+def test_f7_wrong_timing_sense_caught_by_sense_check(main_run, tmp_path):
     """F7: the groups from B1 written positive_unate (they are negative_unate), planted into a
     written library; caught by the sense check against ngspice's truth table on those groups; the
     groups of A1 and A2, which the fault does not move, pass. (On the path, OpenSTA finds no path
     through the flipped arc at all: a tool's answer, not a value, so §9.3 does not catch it.)"""
     view = "cc"
     dst = patched_copy(tmp_path, "F7")
-    rows = run_copy(dst, tmp_path / "build", _rewritten(spine, view, tmp_path / "F7.lib") + """
+    rows = run_copy(dst, tmp_path / "build", _rewritten(main_run, view, tmp_path / "F7.lib") + """
         from obtrace.gates import sense
         assert "positive_unate" in lib.read_text()
         print(json.dumps([c.row() for c in sense.check_cell(setup, back)]))
@@ -293,11 +293,11 @@ def test_f7_wrong_timing_sense_caught_by_sense_check(spine, tmp_path):
     assert others and all(r["passed"] for r in others)
 
 
-def test_f8_length_doubled_caught_by_kit_median(spine, tmp_path):
+def test_f8_length_doubled_caught_by_kit_median(main_run, tmp_path):
     """F8: the length of the transistor gated by B1 (n-channel) doubled in the c view's
     netlist; caught by §9.1 on the arcs through it (B1 -> Y, output falling)."""
-    view, corner, cell = "c", spine["corner"], spine["cell"]
-    before = {c["item"]: c for c in spine["views"][view]["checks"] if c["gate"] == "9.1"}
+    view, corner, cell = "c", main_run["corner"], main_run["cell"]
+    before = {c["item"]: c for c in main_run["views"][view]["checks"] if c["gate"] == "9.1"}
     dst = patched_copy(tmp_path, "F8")
     rows = run_copy(dst, tmp_path / "build", f"""
         from obtrace.extract.views import extract_cell

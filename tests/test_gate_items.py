@@ -6,7 +6,7 @@ The direct ngspice runs are replaced here by values worked out from the model un
 (obtrace.direct.run_many is patched for the test): so the model and the "direct" value agree
 everywhere but at the planted item, and a swap of model and direct value, of delay and slew, of
 the state taken (slowest against fastest) or of the item judged fails a test. The real direct
-runs are compared in the main job (tests/test_spine.py)."""
+runs are compared in the main job (tests/test_main_job.py)."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -258,9 +258,9 @@ def test_playback_bound_terms_each_side(term, direct, side):
 # ---- §9.3 over paths x views x edges ---------------------------------------------------------
 
 def _stub_paths(monkeypatch, plant):
-    """spine.check with OpenSTA's and ngspice's answers planted: ngspice 0.5 ns on every path,
+    """pair_paths.check with OpenSTA's and ngspice's answers planted: ngspice 0.5 ns on every path,
     view and edge; OpenSTA 0.52 ns (4% off), or what plant(path, view, edge) returns."""
-    from obtrace.paths import spine as sp
+    from obtrace.paths import pair_paths as sp
     monkeypatch.setattr(sp, "write_inputs", lambda corner, view, path: {"verilog": "v", "spef": "s", "sdc": "c"})
     monkeypatch.setattr(sp, "library_copy", lambda liberty, corner, view, path, what: Path(what))
 
@@ -283,14 +283,14 @@ def test_path_gate_one_edge_of_one_path_in_one_view_fails_alone(monkeypatch, sid
     alone fails, over two paths, four views and both edges."""
     lim = ACC["path_rel"]
     sp = _stub_paths(monkeypatch, lambda name, view, edge: (0.5 * (1 + side * 1.01 * lim)
-                                                            if (name, view, edge) == ("spine_a2", "cc", "fall") else None))
+                                                            if (name, view, edge) == ("a2_pair_b1", "cc", "fall") else None))
     bad = []
     for view in ("plain", "c", "cc", "rcc"):
         for path in sp.paths():
             checks, _ = sp.check("tt", view, path, Path("lib"), Path("net"))
             assert [c.item.rsplit(" ", 1)[-1] for c in checks] == ["rise", "fall"]
             bad += [c for c in checks if not c.passed]
-    assert [c.item for c in bad] == ["path spine_a2, view cc, in fall"]
+    assert [c.item for c in bad] == ["path a2_pair_b1, view cc, in fall"]
     assert 1.0 < bad[0].value / lim < 1.02 and bad[0].detail["spice_ns"] == 0.5
     assert bad[0].detail["signed_rel"] == pytest.approx(side * 1.01 * lim)
 

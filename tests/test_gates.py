@@ -826,7 +826,7 @@ def test_report_gate_table_shows_the_worst_of_each_gate(reverse):
     path = [_failed("9.3", "path rise", 0.05, 0.1), _failed("9.3", "path fall", 0.02, 0.1)]
     if reverse:
         rows, path = rows[::-1], path[::-1]
-    views = {"c": {"checks": rows, "paths": {"spine": {"checks": path}}}}
+    views = {"c": {"checks": rows, "paths": {"a1_pair_b1": {"checks": path}}}}
     got = {g: (n, missed, worst) for _, g, n, missed, worst in report.gate_rows(views)}
     assert list(got) == ["3.2", "9.2", "9.3", "10.3"]
     assert got["9.2"] == (3, 2, pytest.approx(1.5)) and got["9.3"] == (2, 0, pytest.approx(0.5))

@@ -1,6 +1,6 @@
 """The timing_sense of each group against a truth table (obtrace.gates.sense). The tables here are
 written by the test from a Boolean function over a21oi_1's pins (A1, A2, B1 -> Y); the main job
-runs the check on ngspice's truth table (tests/test_spine.py reads its rows)."""
+runs the check on ngspice's truth table (tests/test_main_job.py reads its rows)."""
 from __future__ import annotations
 
 import itertools

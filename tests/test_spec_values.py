@@ -47,7 +47,7 @@ def _deck(corner="tt"):
     arc = ArcSpec("Y", "A1", "negative_unate", [{"A2": 1, "B1": 0}])
     i1, i2 = kit.ref_grid(corner, CELL, "A1", "Y", "cell_fall")
     unit = Unit(arc, {"A2": 1, "B1": 0}, "rise", list(i1), list(i2))
-    deck = cell_deck(s, [unit], stepping.SPINE, None, f"{CELL}-check")
+    deck = cell_deck(s, [unit], stepping.FIXED, None, f"{CELL}-check")
     return s, deck.text, truth_deck(s).text
 
 
@@ -64,9 +64,9 @@ def test_decks_use_the_corner(corner):
 
 
 @pytest.mark.tools
-def test_extraction_uses_the_corners_rc_style(spine):
+def test_extraction_uses_the_corners_rc_style(main_run):
     """§2.2: the corner's RC style, in the cell's views and in the pair's."""
-    corner = spine["corner"]
+    corner = main_run["corner"]
     want = spec.corner(corner)["rc_style"]
     for v in spec.limits()["views"]["extracted"]:
         rec = json.loads((spec.view_dir(corner, v) / f"{CELL}.filter.json").read_text())

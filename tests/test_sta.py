@@ -1,4 +1,4 @@
-"""obtrace.sta: the spine path, one-arc timing, the SDF round trip and the strict report reading.
+"""obtrace.sta: the path over the pair, one-arc timing, the SDF round trip and the strict report reading.
 
 Tests marked tools run OpenSTA (sta 3.1.0). Until the project's own Liberty and SPEF writers
 exist they time the kit's tt Liberty (no CCS groups: ccs_ceff gives its NLDM results) with the
@@ -19,7 +19,7 @@ from obtrace.sta import arcs, logic, path, runner, sdf
 from obtrace.sta.runner import StaError
 
 CASES = Path(__file__).parent / "cases" / "sta"
-SPEF = CASES / "spine_pair.spef"
+SPEF = CASES / "pair_path.spef"
 KIT_LOG = CASES / "time_path_kit_log.txt"
 CELL = path.CELL
 
@@ -179,7 +179,7 @@ def design(tmp_path):
 
 
 @pytest.mark.tools
-def test_spine_times_on_kit_liberty(design):
+def test_path_times_on_kit_liberty(design):
     wd, verilog, sdc = design
     r = path.time_path(_kit_lib(), verilog, SPEF, sdc, wd)
     limits = spec.limits()["sdc"]

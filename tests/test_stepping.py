@@ -17,9 +17,9 @@ CORNER = "tt"
 
 
 @pytest.fixture(scope="module")
-def rows(spine):
-    found = accuracy.pairs(CORNER, list(spine["views"]))
-    assert set(found) == set(spine["views"])
+def rows(main_run):
+    found = accuracy.pairs(CORNER, list(main_run["views"]))
+    assert set(found) == set(main_run["views"])
     return found, accuracy.differences(found)
 
 
@@ -29,7 +29,7 @@ def _misses(rows, quantities) -> list[str]:
             for r in rows if r["quantity"] in quantities and r["ratio"] > 1.0]
 
 
-def test_the_fixed_set_covers_every_view_edge_and_corner(rows, spine):
+def test_the_fixed_set_covers_every_view_edge_and_corner(rows, main_run):
     found, diffs = rows
     units = {u.tag() for u in accuracy.units(CORNER)}
     for view, (ours, ref) in found.items():

@@ -78,7 +78,7 @@ def test_ramp_run_only_where_the_transient_resolves_the_ramp_coarsely():
     assert stop == pytest.approx(67e-12 + C["ramp_run_steps"] * step)
     # a transient already fine enough over the ramp, or a scheme without ramp runs: none
     assert stepping.ramp_run(SCALED, 67e-12, tramp, tramp / RAMP_PER, 30e-12, 27e-12) is None
-    assert stepping.ramp_run(stepping.SPINE, 67e-12, tramp, 1e-12, 30e-12, 27e-12) is None
+    assert stepping.ramp_run(stepping.FIXED, 67e-12, tramp, 1e-12, 30e-12, 27e-12) is None
 
 
 def test_splice_takes_the_early_run_up_to_its_end_then_the_late_one():

@@ -81,17 +81,17 @@ def test_every_term_of_8_1_stands_until_it_holds():
 def test_measured_misses_and_untimed_paths_are_listed_with_their_error():
     left = [{"kind": "arc", "name": "A1->Y negative_unate", "gate": "9.1", "item": "c A1 rise_transition",
              "value": 0.1036, "limit": 0.1, "ratio": 1.036}]
-    paths = {"spine": {"timed": False, "absent_arcs": ["A1->Y negative_unate"], "why": left},
-             "spine_a2": {"timed": True, **FACTS, "checks": [
-                 {"gate": "9.3", "item": "path spine_a2, view c, in rise", "value": 0.12, "limit": 0.1,
+    paths = {"a1_pair_b1": {"timed": False, "absent_arcs": ["A1->Y negative_unate"], "why": left},
+             "a2_pair_b1": {"timed": True, **FACTS, "checks": [
+                 {"gate": "9.3", "item": "path a2_pair_b1, view c, in rise", "value": 0.12, "limit": 0.1,
                   "passed": False, "detail": {}},
-                 {"gate": "9.3", "item": "path spine_a2, view c, in fall", "value": 0.01, "limit": 0.1,
+                 {"gate": "9.3", "item": "path a2_pair_b1, view c, in fall", "value": 0.01, "limit": 0.1,
                   "passed": True, "detail": {}}]}}
     rows = unmet.rows(_results(c={"left_out": left, "paths": paths}))
     assert any("arc A1->Y negative_unate" in r and "view c" in r and "0.1036" in r for r in rows)
-    assert any(r.startswith("path spine, view c") and "not timed" in r and "0.1036" in r for r in rows)
+    assert any(r.startswith("path a1_pair_b1, view c") and "not timed" in r and "0.1036" in r for r in rows)
     # a §9.3 miss fails the main job (§9.5), it is not an unmet row
-    assert not any(r.startswith("path spine_a2, view c, in rise") for r in rows)
+    assert not any(r.startswith("path a2_pair_b1, view c, in rise") for r in rows)
     assert not any("in fall" in r for r in rows)
     assert any(r.startswith("paths: 1 of at least") for r in rows)
 
@@ -186,11 +186,11 @@ def test_formats_are_read_from_the_results():
     rows = unmet.rows(_results())
     for f in lim["required"]["formats"]:                  # _results holds no library and no path
         assert f"format {f}: not written by the main job" in rows
-    path = {"spine": {"timed": True, "checks": [], "sdf_max_diff_ns": 0.0, **FACTS,
+    path = {"a1_pair_b1": {"timed": True, "checks": [], "sdf_max_diff_ns": 0.0, **FACTS,
                       "inputs": {"verilog": "x.v", "spef": "x.spef", "sdc": "x.sdc"}}}
     rows = unmet.rows(_results(cc={"liberty": "x.lib", "paths": path}))
     assert not any(r.startswith("format ") for r in rows)
-    path["spine"].pop("sdf_max_diff_ns")
+    path["a1_pair_b1"].pop("sdf_max_diff_ns")
     rows = unmet.rows(_results(cc={"liberty": "x.lib", "paths": path}))
     assert [r for r in rows if r.startswith("format ")] == ["format sdf: not written by the main job"]
 

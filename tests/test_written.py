@@ -352,15 +352,15 @@ def _run(dst: Path, tmp_path: Path, corner: str, code: str) -> dict:
 
 @pytest.mark.tools
 @pytest.mark.slow
-def test_a_writer_that_scales_cell_rise_makes_the_run_fail(spine, tmp_path):
+def test_a_writer_that_scales_cell_rise_makes_the_run_fail(main_run, tmp_path):
     """tests/patches/writer-cell-rise-scaled.patch (a deliberate test bug: cell_rise written 1.08
     times what was characterised) applied to a copy; the copy runs the main job's stage that
     writes and judges a view (flow.write_view) on the main run's candidate of the plain view, with
     the main run's direct runs: the stage must end in a WrittenError naming cell_rise and §9.2,
     not in a longer unmet list."""
     dst = _patched(tmp_path, "writer-cell-rise-scaled.patch")
-    corner, cell, view = spine["corner"], spine["cell"], "plain"
-    vr = spine["views"][view]
+    corner, cell, view = main_run["corner"], main_run["cell"], "plain"
+    vr = main_run["views"][view]
     checks = tmp_path / "checks.json"
     checks.write_text(json.dumps(vr["checks"]))
     char_json = spec.view_dir(corner, view) / f"{cell}.char.json"
@@ -388,15 +388,15 @@ def test_a_writer_that_scales_cell_rise_makes_the_run_fail(spine, tmp_path):
 
 @pytest.mark.tools
 @pytest.mark.slow
-def test_a_writer_that_inverts_the_function_fails_the_function_check(spine, tmp_path):
+def test_a_writer_that_inverts_the_function_fails_the_function_check(main_run, tmp_path):
     """tests/patches/writer-function-inverted.patch (a deliberate test bug: each output's function
     written inverted, the groups' senses unchanged) applied to a copy; the main run's written
     library of the c view written again by the copy and read back: the function check against
     ngspice's truth table fails on Y, at every input combination; the sense check still passes
     (what the bug leaves alone), so only the function check catches it."""
     dst = _patched(tmp_path, "writer-function-inverted.patch")
-    corner, cell, view = spine["corner"], spine["cell"], "c"
-    lib = spine["views"][view]["liberty"]
+    corner, cell, view = main_run["corner"], main_run["cell"], "c"
+    lib = main_run["views"][view]["liberty"]
     netlist = spec.view_dir(corner, view) / f"{cell}.spice"
     got = _run(dst, tmp_path, corner, f"""
         from obtrace import kit

@@ -2,7 +2,7 @@
 
 ngspice with no maximum step crosses a switching edge in a few steps and misses it by hundreds of
 ps (measured, ngspice 45), so every transient gets a maximum step. A fixed 1 ps step over a settle
-tail of 2 ns plus 100 ns/pF was the spine's scheme; the scaled scheme takes the maximum step from
+tail of 2 ns plus 100 ns/pF was the first scheme (the fixed-step scheme of d271ea7); the scaled scheme takes the maximum step from
 the two time scales of the point and stops once the output has surely settled:
 
     tmax = max(step_min, min(input slew, expected output transition) / per_time_scale)
@@ -31,7 +31,7 @@ class Scheme:
 
     step: str                  # "scaled" (the rule above) or "fixed" (tmax = step_min)
     stop: str                  # "expected" (the rule above) or "settle" (the settle rule alone)
-    reset: bool                # reset the circuit before each point (the spine's decks did)
+    reset: bool                # reset the circuit before each point (the first decks did)
     points_per_deck: int       # arc edges packed into one process up to this many points; 0: one
                                # arc edge a process
     sweep: str = "full"        # "full" or "reduced" (char.characterise)
@@ -45,7 +45,7 @@ _USING: list[Scheme] = []
 
 def scheme() -> Scheme:
     """The scheme runs use: the main job's (project.toml [char]), or the one a caller set with
-    using() (the benchmark's side-by-side run of the spine's scheme)."""
+    using() (the benchmark's side-by-side run of the fixed-step scheme)."""
     if _USING:
         return _USING[-1]
     c = settings()["char"]
@@ -64,8 +64,8 @@ def using(sch: Scheme):
         _USING.pop()
 
 
-# The spine's scheme (d271ea7), kept for the benchmark's side-by-side run (obtrace.bench).
-SPINE = Scheme(step="fixed", stop="settle", reset=True, points_per_deck=0)
+# The fixed-step scheme (d271ea7), kept for the benchmark's side-by-side run (obtrace.bench).
+FIXED = Scheme(step="fixed", stop="settle", reset=True, points_per_deck=0)
 
 # The reference of tests/test_stepping.py: a 0.1 ps step and maximum step to the settle rule's stop.
 REFERENCE = Scheme(step="fixed", stop="settle", reset=False, points_per_deck=0, fixed_ps=0.1)
@@ -123,7 +123,7 @@ def ramp_run(sch: Scheme, t_ramp_end: float, tramp_s: float, tmax_s: float,
     The receiver capacitances integrate the input pin's current over the ramp (§6.1), and a fast
     input's output starts to move during it. With the step at its 1 ps floor, a 17 ps ramp (the
     smallest slew of the grid) is resolved in 17 steps: the integrals came out 0.3 to 0.7% off a
-    run at 0.1 ps, in the spine's fixed scheme and in the scaled one alike (tests/test_stepping.py,
+    run at 0.1 ps, in the fixed-step scheme and in the scaled one alike (tests/test_stepping.py,
     2026-12-17). The ramp run repeats the point with the fine step up to the ramp's end plus the
     expected delay and two expected transitions, at most [char] ramp_run_steps fine steps past
     the ramp's end; its samples stand for the transient's up to there (the circuit is the same

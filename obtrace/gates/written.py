@@ -26,8 +26,7 @@ from .. import spec
 from ..char.decks import Setup
 from ..liberty.reader import read_cell
 from ..model import Cell
-from .. import kit
-from . import ccs_ceff, kit_median, pin_cap, pins, playback, sense, unseen
+from . import registry
 from .core import Check, GateError
 
 SAMPLES = spec.REPO / "samples"
@@ -61,23 +60,13 @@ def limits_checks(cell: Cell) -> list[Check]:
 
 def judge(setup: Setup, written: Cell, back: Cell, cand: Cell, tags: dict,
           as_written: list[Check]) -> list[Check]:
-    """Every gate on the written cell (read from its file; its arcs' states attached), against
-    the runs made for back (the candidate as read back) and cand's records. as_written: the
-    §9.2 ccs_ceff checks of the file as written (ccs_ceff.check_written), already made."""
-    checks: list[Check] = []
-    table = sense.simulated_table(setup)
-    checks += pins.function_checks(written, kit.cell_pins(setup.cell).inputs, table)
-    checks += pins.pg_pin_checks(written, setup.netlist)
-    if written.arcs:
-        checks += kit_median.check_cell(written, setup.corner)[0]
-        checks += sense.check_cell(setup, written, table)
-        checks += unseen.check_cell(setup, written, tags, runs_of=back)
-        checks += as_written
-        checks += playback.ccs_charge(setup, written, cand, tags, runs_of=back)
-        checks += limits_checks(written)
-    checks += playback.receiver(setup, written, cand, tags, complete=False)
-    checks += pin_cap.check_cell(setup, written, tags, runs_of=back)
-    return checks
+    """Every gate of the registry that applies to a written library, on the written cell (read
+    from its file; its arcs' states attached), against the runs made for back (the candidate as
+    read back) and cand's records. as_written: the §9.2 ccs_ceff checks of the file as written
+    (ccs_ceff.check_written), already made."""
+    subject = registry.Subject(setup, written, cand, tags, runs_of=back, written=True,
+                               done={"ccs_ceff as written": as_written})
+    return registry.judge(subject)
 
 
 def misses(checks: list[Check], path: Path) -> None:

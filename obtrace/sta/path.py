@@ -1,4 +1,4 @@
-"""The spine path of the obtrace specification, §8, timed in OpenSTA.
+"""A path of two cells over the parallel pair (obtrace specification, §8), timed in OpenSTA.
 
 u1 (sky130_fd_sc_hd__a21oi_1) takes port `in` on one input and drives net `a` (line A of the
 parallel met1 pair) into one input of u2 (a21oi_1), whose output drives port `out`; net `b` (line
@@ -19,7 +19,7 @@ from . import logic, runner
 from .runner import StaError
 
 CELL = "sky130_fd_sc_hd__a21oi_1"
-TOP = "spine"
+TOP = "path"
 FROM, TO = "in", "out"
 PAIR_NETS = ("a", "b")          # the nets whose parasitics the SPEF must carry
 
@@ -81,7 +81,7 @@ def _cell_io(cell: str) -> tuple[list[str], str, str]:
     inputs = [p.name for p in ref.pins.values() if p.direction == "input"]
     outputs = [p for p in ref.pins.values() if p.direction == "output"]
     if len(outputs) != 1 or not outputs[0].function:
-        raise StaError(f"{cell}: the spine needs a cell with one output and a function")
+        raise StaError(f"{cell}: a path needs a cell with one output and a function")
     return inputs, outputs[0].name, outputs[0].function
 
 
@@ -93,7 +93,7 @@ def _default_ties(pin: str) -> dict[str, int]:
 
 def write_design(workdir: Path, u1_input: str = "A1", u1_ties: dict[str, int] | None = None,
                  u2_input: str = "B1", u2_ties: dict[str, int] | None = None) -> tuple[Path, Path]:
-    """Write workdir/spine.v and workdir/spine.sdc. u1_input is u1's pin driven by port `in`,
+    """Write workdir/path.v and workdir/path.sdc. u1_input is u1's pin driven by port `in`,
     u2_input u2's pin driven by net `a`; the ties hold every other input (default A21OI_TIES).
     Raises StaError if the ties do not sensitise the arcs."""
     workdir = Path(workdir)
@@ -102,13 +102,13 @@ def write_design(workdir: Path, u1_input: str = "A1", u1_ties: dict[str, int] | 
     u2_ties = _default_ties(u2_input) if u2_ties is None else dict(u2_ties)
     logic.sensitisation(function, inputs, u1_input, u1_ties)
     logic.sensitisation(function, inputs, u2_input, u2_ties)
-    verilog = tools.write_atomic(workdir / f"{TOP}.v", runner.fill(runner.template("spine.v"), {
-        "CELL": CELL,
+    verilog = tools.write_atomic(workdir / f"{TOP}.v", runner.fill(runner.template("path.v"), {
+        "TOP": TOP, "CELL": CELL,
         "U1_PINS": _pins(inputs, u1_input, FROM, u1_ties),
         "U1_OUTPUT": output,
         "U2_PINS": _pins(inputs, u2_input, PAIR_NETS[0], u2_ties),
         "U2_OUTPUT": output,
-    }, "spine.v"))
+    }, "path.v"))
     sdc = spec.limits()["sdc"]
     sdc_path = write_sdc(workdir / f"{TOP}.sdc", FROM, TO, sdc["input_transition_ns"],
                          sdc["output_load_pf"])
@@ -169,7 +169,7 @@ def run_timing(liberty: Path, verilog: Path, sdc: Path, workdir: Path, name: str
 
 def time_path(liberty: Path, verilog: Path, spef: Path, sdc: Path, workdir: Path,
               calculator: str | None = None) -> dict:
-    """Time the spine from `in` to `out` with the SPEF's parasitics on nets a and b.
+    """Time the path from `in` to `out` with the SPEF's parasitics on nets a and b.
 
     Returns {'rise': r, 'fall': r, ...} keyed by the edge at `in`, each r holding 'total_ns',
     'stages' (from, to, kind 'cell' or 'net', edge, delay_ns, slew_ns at 'to') and 'points'

@@ -6,12 +6,12 @@ from __future__ import annotations
 import os
 from pathlib import Path
 
-from . import path as spine
+from . import path as sta_path
 from .runner import StaError
 
 
 def roundtrip(liberty: Path, verilog: Path, spef: Path, sdc: Path, workdir: Path, *,
-              top: str = spine.TOP, from_port: str = spine.FROM, to_port: str = spine.TO,
+              top: str = sta_path.TOP, from_port: str = sta_path.FROM, to_port: str = sta_path.TO,
               digits: int = 6) -> dict:
     """Write workdir/<top>.sdf from a timed run, read it back in a fresh run, and compare.
 
@@ -23,7 +23,7 @@ def roundtrip(liberty: Path, verilog: Path, spef: Path, sdc: Path, workdir: Path
     sdf = workdir / f"{top}.sdf"
     tmp = workdir / f"{top}.sdf.{os.getpid()}.tmp"
     try:
-        written = spine.run_timing(liberty, verilog, sdc, workdir, "sdf_write", top=top,
+        written = sta_path.run_timing(liberty, verilog, sdc, workdir, "sdf_write", top=top,
                                    from_port=from_port, to_port=to_port, spef=spef,
                                    sdf_out=tmp, sdf_digits=digits)
         if not tmp.is_file():
@@ -32,7 +32,7 @@ def roundtrip(liberty: Path, verilog: Path, spef: Path, sdc: Path, workdir: Path
     finally:
         if tmp.exists():
             tmp.unlink()
-    read = spine.run_timing(liberty, verilog, sdc, workdir, "sdf_read", top=top,
+    read = sta_path.run_timing(liberty, verilog, sdc, workdir, "sdf_read", top=top,
                             from_port=from_port, to_port=to_port, sdf=sdf)
     not_annotated = read["sdf_annotation"]["total"][2]
     if not_annotated:

@@ -1,4 +1,4 @@
-"""The spine path (obtrace specification §8): a21oi_1 u1 drives line A of the parallel met1 pair
+"""The paths over the pair (obtrace specification §8): a21oi_1 u1 drives line A of the parallel met1 pair
 into input B1 of a second a21oi_1 u2, whose output carries the [sdc] load; line B is held quiet.
 
 Timed in OpenSTA (obtrace.sta.path) from the view's Liberty and the pair's SPEF, and simulated in
@@ -32,8 +32,8 @@ WIRE_PORTS = ["u1:Y", "u2:B1", "b_quiet"]
 
 
 def paths() -> list[dict]:
-    """The fixed list of spine paths (project.toml [spine] paths): name, u1's input, u2's input."""
-    return list(settings()["spine"]["paths"])
+    """The fixed list of paths (project.toml [library] paths): name, u1's input, u2's input."""
+    return list(settings()["library"]["paths"])
 
 
 def arcs_needed(path: dict) -> list[str]:
@@ -57,7 +57,7 @@ def wire_view(view: str) -> str:
     """The wire view a cell view is paired with: the same, or for plain the project's choice."""
     if view in spec.limits()["views"]["extracted"]:
         return view
-    return settings()["spine"]["plain_wire_view"]
+    return settings()["library"]["plain_wire_view"]
 
 
 def write_inputs(corner: str, view: str, path: dict) -> dict[str, Path]:
@@ -135,9 +135,9 @@ def spice_time(corner: str, view: str, path: dict, netlist: Path) -> dict:
     sdc = spec.limits()["sdc"]
     cfg = settings()["char"]
     net_map = dict(NET_MAP, **{"A.far": (f"u2:{path['u2']}", "I")})
-    wire = to_subckt(pair.pair_spef(corner, wire_view(view), net_map), "spine_wires",
+    wire = to_subckt(pair.pair_spef(corner, wire_view(view), net_map), "path_wires",
                      ["u1:Y", f"u2:{path['u2']}", "b_quiet"])
-    copy_t = template_text("spine_copy.sp")
+    copy_t = template_text("path_copy.sp")
     t0 = 2 * float(cfg["t0_ns"]) * 1e-9
     copies, vectors, ramps = [], [], {}
     for k, edge in enumerate(("rise", "fall")):
@@ -147,7 +147,7 @@ def spice_time(corner: str, view: str, path: dict, netlist: Path) -> dict:
         v_from, v_to = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
         copies.append(fill(copy_t, {
             "k": k, "edge": edge, "v_from": fmt(v_from), "v_to": fmt(v_to), "t0": fmt(t0),
-            "tramp": fmt(tramp), "cell": CELL, "wire": "spine_wires",
+            "tramp": fmt(tramp), "cell": CELL, "wire": "path_wires",
             "u1_nodes": _nodes(CELL, path["u1"], f"in{k}", f"a_drv{k}", sta_path.A21OI_TIES[path["u1"]]),
             "wire_nodes": f"a_drv{k} a_load{k} VGND",
             "u2_nodes": _nodes(CELL, path["u2"], f"a_load{k}", f"out{k}", sta_path.A21OI_TIES[path["u2"]]),
@@ -197,7 +197,7 @@ def template_text(name: str) -> str:
 
 
 def check(corner: str, view: str, path: dict, liberty: Path, netlist: Path) -> tuple[list[Check], dict]:
-    """§9.3 on one spine path in one view: OpenSTA against ngspice for each edge at `in`."""
+    """§9.3 on one path in one view: OpenSTA against ngspice for each edge at `in`."""
     inputs = write_inputs(corner, view, path)
     sta = sta_time(corner, view, path, liberty, inputs)
     scaled = sta_time(corner, view, path, library_copy(liberty, corner, view, path, "nldm_scaled"),

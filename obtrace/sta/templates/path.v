@@ -1,8 +1,8 @@
-// obtrace spine path (obtrace specification, §8): u1 drives net a (line A of the parallel met1
+// obtrace path (obtrace specification, §8): u1 drives net a (line A of the parallel met1
 // pair) into u2, whose output drives port out; net b (line B of the pair) comes from port
 // b_quiet and is held quiet. Side inputs are tied so that each arc is sensitised.
 // Filled in by obtrace.sta.path.write_design.
-module spine (in, b_quiet, out);
+module @TOP@ (in, b_quiet, out);
   input in;
   input b_quiet;
   output out;

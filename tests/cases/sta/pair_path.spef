@@ -1,5 +1,5 @@
 *SPEF "IEEE 1481-1999"
-*DESIGN "spine"
+*DESIGN "path"
 *DATE "a test input of the obtrace sta tests, not made by a tool"
 *VENDOR "obtrace"
 *PROGRAM "obtrace tests"
@@ -13,7 +13,7 @@
 *R_UNIT 1 OHM
 *L_UNIT 1 HENRY
 
-// Test input for obtrace.sta (tests/test_sta.py), not an extraction result: the spine's
+// Test input for obtrace.sta (tests/test_sta.py), not an extraction result: the path's
 // parallel met1 pair as one pi section per line. Values are sized after the Magic probe of
 // two 100 um met1 lines at 0.14 um width and spacing in "Measured facts about the tools on this
 // machine" (Magic): R 89.3 ohm per line, coupling 11.28 fF, ground 4.62 fF per line, each total

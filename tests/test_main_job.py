@@ -1,4 +1,4 @@
-"""The spine's gates in CI (obtrace specification §9, §10, §13): a21oi_1 in plain, c, cc and rcc,
+"""The main job's gates in CI (obtrace specification §9, §10, §13): a21oi_1 in plain, c, cc and rcc,
 the parallel met1 pair, one path, corner tt.
 
 An accuracy gate that misses on the path fails CI. An arc or receiver table that misses is left
@@ -26,19 +26,19 @@ pytestmark = [pytest.mark.tools, pytest.mark.slow]
 GATES = ("9.1", "9.2", "10.1", "10.2", "10.3")
 
 
-def _views(spine):
-    return list(spine["views"])
+def _views(main_run):
+    return list(main_run["views"])
 
 
-def test_every_view_was_built(spine, spine_cfg):
-    assert _views(spine) == list(spine_cfg["views"])
-    for v, vr in spine["views"].items():
+def test_every_view_was_built(main_run, library_cfg):
+    assert _views(main_run) == list(library_cfg["views"])
+    for v, vr in main_run["views"].items():
         assert vr["lvs"] == "match"
         assert Path(vr["liberty"]).is_file()
 
 
-def test_every_gate_ran_in_every_view(spine):
-    for v, vr in spine["views"].items():
+def test_every_gate_ran_in_every_view(main_run):
+    for v, vr in main_run["views"].items():
         for g in GATES:
             assert any(c["gate"] == g for c in vr["checks"]), f"gate §{g} did not run in view {v}"
         for name, p in vr["paths"].items():
@@ -51,18 +51,18 @@ def test_every_gate_ran_in_every_view(spine):
             assert np.isfinite(c["value"]) and np.isfinite(c["limit"]), c["item"]
 
 
-def test_path_gate_holds_in_every_view(spine):
+def test_path_gate_holds_in_every_view(main_run):
     """§9.3 is an accuracy gate: a miss fails CI. A path is timed wherever the written library
     holds its arcs; where it does not, it stands on the unmet list."""
-    timed = [p for v in spine["views"].values() for p in v["paths"].values() if p["timed"]]
+    timed = [p for v in main_run["views"].values() for p in v["paths"].values() if p["timed"]]
     assert timed, "no path was timed in any view"
     misses = [c for p in timed for c in p["checks"] if not c["passed"]]
     assert not misses, "; ".join(f"{c['item']}: {c['value']:.4g} > {c['limit']:.4g}" for c in misses)
 
 
-def test_written_libraries_hold_no_arc_that_missed(spine):
-    for v, vr in spine["views"].items():
-        written = read_cell(Path(vr["liberty"]), spine["cell"], view=v, corner=spine["corner"])
+def test_written_libraries_hold_no_arc_that_missed(main_run):
+    for v, vr in main_run["views"].items():
+        written = read_cell(Path(vr["liberty"]), main_run["cell"], view=v, corner=main_run["corner"])
         held = {a.label(): a for a in written.arcs}
         assert set(held) == set(vr["arcs_written"])
         rows = {(r["kind"], r["name"]) for r in vr["left_out"]}
@@ -80,14 +80,14 @@ def test_written_libraries_hold_no_arc_that_missed(spine):
                 assert d["arc"] not in held, f"view {v}: {d['arc']} is written but missed {c['item']}"
                 assert ("arc", d["arc"]) in rows
         # §9.1 judged again on the values as written
-        checks, _ = kit_median.check_cell(written, spine["corner"])
+        checks, _ = kit_median.check_cell(written, main_run["corner"])
         assert all(c.passed for c in checks), [c.item for c in checks if not c.passed]
 
 
-def test_left_out_rows_name_their_error(spine):
+def test_left_out_rows_name_their_error(main_run):
     """Each row left out names an error past its limit, or says why it missed inside it (timed
     from NLDM under ccs_ceff: a failed check whatever its error), or says why it was not built."""
-    for v, vr in spine["views"].items():
+    for v, vr in main_run["views"].items():
         for row in vr["left_out"]:
             if row.get("not_built"):
                 assert row["item"] == "not built" and row["not_built"].strip(), row
@@ -97,14 +97,14 @@ def test_left_out_rows_name_their_error(spine):
                 assert row["value"] > row["limit"], row
 
 
-def test_liberty_size_and_samples(spine, limits):
-    for v, vr in spine["views"].items():
+def test_liberty_size_and_samples(main_run, limits):
+    for v, vr in main_run["views"].items():
         assert 0 < vr["bytes"] < limits["liberty"]["max_file_bytes"]
     for v in limits["views"]["extracted"]:
-        sample = spec.REPO / "samples" / spine["corner"] / v / f"{spine['cell']}.lib"
+        sample = spec.REPO / "samples" / main_run["corner"] / v / f"{main_run['cell']}.lib"
         assert sample.is_file(), f"committed sample missing: {sample}"
-        fresh = read_cell(Path(spine["views"][v]["liberty"]), spine["cell"], view=v, corner=spine["corner"])
-        kept = read_cell(sample, spine["cell"], view=v, corner=spine["corner"])
+        fresh = read_cell(Path(main_run["views"][v]["liberty"]), main_run["cell"], view=v, corner=main_run["corner"])
+        kept = read_cell(sample, main_run["cell"], view=v, corner=main_run["corner"])
         assert {a.label() for a in fresh.arcs} == {a.label() for a in kept.arcs}, \
             f"sample {sample} holds other arcs than this run wrote: regenerate it"
         for a in fresh.arcs:
@@ -113,13 +113,13 @@ def test_liberty_size_and_samples(spine, limits):
                 assert np.allclose(a.tables[t].array(), b.tables[t].array(), rtol=1e-3), (v, a.label(), t)
 
 
-def test_samples_carry_the_vectors_written(spine, limits):
+def test_samples_carry_the_vectors_written(main_run, limits):
     """The committed samples hold the same output_current groups as this run wrote."""
     for v in limits["views"]["extracted"]:
-        sample = spec.REPO / "samples" / spine["corner"] / v / f"{spine['cell']}.lib"
-        kept = read_cell(sample, spine["cell"], view=v, corner=spine["corner"])
+        sample = spec.REPO / "samples" / main_run["corner"] / v / f"{main_run['cell']}.lib"
+        kept = read_cell(sample, main_run["cell"], view=v, corner=main_run["corner"])
         held = sorted(f"{a.label()} {n.rsplit('_', 1)[1]}" for a in kept.arcs for n in a.ccs)
-        assert held == spine["views"][v]["vectors_written"], f"sample {sample}: regenerate it"
+        assert held == main_run["views"][v]["vectors_written"], f"sample {sample}: regenerate it"
 
 
 def _ccs_checks(vr, label, o_edge):
@@ -128,12 +128,12 @@ def _ccs_checks(vr, label, o_edge):
             and c["detail"]["arc"] == label and c["detail"]["o_edge"] == o_edge]
 
 
-def test_every_vector_written_was_timed_from_the_vectors_and_passed(spine):
+def test_every_vector_written_was_timed_from_the_vectors_and_passed(main_run):
     """§9.2 under ccs_ceff: each arc edge whose vectors are in a written library was timed by
     OpenSTA from them at every point (scaling the NLDM tables moved nothing) and passed, at points
     that include the last interval of both axes of its own vector grid; §10.2 and §10.3 (delay
     and slew, from a reference_time above 0) held on every vector of its grid."""
-    for v, vr in spine["views"].items():
+    for v, vr in main_run["views"].items():
         for key in vr["vectors_written"]:
             label, o_edge = key.rsplit(" ", 1)
             mine = _ccs_checks(vr, label, o_edge)
@@ -155,21 +155,21 @@ def test_every_vector_written_was_timed_from_the_vectors_and_passed(spine):
             assert all(c["passed"] and c["detail"]["reference_time"] > 0 for c in played)
 
 
-def test_every_arc_edge_has_its_vectors_or_a_row_that_says_why(spine):
+def test_every_arc_edge_has_its_vectors_or_a_row_that_says_why(main_run):
     """No vector group goes missing silently: an arc edge of a written arc either has its
     vectors in the library or stands among the rows left out (§9.5, §6.3), by arc."""
-    for v, vr in spine["views"].items():
+    for v, vr in main_run["views"].items():
         named = {r["name"] for r in vr["left_out"] if "vectors" in r["kind"]}
         for label in vr["arcs_written"]:
             for o_edge in ("rise", "fall"):
                 assert f"{label} {o_edge}" in vr["vectors_written"] or label in named, (v, label, o_edge)
 
 
-def test_path_stages_say_which_model_timed_them(spine):
+def test_path_stages_say_which_model_timed_them(main_run):
     """Each cell stage of a timed path records whether OpenSTA timed it from the vectors or from
     NLDM (by the NLDM-scaling proof); a stage of a cell whose arc edge has no vectors in the
     library is NLDM."""
-    for v, vr in spine["views"].items():
+    for v, vr in main_run["views"].items():
         for p in vr["paths"].values():
             if not p["timed"]:
                 continue
@@ -179,10 +179,10 @@ def test_path_stages_say_which_model_timed_them(spine):
                 assert all(st["timed_from"] in ("output_current", "NLDM") for st in cells)
 
 
-def test_receiver_playback_ran_at_both_drives_and_misses_say_why(spine):
+def test_receiver_playback_ran_at_both_drives_and_misses_say_why(main_run):
     """§10.1 ran for every input pin edge at the fixed drive and at one whose time constant is
     near the slew; every receiver left out names its error and what the pin measured."""
-    for v, vr in spine["views"].items():
+    for v, vr in main_run["views"].items():
         seen = {(c["detail"]["pin"], c["detail"]["edge"], c["detail"]["drive"])
                 for c in vr["checks"] if c["gate"] == "10.1"}
         pins = {(p, e) for p, e, _ in seen}
@@ -193,12 +193,12 @@ def test_receiver_playback_ran_at_both_drives_and_misses_say_why(spine):
                 assert r["value"] > r["limit"] and "under this drive the pin took" in r["reason"], r
 
 
-def test_the_ccs_column_comes_from_the_vectors(spine):
+def test_the_ccs_column_comes_from_the_vectors(main_run):
     """Stripping the vectors changes the ccs_ceff figure of a path one of whose stages OpenSTA
     timed from them; where every stage was timed from NLDM the two runs agree (ccs_ceff's
     fallback is the NLDM calculator). At least one path has a stage timed from the vectors."""
     from_vectors = 0
-    for v, vr in spine["views"].items():
+    for v, vr in main_run["views"].items():
         for name, p in vr["paths"].items():
             if not p["timed"]:
                 continue
@@ -212,36 +212,36 @@ def test_the_ccs_column_comes_from_the_vectors(spine):
     assert from_vectors, "no path stage was timed from the vectors"
 
 
-def test_yosys_mapped_every_library_to_the_cell_alone(spine):
-    for v, vr in spine["views"].items():
-        assert vr["yosys"] and set(vr["yosys"]) == {spine["cell"]}, vr["yosys"]
+def test_yosys_mapped_every_library_to_the_cell_alone(main_run):
+    for v, vr in main_run["views"].items():
+        assert vr["yosys"] and set(vr["yosys"]) == {main_run["cell"]}, vr["yosys"]
 
 
-def test_sdf_read_back(spine):
-    for v, vr in spine["views"].items():
+def test_sdf_read_back(main_run):
+    for v, vr in main_run["views"].items():
         for p in vr["paths"].values():
             if p["timed"]:
                 assert p["sdf_max_diff_ns"] <= 1e-5
 
 
-def test_same_total_c(spine, limits):
+def test_same_total_c(main_run, limits):
     rel = limits["views"]["same_total_c_rel"]
-    for net, by_view in spine["same_total_c"].items():
+    for net, by_view in main_run["same_total_c"].items():
         ref = by_view["cc"]
         for view, value in by_view.items():
             assert abs(value - ref) <= rel * abs(ref), (net, view)
 
 
-def test_pair_coupling_reported_as_magic_and_spef(spine):
-    cr = spine["pair"]["coupling"]
+def test_pair_coupling_reported_as_magic_and_spef(main_run):
+    cr = main_run["pair"]["coupling"]
     for view in ("cc", "rcc"):
         assert cr["spef_fF"][view] == pytest.approx(cr["magic_fF"][view], rel=1e-3)
     assert cr["spef_fF"]["c"] == 0.0
     assert cr["magic_fF"]["cc"] > 0
 
 
-def test_model_files_recorded(spine, limits):
-    m = spine["models"]
+def test_model_files_recorded(main_run, limits):
+    m = main_run["models"]
     assert m["chosen"] in limits["kit"]["models"]
     assert set(m["kit_median"]) == set(limits["kit"]["models"])
 
@@ -249,10 +249,10 @@ def test_model_files_recorded(spine, limits):
 # ---- independent simulations of Liberty entries not covered by a gate -------------------------
 
 
-def _setup(spine, view):
-    cell = spine["cell"]
-    net = spec.view_dir(spine["corner"], view) / f"{cell}.spice"
-    return Setup(cell, view, spine["corner"], net.resolve(), model_lib())
+def _setup(main_run, view):
+    cell = main_run["cell"]
+    net = spec.view_dir(main_run["corner"], view) / f"{cell}.spice"
+    return Setup(cell, view, main_run["corner"], net.resolve(), model_lib())
 
 
 def _sensitising(function: str, inputs: list[str], pin: str) -> list[dict]:
@@ -262,17 +262,17 @@ def _sensitising(function: str, inputs: list[str], pin: str) -> list[dict]:
 
 
 @pytest.mark.parametrize("view", ["plain", "c"])
-def test_timing_sense_and_function_against_direct_runs(spine, view):
+def test_timing_sense_and_function_against_direct_runs(main_run, view):
     """Each written arc's function and sense against direct runs: driving its related pin in every
     side-input state that the written function says sensitises it moves the output the way the
     written timing_sense says (a wrong sense or function finds no crossing and fails), and the
     largest delay over those states is the written table's at a grid point, within §9.2's bound."""
     from obtrace.gates.core import unseen_check
 
-    cell = read_cell(Path(spine["views"][view]["liberty"]), spine["cell"], view=view, corner=spine["corner"])
+    cell = read_cell(Path(main_run["views"][view]["liberty"]), main_run["cell"], view=view, corner=main_run["corner"])
     assert cell.arcs, f"view {view} holds no arc to check"
-    s = _setup(spine, view)
-    pins = kit.cell_pins(spine["cell"])
+    s = _setup(main_run, view)
+    pins = kit.cell_pins(main_run["cell"])
     points, keys = [], []
     for arc in cell.arcs:
         if arc.when:
@@ -302,18 +302,18 @@ def test_timing_sense_and_function_against_direct_runs(spine, view):
 
 
 @pytest.mark.parametrize("view", ["plain", "c", "cc", "rcc"])
-def test_pin_capacitance_against_direct_runs(spine, view):
+def test_pin_capacitance_against_direct_runs(main_run, view):
     """rise_capacitance, fall_capacitance and capacitance against the charge into the pin in
     direct runs at the middle input transition of the grid, over every sensitising state and load,
     in every view; tight enough to catch a factor of 2 or rise for fall."""
-    cell = read_cell(Path(spine["views"][view]["liberty"]), spine["cell"], view=view, corner=spine["corner"])
-    s = _setup(spine, view)
+    cell = read_cell(Path(main_run["views"][view]["liberty"]), main_run["cell"], view=view, corner=main_run["corner"])
+    s = _setup(main_run, view)
     vdd = s.vpwr
-    pins = kit.cell_pins(spine["cell"])
+    pins = kit.cell_pins(main_run["cell"])
     func = cell.pins[pins.outputs[0]].function
     points, wants = [], []
     for p in pins.inputs:
-        i1, i2 = kit.ref_grid(spine["corner"], spine["cell"], p, pins.outputs[0], "cell_rise")
+        i1, i2 = kit.ref_grid(main_run["corner"], main_run["cell"], p, pins.outputs[0], "cell_rise")
         mid = len(i1) // 2
         from obtrace.sta.logic import sensitisation
 
@@ -336,16 +336,16 @@ def test_pin_capacitance_against_direct_runs(spine, view):
         assert cell.pins[p].capacitance == pytest.approx(both, rel=0.02), (p, cell.pins[p].capacitance, both)
 
 
-def test_max_capacitance_and_transition_are_the_last_indices(spine):
+def test_max_capacitance_and_transition_are_the_last_indices(main_run):
     """§6.2: each output's max_capacitance and max_transition are the last index_2 and index_1
     characterised: the reference grids' last values (the least over the output's arcs)."""
-    for v, vr in spine["views"].items():
-        cell = read_cell(Path(vr["liberty"]), spine["cell"], view=v, corner=spine["corner"])
-        pins = kit.cell_pins(spine["cell"])
+    for v, vr in main_run["views"].items():
+        cell = read_cell(Path(vr["liberty"]), main_run["cell"], view=v, corner=main_run["corner"])
+        pins = kit.cell_pins(main_run["cell"])
         for pin in cell.pins.values():
             if pin.direction != "output":
                 continue
-            grids = [kit.ref_grid(spine["corner"], spine["cell"], p, pin.name, t)
+            grids = [kit.ref_grid(main_run["corner"], main_run["cell"], p, pin.name, t)
                      for p in pins.inputs for t in ("cell_rise", "cell_fall")]
             assert pin.max_capacitance == pytest.approx(min(g[1][-1] for g in grids))
             assert pin.max_transition == pytest.approx(min(g[0][-1] for g in grids))
@@ -354,12 +354,12 @@ def test_max_capacitance_and_transition_are_the_last_indices(spine):
                     assert pin.max_capacitance == pytest.approx(a.tables["cell_rise"].index_2[-1])
 
 
-def test_report_holds_no_machine_path(spine, tmp_path):
+def test_report_holds_no_machine_path(main_run, tmp_path):
     """The report written from this run names no folder of this machine (the repository, the
     build folder, the temporary folder, the kit's root)."""
     import os
     import tempfile
     from obtrace import report, spec
-    text = report.write_report(spine["corner"], out=tmp_path / "report.md").read_text()
+    text = report.write_report(main_run["corner"], out=tmp_path / "report.md").read_text()
     for root in (str(spec.REPO), str(spec.build_dir()), tempfile.gettempdir(), os.environ["PDK_ROOT"]):
         assert root not in text, root

@@ -8,33 +8,33 @@ OpenSTA against an ngspice run of the same cells and RC. The contract is the obt
 (edition 2), kept beside this repository in `../shared/spec` (or where `$OBTRACE_SPEC_DIR` points);
 its values are read from `limits.toml` there and never restated in code.
 
-This edition builds the spine: one cell (sky130_fd_sc_hd__a21oi_1), one wire (the parallel met1
+This edition builds a library of one cell (sky130_fd_sc_hd__a21oi_1), one wire (the parallel met1
 pair), one path, corner tt, through every step and every gate. Everything else of the
 specification stands on the unmet list (`make unmet`).
 
 ## Commands
 
-Run the main job on its default inputs (the spine; writes `build/` and `reports/spine.md`):
+Run the main job on its default inputs (the library of project.toml [library]; writes `build/` and `reports/library.md`):
 
 <!-- main-command -->
     make
 
-Run the tests (they run the spine's gates too, reusing finished ngspice decks):
+Run the tests (they run the main job's gates too, reusing finished ngspice decks):
 
 <!-- test-command -->
     make test
 
 Print the unmet list (§12): `make unmet`. Measure speed: `make bench` runs the main job from nothing twice,
-with the spine's scheme of d271ea7 and with today's, and reports both side by side (in the report's Run
+with the fixed-step scheme of d271ea7 and with today's, and reports both side by side (in the report's Run
 section once `make report` runs after it). The make targets call `python -m obtrace
-{spine,report,samples,unmet,bench} [--corner C]`; a corner or cell the kit does not hold, a missing
+{library,report,samples,unmet,bench} [--corner C]`; a corner or cell the kit does not hold, a missing
 specification folder or kit, or a run that fails ends it with one line naming the problem and
 exit status 1.
 
 Needs on PATH: magic, netgen, ngspice, sta (OpenSTA), yosys; `$PDK_ROOT/sky130A`; Python 3.11
 with venv. `make` creates `.venv` with numpy, scipy, pandas, matplotlib, liberty-parser, pytest.
 `.ci/run` does all of this from a fresh clone: it installs what it uses, runs the main job
-(`make spine`) and the test command with only PATH, PDK_ROOT, an empty HOME and the
+(`make library`) and the test command with only PATH, PDK_ROOT, an empty HOME and the
 specification's folder in the environment, prints the wall time of each stage, and prints the
 unmet list last. `OBTRACE_JOBS` sets the number of parallel ngspice processes (default: one per
 core).
@@ -45,7 +45,7 @@ Every external tool run (magic, netgen, ngspice, sta, yosys) goes through one ru
 
 ## Where the results are
 
-`reports/spine.md` is the last committed run of the main job: the rcc view of each model file
+`reports/library.md` is the last committed run of the main job: the rcc view of each model file
 (what the file's devices hold, what was extracted, the resistance by layer), the kit median of
 every arc table in each view side by side, the gates' verdicts (§9.1, §9.2 on NLDM and under
 ccs_ceff, §9.3, §10.1, §10.2, §10.3 and the timing_sense of every group against ngspice's truth
@@ -81,7 +81,7 @@ One folder a stage, data flowing one way:
 | `obtrace/liberty/` | the Liberty writer and reader; OpenSTA and Yosys read checks |
 | `obtrace/wires/`, `obtrace/spef/` | the pair's layout and extraction; SPEF writer and reader |
 | `obtrace/sta/` | OpenSTA Tcl templates and report parsing; many arcs timed in one run (`arcs.py`) |
-| `obtrace/paths/` | the spine path in ngspice |
+| `obtrace/paths/` | the paths over the pair in ngspice |
 | `obtrace/gates/` | §9 and §10 verdicts (§10.3: each vector played back into its own load, `playback.py`); each group's timing_sense against ngspice's truth table (`sense.py`); pin capacitances against direct runs (`pin_cap.py`); the written library judged again from its file (§9.5, `written.py`) |
 | `obtrace/flow.py`, `report.py`, `unmet.py` | the main job, its report, the unmet list |
 

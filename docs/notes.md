@@ -1,7 +1,8 @@
 # Tool behaviours
 
 Measured on 2026-12-17 on this machine (Magic 8.3.629, netgen 1.5.321, ngspice 45, OpenSTA 3.1.0,
-Yosys 0.69), in the runs that built obtrace's spine; re-measure before relying on one. The shared
+Yosys 0.69), in the runs that built obtrace's first library (whose main job was then `make spine`, its
+paths spine and spine_a2, now `make library`, a1_pair_b1 and a2_pair_b1); re-measure before relying on one. The shared
 notes (the project's measured facts) hold what was known before; this file adds to them.
 
 ## Magic

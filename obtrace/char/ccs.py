@@ -110,7 +110,7 @@ def emulate(grid_slews: list[float], grid_loads: list[float], nodes: np.ndarray,
     """A node value (delay-threshold time or slew-threshold span) as OpenSTA reads it on a lumped
     load at every (slew, load) of the sweep: bilinear in slew and load between the four nodes
     around the point, linear from the end interval outside the grid."""
-    rows = np.array([fit.bilinear_weights(grid_slews, grid_loads, x, y) for x in slews for y in loads])
+    rows = fit.bilinear_matrix(grid_slews, grid_loads, [(x, y) for x in slews for y in loads])
     return (rows @ np.asarray(nodes, float).ravel()).reshape(len(slews), len(loads))
 
 

@@ -7,6 +7,8 @@ also gets a group of its own (§3.2).
 """
 from __future__ import annotations
 
+import multiprocessing
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +19,7 @@ from ..settings import settings
 from . import ccs, fit, logic, stepping
 from .decks import (Setup, Unit, cell_deck, estimates_from, out_edge, pack, pilot_deck,
                     reduced_slews, sweep_axis, truth_deck, truth_tables)
+from ..tools import jobs as tool_jobs
 from .runner import SimError, run_decks_grouped
 
 NLDM = {"rise": ("cell_rise", "rise_transition", "output_current_rise"),
@@ -115,16 +118,29 @@ def characterise_many(jobs: list[tuple], model: Path | None = None,
             for unit in units:
                 unit.reduced = bool(passed.get(unit.arc.label(), {}).get("reduced"))
     results.update(run_units([k for k in range(len(planned)) if k not in results]))
+    # the tables and vectors of each (cell, view, model file) are fitted in processes of their
+    # own (the fits are CPU-bound Python and linear programs; the same numbers as one by one)
+    jobs_in = [(s, tables, arcs, {u.key(): results[k][u.tag()] for u in units})
+               for k, (s, tables, arcs, units) in enumerate(planned)]
+    if tool_jobs() > 1 and len(jobs_in) > 1:
+        ctx = multiprocessing.get_context("fork")
+        with ProcessPoolExecutor(max_workers=min(tool_jobs(), len(jobs_in)), mp_context=ctx) as pool:
+            assembled = list(pool.map(_assemble, jobs_in))
+    else:
+        assembled = [_assemble(j) for j in jobs_in]
     cells = []
     for k, (s, tables, arcs, units) in enumerate(planned):
-        by_key = {u.key(): results[k][u.tag()] for u in units}
-        cell = assemble(s, tables, arcs, by_key)
+        cell = assembled[k]
         cell.notes["sweep"] = {u.arc.label(): ("reduced" if u.reduced else "full") for u in units}
         cell.notes["estimates"] = ({tag: e.to_json() for tag, e in estimates[k].items()}
                                    if estimates[k] is not None else None)
         cell.notes["sweep_evidence"] = decisions.get(s.cell, {})
         cells.append(cell)
     return cells
+
+
+def _assemble(job: tuple) -> Cell:
+    return assemble(*job)
 
 
 def plan_arcs(setup: Setup, tables: dict) -> list[logic.ArcSpec]:

@@ -30,13 +30,33 @@ def bilinear_weights(index_1: list[float], index_2: list[float], x: float, y: fl
     return row
 
 
+def bilinear_matrix(index_1: list[float], index_2: list[float], points) -> np.ndarray:
+    """The rows of bilinear_weights for every (x, y) of points at once: the same arithmetic,
+    element by element, so the same numbers."""
+    i1, i2 = np.asarray(index_1, float), np.asarray(index_2, float)
+    pts = np.asarray(list(points), float).reshape(-1, 2)
+    xs, ys = pts[:, 0], pts[:, 1]
+    a = np.clip(np.searchsorted(i1, xs) - 1, 0, i1.size - 2)
+    b = np.clip(np.searchsorted(i2, ys) - 1, 0, i2.size - 2)
+    fx = (xs - i1[a]) / (i1[a + 1] - i1[a])
+    fy = (ys - i2[b]) / (i2[b + 1] - i2[b])
+    n2 = i2.size
+    rows = np.zeros((len(xs), i1.size * n2))
+    r = np.arange(len(xs))
+    rows[r, a * n2 + b] += (1 - fx) * (1 - fy)
+    rows[r, (a + 1) * n2 + b] += fx * (1 - fy)
+    rows[r, a * n2 + b + 1] += (1 - fx) * fy
+    rows[r, (a + 1) * n2 + b + 1] += fx * fy
+    return rows
+
+
 def fit_table(index_1: list[float], index_2: list[float], xs: list[float], ys: list[float],
               values: np.ndarray, rel: float, abs_: float) -> tuple[np.ndarray, float]:
     """Fit the table on (index_1, index_2) to values[xs x ys]; return it and the worst error
     as a fraction of the bound max(rel * |value|, abs_)."""
     values = np.asarray(values, float)
     pts = [(x, y, values[i, j]) for i, x in enumerate(xs) for j, y in enumerate(ys)]
-    A = np.array([bilinear_weights(index_1, index_2, x, y) for x, y, _ in pts])
+    A = bilinear_matrix(index_1, index_2, [(x, y) for x, y, _ in pts])
     f = np.array([v for *_, v in pts])
     bound = np.maximum(rel * np.abs(f), abs_)
     n, p = A.shape[1], A.shape[0]

@@ -473,3 +473,23 @@ def test_edge_sweep_takes_delay_transition_and_levels_from_the_same_state(revers
             assert sw.delay[i, j] == pytest.approx(slow[0]["delay"][i, j] / 1e-9)
             assert sw.transition[i, j] == pytest.approx(slow[0]["transition"][i, j] / 1e-9)
             assert np.allclose(sw.levels[i, j], slow[0]["levels"][i, j] / 1e-9)
+
+
+def test_bilinear_matrix_is_bilinear_weights_row_by_row():
+    """fit.bilinear_matrix gives, bit for bit, the rows of fit.bilinear_weights, on grids of 2 to
+    8 points an axis, at points inside, on and outside the grid (fixed seed)."""
+    from obtrace.char import fit
+    rng = np.random.default_rng(1)
+    tried = 0
+    for _ in range(200):
+        n1, n2 = rng.integers(2, 9, 2)
+        i1 = np.unique(rng.uniform(0.001, 2, n1))
+        i2 = np.unique(rng.uniform(0.0001, 0.1, n2))
+        if i1.size < 2 or i2.size < 2:
+            continue
+        pts = [(float(x), float(y)) for x, y in zip(rng.uniform(-0.5, 3, 20), rng.uniform(-0.01, 0.2, 20))]
+        pts += [(float(i1[k % i1.size]), float(i2[k % i2.size])) for k in range(10)]
+        rows = np.array([fit.bilinear_weights(list(i1), list(i2), x, y) for x, y in pts])
+        assert np.array_equal(rows, fit.bilinear_matrix(list(i1), list(i2), pts))
+        tried += 1
+    assert tried > 150

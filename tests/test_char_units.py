@@ -493,3 +493,31 @@ def test_bilinear_matrix_is_bilinear_weights_row_by_row():
         assert np.array_equal(rows, fit.bilinear_matrix(list(i1), list(i2), pts))
         tried += 1
     assert tried > 150
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_reduced_sweep_decision_takes_the_worst_error(monkeypatch, order):
+    """sweep_decisions keeps the largest error over every series and edge of an arc, whichever
+    comes first: the errors below (one at 1.3 of the bound, the rest under it) are answered by
+    the fit in one order or the reverse; the arc keeps its full sweep with worst 1.3 either way,
+    and with the 1.3 taken out it may be reduced, with the largest of the rest."""
+    from types import SimpleNamespace
+
+    errors = [0.4, 1.3, 0.2, 0.6, 0.5, 0.7, 0.1, 0.3, 0.25, 0.35, 0.45, 0.15][::order]
+    calls = iter(range(10 ** 6))
+    monkeypatch.setattr(characterise, "_arrays", lambda res: {q: np.ones((2, 2)) for q in ("delay", "transition")})
+    monkeypatch.setattr(characterise.fit, "left_out_error",
+                        lambda *a: (errors[next(calls) % len(errors)], (0.1, 0.01)))
+    arc = SimpleNamespace(label=lambda: "B1->Y negative_unate")
+    units = [SimpleNamespace(arc=arc, in_edge=e, tag=lambda s=s, e=e: f"{s}-{e}") for s in ("s0", "s1")
+             for e in ("rise", "fall")]
+    res = {f"{s}-{e}": {"state": s, "nldm_2": [0, 1], "dense_2": [0.001, 0.01], "index_1": [0.01, 0.1],
+                        "index_2": [0.001, 0.01], "dense_1": [0.01, 0.1]} for s in ("s0", "s1")
+           for e in ("rise", "fall")}
+    out = characterise.sweep_decisions(SimpleNamespace(corner="tt"), [arc], units, res)["B1->Y negative_unate"]
+    assert next(calls) == len(errors)              # every series of both edges was read once
+    assert out["worst"] == pytest.approx(1.3) and out["reduced"] is False
+    errors[errors.index(1.3)] = 0.05
+    calls = iter(range(10 ** 6))
+    out = characterise.sweep_decisions(SimpleNamespace(corner="tt"), [arc], units, res)["B1->Y negative_unate"]
+    assert out["worst"] == pytest.approx(0.7) and out["reduced"] is True

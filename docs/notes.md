@@ -188,6 +188,25 @@ ramp through a resistor, 0.05 ps steps; the two-piece model integrated as gates.
   27.3: the pin's own transition (some 38 ps) is slow enough for the output to switch during its
   second half, which the 0.01 ns ideal ramp of the characterisation (over before the output
   moves) does not see.
+- Where the pin takes the most charge (make spine at a9ac60a's parent, 2026-12-18, every
+  sensitising state at every load of the grid in §10.1's own direct runs, c and rcc views): in
+  each of the 66 (pin edge, slew, drive, state) rows of a view the largest c1 + c2 lay at the
+  first or at the last load, never between (for example c, A1 falling at the last slew through
+  the drive near the slew: 5.32 fF at the first load, 4.59 at the last). The direct runs now try
+  the first, middle and last load of every sensitising state (project.toml [gates]
+  receiver_load_positions) and judge the copy of most charge; its state and load differed from
+  the characterisation's record in 8 to 16 of the 36 (pin edge, slew, drive) items of a view, and
+  the verdicts were the same as with the record's state and load (plain 9, c 7, cc 8, rcc 8
+  misses; worst 4.01, 2.62, 3.30, 3.47 of the bound).
+
+## Characterisation's fits (CPU)
+- With every deck reused, characterising a21oi_1's four views with both model files took about 6
+  minutes of one core, almost all in fitting tables and vector grids (cProfile, plain view with
+  the chosen file: 75 s, of it 29 s building bilinear rows one point at a time and 28 s in the
+  linear programs). Rows built for every point at once (fit.bilinear_matrix, bit for bit the
+  same) took the plain view to 47 s, and each (cell, view, model file) now fits in a process of
+  its own: the four views with the chosen file in 35.5 s on 8 cores, with char records identical
+  to the run before (2026-12-18).
 
 ## Yosys 0.69 and ABC
 - ABC refuses a library of fewer than three cell classes ("Library with only 1 cell classes

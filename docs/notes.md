@@ -188,7 +188,8 @@ ramp through a resistor, 0.05 ps steps; the two-piece model integrated as gates.
   27.3: the pin's own transition (some 38 ps) is slow enough for the output to switch during its
   second half, which the 0.01 ns ideal ramp of the characterisation (over before the output
   moves) does not see.
-- Where the pin takes the most charge (make spine at a9ac60a's parent, 2026-12-18, every
+- Where the pin takes the most charge (make spine on b078e0e with a9ac60a's change in the working
+  tree, 2026-12-18, every
   sensitising state at every load of the grid in §10.1's own direct runs, c and rcc views): in
   each of the 66 (pin edge, slew, drive, state) rows of a view the largest c1 + c2 lay at the
   first or at the last load, never between (for example c, A1 falling at the last slew through

@@ -99,6 +99,16 @@ def write_report(corner: str | None = None, out: Path | None = None) -> Path:
           f"- scheme (obtrace.char.stepping, project.toml [char]): step rule {sch.get('step')}, "
           f"stop {sch.get('stop')}, sweep {sch.get('sweep')}, up to {sch.get('points_per_deck')} "
           f"points a process, ramp runs {'on' if sch.get('ramp_runs') else 'off'}", ""]
+    ci = spec.build_dir() / "ci.json"
+    if ci.is_file():
+        c = json.loads(ci.read_text())
+        L += [f"CI run of this build folder (.ci/run at commit {c['commit']}, {c['date']}): "
+              f"{c['cores']} cores, OBTRACE_JOBS {c['jobs'] or 'unset (one per core)'}; set-up "
+              f"{c['setup_s']} s, main job {c['main_s']} s, tests {c['tests_s']} s, unmet list "
+              f"{c['unmet_s']} s; whole run {c['total_s']} s against §13's {c['max_minutes']} minutes; "
+              f"ended with status {c['status']}.", ""]
+    else:
+        L += ["No CI run recorded in this build folder (build/ci.json, written by .ci/run).", ""]
     if st.get("tool_runs"):
         L += ["Tool runs of this job (each bounded by project.toml [runner.bounds]; a run past its "
               "bound fails by name):", "",

@@ -1,5 +1,7 @@
-"""Shared fixtures. The main_run fixture runs the main job once per session (finished ngspice decks
-whose inputs are unchanged are reused) so the gates of §9 and §10 run in CI."""
+"""Shared fixtures. The main_run fixture gives the main job's results: the run CI made just before
+at the same commit where there is one (_finished_main_job), else the main job run once per session
+(finished ngspice decks whose inputs are unchanged are reused), so the gates of §9 and §10 run in
+CI."""
 from __future__ import annotations
 
 import json
@@ -10,10 +12,32 @@ from obtrace import spec
 from obtrace.settings import settings
 
 
+def _finished_main_job() -> dict | None:
+    """The main job's results in the build folder where they are this checkout's own: written at
+    the commit checked out, with no tracked file changed since, and newer than every source file
+    of the package (so an edit since the run is never reused). CI runs the main job and then the
+    tests at one commit: the tests read that run rather than making it again."""
+    from obtrace import flow
+
+    path = flow.results_path(settings()["library"]["corner"])
+    if not path.is_file():
+        return None
+    got = json.loads(path.read_text())
+    now = spec.commit()
+    if got.get("commit") != now or " " in now:
+        return None
+    newest = max(p.stat().st_mtime for p in (spec.REPO / "obtrace").rglob("*")
+                 if p.is_file() and "__pycache__" not in p.parts)
+    return got if path.stat().st_mtime > newest else None
+
+
 @pytest.fixture(scope="session")
 def main_run():
     from obtrace.flow import run_library
 
+    done = _finished_main_job()
+    if done is not None:
+        return done
     return json.loads(json.dumps(run_library(), default=str))
 
 

@@ -51,15 +51,26 @@ def limits():
     return spec.limits()
 
 
-@pytest.fixture(scope="module")
-def build(tmp_path_factory):
-    """A build folder of the test module's own, with the views of a21oi_1 extracted once
-    (obtrace.extract.views.extract_views), for the extraction and LVS tests."""
+@pytest.fixture(scope="session")
+def _extracted(tmp_path_factory):
+    """One build folder for the session with the views of a21oi_1 extracted
+    (obtrace.extract.views.extract_views); the variable OBTRACE_BUILD is set only while it is made."""
     from obtrace.extract import views
 
-    mp = pytest.MonkeyPatch()
     folder = tmp_path_factory.mktemp("build")
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setenv("OBTRACE_BUILD", str(folder))
+        results = views.extract_views("sky130_fd_sc_hd__a21oi_1", "tt")
+    return folder, results
+
+
+@pytest.fixture(scope="module")
+def build(_extracted):
+    """The extraction and LVS tests' build folder: the session's one extraction (made once, not
+    once a module), with OBTRACE_BUILD pointing at it for the test module. The tests write what
+    they change into tmp_path, never into it."""
+    folder, results = _extracted
+    mp = pytest.MonkeyPatch()
     mp.setenv("OBTRACE_BUILD", str(folder))
-    results = views.extract_views("sky130_fd_sc_hd__a21oi_1", "tt")
     yield folder, results
     mp.undo()

@@ -301,39 +301,18 @@ def test_timing_sense_and_function_against_direct_runs(main_run, view):
             assert c.passed, (c.item, c.detail)
 
 
-@pytest.mark.parametrize("view", ["plain", "c", "cc", "rcc"])
-def test_pin_capacitance_against_direct_runs(main_run, view):
-    """rise_capacitance, fall_capacitance and capacitance against the charge into the pin in
-    direct runs at the middle input transition of the grid, over every sensitising state and load,
-    in every view; tight enough to catch a factor of 2 or rise for fall."""
-    cell = read_cell(Path(main_run["views"][view]["liberty"]), main_run["cell"], view=view, corner=main_run["corner"])
-    s = _setup(main_run, view)
-    vdd = s.vpwr
-    pins = kit.cell_pins(main_run["cell"])
-    func = cell.pins[pins.outputs[0]].function
-    points, wants = [], []
-    for p in pins.inputs:
-        i1, i2 = kit.ref_grid(main_run["corner"], main_run["cell"], p, pins.outputs[0], "cell_rise")
-        mid = len(i1) // 2
-        from obtrace.sta.logic import sensitisation
-
-        for st in _sensitising(func, pins.inputs, p):
-            sense = sensitisation(func, pins.inputs, p, st)
-            for in_edge in ("rise", "fall"):
-                o_edge = in_edge if sense == "positive_unate" else ("fall" if in_edge == "rise" else "rise")
-                for y in i2:
-                    points.append(Point(p, pins.outputs[0], st, in_edge, o_edge, i1[mid], y))
-                    wants.append((p, in_edge))
-    res = direct_run(s, points, f"pincap-{view}")
-    best = {}
-    for (p, e), r in zip(wants, res):
-        best[(p, e)] = max(best.get((p, e), 0.0), abs(r.input_charge) / vdd)   # pC / V = pF
-    for (p, e), c in best.items():
-        model = getattr(cell.pins[p], f"{e}_capacitance")
-        assert model == pytest.approx(c, rel=0.02), (p, e, model, c)
-    for p in pins.inputs:
-        both = (best[(p, "rise")] + best[(p, "fall")]) / 2
-        assert cell.pins[p].capacitance == pytest.approx(both, rel=0.02), (p, cell.pins[p].capacitance, both)
+def test_pin_capacitance_judged_against_direct_runs_in_every_view(main_run):
+    """The main job judges rise_capacitance, fall_capacitance and capacitance of every input pin of
+    each written library against direct runs (gates.pin_cap: every sensitising state and load,
+    both edges, decks built apart from the characterisation's; planted cases in
+    tests/test_written.py): each view holds all nine checks, each passed, within 2%."""
+    pins = kit.cell_pins(main_run["cell"]).inputs
+    want = {(p, a) for p in pins for a in ("rise_capacitance", "fall_capacitance", "capacitance")}
+    for v, vr in main_run["views"].items():
+        got = [c for c in vr["written_checks"] if c["gate"] == "6.2" and "pin_name" in c["detail"]
+               and c["detail"]["pin_attr"] in ("rise_capacitance", "fall_capacitance", "capacitance")]
+        assert {(c["detail"]["pin_name"], c["detail"]["pin_attr"]) for c in got} == want, v
+        assert all(c["passed"] and c["value"] <= 0.02 and c["detail"]["direct_pf"] > 0 for c in got), v
 
 
 def test_max_capacitance_and_transition_are_the_last_indices(main_run):

@@ -104,7 +104,7 @@ def main(corner: str | None = None) -> int:
     loads = {m: load_seconds(m, corner) for m in spec.limits()["kit"]["models"]}
     bench_root = here / "bench"
     fixed = _phase("fixed-step scheme (d271ea7)", stepping.FIXED, bench_root / "fixed", corner, loads)
-    ours = _phase("main job's", stepping.scheme(), bench_root / "scheme", corner, loads)
+    current = _phase("main job's", stepping.scheme(), bench_root / "scheme", corner, loads)
     print("bench: the step-rule check against runs at 0.1 ps", flush=True)
     rows = accuracy.differences(accuracy.pairs(corner, list(settings()["library"]["views"])))
     worst = {k: {**r, "value": float(r["value"]), "reference": float(r["reference"])}
@@ -112,9 +112,9 @@ def main(corner: str | None = None) -> int:
     out = {"date": time.strftime("%Y-%m-%d %H:%M:%S UTC", time.gmtime()), "commit": spec.commit(),
            "cores": os.cpu_count(),
            "jobs": jobs(), "model_load_seconds": {m: round(v, 2) for m, v in loads.items()},
-           "runs": [fixed, ours],
-           "cpu_ratio": round(ours["ngspice_cpu_seconds"] / fixed["ngspice_cpu_seconds"], 4),
-           "ngspice_time_ratio": round(ours["ngspice_seconds"] / fixed["ngspice_seconds"], 4),
+           "runs": [fixed, current],
+           "cpu_ratio": round(current["ngspice_cpu_seconds"] / fixed["ngspice_cpu_seconds"], 4),
+           "ngspice_time_ratio": round(current["ngspice_seconds"] / fixed["ngspice_seconds"], 4),
            "step_rule_check": {"points": len({(r['view'], r['unit'], r['point']) for r in rows}),
                                "misses": sum(r["ratio"] > 1 for r in rows if not r["quantity"].startswith("end_")),
                                "worst": worst}}

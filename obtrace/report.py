@@ -19,11 +19,11 @@ from .settings import settings
 
 
 def _errors(lib: Path, cell: str, view: str, corner: str) -> list[float]:
-    ours = read_cell(lib, cell, view=view, corner=corner)
+    model = read_cell(lib, cell, view=view, corner=corner)
     ref = kit.ref_cell(corner, cell)
     errs = []
-    for arc in ours.arcs:
-        r = kit_median.match(ours, ref, arc)
+    for arc in model.arcs:
+        r = kit_median.match(model, ref, arc)
         if r is None:
             continue
         for t in kit_median.TABLES:

@@ -170,9 +170,9 @@ def test_magic_rcc_double_count_is_corrected(build):
     raw = netlist.read(folder / CORNER / "extract" / CELL / "rcc" / f"{CELL}.magic.spice").subckt(CELL)
     raw_total = {n: v / FF for n, v in netlist.total_capacitance(raw).items()}
     cc_total = views.net_totals(results["cc"].netlist)
-    ours = views.net_totals(results["rcc"].netlist)
+    written = views.net_totals(results["rcc"].netlist)
     assert abs(raw_total["Y"] - cc_total["Y"]) > 10 * limit() * cc_total["Y"]
-    assert ours["Y"] == pytest.approx(cc_total["Y"], rel=1e-6)
+    assert written["Y"] == pytest.approx(cc_total["Y"], rel=1e-6)
     record = json.loads(results["rcc"].filter.read_text())
     assert record["magic_excess_fF"]["Y"] == pytest.approx(raw_total["Y"] - cc_total["Y"], abs=1e-4)
 

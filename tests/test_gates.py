@@ -69,8 +69,8 @@ def test_kit_median_uniform_factor(view, side, verdict):
     factor, passes = VERDICTS[verdict]
     lim = _median_limit(view)
     ref = _ref_table()
-    ours = ref * (1 + SIDES[side] * lim * factor)
-    c = core.kit_median_check(view, f"{view} table", ours, ref)
+    model = ref * (1 + SIDES[side] * lim * factor)
+    c = core.kit_median_check(view, f"{view} table", model, ref)
     assert c.gate == "9.1"
     assert c.limit == lim
     assert c.value == pytest.approx(lim * factor, rel=1e-9)
@@ -97,51 +97,51 @@ def test_kit_median_only_the_median_crosses(view, side, verdict):
     else:
         signs = np.full(49, SIDES[side])
     err = _median_only(lim, factor, signs)
-    ours = ref * (1 + err)
+    model = ref * (1 + err)
     assert np.mean(np.abs(err)) > lim and np.max(np.abs(err)) > lim   # the case is what it claims
-    c = core.kit_median_check(view, "median only", ours, ref)
+    c = core.kit_median_check(view, "median only", model, ref)
     assert c.value == pytest.approx(lim * factor, rel=1e-9)
     assert c.passed is passes
 
 
 @pytest.mark.parametrize("bad", ["nan", "inf", "-inf"])
-@pytest.mark.parametrize("where", ["ours", "ref"])
+@pytest.mark.parametrize("where", ["model", "ref"])
 def test_kit_median_not_finite_raises(where, bad):
     ref = _ref_table()
-    ours = ref.copy()
-    (ours if where == "ours" else ref)[3, 4] = float(bad)
+    model = ref.copy()
+    (model if where == "model" else ref)[3, 4] = float(bad)
     with pytest.raises(GateError, match="item x"):
-        core.kit_median_check("c", "item x", ours, ref)
+        core.kit_median_check("c", "item x", model, ref)
 
 
 def test_kit_median_missing_value_raises():
     ref = _ref_table()
-    ours = ref.tolist()
-    ours[2][5] = None                        # a value not read
+    model = ref.tolist()
+    model[2][5] = None                        # a value not read
     with pytest.raises(GateError, match="item x"):
-        core.kit_median_check("c", "item x", ours, ref)
+        core.kit_median_check("c", "item x", model, ref)
 
 
 @pytest.mark.parametrize("ours_shape", ["row_short", "col_short", "flat", "empty", "transposed_3x4"])
 def test_kit_median_shape_mismatch_raises(ours_shape):
     ref = _ref_table()
-    ours = {"row_short": ref[:-1], "col_short": ref[:, :-1], "flat": ref.ravel(),
+    model = {"row_short": ref[:-1], "col_short": ref[:, :-1], "flat": ref.ravel(),
             "empty": np.zeros((0, 0)), "transposed_3x4": ref[:3, :4].T}[ours_shape]
     if ours_shape == "transposed_3x4":
         ref = ref[:3, :4]
     if ours_shape == "empty":
         ref = np.zeros((0, 0))
     with pytest.raises(GateError, match="item x"):
-        core.kit_median_check("rcc", "item x", ours, ref)
+        core.kit_median_check("rcc", "item x", model, ref)
 
 
 def test_kit_median_ragged_table_does_not_pass():
     """A garbled table with rows of different lengths never passes (numpy refuses it; see report)."""
     ref = _ref_table()
-    ours = ref.tolist()
-    ours[4] = ours[4][:-1]
+    model = ref.tolist()
+    model[4] = model[4][:-1]
     with pytest.raises((GateError, ValueError)):
-        core.kit_median_check("cc", "item x", ours, ref)
+        core.kit_median_check("cc", "item x", model, ref)
 
 
 def test_kit_median_zero_reference_entry_raises():

@@ -32,10 +32,10 @@ def _misses(rows, quantities) -> list[str]:
 def test_the_fixed_set_covers_every_view_edge_and_corner(rows, main_run):
     found, diffs = rows
     units = {u.tag() for u in accuracy.units(CORNER)}
-    for view, (ours, ref) in found.items():
-        assert set(ours) == set(ref) == units
+    for view, (scheme_run, ref) in found.items():
+        assert set(scheme_run) == set(ref) == units
         for tag in ref:
-            assert len(ref[tag]["points"]) == 5 == len(ours[tag]["points"])
+            assert len(ref[tag]["points"]) == 5 == len(scheme_run[tag]["points"])
     per_point = 2 + 3 + len(settings()["ccs"]["levels_pct"]) + 9
     assert len(diffs) == len(found) * len(units) * 5 * per_point
 

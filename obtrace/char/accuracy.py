@@ -74,10 +74,10 @@ def differences(found: dict[str, tuple[dict, dict]]) -> list[dict]:
     what is allowed (ratio; above 1 is a miss). Quantities: delay, transition (s); c1, c2, cfull
     (F, relative term only); level_<p>% and out_<k>0% (s from the input's crossing)."""
     rows = []
-    for view, (ours, ref) in found.items():
+    for view, (scheme_run, ref) in found.items():
         for tag, r_unit in ref.items():
             for key, r in r_unit["points"].items():
-                o = ours[tag]["points"][key]
+                o = scheme_run[tag]["points"][key]
                 where = {"view": view, "unit": tag, "point": key}
                 for q in ("delay", "transition"):
                     rows.append(_row(where, q, o[q], r[q], ABS_S))

@@ -62,23 +62,23 @@ def kit_median_limit(view: str) -> float:
     raise GateError(f"view {view!r} is not a view of limits.toml [views]")
 
 
-def kit_median(ours: np.ndarray, ref: np.ndarray, what: str) -> float:
-    """Median over the grid of |ours - reference| / reference."""
+def kit_median(model: np.ndarray, ref: np.ndarray, what: str) -> float:
+    """Median over the grid of |model - reference| / reference."""
     try:
-        ours, ref = np.asarray(ours, dtype=float), np.asarray(ref, dtype=float)
+        model, ref = np.asarray(model, dtype=float), np.asarray(ref, dtype=float)
     except (ValueError, TypeError) as e:
         raise GateError(f"{what}: a table is ragged or not numeric ({e})") from None
-    if ours.shape != ref.shape or ours.size == 0:
-        raise GateError(f"{what}: table shape {ours.shape} does not match the reference {ref.shape}")
-    if not (np.all(np.isfinite(ours)) and np.all(np.isfinite(ref))):
+    if model.shape != ref.shape or model.size == 0:
+        raise GateError(f"{what}: table shape {model.shape} does not match the reference {ref.shape}")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(ref))):
         raise GateError(f"{what}: a table value is not a finite number")
     if np.any(ref == 0):
         raise GateError(f"{what}: the reference has a zero entry; relative error undefined")
-    return float(np.median(np.abs(ours - ref) / np.abs(ref)))
+    return float(np.median(np.abs(model - ref) / np.abs(ref)))
 
 
-def kit_median_check(view: str, item: str, ours, ref) -> Check:
-    med = kit_median(ours, ref, item)
+def kit_median_check(view: str, item: str, model, ref) -> Check:
+    med = kit_median(model, ref, item)
     lim = kit_median_limit(view)
     return Check("9.1", item, med, lim, med <= lim)
 

@@ -1,7 +1,7 @@
-"""§9.1: per arc and table, the median over the grid of |ours - reference| / reference.
+"""§9.1: per arc and table, the median over the grid of |model - reference| / reference.
 
 The project's timing groups are matched to the reference's by related_pin, timing_type, timing_sense and
-when; a group without when is matched to the reference's group without when. A group of ours
+when; a group without when is matched to the reference's group without when. A group of the model
 whose when has no reference counterpart is held to §9.2 alone, and is listed so.
 """
 from __future__ import annotations
@@ -35,22 +35,22 @@ def check_cell(cell: Cell, corner: str) -> tuple[list[Check], list[str]]:
         for t in TABLES:
             if t not in arc.tables or t not in r.tables:
                 raise GateError(f"{cell.name} {arc.label()}: table {t} missing "
-                                f"({'ours' if t not in arc.tables else 'reference'})")
-            ours, theirs = arc.tables[t], r.tables[t]
-            if not (_same(ours.index_1, theirs.index_1) and _same(ours.index_2, theirs.index_2)):
+                                f"({'model' if t not in arc.tables else 'reference'})")
+            model, theirs = arc.tables[t], r.tables[t]
+            if not (_same(model.index_1, theirs.index_1) and _same(model.index_2, theirs.index_2)):
                 raise GateError(f"{cell.name} {arc.label()} {t}: grid differs from the reference")
-            c = kit_median_check(cell.view, f"{cell.view} {arc.label()} {t}", ours.array(), theirs.values)
+            c = kit_median_check(cell.view, f"{cell.view} {arc.label()} {t}", model.array(), theirs.values)
             c.detail.update({"arc": arc.label(), "table": t, "view": cell.view})
             checks.append(c)
     return checks, unmatched
 
 
 def missing(cell: Cell, corner: str) -> list[str]:
-    """Reference groups that have no group of ours (an arc not characterised, or left out)."""
+    """Reference groups that have no group in the model (an arc not characterised, or left out)."""
     ref = kit.ref_cell(corner, cell.name)
-    ours = {a.key() for a in cell.arcs}
+    model = {a.key() for a in cell.arcs}
     return [f"{r.related_pin}->{r.pin} {r.timing_sense}" + (f" when {r.when}" if r.when else "")
-            for r in ref.arcs if r.key() not in ours]
+            for r in ref.arcs if r.key() not in model]
 
 
 def _same(a: list[float], b: list[float], rel: float = 1e-5) -> bool:

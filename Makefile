@@ -1,13 +1,30 @@
-# obtrace: `make` runs the main job (the library of project.toml [library], corner tt) and writes reports/library.md and the
-# samples in samples/tt;
-# `make test` runs the tests, which run the gates; `make unmet` prints the unmet list.
+# obtrace. `make -j N` runs the main job: the library of project.toml [library] (its cells, views
+# and corners) stage by stage, each (corner, cell, view) a unit of work with its own targets (the
+# fragment `python -m obtrace makefile` writes into the build folder), then reports/library.md and
+# the samples. `make test` runs the tests, which run the gates; `make unmet` prints the unmet list.
+#
+# Under `make -j N` no more than N ngspice processes run in all: each stage takes a job slot of
+# make's job server for every ngspice process past its first (obtrace.tools, the runner's slots);
+# a stage run alone runs OBTRACE_JOBS of them (project.toml [runner] jobs by default).
+# Every stage starts through $(LAUNCH), empty by default: on a SLURM cluster,
+#   make -j 64 LAUNCH="srun -n1 -c1"
+# runs each stage as a job step of its own (the build folder must be shared).
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
+ifndef BUILD
+BUILD := $(or $(OBTRACE_BUILD),build)
+endif
+export OBTRACE_BUILD := $(abspath $(BUILD))
+SPEC_DIR ?= $(or $(OBTRACE_SPEC_DIR),../shared/spec)
+LAUNCH ?=
+OBTRACE = $(PY) -m obtrace
+UNITS := $(BUILD)/units.mk
 
 .PHONY: all library report samples test unmet bench venv clean
+.DELETE_ON_ERROR:
 
-all: library report samples
+all: report samples
 
 $(PY): pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -17,14 +34,21 @@ $(PY): pyproject.toml
 
 venv: $(PY)
 
-library: $(PY)
-	$(PY) -m obtrace library
+# the fragment: one rule a stage and unit (remade, and make restarted, when its sources change)
+$(UNITS): obtrace/project.toml obtrace/makefile.py obtrace/units.py obtrace/stages.py | $(PY)
+	$(OBTRACE) makefile --out $@
 
-report: $(PY)
-	$(PY) -m obtrace report
+ifeq ($(filter clean venv,$(MAKECMDGOALS)),)
+include $(UNITS)
+endif
 
-samples: $(PY)
-	$(PY) -m obtrace samples
+library: $(LIBRARY_RESULTS)
+
+report: library
+	$(LAUNCH) $(OBTRACE) report
+
+samples: library
+	$(LAUNCH) $(OBTRACE) samples
 
 test: $(PY)
 	@$(PY) -m pytest -q -rs --durations=15; rc=$$?; \
@@ -32,10 +56,10 @@ test: $(PY)
 	exit $$rc
 
 unmet: $(PY)
-	$(PY) -m obtrace unmet
+	$(OBTRACE) unmet
 
 bench: $(PY)
-	$(PY) -m obtrace bench
+	$(OBTRACE) bench
 
 clean:
-	rm -rf build
+	rm -rf $(BUILD)

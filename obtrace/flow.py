@@ -1,57 +1,36 @@
-"""The main job: a library of one cell through every step and every check, for one corner.
+"""A unit's candidate library judged by every gate, and its library written and judged again.
 
-kit -> extract (views) -> lvs -> char -> liberty (candidate) -> gates -> liberty (written) ->
-reads (OpenSTA, Yosys) -> wires and SPEF -> path -> results, report and the unmet list.
-
-An arc, a receiver table or a corner whose model misses a gate is left out of the written library
-and recorded with its measured error (§9.5); the library as written is then judged again from its
-file by every gate (gates.written), and a written entry that misses, an entry the committed samples
-hold and the run left out, or a timed path that misses §9.3 ends the run with an error; a gate that
-cannot run raises.
+check (obtrace.stages.check): the candidate Liberty is written, read back and judged by every gate
+(gate_view), growing the output current vector grids where §9.2 under ccs_ceff misses.
+write (obtrace.stages.write): an arc, a receiver table or vectors whose model missed a gate are
+left out of the written library and recorded with their measured error (§9.5); the library as
+written is then judged again from its file by every gate (gates.written), and a written entry that
+misses, or an entry the committed samples hold and the run left out, ends the stage with an
+error; a gate that cannot run raises.
 """
 from __future__ import annotations
 
 import copy
-import dataclasses
 import json
 import sys
-import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import kit, spec, tools
-from .char import ccs, logic, stepping
-from .char.characterise import characterise_many, model_lib
+from . import kit
+from .char import ccs, logic
 from .char.decks import Setup
-from .char.runner import STATS, jobs
-from .extract.views import check_same_total_c, extract_cell, model_files, rcc_name, view_paths
 from .gates import ccs_ceff, kit_median, registry
 from .gates.core import Check, GateError
 from .gates.core import ratio as check_ratio
-from .liberty import checks as lib_checks
 from .liberty.reader import read_cell
 from .liberty.select import fit_size, without
-from .liberty.writer import merge_files, write_cell, write_copy
-from .lvs.netgen import run_lvs
+from .liberty.writer import write_cell, write_copy
 from .model import Cell
-from .paths import pair_paths
 from .settings import settings
-from .sta import sdf as sta_sdf
-from .wires import pair
+from .units import Corner
 
 
 def say(msg: str) -> None:
     print(f"[obtrace] {msg}", file=sys.stderr, flush=True)
-
-
-def results_path(corner: str) -> Path:
-    return spec.corner_dir(corner) / "library.json"
-
-
-def _save(out: dict, corner: str, partial: bool = True) -> None:
-    """Results so far (library.partial.json), so that a run that stops shows where."""
-    name = "library.partial.json" if partial else "library.json"
-    tools.write_atomic(spec.corner_dir(corner) / name, json.dumps(out, indent=1, default=str))
 
 
 def states_by_tag(cell: str) -> dict[str, dict[str, int]]:
@@ -74,11 +53,9 @@ def filter_comments(netlist: Path) -> list[str]:
     return [f"filtering (obtrace specification, 4.2): {data['comment']}"]
 
 
-def lib_dir(corner: str, view: str) -> Path:
-    return spec.view_dir(corner, view)
-
-
-def _read_back(cand: Cell, path: Path, corner: str) -> Cell:
+def read_back(cand: Cell, path: Path, corner: str) -> Cell:
+    """A library as the project's reader reads it, with the candidate's records (the states each
+    group stands for, the characterisation's notes) attached."""
     back = read_cell(path, cand.name, view=cand.view, corner=corner)
     for arc in back.arcs:                        # the states swept are provenance, not Liberty
         twin = next((a for a in cand.arcs if a.key() == arc.key()), None)
@@ -92,7 +69,7 @@ def _read_back(cand: Cell, path: Path, corner: str) -> Cell:
 def _write_candidate(cand: Cell, corner: str) -> Path:
     """The candidate Liberty, whatever its size: it is read by the gates only; the written
     library is fitted to §6.3's bound afterwards (fit_size)."""
-    return write_copy(cand, lib_dir(corner, cand.view) / "candidate" / f"{cand.name}.lib")
+    return write_copy(cand, Corner.of(corner).unit(cand.name, cand.view).candidate)
 
 
 def grow_vectors(cand: Cell, edges: set[tuple[str, str]], setup: Setup) -> list[str]:
@@ -129,7 +106,7 @@ def gate_view(setup: Setup, cell: Cell, corner: str) -> dict:
     view = cell.view
     cand = copy.deepcopy(cell)
     cand_path = _write_candidate(cand, corner)
-    back = _read_back(cand, cand_path, corner)
+    back = read_back(cand, cand_path, corner)
     tags = states_by_tag(cell.name)
     checks: list[Check] = []
     gone = kit_median.missing(back, corner)
@@ -152,7 +129,7 @@ def gate_view(setup: Setup, cell: Cell, corner: str) -> dict:
             break
         grown.append(done)
         cand_path = _write_candidate(cand, corner)
-        back = _read_back(cand, cand_path, corner)
+        back = read_back(cand, cand_path, corner)
     checks += ccs_checks
     subject.cell = back                          # the candidate as its vector grids ended
     checks += registry.judge(subject, only={"receiver playback", "CCS charge and playback"}, say=say)
@@ -280,12 +257,6 @@ def as_written_left_out(missed: list[Check], written: Cell) -> tuple[set, set, l
     return arcs, vectors, sorted(rows.values(), key=lambda r: (r["kind"], r["name"]))
 
 
-def read_written(path: Path, cand: Cell, corner: str) -> Cell:
-    """The written library as the project's reader reads it, with the candidate's records (the
-    states each group stands for, the characterisation's notes) attached."""
-    return _read_back(cand, path, corner)
-
-
 def write_view(setup: Setup, cand: Cell, back: Cell, vr: dict, corner: str) -> tuple[Cell, Path, list[dict], list[Check]]:
     """Write a view's library and judge it as written (§9.5): what missed on the candidate is left
     out; the file is written, read back and timed under ccs_ceff as a whole (gates.ccs_ceff.
@@ -303,8 +274,8 @@ def write_view(setup: Setup, cand: Cell, back: Cell, vr: dict, corner: str) -> t
     as_written_misses: list[dict] = []
     for rnd in range(len(cand.arcs) + 1):
         final, every = fitted(without(cand, arcs, receivers, vectors), rows, vr["checks"])
-        path = write_cell(final, lib_dir(corner, view) / f"{cand.name}.lib")
-        written = read_written(path, cand, corner)
+        path = write_cell(final, Corner.of(corner).unit(cand.name, view).liberty)
+        written = read_back(cand, path, corner)
         say(f"{view}: §9.2 under ccs_ceff on the library as written" + (f", round {rnd + 1}" if rnd else ""))
         as_written = ccs_ceff.check_written(setup, written, tags, back)
         missed = [c for c in as_written if not c.passed]
@@ -349,135 +320,3 @@ def fitted(cell: Cell, rows: list[dict], checks: list[dict]) -> tuple[Cell, list
         if not more:
             return out, every
         out, for_size = more_cell, for_size + more
-
-
-def run_library(corner: str | None = None, views: list[str] | None = None, cell: str | None = None) -> dict:
-    cfg = settings()["library"]
-    cell = cell or cfg["cell"]
-    corner = corner or cfg["corner"]
-    spec.corner(corner)                               # SpecError names a corner of no table
-    kit.kit_subckt(cell)                              # KitError names a cell the kit lacks
-    if cell != cfg["cell"]:
-        raise spec.SpecError(f"cell {cell}: the main job of this edition builds project.toml [library] "
-                             f"cell {cfg['cell']} only; the other cells stand on the unmet list")
-    views = views or list(cfg["views"])
-    t_start = time.monotonic()
-    stats_before, runs_before = STATS.copy(), len(tools.RUNS)
-    results_path(corner).unlink(missing_ok=True)     # a run that stops leaves no old results
-    out: dict = {"cell": cell, "corner": corner, "views": {}, "started": time.strftime("%Y-%m-%d %H:%M:%S"),
-                 "commit": spec.commit()}
-
-    say(f"extracting {cell} ({corner})")
-    netlists = extract_cell(cell, corner)
-    extracted = [v for v in spec.limits()["views"]["extracted"]]
-    # the rcc view made for each model file (§4.1): rcc for the chosen one, rcc-<tag> for another
-    rcc_for = {m: rcc_name(tag) for m, tag in model_files()}
-    others = [n for n in rcc_for.values() if n != "rcc"] if "rcc" in views else []
-    out["same_total_c"] = check_same_total_c({v: netlists[v] for v in extracted + others})
-    for v in views + others:
-        run_lvs(cell, corner, v, netlists[v])            # raises LvsError naming what differs
-        if v in views:
-            out["views"].setdefault(v, {})["lvs"] = "match"
-        say(f"LVS {v}: match")
-    # per model file, its rcc view's resistance filter (§4.1, §4.2): what the file holds, what
-    # was extracted, and the resistance by layer; each of these views passed LVS and §4.3 above
-    out["rcc_views"] = {m: {"view": n, "lvs": "match",
-                            **json.loads(view_paths(cell, corner, n)[1].read_text())["resistance_filter"]}
-                        for m, n in rcc_for.items()} if "rcc" in views else {}
-
-    # every view with the chosen model file, and (§2.1, for the record) with the other one too,
-    # in one pool of ngspice processes; the rcc view is the one made for that model file
-    chosen = settings()["models"]["file"]
-    files = [chosen] + [m for m in spec.limits()["kit"]["models"] if m != chosen]
-    say(f"characterising {len(views)} views with {len(files)} model files")
-
-    def netlist_for(v: str, m: str) -> Path:
-        return netlists[rcc_for[m]] if v == "rcc" else netlists[v]
-    every = characterise_many([(cell, v, corner, netlist_for(v, m), model_lib(m)) for m in files for v in views])
-    by_file = {m: every[k * len(views):(k + 1) * len(views)] for k, m in enumerate(files)}
-    cells = by_file[chosen]
-    out["sweep"] = {"evidence": cells[0].notes.get("sweep_evidence", {}),
-                    "by_view": {c.view: c.notes.get("sweep", {}) for c in cells}}
-    for c in cells:
-        c.comments = filter_comments(netlists[c.view]) + c.comments
-        c.to_json(spec.view_dir(corner, c.view) / f"{cell}.char.json")
-    out["models"] = {"chosen": chosen, "kit_median": {
-        m: {c.view: {ch.item: ch.value for ch in kit_median.check_cell(c, corner)[0]} for c in these}
-        for m, these in by_file.items()}}
-
-    def judge(c: Cell) -> tuple[dict, Cell, Path, list[dict], list[Check]]:
-        setup = Setup(cell, c.view, corner, Path(netlists[c.view]).resolve(), model_lib(),
-                      estimates=c.notes.get("estimates"))
-        say(f"{c.view}: gates on the candidate library")
-        vr = gate_view(setup, c, corner)
-        cand, back = vr.pop("model"), vr.pop("back")
-        return (vr, cand, *write_view(setup, cand, back, vr, corner))
-
-    # the views' gates and written libraries at once (each view's runs are its own); then the
-    # tools' reads of each view in turn
-    with ThreadPoolExecutor(max_workers=max(1, len(cells))) as pool:
-        judged = list(pool.map(judge, cells))
-    for c, (vr, cand, written, path, rows, written_checks) in zip(cells, judged):
-        v = c.view
-        merged = merge_files([path], corner=corner, view=v)
-        vr["written_checks"] = [ch.row() for ch in written_checks]
-        if written.arcs:
-            lib_checks.opensta_read(path, cell, workdir=lib_dir(corner, v) / "read")
-            ymap = lib_checks.yosys_map(path, cell, workdir=lib_dir(corner, v) / "yosys")
-        else:
-            # every arc missed a gate: nothing for OpenSTA to time or Yosys to map (the unmet
-            # list names the view, and each arc's miss)
-            ymap = {"cells": None}
-            vr["library_without_arcs"] = True
-        vr.update({"ccs": cand.notes.get("ccs", {}),
-                   "vectors_written": sorted(f"{a.label()} {n.rsplit('_', 1)[1]}" for a in written.arcs
-                                             for n in a.ccs if a.ccs[n]),
-                   "liberty": str(path), "merged": str(merged), "left_out": rows,
-                   "arcs_written": sorted(a.label() for a in written.arcs),
-                   "bytes": path.stat().st_size, "yosys": ymap.get("cells")})
-        out["views"][v].update(vr)
-        _save(out, corner)
-
-    say("wires: the parallel met1 pair")
-    out["pair"] = {"coupling": pair.coupling_report(corner), "summary": pair.summary(corner)}
-
-    for v in views:
-        out["views"][v]["paths"] = {}
-        for path in pair_paths.paths():
-            name = path["name"]
-            needed = pair_paths.arcs_needed(path)
-            absent = [a for a in needed if a not in out["views"][v]["arcs_written"]]
-            if absent:
-                why = [r for r in out["views"][v]["left_out"] if r["kind"] == "arc" and r["name"] in absent]
-                out["views"][v]["paths"][name] = {"timed": False, "absent_arcs": absent, "why": why}
-                say(f"{v}: path {name} not timed: {', '.join(absent)} left out of the library")
-                continue
-            say(f"{v}: path {name}")
-            lib = Path(out["views"][v]["liberty"])
-            checks, figs = pair_paths.check(corner, v, path, lib, netlists[v])
-            inp = figs["inputs"]
-            sdf = sta_sdf.roundtrip(lib, Path(inp["verilog"]), Path(inp["spef"]), Path(inp["sdc"]),
-                                    pair_paths.workdir(corner, v, name) / "sdf", top="path",
-                                    from_port="in", to_port="out")
-            out["views"][v]["paths"][name] = {"timed": True, "checks": [c.row() for c in checks], **figs,
-                                              "sdf_max_diff_ns": sdf["max_diff_ns"],
-                                              **pair_paths.facts(path)}
-        _save(out, corner)
-
-    st = STATS.since(stats_before)
-    out["stats"] = {"ngspice_processes": st.ngspice_processes, "decks": st.decks,
-                    "reused": st.reused, "ngspice_seconds": st.ngspice_seconds,
-                    "ngspice_cpu_seconds": st.ngspice_cpu_seconds,
-                    "wall_seconds": time.monotonic() - t_start, "jobs": jobs(),
-                    "scheme": dataclasses.asdict(stepping.scheme()),
-                    "per_deck_seconds": dict(st.per_deck),    # deck names are unique within a job
-                    "tool_runs": tools.runs_summary(runs_before)}
-    tools.write_atomic(results_path(corner), json.dumps(out, indent=1, default=str))
-    say(f"results: {results_path(corner)}")
-    # §9.5: a timed path that misses §9.3 fails the run (the results above show it)
-    missed = [c for v in views for p in out["views"][v]["paths"].values() if p["timed"]
-              for c in p["checks"] if not c["passed"]]
-    if missed:
-        raise GateError(f"{len(missed)} timed path check(s) miss §9.3: " + "; ".join(
-            f"{c['item']}: error {c['value']:.4g} against {c['limit']:.4g}" for c in missed[:4]))
-    return out

@@ -16,6 +16,8 @@ from .gates.core import kit_median_limit, ratio
 from .liberty.reader import read_cell
 from .liberty.select import NLDM_SCALE
 from .settings import settings
+from . import units
+from .units import Corner
 
 
 def _errors(lib: Path, cell: str, view: str, corner: str) -> list[float]:
@@ -76,9 +78,9 @@ def path_plot(view: str, rows: list[tuple[str, float, float, float]], path: Path
 
 
 def write_report(corner: str | None = None, out: Path | None = None) -> Path:
-    corner = corner or settings()["library"]["corner"]
+    corner = corner or settings()["library"]["corners"][0]
     spec.corner(corner)                          # SpecError names a corner of no table
-    res_path = spec.corner_dir(corner) / "library.json"
+    res_path = Corner.of(corner).results
     if not res_path.is_file():
         raise ReportError(f"no results at {res_path}: run `make` first")
     r = json.loads(res_path.read_text())
@@ -99,7 +101,7 @@ def write_report(corner: str | None = None, out: Path | None = None) -> Path:
           f"- scheme (obtrace.char.stepping, project.toml [char]): step rule {sch.get('step')}, "
           f"stop {sch.get('stop')}, sweep {sch.get('sweep')}, up to {sch.get('points_per_deck')} "
           f"points a process, ramp runs {'on' if sch.get('ramp_runs') else 'off'}", ""]
-    ci = spec.build_dir() / "ci.json"
+    ci = units.ci_record()
     if ci.is_file():
         c = json.loads(ci.read_text())
         L += [f"CI run of this build folder (.ci/run at commit {c['commit']}, {c['date']}): "
@@ -118,7 +120,7 @@ def write_report(corner: str | None = None, out: Path | None = None) -> Path:
             L.append(f"| {tool} | {s['runs']} | {s.get('cpu_s', 0):.1f} | {s['longest_s']:.1f} | "
                      f"{s['bound_s']:.0f} | {s['step']} |")
         L.append("")
-    bench = spec.corner_dir(corner) / "bench.json"
+    bench = Corner.of(corner).bench
     if bench.is_file():
         b = json.loads(bench.read_text())
         loads = ", ".join(f"`{m}` {v:.1f} s" for m, v in b["model_load_seconds"].items())
@@ -179,7 +181,7 @@ def write_report(corner: str | None = None, out: Path | None = None) -> Path:
     L += ["## Kit median per arc table (§9.1)", "",
           "Limit: 10% for c, cc and rcc, 25% for plain (obtrace specification, §9.1).", ""]
     L += side_by_side(r)
-    hist_dir = spec.corner_dir(corner) / "report"
+    hist_dir = Corner.of(corner).report_plots
     for v, vr in r["views"].items():
         rows = [c for c in vr["checks"] if c["gate"] == "9.1"]
         L += [f"### View {v}", "", "| arc | table | median | limit | verdict |", "|---|---|---|---|---|"]
@@ -444,8 +446,8 @@ def write_samples(corner: str | None = None) -> list[Path]:
 
     from .wires import pair
 
-    corner = corner or settings()["library"]["corner"]
-    r = json.loads((spec.corner_dir(corner) / "library.json").read_text())
+    corner = corner or settings()["library"]["corners"][0]
+    r = json.loads(Corner.of(corner).results.read_text())
     out = []
     for v in spec.limits()["views"]["extracted"]:
         src = Path(r["views"][v]["liberty"])

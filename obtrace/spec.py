@@ -43,14 +43,6 @@ def build_dir() -> Path:
     return Path(os.environ.get("OBTRACE_BUILD", REPO / "build")).resolve()
 
 
-def corner_dir(corner_name: str) -> Path:
-    return build_dir() / corner_name
-
-
-def view_dir(corner_name: str, view: str) -> Path:
-    return corner_dir(corner_name) / view
-
-
 # Files the main job itself writes into the repository: a run that rewrote them is still a run of
 # the commit it started from.
 OUTPUTS = ("reports/", "samples/")

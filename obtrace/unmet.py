@@ -12,6 +12,8 @@ from pathlib import Path
 
 from . import spec
 from .settings import settings
+from . import units
+from .units import Corner
 
 PATCHES = spec.REPO / "tests" / "patches"
 
@@ -23,7 +25,7 @@ class UnmetError(RuntimeError):
 def load_results(corners: list[str]) -> dict[str, dict]:
     out = {}
     for c in corners:
-        path = spec.corner_dir(c) / "library.json"
+        path = Corner.of(c).results
         if path.is_file():
             out[c] = json.loads(path.read_text())
     return out
@@ -31,7 +33,7 @@ def load_results(corners: list[str]) -> dict[str, dict]:
 
 def fault_dir() -> Path:
     """Where each planted fault's test writes its record (tests/test_faults.py)."""
-    return spec.build_dir() / "faults"
+    return units.faults()
 
 
 def fault_records() -> dict[str, dict]:
@@ -176,11 +178,11 @@ def _rows(lim: dict, corners: list[str], results: dict[str, dict]) -> list[str]:
     for item in lim["required"]["later"]:
         out.append(f"{item} (§14): not built")
     for c, r in results.items():
-        if r["cell"] == settings()["library"]["cell"] and "models" not in r:
+        if r["cell"] in settings()["library"]["cells"] and "models" not in r:
             out.append(f"model file record (§2.1) at {c}: not built")
         # edition 2: the rcc view's resistance filter (§4.1) and the proof that ccs_ceff timed a
         # point from the vectors (§9.2)
-        rec = spec.view_dir(c, "rcc") / f"{r['cell']}.filter.json"
+        rec = Corner.of(c).unit(r["cell"], "rcc").filter_record
         if "rcc" in r["views"] and (not rec.is_file() or "resistance_filter" not in json.loads(rec.read_text())):
             out.append(f"view rcc of {r['cell']} at {c}: the resistance filter of §4.1 (no resistance on "
                        "diffusion or wells; licon to diffusion only where the model file gives no "

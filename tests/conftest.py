@@ -1,44 +1,42 @@
-"""Shared fixtures. The main_run fixture gives the main job's results: the run CI made just before
-at the same commit where there is one (_finished_main_job), else the main job run once per session
-(finished ngspice decks whose inputs are unchanged are reused), so the gates of §9 and §10 run in
-CI."""
+"""Shared fixtures. The main_run fixture gives the main job's collected results after `make
+library` has brought them up to date: where CI's main job made them just before at this checkout,
+make finds every target newer than its prerequisites and runs no stage; a source file changed
+since reruns the stages that run it (and ngspice decks whose inputs are unchanged are reused), so
+the gates of §9 and §10 run in CI."""
 from __future__ import annotations
 
 import json
+import os
+import subprocess
 
 import pytest
 
-from obtrace import spec
+from obtrace import spec, tools
 from obtrace.settings import settings
 
 
-def _finished_main_job() -> dict | None:
-    """The main job's results in the build folder where they are this checkout's own: written at
-    the commit checked out, with no tracked file changed since, and newer than every source file
-    of the package (so an edit since the run is never reused). CI runs the main job and then the
-    tests at one commit: the tests read that run rather than making it again."""
-    from obtrace import flow
-
-    path = flow.results_path(settings()["library"]["corner"])
-    if not path.is_file():
-        return None
-    got = json.loads(path.read_text())
-    now = spec.commit()
-    if got.get("commit") != now or " " in now:
-        return None
-    newest = max(p.stat().st_mtime for p in (spec.REPO / "obtrace").rglob("*")
-                 if p.is_file() and "__pycache__" not in p.parts)
-    return got if path.stat().st_mtime > newest else None
+def make_library(build=None, extra: list[str] | None = None, env_extra: dict | None = None,
+                 check: bool = True) -> subprocess.CompletedProcess:
+    """`make -j <jobs> library` in the repository, the build folder OBTRACE_BUILD's (or build),
+    with no make of an outer run's job server in the environment."""
+    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
+    if build is not None:
+        env["OBTRACE_BUILD"] = str(build)
+    env.update(env_extra or {})
+    proc = subprocess.run(["make", f"-j{tools.jobs()}", "-o", ".venv/bin/python", *(extra or ["library"])],
+                          cwd=spec.REPO, env=env, text=True, capture_output=True)
+    if check and proc.returncode != 0:
+        raise AssertionError(f"make {' '.join(extra or ['library'])} exited {proc.returncode}:\n"
+                             f"{proc.stdout[-2000:]}\n{proc.stderr[-4000:]}")
+    return proc
 
 
 @pytest.fixture(scope="session")
 def main_run():
-    from obtrace.flow import run_library
+    from obtrace.units import Corner
 
-    done = _finished_main_job()
-    if done is not None:
-        return done
-    return json.loads(json.dumps(run_library(), default=str))
+    make_library()
+    return json.loads(Corner.of(settings()["library"]["corners"][0]).results.read_text())
 
 
 @pytest.fixture(scope="session")

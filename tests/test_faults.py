@@ -23,6 +23,7 @@ from pathlib import Path
 import pytest
 
 from obtrace import spec, unmet
+from obtrace.units import Corner
 from patched import copy_with
 
 pytestmark = [pytest.mark.tools, pytest.mark.slow]
@@ -75,8 +76,8 @@ def _rewritten(main_run, view: str, out: Path) -> str:
     (patched) writer to out and read back (back), with the characterised model's notes (notes),
     the view's Setup (setup) and the states by tag (tags)."""
     corner, cell = main_run["corner"], main_run["cell"]
-    char_json = spec.view_dir(corner, view) / f"{cell}.char.json"
-    netlist = spec.view_dir(corner, view) / f"{cell}.spice"
+    char_json = Corner.of(corner).unit(cell, view).characterised()
+    netlist = Corner.of(corner).unit(cell, view).netlist
     return REWRITE + f"""
         from obtrace.model import Cell
         from obtrace.char.decks import Setup
@@ -99,7 +100,7 @@ def _path_run(main_run, view: str, name: str) -> dict:
 
 
 def _path_code(main_run, view: str, name: str, liberty: str) -> str:
-    netlist = spec.view_dir(main_run["corner"], view) / f"{main_run['cell']}.spice"
+    netlist = Corner.of(main_run["corner"]).unit(main_run["cell"], view).netlist
     return f"""
         from obtrace.paths import pair_paths
         path = next(p for p in pair_paths.paths() if p["name"] == {name!r})

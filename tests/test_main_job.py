@@ -20,6 +20,7 @@ from obtrace.direct import Point, run as direct_run
 from obtrace.gates import kit_median
 from obtrace.gates.unseen import in_edge_for
 from obtrace.liberty.reader import read_cell
+from obtrace.units import Corner
 
 pytestmark = [pytest.mark.tools, pytest.mark.slow]
 
@@ -251,7 +252,7 @@ def test_model_files_recorded(main_run, limits):
 
 def _setup(main_run, view):
     cell = main_run["cell"]
-    net = spec.view_dir(main_run["corner"], view) / f"{cell}.spice"
+    net = Corner.of(main_run["corner"]).unit(cell, view).netlist
     return Setup(cell, view, main_run["corner"], net.resolve(), model_lib())
 
 

@@ -15,6 +15,7 @@ from obtrace.char import stepping
 from obtrace.char.characterise import model_lib
 from obtrace.char.logic import ArcSpec
 from obtrace.gates import core
+from obtrace.units import Corner
 
 CELL = "sky130_fd_sc_hd__a21oi_1"
 
@@ -69,7 +70,7 @@ def test_extraction_uses_the_corners_rc_style(main_run):
     corner = main_run["corner"]
     want = spec.corner(corner)["rc_style"]
     for v in spec.limits()["views"]["extracted"]:
-        rec = json.loads((spec.view_dir(corner, v) / f"{CELL}.filter.json").read_text())
+        rec = json.loads(Corner.of(corner).unit(CELL, v).filter_record.read_text())
         styles = {str(val) for key, val in rec.items() if "style" in key}
         assert want in styles, (v, rec)
     from obtrace.wires import pair

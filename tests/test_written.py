@@ -28,6 +28,7 @@ from obtrace.gates import ccs_ceff, core, pin_cap, playback, written
 from obtrace.gates import pins as pins_mod
 from obtrace.gates.core import interp2
 from obtrace.liberty import reader, writer
+from obtrace.units import Corner
 from patched import copy_with
 from synth_cell import SYN
 
@@ -334,9 +335,12 @@ def _run(dst: Path, tmp_path: Path, corner: str, code: str) -> dict:
     """Run code in the copy with a build folder of its own in which the main run's direct and
     sense runs are linked (reused, not run again); its last output line is JSON."""
     build = tmp_path / "build"
-    (build / corner).mkdir(parents=True, exist_ok=True)
+    here = Corner.of(corner)
     for sub in ("direct", "sense"):
-        os.symlink(spec.corner_dir(corner) / sub, build / corner / sub)
+        for src in here.folder.glob(f"*/*/{sub}"):      # each unit's direct and sense runs
+            dst = build / src.relative_to(spec.build_dir())
+            dst.parent.mkdir(parents=True, exist_ok=True)
+            os.symlink(src, dst)
     head = textwrap.dedent(f"""
         import json
         from pathlib import Path
@@ -363,8 +367,8 @@ def test_a_writer_that_scales_cell_rise_makes_the_run_fail(main_run, tmp_path):
     vr = main_run["views"][view]
     checks = tmp_path / "checks.json"
     checks.write_text(json.dumps(vr["checks"]))
-    char_json = spec.view_dir(corner, view) / f"{cell}.char.json"
-    netlist = spec.view_dir(corner, view) / f"{cell}.spice"
+    char_json = Corner.of(corner).unit(cell, view).characterised()
+    netlist = Corner.of(corner).unit(cell, view).netlist
     got = _run(dst, tmp_path, corner, f"""
         from obtrace import flow
         from obtrace.model import Cell
@@ -372,7 +376,7 @@ def test_a_writer_that_scales_cell_rise_makes_the_run_fail(main_run, tmp_path):
         from obtrace.char.characterise import model_lib
         from obtrace.gates.written import WrittenError
         notes = Cell.from_json(Path({str(char_json)!r}))
-        back = flow._read_back(notes, Path({vr['candidate']!r}), {corner!r})
+        back = flow.read_back(notes, Path({vr['candidate']!r}), {corner!r})
         setup = Setup({cell!r}, {view!r}, {corner!r}, Path({str(netlist)!r}), model_lib(),
                       estimates=notes.notes.get("estimates"))
         vr = {{"checks": json.loads(Path({str(checks)!r}).read_text())}}
@@ -397,7 +401,7 @@ def test_a_writer_that_inverts_the_function_fails_the_function_check(main_run, t
     dst = _patched(tmp_path, "writer-function-inverted.patch")
     corner, cell, view = main_run["corner"], main_run["cell"], "c"
     lib = main_run["views"][view]["liberty"]
-    netlist = spec.view_dir(corner, view) / f"{cell}.spice"
+    netlist = Corner.of(corner).unit(cell, view).netlist
     got = _run(dst, tmp_path, corner, f"""
         from obtrace import kit
         from obtrace.char.decks import Setup

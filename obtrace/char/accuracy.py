@@ -19,6 +19,7 @@ from __future__ import annotations
 
 from .. import kit, spec
 from ..settings import settings
+from ..units import Corner
 from . import stepping
 from .characterise import model_lib
 from .decks import Setup, Unit, cell_deck, estimates_from, pilot_deck
@@ -46,11 +47,11 @@ def pairs(corner: str, views: list[str]) -> dict[str, tuple[dict, dict]]:
     netlists must have been extracted (build/<corner>/<view>/<cell>.spice)."""
     setups = {}
     for v in views:
-        netlist = spec.view_dir(corner, v) / f"{CELL}.spice"
+        netlist = Corner.of(corner).unit(CELL, v).netlist
         if not netlist.is_file():
             raise FileNotFoundError(f"no {v} netlist of {CELL} at {netlist}: run the main job first")
         setups[v] = Setup(CELL, v, corner, netlist.resolve(), model_lib())
-    roots = {v: spec.corner_dir(corner) / "runs-stepping" / v for v in setups}
+    roots = {v: Corner.of(corner).stepping_runs(v) for v in setups}
     pilots = run_decks_grouped([(roots[v], pilot_deck(s, units(corner))) for v, s in setups.items()],
                                label="step-rule check: pilot runs")
     items = []

@@ -7,6 +7,7 @@ also gets a group of its own (§3.2).
 """
 from __future__ import annotations
 
+import dataclasses
 import multiprocessing
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -20,6 +21,7 @@ from . import ccs, fit, logic, stepping
 from .decks import (Setup, Unit, cell_deck, estimates_from, out_edge, pack, pilot_deck,
                     reduced_slews, sweep_axis, truth_deck, truth_tables)
 from ..tools import jobs as tool_jobs
+from ..units import Corner
 from .runner import SimError, run_decks_grouped
 
 NLDM = {"rise": ("cell_rise", "rise_transition", "output_current_rise"),
@@ -33,8 +35,8 @@ def model_lib(which: str | None = None) -> Path:
     return kit.kit_dir() / rel
 
 
-def runs_root(corner: str, view: str, model_tag: str = "") -> Path:
-    return spec.corner_dir(corner) / "runs" / (view + (f"-{model_tag}" if model_tag else ""))
+def runs_root(cell: str, corner: str, view: str, model_tag: str = "") -> Path:
+    return Corner.of(corner).unit(cell, view).char_runs(model_tag)
 
 
 def _model_tag(setup: Setup) -> str:
@@ -46,8 +48,22 @@ def characterise(cell: str, view: str, corner: str, netlist: Path, model: Path |
     return characterise_many([(cell, view, corner, Path(netlist))], model)[0]
 
 
+def characterise_unit(cell: str, view: str, corner: str, netlist: Path, model: Path,
+                      decision: dict | None = None, shares_netlist_with_chosen: bool = False,
+                      sch: stepping.Scheme | None = None) -> tuple[Cell, dict | None]:
+    """One unit's model (obtrace.stages.characterise). decision is the reduced-sweep decision
+    of the cell's plain view (None for that view itself, which makes it: returned beside the
+    cell). shares_netlist_with_chosen: the netlist is also run with the chosen model file, whose
+    truth and pilot runs this one takes (as characterise_many does for a batch)."""
+    decisions = None if decision is None else {cell: decision}
+    got = characterise_many([(cell, view, corner, Path(netlist), model)], sch=sch, decisions=decisions,
+                            truth_with_chosen=shares_netlist_with_chosen)
+    return got[0], got[0].notes.get("sweep_evidence") if decision is None else None
+
+
 def characterise_many(jobs: list[tuple], model: Path | None = None,
-                      sch: stepping.Scheme | None = None) -> list[Cell]:
+                      sch: stepping.Scheme | None = None, decisions: dict[str, dict] | None = None,
+                      truth_with_chosen: bool = False) -> list[Cell]:
     """Characterise several (cell, view, corner, netlist[, model file]) at once, every run in
     one pool over the cores: all truth decks; all pilot runs; then the arc decks.
 
@@ -56,22 +72,27 @@ def characterise_many(jobs: list[tuple], model: Path | None = None,
     slews and the midpoints of the last slew intervals, where the full sweep of its cell's plain
     view with the chosen model file, run first, shows that tables fitted to the reduced sweep
     still pass §9.2 at every midpoint left out (sweep_decisions); every other arc keeps the full
-    sweep."""
+    sweep. decisions (cell -> sweep_decisions' record) gives that decision from a run made
+    before, and then no plain view is run for it. truth_with_chosen: every job's truth and pilot
+    runs are made with the chosen model file (in its run root), as for a view run with both."""
     sch = sch or stepping.scheme()
     sweep = sch.sweep
     if sweep not in ("full", "reduced"):
         raise SimError(f"project.toml [char] sweep is {sweep!r}: full or reduced")
     setups = [Setup(j[0], j[1], j[2], Path(j[3]).resolve(), (j[4] if len(j) > 4 else None) or model or model_lib())
               for j in jobs]
-    roots = [runs_root(s.corner, s.view, _model_tag(s)) for s in setups]
+    roots = [runs_root(s.cell, s.corner, s.view, _model_tag(s)) for s in setups]
     # One truth deck a netlist: a cell's function does not depend on the model file, so a view
-    # run with both files takes its truth table from the run with the chosen one.
+    # run with both files takes its truth table (and its pilot run) from the run with the chosen one.
     chosen = model_lib()
     first: dict[tuple, int] = {}
     for k in sorted(range(len(setups)), key=lambda k: setups[k].model_lib != chosen):
         first.setdefault((setups[k].cell, setups[k].corner, str(setups[k].netlist)), k)
     owners = sorted(set(first.values()))
-    ran = dict(zip(owners, run_decks_grouped([(roots[k], truth_deck(setups[k])) for k in owners],
+    owner_setup = {k: (dataclasses.replace(setups[k], model_lib=chosen) if truth_with_chosen else setups[k])
+                   for k in owners}
+    owner_root = {k: runs_root(s.cell, s.corner, s.view, _model_tag(s)) for k, s in owner_setup.items()}
+    ran = dict(zip(owners, run_decks_grouped([(owner_root[k], truth_deck(owner_setup[k])) for k in owners],
                                              label="truth tables")))
     truths = [ran[first[(s.cell, s.corner, str(s.netlist))]] for s in setups]
     planned = []
@@ -84,7 +105,7 @@ def characterise_many(jobs: list[tuple], model: Path | None = None,
         # One pilot run a netlist, with the chosen model file where a view runs with both: the
         # estimates set steps and stop times only, and every point's output is checked settled.
         ran = dict(zip(owners, run_decks_grouped(
-            [(roots[k], pilot_deck(setups[k], planned[k][3])) for k in owners], label="pilot runs")))
+            [(owner_root[k], pilot_deck(owner_setup[k], planned[k][3])) for k in owners], label="pilot runs")))
         estimates = [estimates_from(ran[first[(s.cell, s.corner, str(s.netlist))]]) for s in setups]
 
     def run_units(which: list[int]) -> dict[int, dict]:
@@ -103,10 +124,11 @@ def characterise_many(jobs: list[tuple], model: Path | None = None,
         return out
 
     results: dict[int, dict] = {}
-    decisions: dict[str, dict] = {}
+    given = decisions is not None
+    decisions = dict(decisions or {})
     if sweep == "reduced":
-        evidence = [k for k, (s, *_) in enumerate(planned)
-                    if s.view == "plain" and s.model_lib == chosen]
+        evidence = [] if given else [k for k, (s, *_) in enumerate(planned)
+                                     if s.view == "plain" and s.model_lib == chosen]
         results.update(run_units(evidence))
         for k in evidence:
             s, _, arcs, units = planned[k]

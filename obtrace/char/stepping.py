@@ -17,7 +17,7 @@ is an error, not a value. tests/test_stepping.py compares the scaled scheme with
 """
 from __future__ import annotations
 
-from contextlib import contextmanager
+import os
 from dataclasses import dataclass
 
 import numpy as np
@@ -40,28 +40,18 @@ class Scheme:
                                # resolves the ramp in fewer than per_time_scale steps (ramp_step)
 
 
-_USING: list[Scheme] = []
-
-
 def scheme() -> Scheme:
-    """The scheme runs use: the main job's (project.toml [char]), or the one a caller set with
-    using() (the benchmark's side-by-side run of the fixed-step scheme)."""
-    if _USING:
-        return _USING[-1]
+    """The scheme runs use: the main job's (project.toml [char]), or the fixed-step scheme where
+    OBTRACE_SCHEME is "fixed" (the benchmark's side-by-side run, obtrace.bench)."""
+    which = os.environ.get("OBTRACE_SCHEME", "")
+    if which == "fixed":
+        return FIXED
+    if which:
+        raise ValueError(f"OBTRACE_SCHEME is {which!r}: fixed, or unset for project.toml [char]")
     c = settings()["char"]
     return Scheme(step=str(c["step_rule"]), stop=str(c["stop_rule"]), reset=False,
                   points_per_deck=int(c["points_per_deck"]), sweep=str(c["sweep"]),
                   ramp_runs=bool(c["ramp_runs"]))
-
-
-@contextmanager
-def using(sch: Scheme):
-    """Run with another scheme inside a with block (one at a time: the benchmark's phases)."""
-    _USING.append(sch)
-    try:
-        yield sch
-    finally:
-        _USING.pop()
 
 
 # The fixed-step scheme (d271ea7), kept for the benchmark's side-by-side run (obtrace.bench).

@@ -23,7 +23,7 @@ from ..char.decks import Setup, fmt
 from ..char.logic import state_tag
 from ..char.runner import Deck, SimError, fill, run_decks
 from ..settings import settings
-from ..spec import corner_dir
+from ..units import Corner
 from ..tools import template
 
 HERE = Path(__file__).parent
@@ -212,7 +212,7 @@ def run(setup: Setup, points: list[Point], name: str) -> list[Result]:
     deck = Deck(name=name, text=text, includes=[setup.netlist], reduce=reduce,
                 code=[Path(__file__), Path(measure.__file__)],
                 note=f"direct runs of {setup.cell}, view {setup.view}")
-    root = corner_dir(setup.corner) / "direct" / setup.view
+    root = Corner.of(setup.corner).unit(setup.cell, setup.view).direct_runs
     res = run_decks([deck], root, label=f"direct {setup.view}")[name]
     return [Result(**r) for r in res["points"]]
 

@@ -16,7 +16,7 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
-from .. import kit, spec, tools
+from .. import kit, spec, tools, units
 
 PACKAGE = Path(__file__).resolve().parent
 
@@ -38,7 +38,7 @@ def fill(view_template: str, values: dict[str, str]) -> str:
 @lru_cache(maxsize=1)
 def version() -> str:
     """Magic's version as `magic --version` prints it (e.g. 8.3.629)."""
-    proc = tools.run(["magic", "--version"], cwd=spec.build_dir() / "tools" / "magic-version",
+    proc = tools.run(["magic", "--version"], cwd=units.build_tools("magic-version"),
                      step="version", check=False)
     text = proc.stdout.strip()
     if proc.returncode != 0 or not re.match(r"^\d+\.\d+", text):

@@ -45,6 +45,7 @@ from pathlib import Path
 from .. import kit, netlist, spec, tools
 from ..netlist import Element, NetlistError, Subckt
 from ..settings import settings
+from ..units import Corner
 from . import magic, resistance
 from .magic import ExtractError
 
@@ -135,12 +136,12 @@ def portable(path: Path) -> str:
 
 def run_dir(cell: str, corner: str, view: str) -> Path:
     """A view's Magic run folder (view: c, cc, or an rcc view's name, rcc_name())."""
-    return spec.corner_dir(corner) / "extract" / cell / view
+    return Corner.of(corner).unit(cell, view).extract_run
 
 
 def view_paths(cell: str, corner: str, view: str) -> tuple[Path, Path]:
-    folder = spec.view_dir(corner, view)
-    return folder / f"{cell}.spice", folder / f"{cell}.filter.json"
+    unit = Corner.of(corner).unit(cell, view)
+    return unit.netlist, unit.filter_record
 
 
 def _reusable(folder: Path, digest: str, outputs: list[Path]) -> dict | None:

@@ -38,7 +38,7 @@ from ..liberty.select import alone, nldm_scaled, without_vectors
 from ..liberty.writer import write_copy
 from ..model import Cell
 from ..settings import settings
-from ..spec import corner_dir
+from ..units import Corner
 from ..sta import arcs as sta_arcs
 from ..sta.runner import SAME_NS
 from .core import Check, GateError, unseen_check, unseen_points
@@ -143,7 +143,7 @@ def check_cell(setup: Setup, cell: Cell, states_by_tag: dict) -> list[Check]:
     what is written is check_written."""
     rows = plan(cell, states_by_tag)
     direct = _direct(setup, cell, rows)
-    root = corner_dir(setup.corner) / "sta" / cell.view / "ccs_ceff"
+    root = Corner.of(setup.corner).unit(cell.name, cell.view).tool_run("sta") / "ccs_ceff"
     by_group: dict[tuple, list[int]] = {}
     for k, r in enumerate(rows):
         by_group.setdefault(r["arc"].key(), []).append(k)
@@ -171,7 +171,7 @@ def check_written(setup: Setup, cell: Cell, states_by_tag: dict, runs_of: Cell) 
                if (r["arc"].key(), r["o_edge"], r["x"], r["y"]) not in direct]
     if missing:
         raise GateError(f"{cell.name} {cell.view}: written points without a direct run: {missing[:3]}")
-    root = corner_dir(setup.corner) / "sta" / cell.view / "ccs_ceff_written"
+    root = Corner.of(setup.corner).unit(cell.name, cell.view).tool_run("sta") / "ccs_ceff_written"
     return _checks(cell, rows, _time(cell, cell.name, rows, root), direct, "the library as written")
 
 

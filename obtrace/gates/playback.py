@@ -30,7 +30,7 @@ from ..direct import HERE as DIRECT_HERE
 from ..direct import Point, run_many
 from ..model import Cell
 from ..settings import settings
-from ..spec import corner_dir
+from ..units import Corner
 from ..tools import template
 from .core import Check, GateError, ccs_charge_check, interp1, unseen_bound, unseen_check
 from .unseen import arc_states, in_edge_for
@@ -411,7 +411,7 @@ def receiver(setup: Setup, cell: Cell, notes_cell: Cell, states_by_tag: dict,
         if not complete:
             return []               # a written library that keeps no receiver table
         raise GateError(f"{cell.name}: no input pin to play back")
-    root = corner_dir(setup.corner) / "direct" / setup.view
+    root = Corner.of(setup.corner).unit(setup.cell, setup.view).direct_runs
     points = run_receiver_decks(decks, root, setup.view, [r for *_, rows in plans.values() for r in rows])
     checks = []
     for name, (pname, edge, t1, t2, rows) in plans.items():

@@ -15,7 +15,7 @@ from ..char.logic import states
 from ..char.runner import run_decks
 from ..function import Function, FunctionError
 from ..model import Cell
-from ..spec import corner_dir
+from ..units import Corner
 from .core import Check, GateError
 
 GATE = "3.2"
@@ -24,7 +24,7 @@ GATE = "3.2"
 def simulated_table(setup: Setup) -> dict[str, dict[tuple[int, ...], int]]:
     """The cell's truth table from ngspice: {output: {input values in pin order: 0 or 1}}."""
     deck = truth_deck(setup)
-    root = corner_dir(setup.corner) / "sense" / setup.view
+    root = Corner.of(setup.corner).unit(setup.cell, setup.view).sense_runs
     res = run_decks([deck], root, label=f"sense {setup.view}")[deck.name]
     return truth_tables(setup, res)
 

@@ -113,11 +113,15 @@ def library_name(corner: str, view: str, cell: str | None = None) -> str:
 
 
 def cell_lib_path(corner: str, view: str, cell: str) -> Path:
-    return spec.view_dir(corner, view) / "liberty" / f"{cell}.lib"
+    from ..units import Corner
+
+    return Corner.of(corner).unit(cell, view).liberty
 
 
 def library_path(corner: str, view: str) -> Path:
-    return spec.view_dir(corner, view) / f"{library_name(corner, view)}.lib"
+    from ..units import Corner
+
+    return Corner.of(corner).view(view).library
 
 
 def _opcond_name(corner: str) -> str:

@@ -25,6 +25,7 @@ from pathlib import Path
 from .. import kit, spec, tools
 from .. import netlist as nl
 from ..netlist import Element, NetlistError, Subckt
+from ..units import Corner
 
 PACKAGE = Path(__file__).resolve().parent
 PRIMITIVE_PREFIX = "sky130_fd_pr__"
@@ -159,13 +160,14 @@ def _props(props) -> str:
 def run_lvs(cell: str, corner: str, view: str, netlist: Path | None = None) -> LvsResult:
     """Compare one view of cell with the kit's CDL; write the verdict; raise LvsError on a miss.
 
-    netlist defaults to build/<corner>/<view>/<cell>.spice, and the verdict then goes to
-    build/<corner>/<view>/<cell>.lvs.json; a netlist given elsewhere gets its verdict and run
-    folder beside it (<stem>.lvs.json, <stem>.lvs_run/).
+    netlist defaults to the unit's netlist (obtrace.units), and the verdict and run folder then
+    go to the unit's; a netlist given elsewhere gets its verdict and run folder beside it
+    (<stem>.lvs.json, <stem>.lvs_run/).
     """
     spec.corner(corner)
     default = netlist is None
-    path = spec.view_dir(corner, view) / f"{cell}.spice" if default else Path(netlist)
+    unit = Corner.of(corner).unit(cell, view)
+    path = unit.netlist if default else Path(netlist)
     where = f"cell {cell} view {view}"
     if not path.is_file():
         raise LvsError(f"{where}: netlist not found: {path}" + (" (extract the views first)" if default else ""))
@@ -184,8 +186,8 @@ def run_lvs(cell: str, corner: str, view: str, netlist: Path | None = None) -> L
                            f"the kit CDL's {', '.join(known)}")
 
     if default:
-        folder = spec.corner_dir(corner) / "lvs" / cell / view
-        verdict_path = spec.view_dir(corner, view) / f"{cell}.lvs.json"
+        folder = unit.lvs_run
+        verdict_path = unit.lvs_verdict
     else:
         folder = path.parent / f"{path.stem}.lvs_run"
         verdict_path = path.parent / f"{path.stem}.lvs.json"

@@ -22,6 +22,7 @@ from ..spef.spice import to_subckt
 from ..spef.writer import write_spef
 from ..sta import path as sta_path
 from ..sta.runner import SAME_NS
+from ..units import Corner
 from ..wires import pair
 
 HERE = Path(__file__).parent
@@ -50,7 +51,7 @@ def facts(path: dict) -> dict:
 
 
 def workdir(corner: str, view: str, name: str) -> Path:
-    return spec.corner_dir(corner) / "paths" / name / view
+    return Corner.of(corner).view(view).path_run(name)
 
 
 def wire_view(view: str) -> str:
@@ -188,7 +189,7 @@ def spice_time(corner: str, view: str, path: dict, netlist: Path) -> dict:
     deck = Deck(name=f"{path['name']}-{view}", text=text, includes=[Path(netlist)], reduce=reduce,
                 code=[Path(__file__), Path(measure.__file__)],
                 note=f"path {path['name']} in view {view}")
-    res = run_decks([deck], spec.corner_dir(corner) / "runs" / "paths", label=f"path {view}")
+    res = run_decks([deck], Corner.of(corner).view(view).path_decks, label=f"path {view}")
     return {k: v for k, v in res[deck.name].items() if not k.startswith("_")}
 
 

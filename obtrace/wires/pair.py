@@ -28,6 +28,7 @@ from ..spef.model import Conn, CouplingCap, GroundCap, Net, Port, Resistor, Spef
 from ..spef.reader import read_spef
 from ..spef.writer import write_spef
 from ..tools import write_atomic
+from ..units import Corner
 from ..extract.magic import read_ext, read_res_ext
 from .magic import parse_spice, run_magic
 from .parasitics import Parasitics, WireNet, WiresError
@@ -61,7 +62,7 @@ def settings(corner: str, view: str) -> dict:
 
 
 def run_dir(corner: str, view: str) -> Path:
-    return spec.build_dir() / corner / "wires" / view
+    return Corner.of(corner).wires_run(view)
 
 
 def _check_drawing(stamp: dict, s: dict) -> None:

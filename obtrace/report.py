@@ -234,13 +234,16 @@ def write_report(corner: str | None = None, out: Path | None = None) -> Path:
         L.append("- none")
     L.append("")
     L += ["## The paths (§9.3)", "",
-          "u1 (a21oi_1) takes port in on one input and drives line A of the pair into input B1 of "
-          "u2 (a21oi_1), whose output carries the [sdc] load; line B is held quiet. ngspice uses the "
+          "Each path of project.toml [[paths]]: u1 takes port in on one input and drives line A of "
+          "the pair into one input of u2, whose output carries the [sdc] load; line B is held quiet. "
+          "ngspice uses the "
           "view's cell netlists and the pair's extracted RC; OpenSTA (ccs_ceff) the view's written "
           "Liberty and the pair's SPEF. The plain view uses the "
           f"{settings()['library']['plain_wire_view']} wire. A path whose arcs were left out of a view's "
-          "library is not timed there.", "",
-          "The last column names the model OpenSTA timed each cell stage from: output_current where "
+          "library is not timed there.", ""]
+    from .paths import pair_paths
+    L += [f"- {pair_paths.describe(p)}" for p in pair_paths.paths()] + [""]
+    L += ["The last column names the model OpenSTA timed each cell stage from: output_current where "
           "the stage's delay and slew did not move when every NLDM table of the library was scaled "
           f"by {NLDM_SCALE:g} (a second OpenSTA run), NLDM where they moved. OpenSTA's ccs_ceff uses the vectors "
           "only on an RC net with a resistor: u2 drives the port with the [sdc] load set by set_load "
@@ -248,7 +251,7 @@ def write_report(corner: str | None = None, out: Path | None = None) -> Path:
           "stages come out NLDM there.", "",
           f"The CCS columns time the written library with ccs_ceff (§8.2, held to §9.3's limit); "
           f"the NLDM columns the same library without its output current vectors, with "
-          f"{settings()['paths']['nldm_calculator']} (reported beside it, not gated).", "",
+          f"{settings()['path_timing']['nldm_calculator']} (reported beside it, not gated).", "",
           "| path | view | edge at in | ngspice (ns) | CCS (ns) | CCS error | NLDM (ns) | NLDM error | "
           "limit | stages timed from (CCS run) |",
           "|---|---|---|---|---|---|---|---|---|---|"]

@@ -21,7 +21,11 @@ from obtrace.sta.runner import StaError
 CASES = Path(__file__).parent / "cases" / "sta"
 SPEF = CASES / "pair_path.spef"
 KIT_LOG = CASES / "time_path_kit_log.txt"
-CELL = path.CELL
+CELL = "sky130_fd_sc_hd__a21oi_1"
+# The design these tests time (the SPEF of tests/cases/sta names its pins): project.toml's path
+# a1_pair_b1.
+DESIGN = {"u1_cell": CELL, "u1_input": "A1", "u1_ties": {"A2": 1, "B1": 0},
+          "u2_cell": CELL, "u2_input": "B1", "u2_ties": {"A1": 0, "A2": 1}}
 
 
 def _kit_lib() -> Path:
@@ -49,7 +53,7 @@ def _sdc_commands(text: str) -> dict[str, str]:
 
 
 def test_sdc_matches_limits(tmp_path):
-    _, sdc_file = path.write_design(tmp_path)
+    _, sdc_file = path.write_design(tmp_path, **DESIGN)
     sdc = spec.limits()["sdc"]
     cmds = _sdc_commands(sdc_file.read_text())
     period = re.search(r"-period\s+(\S+)", cmds["create_clock"]).group(1)
@@ -70,16 +74,41 @@ def test_sdc_refuses_a_derate_it_cannot_write(tmp_path, monkeypatch):
     fake = {**real, "sdc": {**real["sdc"], "timing_derate": 1.05}}
     monkeypatch.setattr(path.spec, "limits", lambda: fake)
     with pytest.raises(StaError, match="timing_derate"):
-        path.write_design(tmp_path)
+        path.write_design(tmp_path, **DESIGN)
 
 
 def test_design_ties_must_sensitise(tmp_path):
     with pytest.raises(StaError, match="do not sensitise"):
-        path.write_design(tmp_path, u2_input="B1", u2_ties={"A1": 1, "A2": 1})
+        path.write_design(tmp_path, **{**DESIGN, "u2_ties": {"A1": 1, "A2": 1}})
     with pytest.raises(StaError, match="exactly the other inputs"):
-        path.write_design(tmp_path, u1_input="A1", u1_ties={"A2": 1})
-    verilog, _ = path.write_design(tmp_path, u2_input="B1", u2_ties={"A1": 1, "A2": 0})
+        path.write_design(tmp_path, **{**DESIGN, "u1_ties": {"A2": 1}})
+    with pytest.raises(StaError, match="has no input A9"):
+        path.write_design(tmp_path, **{**DESIGN, "u1_input": "A9"})
+    with pytest.raises(StaError, match="not found in reference Liberty"):
+        path.write_design(tmp_path, **{**DESIGN, "u2_cell": "sky130_fd_sc_hd__nocell_1"})
+    verilog, _ = path.write_design(tmp_path, **{**DESIGN, "u2_ties": {"A1": 1, "A2": 0}})
     assert ".A1(1'b1), .A2(1'b0), .B1(a)" in verilog.read_text()
+
+
+def test_side_state_from_the_cells_function():
+    """Ties given are checked against the cell's function in the kit's reference Liberty; ties
+    left out are the first sensitising state (other inputs by name, counted in binary from 0)."""
+    assert path.side_state(CELL, "A1") == ({"A2": 1, "B1": 0}, "negative_unate")
+    assert path.side_state(CELL, "B1") == ({"A1": 0, "A2": 0}, "negative_unate")
+    assert path.side_state(CELL, "B1", {"A1": 0, "A2": 1}) == ({"A1": 0, "A2": 1}, "negative_unate")
+    assert path.side_state("sky130_fd_sc_hd__and2_1", "B") == ({"A": 1}, "positive_unate")
+    assert path.cell_io("sky130_fd_sc_hd__and2_1")[1] == "X"
+    with pytest.raises(StaError, match="do not sensitise"):
+        path.side_state(CELL, "A1", {"A2": 0, "B1": 0})
+
+
+def test_design_of_two_cells(tmp_path):
+    """u1 and u2 may be different cells: each instance names its own cell, pins and output."""
+    verilog, _ = path.write_design(tmp_path, u1_cell="sky130_fd_sc_hd__and2_1", u1_input="B",
+                                   u2_cell=CELL, u2_input="A2")
+    text = verilog.read_text()
+    assert "sky130_fd_sc_hd__and2_1 u1 (.A(1'b1), .B(in), .X(a));" in text
+    assert f"{CELL} u2 (.A1(1'b1), .A2(a), .B1(1'b0), .Y(out));" in text
 
 
 # --------------------------------------------------------------------------------------------
@@ -174,7 +203,7 @@ def test_fill_is_strict():
 
 @pytest.fixture
 def design(tmp_path):
-    verilog, sdc = path.write_design(tmp_path)
+    verilog, sdc = path.write_design(tmp_path, **DESIGN)
     return tmp_path, verilog, sdc
 
 

@@ -31,7 +31,11 @@ def sensitisation(function: str, inputs: list[str], pin: str, ties: dict[str, in
 
 
 def sensitising_states(function: str, inputs: list[str], pin: str) -> list[dict[str, int]]:
-    """Every tie state of the other inputs that sensitises pin."""
+    """Every tie state of the other inputs that sensitises pin, in a fixed order: the other
+    inputs sorted by name, the states counted as binary numbers with the first name the most
+    significant bit, from all 0 upwards (for Y = !((A1&A2)|B1) and pin B1: A1=0 A2=0, then
+    A1=0 A2=1, then A1=1 A2=0). A path cell whose state project.toml leaves out takes the
+    first of these (obtrace.sta.path.side_state)."""
     others = sorted(set(inputs) - {pin})
     states = []
     for bits in itertools.product((0, 1), repeat=len(others)):

@@ -1,9 +1,11 @@
 """A path of two cells over the parallel pair (obtrace specification, §8), timed in OpenSTA.
 
-u1 (sky130_fd_sc_hd__a21oi_1) takes port `in` on one input and drives net `a` (line A of the
-parallel met1 pair) into one input of u2 (a21oi_1), whose output drives port `out`; net `b` (line
-B of the pair) comes from port `b_quiet` and is held quiet. The other inputs of u1 and u2 are
-tied to constants so that each arc is sensitised (checked against the cell's function).
+u1 takes port `in` on one input and drives net `a` (line A of the parallel met1 pair) into one
+input of u2, whose output drives port `out`; net `b` (line B of the pair) comes from port
+`b_quiet` and is held quiet. The cells, their inputs and the state of their other inputs are the
+path's own (project.toml [[paths]], read by obtrace.paths.pair_paths); each cell's function comes
+from the kit's reference Liberty, and the other inputs are tied to a state that sensitises the
+arc (given and checked against that function, or the first such state, side_state).
 
 write_design writes the Verilog and the SDC (limits.toml [sdc]); time_path runs OpenSTA with the
 delay calculator of limits.toml [paths] and returns, per edge of `in`, the total delay and every
@@ -18,18 +20,11 @@ from .. import kit, spec, tools
 from . import logic, runner
 from .runner import StaError
 
-CELL = "sky130_fd_sc_hd__a21oi_1"
 TOP = "path"
 FROM, TO = "in", "out"
+QUIET = "b_quiet"               # the port that holds line B of the pair
+U1, U2 = "u1", "u2"             # the instance names of templates/path.v
 PAIR_NETS = ("a", "b")          # the nets whose parasitics the SPEF must carry
-
-# Side-input ties per switching pin of a21oi_1 (Y = !((A1&A2)|B1)). B1 passes with A1=0 or
-# A2=0 (or both); the default holds A1=0, A2=1, and any other sensitising state may be passed.
-A21OI_TIES = {
-    "A1": {"A2": 1, "B1": 0},
-    "A2": {"A1": 1, "B1": 0},
-    "B1": {"A1": 0, "A2": 1},
-}
 
 
 def sdc_units() -> tuple[str, str]:
@@ -76,8 +71,14 @@ def _pins(inputs: list[str], switching: str, net: str, ties: dict[str, int]) -> 
     return ", ".join(conns)
 
 
-def _cell_io(cell: str) -> tuple[list[str], str, str]:
-    ref = kit.ref_cell("tt", cell)
+def cell_io(cell: str) -> tuple[list[str], str, str]:
+    """A cell's inputs (in the reference Liberty's order), its one output pin and that pin's
+    function, from the kit's reference Liberty."""
+    kit.ref_liberty_path("tt")        # a kit that is missing fails as the kit's own error
+    try:
+        ref = kit.ref_cell("tt", cell)
+    except kit.KitError as err:
+        raise StaError(str(err)) from None
     inputs = [p.name for p in ref.pins.values() if p.direction == "input"]
     outputs = [p for p in ref.pins.values() if p.direction == "output"]
     if len(outputs) != 1 or not outputs[0].function:
@@ -85,29 +86,43 @@ def _cell_io(cell: str) -> tuple[list[str], str, str]:
     return inputs, outputs[0].name, outputs[0].function
 
 
-def _default_ties(pin: str) -> dict[str, int]:
-    if pin not in A21OI_TIES:
-        raise StaError(f"{CELL} has no input {pin} (inputs {', '.join(A21OI_TIES)})")
-    return dict(A21OI_TIES[pin])
+def side_state(cell: str, pin: str, ties: dict[str, int] | None = None) -> tuple[dict[str, int], str]:
+    """The state of the cell's other inputs while pin switches, and the arc's sense
+    ('positive_unate' or 'negative_unate'): ties checked against the cell's function, or where
+    ties is None the first state that sensitises pin in logic.sensitising_states' order. Raises
+    StaError for an input the cell lacks, ties that do not sensitise, or a pin no state
+    sensitises."""
+    inputs, _, function = cell_io(cell)
+    if pin not in inputs:
+        raise StaError(f"{cell} has no input {pin} (inputs {', '.join(inputs)})")
+    if ties is None:
+        states = logic.sensitising_states(function, inputs, pin)
+        if not states:
+            raise StaError(f"no state of the other inputs of {cell} sensitises {pin} "
+                           f"(function {function!r})")
+        ties = states[0]
+    ties = dict(ties)
+    return ties, logic.sensitisation(function, inputs, pin, ties)
 
 
-def write_design(workdir: Path, u1_input: str = "A1", u1_ties: dict[str, int] | None = None,
-                 u2_input: str = "B1", u2_ties: dict[str, int] | None = None) -> tuple[Path, Path]:
-    """Write workdir/path.v and workdir/path.sdc. u1_input is u1's pin driven by port `in`,
-    u2_input u2's pin driven by net `a`; the ties hold every other input (default A21OI_TIES).
-    Raises StaError if the ties do not sensitise the arcs."""
+def write_design(workdir: Path, u1_cell: str, u1_input: str, u2_cell: str, u2_input: str,
+                 u1_ties: dict[str, int] | None = None,
+                 u2_ties: dict[str, int] | None = None) -> tuple[Path, Path]:
+    """Write workdir/path.v and workdir/path.sdc. u1_input is u1_cell's pin driven by port `in`,
+    u2_input u2_cell's pin driven by net `a`; the ties hold every other input (side_state: given
+    and checked, or derived from the cell's function). Raises StaError if the ties do not
+    sensitise the arcs."""
     workdir = Path(workdir)
-    inputs, output, function = _cell_io(CELL)
-    u1_ties = _default_ties(u1_input) if u1_ties is None else dict(u1_ties)
-    u2_ties = _default_ties(u2_input) if u2_ties is None else dict(u2_ties)
-    logic.sensitisation(function, inputs, u1_input, u1_ties)
-    logic.sensitisation(function, inputs, u2_input, u2_ties)
+    pins = {}
+    for inst, cell, pin, ties, net in ((U1, u1_cell, u1_input, u1_ties, FROM),
+                                       (U2, u2_cell, u2_input, u2_ties, PAIR_NETS[0])):
+        inputs, output, _ = cell_io(cell)
+        state, _ = side_state(cell, pin, ties)
+        pins[inst] = (_pins(inputs, pin, net, state), output)
     verilog = tools.write_atomic(workdir / f"{TOP}.v", runner.fill(runner.template("path.v"), {
-        "TOP": TOP, "CELL": CELL,
-        "U1_PINS": _pins(inputs, u1_input, FROM, u1_ties),
-        "U1_OUTPUT": output,
-        "U2_PINS": _pins(inputs, u2_input, PAIR_NETS[0], u2_ties),
-        "U2_OUTPUT": output,
+        "TOP": TOP,
+        "U1_CELL": u1_cell, "U1_PINS": pins[U1][0], "U1_OUTPUT": pins[U1][1],
+        "U2_CELL": u2_cell, "U2_PINS": pins[U2][0], "U2_OUTPUT": pins[U2][1],
     }, "path.v"))
     sdc = spec.limits()["sdc"]
     sdc_path = write_sdc(workdir / f"{TOP}.sdc", FROM, TO, sdc["input_transition_ns"],
@@ -246,7 +261,7 @@ def _same(a: dict, b: dict) -> bool:
         abs(a[k] - b[k]) <= _F32_REL * max(abs(a[k]), abs(b[k])) for k in a)
 
 
-def sdc_mismatches(got: dict, inputs: tuple[str, ...] = (FROM, "b_quiet"), from_port: str = FROM,
+def sdc_mismatches(got: dict, inputs: tuple[str, ...] = (FROM, QUIET), from_port: str = FROM,
                    to_port: str = TO) -> list[str]:
     """Compare constraints as OpenSTA holds them (sdc_as_read) with limits.toml [sdc]: one
     clock of clock_period_ns, zero input and output delay, input_transition_ns on every input,

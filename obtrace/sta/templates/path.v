@@ -9,6 +9,6 @@ module @TOP@ (in, b_quiet, out);
   wire a;
   wire b;
   assign b = b_quiet;
-  @CELL@ u1 (@U1_PINS@, .@U1_OUTPUT@(a));
-  @CELL@ u2 (@U2_PINS@, .@U2_OUTPUT@(out));
+  @U1_CELL@ u1 (@U1_PINS@, .@U1_OUTPUT@(a));
+  @U2_CELL@ u2 (@U2_PINS@, .@U2_OUTPUT@(out));
 endmodule

@@ -81,9 +81,9 @@ One folder a stage, data flowing one way:
 | `obtrace/liberty/` | the Liberty writer and reader; OpenSTA and Yosys read checks |
 | `obtrace/wires/`, `obtrace/spef/` | the pair's layout and extraction; SPEF writer and reader |
 | `obtrace/sta/` | OpenSTA Tcl templates and report parsing; many arcs timed in one run (`arcs.py`) |
-| `obtrace/paths/` | the paths over the pair in ngspice |
+| `obtrace/paths/` | the paths over the pair (each path's cells, inputs and side-input states from project.toml [[paths]]), in OpenSTA and ngspice |
 | `obtrace/gates/` | §9 and §10 verdicts (§10.3: each vector played back into its own load, `playback.py`); each group's timing_sense against ngspice's truth table (`sense.py`); pin capacitances against direct runs (`pin_cap.py`); the written library judged again from its file (§9.5, `written.py`) |
 | `obtrace/flow.py`, `report.py`, `unmet.py` | the main job, its report, the unmet list |
 
 Settings the project chooses within the specification (model file, the CCS vectors' levels, load
-range and design margin, gate loads) are in `obtrace/project.toml`. Samples of the written Liberty and SPEF are in `samples/tt/<view>/`.
+range and design margin, gate loads, the paths) are in `obtrace/project.toml`. Samples of the written Liberty and SPEF are in `samples/tt/<view>/`.

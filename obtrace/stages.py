@@ -317,7 +317,12 @@ def paths(corner: Corner, view: str) -> Path:
     with stage_run(corner, "paths", f"{corner.name} {view}") as run:
         for path in pair_paths.paths():
             name = path["name"]
-            cell = path["cell"] if "cell" in path else cells()[0]
+            cell = path["u1_cell"]
+            if path["u2_cell"] != cell:
+                raise StageError(f"path {name}: u1 and u2 are different cells; the paths' ngspice "
+                                 "run takes one cell's netlist in this edition")
+            if cell not in cells():
+                raise StageError(f"path {name}: cell {cell} is not in project.toml [library] cells")
             wr = _read(corner.unit(cell, view).written, f"the write result of {cell} view {view}")
             needed = pair_paths.arcs_needed(path)
             absent = [a for a in needed if a not in wr["arcs_written"]]

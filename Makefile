@@ -12,10 +12,9 @@
 PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
-ifndef BUILD
-BUILD := $(or $(OBTRACE_BUILD),build)
-endif
-export OBTRACE_BUILD := $(abspath $(BUILD))
+# the build folder (absolute: the fragment's targets are named under it)
+override BUILD := $(abspath $(or $(BUILD),$(OBTRACE_BUILD),build))
+export OBTRACE_BUILD := $(BUILD)
 SPEC_DIR ?= $(or $(OBTRACE_SPEC_DIR),../shared/spec)
 LAUNCH ?=
 OBTRACE = $(PY) -m obtrace

@@ -5,6 +5,7 @@
         wires, paths, collect; make runs them (the Makefile and `python -m obtrace makefile`)
     python -m obtrace {report,samples,unmet,bench} [--corner C]
     python -m obtrace makefile --out F      the make fragment of the main job's units
+    python -m obtrace runs [--corner C]     the stage runs of the run log: time and tools by stage
 
 An error of the project's own (a corner, cell, kit, specification folder or tool input that is
 missing or wrong; a run that fails) ends the command with one line naming it, on standard error,
@@ -22,7 +23,7 @@ NEEDS = {"extract": "cx", "lvs": "cxv", "characterise": "cxv", "check": "cxv", "
 
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(prog="obtrace")
-    ap.add_argument("command", choices=STAGES + ["report", "samples", "unmet", "bench", "makefile"])
+    ap.add_argument("command", choices=STAGES + ["report", "samples", "unmet", "bench", "makefile", "runs"])
     ap.add_argument("--corner", default=None, help="default: the first of project.toml [library] corners")
     ap.add_argument("--cell", default=None)
     ap.add_argument("--view", default=None)
@@ -95,6 +96,10 @@ def _run(args) -> int:
         else:
             print(fragment())
         return 0
+    if args.command == "runs":
+        from .stages import print_runs
+
+        return print_runs(args.corner)
     if args.command == "report":
         from .report import write_report
 

@@ -100,7 +100,8 @@ def fragment() -> str:
                 sample = spec.REPO / "samples" / c / v / f"{cell}.lib"
                 out += [f"{_rel(u.written)} {_rel(u.liberty)} &: {_rel(u.checked)} {_code('write')} "
                         f"$(wildcard {sample.relative_to(spec.REPO)})",
-                        f"\t$(LAUNCH) $(OBTRACE) write --corner {c} --cell {cell} --view {v}", ""]
+                        f"\t$(LAUNCH) $(OBTRACE) write --corner {c} --cell {cell} --view {v}", "",
+                        f"unit-{c}-{cell}-{v}: {_rel(u.written)}", f".PHONY: unit-{c}-{cell}-{v}", ""]
         for v in stages.views():
             vf = corner.view(v)
             cell_files = " ".join(f"{_rel(corner.unit(x, v).written)} {_rel(corner.unit(x, v).liberty)}"

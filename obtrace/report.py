@@ -86,18 +86,21 @@ def write_report(corner: str | None = None, out: Path | None = None) -> Path:
     r = json.loads(res_path.read_text())
     cell = r["cell"]
     L = [f"# The library: {cell}, corner {corner}", "",
-         f"Made by `make` (python -m obtrace library, then python -m obtrace report) at commit "
-         f"{r.get('commit', 'unknown (not recorded by the run)')}; "
-         f"run started {r['started']} UTC. Figures are this run's own; nothing here is copied from a "
-         "shipped library (the kit's Liberty is the reference of §9.1 only).", ""]
+         f"Made by `make` (the stages of obtrace.stages, one a unit, then python -m obtrace report) "
+         f"at commit {r.get('commit', 'unknown (not recorded by the run)')}; "
+         f"first stage started {r['started']} UTC. Figures are the stage runs' own; nothing here is copied "
+         "from a shipped library (the kit's Liberty is the reference of §9.1 only).", ""]
     st = r["stats"]
     sch = st.get("scheme", {})
     L += ["## Run", "",
+          f"- stage runs that made these results: {st['stages']}, {st['stage_seconds']:.0f} s summed; "
+          f"{st['wall_seconds']:.0f} s from the first one's start to the last one's end"
+          + (f" under make -j{st['make_jobs']}" if st.get("make_jobs") else ""),
           f"- ngspice processes: {st['ngspice_processes']} ({st['decks']} decks, {st['reused']} reused "
           f"from an earlier run)",
           f"- summed ngspice time: {st['ngspice_seconds']:.0f} s wall, "
-          f"{st.get('ngspice_cpu_seconds', 0):.0f} s CPU; wall time of the whole job: "
-          f"{st['wall_seconds']:.0f} s on {st['jobs']} parallel ngspice processes",
+          f"{st.get('ngspice_cpu_seconds', 0):.0f} s CPU; at most {st['jobs']} ngspice processes a stage "
+          "(OBTRACE_JOBS or one a core), and under make no more in all than its job slots",
           f"- scheme (obtrace.char.stepping, project.toml [char]): step rule {sch.get('step')}, "
           f"stop {sch.get('stop')}, sweep {sch.get('sweep')}, up to {sch.get('points_per_deck')} "
           f"points a process, ramp runs {'on' if sch.get('ramp_runs') else 'off'}", ""]
@@ -125,26 +128,39 @@ def write_report(corner: str | None = None, out: Path | None = None) -> Path:
         b = json.loads(bench.read_text())
         loads = ", ".join(f"`{m}` {v:.1f} s" for m, v in b["model_load_seconds"].items())
         L += [f"### Benchmark (`make bench` at commit {b.get('commit', 'unknown')}, {b['date']}, "
-              f"{b['jobs']} parallel processes on {b['cores']} cores)", "",
-              "The main job run from nothing twice in one `make bench` run, with the "
-              "fixed-step scheme of d271ea7 and with this job's scheme. Model load: " + loads + ".", "",
+              f"make -j{b['jobs']} on {b['cores']} cores; phases {', '.join(b.get('phases', []))})", "",
+              "The main job run from nothing under `make -j` in a build folder of its own, then `make` "
+              "again with nothing changed; with the fixed-step scheme of d271ea7 (phase fixed) and "
+              "with this job's scheme (phase scheme). Model load: " + loads + ".", "",
               "| scheme | ngspice processes | ngspice CPU (s) | ngspice wall (s) | model-load share "
-              "| job wall (s) | wall / (ngspice wall / processes) |", "|---|---|---|---|---|---|---|"]
+              "| make wall (s) | summed stage time (s) | parallel efficiency | wall / (ngspice wall / slots) "
+              "| rerun: wall (s), stage runs, tool runs |", "|---|---|---|---|---|---|---|---|---|---|"]
         for run in b["runs"]:
+            rr = run["rerun"]
             L.append(f"| {run['scheme']} | {run['ngspice_processes']} | {run['ngspice_cpu_seconds']:.0f} | "
                      f"{run['ngspice_seconds']:.0f} | {run['model_load_share'] * 100:.1f}% | "
-                     f"{run['job_wall_seconds']:.0f} | {run['wall_over_ngspice_per_process']:.2f} |")
-        chk = b["step_rule_check"]
-        L += ["", f"ngspice CPU of this job's scheme against the fixed-step scheme's: {b['cpu_ratio']:.3f} "
-              f"(wall-time sum {b['ngspice_time_ratio']:.3f}).", "",
-              f"Step-rule check (obtrace.char.accuracy, same run): {chk['points']} points against runs "
-              f"at a 0.1 ps step, {chk['misses']} values past 0.2% or 0.2 ps (the vectors' first and "
-              "last level not counted: ill-conditioned on the flat ends, reported here, not judged; "
-              "obtrace.char.accuracy). Worst of each kind, as a fraction of what is allowed:", ""]
-        for kind, w in sorted(chk["worst"].items()):
-            L.append(f"- {kind}: {w['ratio']:.2f} ({w['view']} {w['unit']} point {w['point']}, "
-                     f"{w['quantity']})")
-        L.append("")
+                     f"{run['job_wall_seconds']:.0f} | {run['stage_seconds']:.0f} | "
+                     f"{run['parallel_efficiency']:.2f} | {run['wall_over_ngspice_per_process']:.2f} | "
+                     f"{rr['wall_seconds']:.0f}, {rr['stage_runs']}, {rr['tool_runs']} |")
+        L += ["", "Parallel efficiency: the summed stage times over (make's wall time x its job slots).", ""]
+        if "cpu_ratio" in b:
+            L += [f"ngspice CPU of this job's scheme against the fixed-step scheme's: {b['cpu_ratio']:.3f} "
+                  f"(wall-time sum {b['ngspice_time_ratio']:.3f}).", ""]
+        else:
+            L += ["The fixed-step scheme was not run in this benchmark (phase fixed not asked): no ratio "
+                  "against it.", ""]
+        chk = b.get("step_rule_check")
+        if chk is None:
+            L += ["The step-rule check was not run in this benchmark (phase check not asked).", ""]
+        else:
+            L += [f"Step-rule check (obtrace.char.accuracy, same run): {chk['points']} points against "
+                  f"runs at a 0.1 ps step, {chk['misses']} values past 0.2% or 0.2 ps (the vectors' first "
+                  "and last level not counted: ill-conditioned on the flat ends, reported here, not "
+                  "judged; obtrace.char.accuracy). Worst of each kind, as a fraction of what is allowed:", ""]
+            for kind, w in sorted(chk["worst"].items()):
+                L.append(f"- {kind}: {w['ratio']:.2f} ({w['view']} {w['unit']} point {w['point']}, "
+                         f"{w['quantity']})")
+            L.append("")
     sw = r.get("sweep")
     if sw:
         L += ["## Sweep", "",
@@ -444,7 +460,8 @@ def ccs_section(r: dict, corner: str) -> list[str]:
 
 
 def write_samples(corner: str | None = None) -> list[Path]:
-    """Copy the written Liberty of each extracted view, and the pair's SPEF, to samples/<corner>/."""
+    """Copy each cell's written Liberty and the merged library of every view, and the pair's SPEF
+    of each wire view, to samples/<corner>/<view>/."""
     import shutil
 
     from .wires import pair
@@ -452,11 +469,11 @@ def write_samples(corner: str | None = None) -> list[Path]:
     corner = corner or settings()["library"]["corners"][0]
     r = json.loads(Corner.of(corner).results.read_text())
     out = []
-    for v in spec.limits()["views"]["extracted"]:
-        src = Path(r["views"][v]["liberty"])
-        dst = spec.REPO / "samples" / corner / v / src.name
-        dst.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(src, dst)
-        out.append(dst)
+    for v, vr in r["views"].items():
+        for src in (Path(vr["liberty"]), Path(vr["merged"])):
+            dst = spec.REPO / "samples" / corner / v / src.name
+            dst.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(src, dst)
+            out.append(dst)
     out += list(pair.write_samples(corner).values())
     return out

@@ -23,6 +23,7 @@ from __future__ import annotations
 
 import json
 import os
+import re
 import sys
 import time
 from contextlib import contextmanager
@@ -112,7 +113,9 @@ def stage_run(corner: Corner, stage: str, what: str):
     under "run"."""
     t0, started = time.monotonic(), time.time()
     before, first = STATS.copy(), len(tools.RUNS)
-    rec: dict = {"stage": stage, "unit": what, "pid": os.getpid(), "started": started}
+    slots = re.search(r"(?:^|\s)-j(\d+)", os.environ.get("MAKEFLAGS", ""))
+    rec: dict = {"stage": stage, "unit": what, "pid": os.getpid(), "started": started,
+                 "make_jobs": int(slots.group(1)) if slots else None}
     ok = False
     say(f"{stage} {what}")
     try:
@@ -144,6 +147,27 @@ def run_log(corner: Corner) -> list[dict]:
         except json.JSONDecodeError:
             raise StageError(f"{corner.run_log} line {n}: not a JSON record") from None
     return out
+
+
+def print_runs(corner_name: str | None = None) -> int:
+    """Per stage, over the corner's run log: runs, summed and longest wall time, ngspice processes
+    and tool runs (CI prints it after the main job)."""
+    corner = Corner.of(corner_name or corners()[0].name)
+    log = run_log(corner)
+    if not log:
+        print(f"no stage runs recorded in {corner.run_log}")
+        return 1
+    by: dict[str, list[dict]] = {}
+    for rec in log:
+        by.setdefault(rec["stage"], []).append(rec)
+    print(f"stage runs of {corner.kit} {corner.name} ({corner.run_log}):")
+    print(f"{'stage':<13} {'runs':>5} {'failed':>6} {'summed s':>9} {'longest s':>9} {'ngspice':>8} {'tools':>6}  longest unit")
+    for stage, recs in by.items():
+        longest = max(recs, key=lambda r: r["wall_seconds"])
+        print(f"{stage:<13} {len(recs):>5} {sum(not r['ok'] for r in recs):>6} "
+              f"{sum(r['wall_seconds'] for r in recs):>9.1f} {longest['wall_seconds']:>9.1f} "
+              f"{sum(r['ngspice_processes'] for r in recs):>8} {sum(len(r['runs']) for r in recs):>6}  {longest['unit']}")
+    return 0
 
 
 # --------------------------------------------------------------------------------------------
@@ -427,6 +451,7 @@ def summed(runs: list[dict]) -> dict:
             "stage_seconds": sum(r["wall_seconds"] for r in runs),
             "wall_seconds": max(r["ended"] for r in runs) - min(r["started"] for r in runs),
             "jobs": max(r["jobs"] for r in runs), "stages": len(runs),
+            "make_jobs": max((r.get("make_jobs") or 0) for r in runs) or None,
             "scheme": dataclasses.asdict(stepping.scheme()),
             "per_deck_seconds": dict(kv for r in runs for kv in r.get("per_deck_seconds", [])),
             "tool_runs": tools_}

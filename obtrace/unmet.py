@@ -78,6 +78,10 @@ def _rows(lim: dict, corners: list[str], results: dict[str, dict]) -> list[str]:
     for name in lim["cells"]["names"]:
         if name not in cells_built:
             out.append(f"cell {name}: not built")
+    for name in lim["ci"]["sample_cells"]:
+        if name not in cells_built:
+            out.append(f"CI sample cell {name} (§13, limits.toml [ci] sample_cells): not built, so CI "
+                       "does not build it")
     for c in corners:
         if c not in results:
             out.append(f"corner {c}: not built")

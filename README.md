@@ -5,7 +5,7 @@ on whole paths. For a cell it extracts parasitic views with Magic (c, cc, rcc; t
 netlist is the plain view), checks each with netgen LVS, characterises every arc with ngspice,
 writes Liberty (NLDM and CCS), extracts the project's own wire layouts to SPEF, and times a path in
 OpenSTA against an ngspice run of the same cells and RC. The contract is the obtrace specification
-(edition 2), kept beside this repository in `../shared/spec` (or where `$OBTRACE_SPEC_DIR` points);
+(edition 3), kept beside this repository in `../shared/spec` (or where `$OBTRACE_SPEC_DIR` points);
 its values are read from `limits.toml` there and never restated in code.
 
 This edition builds a library of one cell (sky130_fd_sc_hd__a21oi_1), one wire (the parallel met1
@@ -14,30 +14,63 @@ specification stands on the unmet list (`make unmet`).
 
 ## Commands
 
-Run the main job on its default inputs (the library of project.toml [library]; writes `build/` and `reports/library.md`):
+Run the main job on its default inputs (the library of project.toml [library]: its cells, views
+and corners; writes `build/`, `reports/library.md` and `samples/`), with N the cores to use:
 
 <!-- main-command -->
-    make
+    make -j N
 
-Run the tests (they run the main job's gates too, reusing finished ngspice decks):
+Run the tests (they run the main job's gates too; `make` brings the main job's results up to date
+first and runs nothing where they are):
 
 <!-- test-command -->
     make test
 
-Print the unmet list (§12): `make unmet`. Measure speed: `make bench` runs the main job from nothing twice,
-with the fixed-step scheme of d271ea7 and with today's, and reports both side by side (in the report's Run
-section once `make report` runs after it). The make targets call `python -m obtrace
-{library,report,samples,unmet,bench} [--corner C]`; a corner or cell the kit does not hold, a missing
-specification folder or kit, or a run that fails ends it with one line naming the problem and
-exit status 1.
+The main job is a set of stages over units of work. A unit is (kit, corner, cell, view); each
+stage is a command that reads the files of the stages before it and writes its own under
+`build/<kit>/<corner>/<cell>/<view>/` (what a view's cells share, the merged library and the
+paths, under `build/<kit>/<corner>/<view>/`), by temporary name and rename (`obtrace/units.py`
+names every such file):
 
-Needs on PATH: magic, netgen, ngspice, sta (OpenSTA), yosys; `$PDK_ROOT/sky130A`; Python 3.11
-with venv. `make` creates `.venv` with numpy, scipy, pandas, matplotlib, liberty-parser, pytest.
-`.ci/run` does all of this from a fresh clone: it installs what it uses, runs the main job
-(`make library`) and the test command with only PATH, PDK_ROOT, an empty HOME and the
-specification's folder in the environment, prints the wall time of each stage, and prints the
-unmet list last. `OBTRACE_JOBS` sets the number of parallel ngspice processes (default: one per
-core).
+    python -m obtrace extract      --corner C --cell X           the views' netlists, §4.3
+    python -m obtrace lvs          --corner C --cell X --view V  netgen against the kit's CDL
+    python -m obtrace characterise --corner C --cell X --view V [--model M]
+    python -m obtrace check        --corner C --cell X --view V  the candidate judged by every gate
+    python -m obtrace write        --corner C --cell X --view V  the cell's Liberty as written
+    python -m obtrace merge        --corner C --view V           the view's library
+    python -m obtrace wires        --corner C                    the wire pair's SPEF
+    python -m obtrace paths        --corner C --view V           the paths of §8
+    python -m obtrace collect      --corner C                    the results the report reads
+
+The Makefile includes a fragment that `python -m obtrace makefile` writes from project.toml (one
+rule a stage and unit, the files it reads as prerequisites, and the source files it runs), so a
+changed deck template reruns the characterisation and what reads it, never the extraction, and
+a rerun with nothing changed runs nothing; a unit alone is `make unit-<corner>-<cell>-<view>`.
+The plain view's reduced-sweep decision is a file (`plain/sweep.json`) that every other view's
+characterisation reads. Under `make -j N` no more than N ngspice processes run in all: each stage
+takes a slot of make's job server for every ngspice process past its first (`obtrace/jobserver.py`);
+a stage run alone runs `OBTRACE_JOBS` of them (default: one per core). Every recipe starts its
+stage through `$(LAUNCH)`, empty by default; on a SLURM cluster with a shared build folder,
+
+    make -j 64 LAUNCH="srun -n1 -c1"
+
+runs each stage as a job step of its own (there make's job server does not reach the nodes: give
+each step its cores with OBTRACE_JOBS and `-c`). `python -m obtrace runs` prints the stage runs of
+the run log (`build/<kit>/<corner>/runs.jsonl`, one line a stage run with its tool runs).
+
+Print the unmet list (§12): `make unmet`. Measure speed: `make bench` runs the main job under
+`make -j <cores>` from nothing, with the fixed-step scheme of d271ea7 and with today's, then again
+with nothing changed, and reports make's wall time against the summed stage times (in the
+report's Run section once `make report` runs after it). A corner or cell the kit does not hold, a
+missing specification folder, kit or stage input, or a run that fails ends a command with one line
+naming the problem and exit status 1.
+
+Needs on PATH: magic, netgen, ngspice, sta (OpenSTA), yosys, GNU make 4.3 or later; `$PDK_ROOT/sky130A`;
+Python 3.11 with venv. `make` creates `.venv` with numpy, scipy, pandas, matplotlib,
+liberty-parser, pytest. `.ci/run` does all of this from a fresh clone: it installs what it uses,
+runs the main job (`make -j <OBTRACE_JOBS or cores> library`) and the test command with only PATH,
+PDK_ROOT, an empty HOME and the specification's folder in the environment, prints the wall time of
+each stage and the stage runs by kind, and prints the unmet list last.
 
 Every external tool run (magic, netgen, ngspice, sta, yosys) goes through one runner
 (`obtrace.tools.run`): a defined environment and standard input, and a bound per tool
@@ -83,7 +116,8 @@ One folder a stage, data flowing one way:
 | `obtrace/sta/` | OpenSTA Tcl templates and report parsing; many arcs timed in one run (`arcs.py`) |
 | `obtrace/paths/` | the paths over the pair (each path's cells, inputs and side-input states from project.toml [[paths]]), in OpenSTA and ngspice |
 | `obtrace/gates/` | §9 and §10 verdicts (§10.3: each vector played back into its own load, `playback.py`); each group's timing_sense against ngspice's truth table (`sense.py`); pin capacitances against direct runs (`pin_cap.py`); the written library judged again from its file (§9.5, `written.py`) |
-| `obtrace/flow.py`, `report.py`, `unmet.py` | the main job, its report, the unmet list |
+| `obtrace/units.py`, `stages.py`, `makefile.py` | units of work and where each stage writes; the stage commands; the make fragment |
+| `obtrace/flow.py`, `report.py`, `unmet.py` | a unit's gates and written library; the report; the unmet list |
 
 Settings the project chooses within the specification (model file, the CCS vectors' levels, load
 range and design margin, gate loads, the paths) are in `obtrace/project.toml`. Samples of the written Liberty and SPEF are in `samples/tt/<view>/`.

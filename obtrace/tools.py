@@ -5,7 +5,8 @@ defined environment and standard input, its output is kept in a log, and it must
 the bound that project.toml [runner.bounds] names for it (obtrace specification §13). A tool that
 exits non-zero raises ToolError; one that does not finish within its bound is killed with every
 process it started and raises ToolTimeout, naming the tool, the step, the folder and the log's
-last lines. A time-out is a failure: never a pass, a retry or a default.
+last lines. A time-out is a failure: never a pass, a retry or a default. Each run is kept in
+RUNS with its wall-clock start and end and the process that ran it (runs_record).
 """
 from __future__ import annotations
 
@@ -110,6 +111,9 @@ class ToolRun:
     bound: float
     returncode: int | None         # None: killed at its bound
     cpu_seconds: float = 0.0       # user and system time of the tool (wait4)
+    started: float = 0.0           # wall-clock time (time.time()) just before the tool started
+    ended: float = 0.0             # and just after it ended
+    pid: int = 0                   # the process (of obtrace) that ran it
 
 
 RUNS: list[ToolRun] = []           # every tool run of this process, for the report
@@ -161,6 +165,7 @@ def run(cmd: list[str], cwd: Path, step: str, log: Path | None = None, stdin: st
     tmpdir = Path(full_env["TMPDIR"])
     (tmpdir if tmpdir.is_absolute() else cwd / tmpdir).mkdir(parents=True, exist_ok=True)
     limit = float(seconds) if seconds is not None else bound(tool, analyses)
+    started = time.time()
     start = time.monotonic()
     proc = subprocess.Popen([exe, *cmd[1:]], cwd=cwd, env=full_env, text=True,
                             stdin=subprocess.PIPE if stdin is not None else subprocess.DEVNULL,
@@ -202,11 +207,12 @@ def run(cmd: list[str], cwd: Path, step: str, log: Path | None = None, stdin: st
     reader.join()
     proc.stdout.close()
     elapsed = time.monotonic() - start
+    ended = time.time()
     usage = status["usage"]
     out = "".join(chunks)
     with _RUNS_LOCK:
         RUNS.append(ToolRun(tool, step, elapsed, limit, None if timed_out else proc.returncode,
-                            usage.ru_utime + usage.ru_stime))
+                            usage.ru_utime + usage.ru_stime, started, ended, os.getpid()))
     if timed_out:
         out += (f"\nobtrace: {tool} did not finish within its bound of {limit:g} s and was "
                 f"killed with every process it started\n")
@@ -237,6 +243,33 @@ def runs_summary(first: int = 0) -> dict[str, dict]:
         if r.seconds > s["longest_s"]:
             s.update(longest_s=round(r.seconds, 2), step=r.step, bound_s=r.bound)
     return out
+
+
+def runs_record(first: int = 0) -> list[dict]:
+    """The tool runs of this process from index `first` of RUNS on, as JSON-able dicts: tool,
+    step, started and ended (wall-clock, time.time()), seconds (wall), cpu_seconds, returncode
+    (None: killed at its bound) and pid. Records of several processes go together to
+    peak_overlap()."""
+    with _RUNS_LOCK:
+        runs = list(RUNS[first:])
+    return [{"tool": r.tool, "step": r.step, "started": r.started, "ended": r.ended,
+             "seconds": r.seconds, "cpu_seconds": r.cpu_seconds, "returncode": r.returncode,
+             "pid": r.pid} for r in runs]
+
+
+def peak_overlap(records, tool: str) -> int:
+    """The largest number of runs of `tool` at once over records (runs_record() dicts, of one
+    process or many): runs that only touch (one ends when the next starts) are not at once."""
+    events = []
+    for r in records:
+        if r["tool"] == tool:
+            events += [(float(r["started"]), 1), (float(r["ended"]), -1)]
+    events.sort()                   # at one time, an end (-1) sorts before a start (+1)
+    now = peak = 0
+    for _, step in events:
+        now += step
+        peak = max(peak, now)
+    return peak
 
 
 def write_atomic(path: Path, text: str) -> Path:

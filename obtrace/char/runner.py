@@ -1,6 +1,7 @@
 """The ngspice runner: one deck a process, one thread a process, one run folder a deck (§5.2).
 
-Decks run in parallel over the cores. A deck whose inputs (its text and the text of every file it
+Decks run in parallel over the cores; under `make -jN` within make's job slots
+(obtrace.jobserver). A deck whose inputs (its text and the text of every file it
 includes) are unchanged since a finished run is not run again: its reduced results are reused.
 """
 from __future__ import annotations
@@ -18,7 +19,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Callable
 
-from .. import tools
+from .. import jobserver, tools
 from ..tools import jobs
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -98,17 +99,11 @@ STATS = RunStats()          # totals over the process, for the report and the be
 _LOCK = threading.Lock()
 
 
-
-_SLOTS: dict[int, threading.BoundedSemaphore] = {}
-
-
-def _slots() -> threading.BoundedSemaphore:
-    """At most jobs() ngspice processes at once in this process, however many pools ask."""
-    n = jobs()
-    with _LOCK:
-        if n not in _SLOTS:
-            _SLOTS[n] = threading.BoundedSemaphore(n)
-        return _SLOTS[n]
+def _slots():
+    """A slot for one ngspice process (obtrace.jobserver.slot): at most jobs() at once in this
+    process, however many pools ask; under make's job server, each one beyond the first at once
+    in the process also holds one of make's slots, so `make -jN` never runs more than N in all."""
+    return jobserver.slot(jobs())
 
 
 def check_log(log: str, deck: Deck, folder: Path) -> None:

@@ -34,7 +34,7 @@ def _errors(lib: Path, cell: str, view: str, corner: str) -> list[float]:
     return errs
 
 
-def histogram(errors: list[float], view: str, path: Path) -> Path:
+def histogram(errors: list[float], view: str, path: Path, cell: str) -> Path:
     import matplotlib
 
     matplotlib.use("Agg")
@@ -45,7 +45,7 @@ def histogram(errors: list[float], view: str, path: Path) -> Path:
     ax.hist(e, bins=np.arange(-50, 51, 2.5), color="#4a7", edgecolor="black")
     ax.set_xlabel("(model - kit) / kit, % (clipped to +-50)")
     ax.set_ylabel("table points")
-    ax.set_title(f"a21oi_1, view {view}: {len(errors)} points, all arcs and tables")
+    ax.set_title(f"{cell}, view {view}: {len(errors)} points, all arcs and tables")
     fig.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
     fig.savefig(path, dpi=90)
@@ -68,7 +68,7 @@ def path_plot(view: str, rows: list[tuple[str, float, float, float]], path: Path
         ax.bar(x + (k - 1) * 0.27, [r[k + 1] for r in rows], 0.27, label=name, color=colour)
     ax.set_xticks(x, [r[0] for r in rows], fontsize=8)
     ax.set_ylabel("path delay (ns)")
-    ax.set_title(f"a21oi_1 paths, view {view}" + ("" if rows else ": no path timed"))
+    ax.set_title(f"paths, view {view}" + ("" if rows else ": no path timed"))
     ax.legend(fontsize=7, loc="lower right")
     fig.tight_layout()
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -207,7 +207,7 @@ def write_report(corner: str | None = None, out: Path | None = None) -> Path:
                      f"{'met' if c['passed'] else 'MISSED'} |")
         for label in vr.get("unmatched", []):
             L.append(f"| {label} | all | no reference group: held to §9.2 alone | | |")
-        png = histogram(_errors(Path(vr["candidate"]), cell, v, corner), v, hist_dir / f"hist_{v}.png")
+        png = histogram(_errors(Path(vr["candidate"]), cell, v, corner), v, hist_dir / f"hist_{v}.png", cell)
         L += ["", f"Histogram of the pooled errors: `{png.relative_to(spec.build_dir())}` in the build folder.", ""]
     L += ["## Gates per view", "", "| view | gate | checks | missed | worst error / limit |", "|---|---|---|---|---|"]
     for v, g, n, missed, worst in gate_rows(r["views"]):

@@ -19,11 +19,11 @@ def _run(args: list[str], **env) -> subprocess.CompletedProcess:
 
 
 @pytest.mark.parametrize("args, env, says", [
-    (["library", "--corner", "nokit"], {}, "SpecError: corner 'nokit' is not in limits.toml"),
-    (["library", "--cell", "sky130_fd_sc_hd__nokit_1"], {}, "KitError: cell sky130_fd_sc_hd__nokit_1 not found"),
-    (["library", "--cell", "sky130_fd_sc_hd__xnor2_1"], {}, "builds project.toml [library] cell"),
-    (["library"], {"OBTRACE_SPEC_DIR": "nokit-spec"}, "SpecError: limits.toml not found"),
-    (["library"], {"PDK_ROOT": "nokit-pdk"}, "KitError: kit 'sky130A' not found under $PDK_ROOT"),
+    (["extract", "--corner", "nokit", "--cell", "sky130_fd_sc_hd__a21oi_1"], {}, "SpecError: corner 'nokit' is not in limits.toml"),
+    (["extract", "--cell", "sky130_fd_sc_hd__nokit_1"], {}, "KitError: cell sky130_fd_sc_hd__nokit_1 not found"),
+    (["check", "--cell", "sky130_fd_sc_hd__a21oi_1", "--view", "nokit"], {}, "view 'nokit' is not one of"),
+    (["extract", "--cell", "sky130_fd_sc_hd__a21oi_1"], {"OBTRACE_SPEC_DIR": "nokit-spec"}, "SpecError: limits.toml not found"),
+    (["extract", "--cell", "sky130_fd_sc_hd__a21oi_1"], {"PDK_ROOT": "nokit-pdk"}, "KitError: kit 'sky130A' not found under $PDK_ROOT"),
     (["report", "--corner", "nokit"], {}, "corner 'nokit'"),
 ])
 def test_bad_input_ends_with_one_line(args, env, says, tmp_path):

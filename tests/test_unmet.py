@@ -103,7 +103,9 @@ def test_edition_2_items_are_listed_until_built(tmp_path, monkeypatch):
     import json
 
     monkeypatch.setenv("OBTRACE_BUILD", str(tmp_path))
-    rec = tmp_path / "tt" / "rcc" / f"{CELL}.filter.json"
+    from obtrace.units import Corner
+
+    rec = Corner.of("tt").unit(CELL, "rcc").filter_record
     rec.parent.mkdir(parents=True)
     rec.write_text(json.dumps({"view": "rcc"}))
     rows = unmet.rows(_results())

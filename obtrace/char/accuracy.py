@@ -1,7 +1,7 @@
 """The step rule and stop time against runs at a 0.1 ps step and maximum step (char.stepping).
 
 A fixed set of points spread over the grid (its four corners and its middle, both input edges
-of a21oi_1's A1->Y with A2=1, B1=0, in every view) runs twice, with the main job's scheme and
+of the arc of project.toml [char.step_check], in every view) runs twice, with the main job's scheme and
 with stepping.REFERENCE, through the same deck template and reduction. Every table value
 (delay, transition), receiver value (c1, c2, the full-swing pin capacitance) and output current
 vector's source must agree within 0.2% or 0.2 ps, whichever is larger. A vector's source is the
@@ -26,40 +26,53 @@ from .decks import Setup, Unit, cell_deck, estimates_from, pilot_deck
 from .logic import ArcSpec
 from .runner import run_decks_grouped
 
-CELL = "sky130_fd_sc_hd__a21oi_1"
-ARC = ArcSpec("Y", "A1", "negative_unate", [{"A2": 1, "B1": 0}])
+
+
+def check_cell() -> str:
+    """The cell of project.toml [char.step_check]."""
+    return settings()["char"]["step_check"]["cell"]
+
+
+def check_arc() -> ArcSpec:
+    """The arc of project.toml [char.step_check], in its one side-input state."""
+    c = settings()["char"]["step_check"]
+    return ArcSpec(c["pin"], c["related_pin"], c["timing_sense"], [dict(c["state"])])
+
+
 REL, ABS_S = 0.002, 0.2e-12            # 0.2% or 0.2 ps, whichever is larger
 
 
 def units(corner: str) -> list[Unit]:
+    cell, arc = check_cell(), check_arc()
     out = []
     for in_edge in ("rise", "fall"):
         table = "cell_fall" if in_edge == "rise" else "cell_rise"
-        i1, i2 = kit.ref_grid(corner, CELL, ARC.related_pin, ARC.pin, table)
+        i1, i2 = kit.ref_grid(corner, cell, arc.related_pin, arc.pin, table)
         n1, n2 = len(i1), len(i2)
         only = ((0, 0), (0, n2 - 1), (n1 - 1, 0), (n1 - 1, n2 - 1), (n1 // 2, n2 // 2))
-        out.append(Unit(ARC, ARC.states[0], in_edge, list(i1), list(i2), only=only))
+        out.append(Unit(arc, arc.states[0], in_edge, list(i1), list(i2), only=only))
     return out
 
 
 def pairs(corner: str, views: list[str]) -> dict[str, tuple[dict, dict]]:
     """Per view: (results with the main job's scheme, reference results), by unit tag. The views'
-    netlists must have been extracted (build/<corner>/<view>/<cell>.spice)."""
+    netlists must have been extracted (the main job's extract stage)."""
+    cell = check_cell()
     setups = {}
     for v in views:
-        netlist = Corner.of(corner).unit(CELL, v).netlist
+        netlist = Corner.of(corner).unit(cell, v).netlist
         if not netlist.is_file():
-            raise FileNotFoundError(f"no {v} netlist of {CELL} at {netlist}: run the main job first")
-        setups[v] = Setup(CELL, v, corner, netlist.resolve(), model_lib())
+            raise FileNotFoundError(f"no {v} netlist of {cell} at {netlist}: run the main job first")
+        setups[v] = Setup(cell, v, corner, netlist.resolve(), model_lib())
     roots = {v: Corner.of(corner).stepping_runs(v) for v in setups}
     pilots = run_decks_grouped([(roots[v], pilot_deck(s, units(corner))) for v, s in setups.items()],
                                label="step-rule check: pilot runs")
     items = []
     for (v, s), pilot in zip(setups.items(), pilots):
         items.append((roots[v], cell_deck(s, units(corner), stepping.scheme(), estimates_from(pilot),
-                                          f"{CELL}-scheme")))
+                                          f"{cell}-scheme")))
         items.append((roots[v], cell_deck(s, units(corner), stepping.REFERENCE, None,
-                                          f"{CELL}-reference")))
+                                          f"{cell}-reference")))
     res = run_decks_grouped(items, label="step-rule check")
     return {v: (res[2 * k]["units"], res[2 * k + 1]["units"]) for k, v in enumerate(setups)}
 

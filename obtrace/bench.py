@@ -117,7 +117,7 @@ def main(corner: str | None = None, phases: tuple[str, ...] = ("fixed", "scheme"
     if not here.results.is_file():
         print(f"bench: no results in {here.folder}; run `make` first")
         return 2
-    jobs_n = os.cpu_count() or 1
+    jobs_n = len(os.sched_getaffinity(0)) or 1     # the cores this process may use
     loads = {m: load_seconds(m, corner) for m in spec.limits()["kit"]["models"]}
     runs = []
     if "fixed" in phases:
@@ -125,7 +125,7 @@ def main(corner: str | None = None, phases: tuple[str, ...] = ("fixed", "scheme"
     if "scheme" in phases:
         runs.append(_phase("main job's", "", here.bench_run("scheme"), corner, loads, jobs_n))
     out = {"date": time.strftime("%Y-%m-%d %H:%M:%S UTC", time.gmtime()), "commit": spec.commit(),
-           "cores": os.cpu_count(), "jobs": jobs_n, "phases": list(phases),
+           "cores": jobs_n, "jobs": jobs_n, "phases": list(phases),
            "model_load_seconds": {m: round(v, 2) for m, v in loads.items()}, "runs": runs}
     if len(runs) == 2:
         fixed, current = runs

@@ -51,7 +51,15 @@ def _code(stage: str) -> str:
     return f"$(CODE_{stage})"
 
 
+def _byproducts(files: list[Path], result: Path) -> list[str]:
+    """Files a stage writes before its result file: each is made by the result's rule (an empty
+    recipe), so what reads one is remade when the stage runs again."""
+    return [f"{' '.join(_rel(f) for f in files)}: {_rel(result)} ;", ""]
+
+
 def fragment() -> str:
+    """One rule a stage and unit. Each rule has one target, the stage's result file (written last,
+    after the files it stands for), so that make and a dry run (make -n) see the same chain."""
     out = ["# The main job's units and stages (written by `python -m obtrace makefile` from",
            "# project.toml [library]; read by the Makefile; not edited).", ""]
     for stage, globs in STAGE_CODE.items():
@@ -67,11 +75,11 @@ def fragment() -> str:
         for cell in stages.cells():
             views = stages.views()
             made = [corner.unit(cell, v) for v in views + stages.extra_views()]
-            outs = [_rel(corner.extracted(cell))] + [_rel(u.netlist) for u in made] + \
-                [_rel(u.filter_record) for u in made]
-            out += [f"{' '.join(outs)} &: {_code('extract')}",
+            ex = corner.extracted(cell)
+            out += [f"{_rel(ex)}: {_code('extract')}",
                     f"\t$(LAUNCH) $(OBTRACE) extract --corner {c} --cell {cell}", ""]
-            collect_deps.append(_rel(corner.extracted(cell)))
+            out += _byproducts([f for u in made for f in (u.netlist, u.filter_record)], ex)
+            collect_deps.append(_rel(ex))
             for u in made:
                 out += [f"{_rel(u.lvs_verdict)}: {_rel(u.netlist)} {_code('lvs')}",
                         f"\t$(LAUNCH) $(OBTRACE) lvs --corner {c} --cell {cell} --view {u.view}", ""]
@@ -83,32 +91,32 @@ def fragment() -> str:
                     tag = stages.model_tag(m)
                     nl = corner.unit(cell, stages.netlist_view(v, m))
                     deps = [_rel(nl.lvs_verdict)]
-                    targets = [_rel(u.characterised(tag))]
-                    if v == "plain" and not tag:
-                        targets.append(_rel(plain.sweep_decision))
-                    else:
+                    if not (v == "plain" and not tag):
                         deps.append(_rel(plain.sweep_decision))
                     order = f" | {_rel(u.characterised())}" if tag and nl.view == v else ""
-                    sep = " &:" if len(targets) > 1 else ":"
-                    out += [f"{' '.join(targets)}{sep} {' '.join(deps)} {_code('characterise')}{order}",
+                    out += [f"{_rel(u.characterised(tag))}: {' '.join(deps)} {_code('characterise')}{order}",
                             f"\t$(LAUNCH) $(OBTRACE) characterise --corner {c} --cell {cell} --view {v}"
                             + (f" --model {m}" if tag else ""), ""]
+                    if v == "plain" and not tag:
+                        out += _byproducts([plain.sweep_decision], u.characterised())
                     if tag:
                         collect_deps.append(_rel(u.characterised(tag)))
                 out += [f"{_rel(u.checked)}: {_rel(u.characterised())} {_code('check')}",
                         f"\t$(LAUNCH) $(OBTRACE) check --corner {c} --cell {cell} --view {v}", ""]
                 sample = spec.REPO / "samples" / c / v / f"{cell}.lib"
-                out += [f"{_rel(u.written)} {_rel(u.liberty)} &: {_rel(u.checked)} {_code('write')} "
+                out += [f"{_rel(u.written)}: {_rel(u.checked)} {_code('write')} "
                         f"$(wildcard {sample.relative_to(spec.REPO)})",
-                        f"\t$(LAUNCH) $(OBTRACE) write --corner {c} --cell {cell} --view {v}", "",
-                        f"unit-{c}-{cell}-{v}: {_rel(u.written)}", f".PHONY: unit-{c}-{cell}-{v}", ""]
+                        f"\t$(LAUNCH) $(OBTRACE) write --corner {c} --cell {cell} --view {v}", ""]
+                out += _byproducts([u.liberty], u.written)
+                out += [f"unit-{c}-{cell}-{v}: {_rel(u.written)}", f".PHONY: unit-{c}-{cell}-{v}", ""]
         for v in stages.views():
             vf = corner.view(v)
             cell_files = " ".join(f"{_rel(corner.unit(x, v).written)} {_rel(corner.unit(x, v).liberty)}"
                                   for x in stages.cells())
-            out += [f"{_rel(vf.merged)} {_rel(vf.library)} &: {cell_files} {_code('merge')}",
-                    f"\t$(LAUNCH) $(OBTRACE) merge --corner {c} --view {v}", "",
-                    f"{_rel(vf.paths)}: {_rel(vf.merged)} {_rel(corner.wires)} {_code('paths')}",
+            out += [f"{_rel(vf.merged)}: {cell_files} {_code('merge')}",
+                    f"\t$(LAUNCH) $(OBTRACE) merge --corner {c} --view {v}", ""]
+            out += _byproducts([vf.library], vf.merged)
+            out += [f"{_rel(vf.paths)}: {_rel(vf.merged)} {_rel(corner.wires)} {_code('paths')}",
                     f"\t$(LAUNCH) $(OBTRACE) paths --corner {c} --view {v}", ""]
             collect_deps.append(_rel(vf.paths))
         out += [f"{_rel(corner.wires)}: {_code('wires')}",

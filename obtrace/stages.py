@@ -98,8 +98,14 @@ def _read(path: Path, what: str) -> dict:
         raise StageError(f"{what}: {path} is not JSON ({err})") from None
 
 
-def _write(path: Path, data: dict) -> Path:
-    return tools.write_atomic(path, json.dumps(data, indent=1, default=str) + "\n")
+def _write(path: Path, data: dict, byproducts: list[Path] = ()) -> Path:
+    """The stage's result file, written last; the files it stands for (written before it, each a
+    prerequisite of other stages) take its time, so that make finds them no older than it."""
+    out = tools.write_atomic(path, json.dumps(data, indent=1, default=str) + "\n")
+    t = out.stat().st_mtime_ns
+    for f in byproducts:
+        os.utime(f, ns=(t, t))
+    return out
 
 
 # --------------------------------------------------------------------------------------------
@@ -113,9 +119,12 @@ def stage_run(corner: Corner, stage: str, what: str):
     under "run"."""
     t0, started = time.monotonic(), time.time()
     before, first = STATS.copy(), len(tools.RUNS)
-    slots = re.search(r"(?:^|\s)-j(\d+)", os.environ.get("MAKEFLAGS", ""))
+    flags = os.environ.get("MAKEFLAGS", "")
+    slots = re.search(r"(?:^|\s)-j(\d+)", flags)
+    server = re.findall(r"--jobserver-auth=(\S+)", flags)
     rec: dict = {"stage": stage, "unit": what, "pid": os.getpid(), "started": started,
-                 "make_jobs": int(slots.group(1)) if slots else None}
+                 "make_jobs": int(slots.group(1)) if slots else None,
+                 "jobserver": server[-1] if server else None}   # one make run's job server
     ok = False
     say(f"{stage} {what}")
     try:
@@ -191,7 +200,8 @@ def extract(corner: Corner, cell: str) -> Path:
         out = {"cell": cell, "corner": corner.name, "views": sorted(results), "same_total_c": same,
                "rcc_views": rcc}
     out["run"] = run
-    return _write(out_path, out)
+    # reused or made again, each view's netlist and filter record now stand for this run
+    return _write(out_path, out, [f for r in results.values() for f in (r.netlist, r.filter)])
 
 
 def lvs(unit: Unit) -> Path:
@@ -232,6 +242,9 @@ def characterise(unit: Unit, model: str | None = None) -> Path:
     path = unit.characterised(tag)
     path.parent.mkdir(parents=True, exist_ok=True)
     cell.to_json(path)
+    if evidence:
+        t = path.stat().st_mtime_ns
+        os.utime(unit.sweep_decision, ns=(t, t))
     return path
 
 
@@ -291,7 +304,7 @@ def write(unit: Unit) -> Path:
                     "arcs_written": sorted(a.label() for a in written.arcs),
                     "bytes": path.stat().st_size, "yosys": ymap.get("cells")})
     out["run"] = run
-    return _write(unit.written, out)
+    return _write(unit.written, out, [path])
 
 
 # --------------------------------------------------------------------------------------------
@@ -315,7 +328,7 @@ def merge(corner: Corner, view: str, cells_: list[str] | None = None) -> Path:
         out = {"view": view, "library": str(merged), "cells": names, "bytes": merged.stat().st_size,
                "read_by_opensta": bool(held)}
     out["run"] = run
-    return _write(vf.merged, out)
+    return _write(vf.merged, out, [merged])
 
 
 def wires(corner: Corner) -> Path:

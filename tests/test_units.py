@@ -188,10 +188,18 @@ def test_ngspice_within_make_jobs(main_run):
     stage run alone."""
     log = stages.run_log(Corner.of(main_run["corner"]))
     assert log, "no stage run recorded"
-    runs = [r for rec in log for r in rec["runs"]]
-    assert any(r["tool"] == "ngspice" for r in runs)
-    limit = max(rec.get("make_jobs") or rec["jobs"] for rec in log)
-    assert tools.peak_overlap(runs, "ngspice") <= limit
+    assert any(r["tool"] == "ngspice" for rec in log for r in rec["runs"])
+    by_make: dict[str, list[dict]] = {}
+    for rec in log:
+        if rec.get("jobserver"):
+            by_make.setdefault(rec["jobserver"], []).append(rec)
+        else:                                   # a stage run alone, or make without a job server
+            assert tools.peak_overlap(rec["runs"], "ngspice") <= rec["jobs"], rec["unit"]
+    for server, recs in by_make.items():
+        slots = {rec["make_jobs"] for rec in recs}
+        assert len(slots) == 1, (server, slots)
+        runs = [r for rec in recs for r in rec["runs"]]
+        assert tools.peak_overlap(runs, "ngspice") <= slots.pop(), server
 
 
 @pytest.mark.tools

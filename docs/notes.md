@@ -257,3 +257,24 @@ folder, log tail). Each bound is seven times or more the longest run of that too
   reused): longest Magic run 3.2 s (extraction of a21oi_1, cc view), netgen 0.04 s, OpenSTA
   0.11 s over 136 runs, Yosys 0.3 s. Bounds 120, 120, 300 and 60 s.
 The report's "Tool runs" table gives each tool's longest run of the job beside its bound.
+
+## make and the stages (units of work)
+- GNU Make 4.4.1 (this machine) gives every recipe, marked `+` or not, MAKEFLAGS with
+  `-jN --jobserver-auth=fifo:<path>` under `make -jN` (read from a two-target Makefile,
+  2026-12-18); an older make's `R,W` descriptors reach only recipes marked `+`, and a `+` that
+  comes from a variable does not count (GNU make manual, "POSIX Jobserver"). obtrace.jobserver
+  reads both forms; with descriptors it cannot use, a stage runs its ngspice processes one at a
+  time and says so once. `make -n` does not carry a rule with grouped targets (`a b &:`) on to
+  what reads them (a three-rule Makefile, 2026-12-18): the fragment therefore gives each stage one
+  target, its result file, and the files the stage writes before it (netlists, the sweep
+  decision, the Liberty) get empty-recipe rules and the result's time.
+- Not under the job server: the extraction's inventory of the rcc view runs Magic in parallel
+  threads of the stage (obtrace.extract.resistance), so under `make -jN` Magic processes may
+  exceed N during the extract stage (ngspice never does). A stage killed by a signal loses the
+  job slots it holds, and make says so when it ends.
+- The first full build of the stages, `make -j8 library` on 8 cores (working tree of 9064459 with
+  the stage edits that followed it, before the job server client was merged: each stage ran up
+  to 8 ngspice processes, 15 at once at most), took 9 min 22 s wall, 41 min of CPU; each view's
+  written Liberty and merged library came out byte-identical to those of f4bc96c's main job
+  (build/tt of that run), and every path figure the same. With every deck reused (the stages
+  rerun after a source change), `make -j8 library` took 2 min 3 s.

@@ -69,6 +69,15 @@ class Pin:
     receiver: dict[str, Table] = field(default_factory=dict)  # receiver_capacitance1_rise, ...
 
 
+def least_last_index(arcs: list[Arc], pin: str) -> tuple[float | None, float | None]:
+    """§6.2: an output's max_capacitance and max_transition, the least last index_2 and index_1
+    over the 2-D tables of its groups (None, None where it has none)."""
+    tabs = [t for a in arcs if a.pin == pin for t in a.tables.values() if t.index_2]
+    if not tabs:
+        return None, None
+    return min(t.index_2[-1] for t in tabs), min(t.index_1[-1] for t in tabs)
+
+
 @dataclass
 class Cell:
     name: str

@@ -49,14 +49,18 @@ def test_worst_state_picks_the_largest_not_the_smallest():
 
 
 @pytest.mark.parametrize("order", list(itertools.permutations(range(3))))
-def test_least(order):
-    vals = [0.5, 0.2, 0.9]
-    assert characterise.least([vals[k] for k in order]) == 0.2
+def test_least_last_index(order):
+    """The least last index_2 and index_1 over an output's groups, on three groups of unequal grids
+    in every order (a greatest in its place fails); a group of another output does not count."""
+    from obtrace.model import Arc, Table, least_last_index
 
-
-def test_least_of_nothing_raises():
-    with pytest.raises(ValueError):
-        characterise.least([])
+    def group(last_slew, last_load, pin="Y"):
+        t = Table([0.01, last_slew], [0.001, last_load], [[1.0, 2.0], [3.0, 4.0]])
+        return Arc(pin, "A", "combinational", "negative_unate", None, tables={"cell_rise": t})
+    groups = [group(1.5, 0.2, ), group(0.9, 0.5), group(1.2, 0.35)]
+    arcs = [groups[k] for k in order] + [group(0.1, 0.01, pin="Z")]
+    assert least_last_index(arcs, "Y") == (0.2, 0.9)
+    assert least_last_index(arcs, "Q") == (None, None)
 
 
 def _entry(tag, c1, c2, cfull):

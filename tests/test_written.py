@@ -24,7 +24,7 @@ import pytest
 from obtrace import flow, spec
 from obtrace.char.decks import Setup
 from obtrace.direct import Result
-from obtrace.gates import ccs_ceff, core, pin_cap, playback, written
+from obtrace.gates import ccs_ceff, core, pin_cap, playback, limits, written
 from obtrace.gates import pins as pins_mod
 from obtrace.gates.core import interp2
 from obtrace.liberty import reader, writer
@@ -288,9 +288,9 @@ def test_limits_checks_take_the_least_last_index(reverse):
     least_s = min(x.tables["cell_rise"].index_1[-1] for x in cell.arcs)
     most_c = max(x.tables["cell_rise"].index_2[-1] for x in cell.arcs)
     cell.pins["Y"].max_capacitance, cell.pins["Y"].max_transition = least_c, least_s
-    assert all(c.passed for c in written.limits_checks(cell))
+    assert all(c.passed for c in limits.check_cell(cell))
     cell.pins["Y"].max_capacitance = most_c
-    bad = [c for c in written.limits_checks(cell) if not c.passed]
+    bad = [c for c in limits.check_cell(cell) if not c.passed]
     assert [c.detail["pin_attr"] for c in bad] == ["max_capacitance"]
 
 

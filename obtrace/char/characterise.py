@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import kit, spec
-from ..model import Arc, Cell, Pin, Table
+from ..model import Arc, Cell, Pin, Table, least_last_index
 from ..settings import settings
 from . import ccs, fit, logic, stepping
 from .decks import (Setup, Unit, cell_deck, estimates_from, out_edge, pack, pilot_deck,
@@ -356,9 +356,9 @@ def assemble(setup: Setup, tables: dict, arcs: list[logic.ArcSpec], by_key: dict
             pin.capacitance = (pin.rise_capacitance + pin.fall_capacitance) / 2
         pins[p] = pin
     for o in pins_info.outputs:
-        mine = [a for a in model_arcs if a.pin == o]
-        last_load = least([a.tables[t].index_2[-1] for a in mine for t in a.tables])
-        last_slew = least([a.tables[t].index_1[-1] for a in mine for t in a.tables])
+        last_load, last_slew = least_last_index(model_arcs, o)
+        if last_load is None:
+            raise SimError(f"{setup.cell} view {setup.view}: output {o} has no table characterised")
         pins[o] = Pin(o, "output", function=logic.function_of(pins_info.inputs, tables[o]),
                       max_capacitance=last_load, max_transition=last_slew)
     cell = Cell(name=setup.cell, view=setup.view, corner=setup.corner, area=pins_info.area,
@@ -367,12 +367,6 @@ def assemble(setup: Setup, tables: dict, arcs: list[logic.ArcSpec], by_key: dict
                          f"{spec.corner(setup.corner)['section']}")
     cell.notes = notes
     return cell
-
-
-def least(values: list[float]) -> float:
-    if not values:
-        raise ValueError("no values")
-    return min(values)
 
 
 def receiver_values(entries: list, cs: float) -> tuple[list[float], list[float], float, list]:

@@ -16,7 +16,7 @@ from typing import Callable
 from .. import kit
 from ..char.decks import Setup
 from ..model import Cell
-from . import ccs_ceff, kit_median, pin_cap, pins, playback, sense, unseen
+from . import ccs_ceff, kit_median, limits, pin_cap, pins, playback, sense, unseen
 from .core import Check
 
 
@@ -69,15 +69,10 @@ GATES: list[Gate] = [
          needs_arcs=False),
     Gate("CCS charge and playback", "10.2, 10.3", True, True,
          lambda s: playback.ccs_charge(s.setup, s.cell, s.model, s.tags, runs_of=s.runs_of)),
-    Gate("max_capacitance and max_transition", "6.2", False, True, lambda s: _limits(s.cell)),
+    Gate("max_capacitance and max_transition", "6.2", False, True, lambda s: limits.check_cell(s.cell)),
     Gate("pin capacitance", "6.2", False, True,
          lambda s: pin_cap.check_cell(s.setup, s.cell, s.tags, runs_of=s.runs_of), needs_arcs=False),
 ]
-
-
-def _limits(cell: Cell) -> list[Check]:
-    from .written import limits_checks
-    return limits_checks(cell)
 
 
 def judge(subject: Subject, only: set[str] | None = None, say: Callable[[str], None] | None = None) -> list[Check]:

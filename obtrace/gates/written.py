@@ -36,28 +36,6 @@ class WrittenError(GateError):
     """A written entry misses its gate, or a run leaves out an entry the committed samples hold."""
 
 
-def limits_checks(cell: Cell) -> list[Check]:
-    """§6.2: each output's max_capacitance and max_transition equal the least last index_2 and
-    index_1 over the pin's groups' tables, as written."""
-    checks = []
-    for pin in cell.pins.values():
-        if pin.direction != "output":
-            continue
-        tabs = [t for a in cell.arcs if a.pin == pin.name for t in a.tables.values()]
-        if not tabs:
-            continue
-        for attr, want in (("max_capacitance", min(t.index_2[-1] for t in tabs)),
-                           ("max_transition", min(t.index_1[-1] for t in tabs))):
-            got = getattr(pin, attr)
-            if got is None:
-                raise GateError(f"{cell.name} pin {pin.name}: no {attr} written")
-            off = abs(got - want) / want
-            checks.append(Check("6.2", f"{cell.view} pin {pin.name}: {attr} {got:g} against the least "
-                                       f"last index {want:g}", off, 1e-6, off <= 1e-6,
-                                {"pin_attr": attr, "pin_name": pin.name, "view": cell.view, "table": attr}))
-    return checks
-
-
 def judge(setup: Setup, written: Cell, back: Cell, cand: Cell, tags: dict,
           as_written: list[Check]) -> list[Check]:
     """Every gate of the registry that applies to a written library, on the written cell (read

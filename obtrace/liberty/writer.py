@@ -40,7 +40,7 @@ from pathlib import Path
 from typing import Iterable
 
 from .. import kit, spec
-from ..model import Arc, CcsVector, Cell, Pin, Table
+from ..model import Arc, CcsVector, Cell, Pin, Table, least_last_index
 from ..tools import write_atomic
 from . import LibertyError, LibertySizeError
 
@@ -367,9 +367,7 @@ def _pin_text(pin: Pin, cell: Cell, tmpl: _Templates, arcs: list[Arc],
     if pin.function:
         lines.append(f"{d}{IND}function : {_quote(pin.function, what)};")
     if pin.direction != "input":
-        tabs = [t for a in arcs for t in a.tables.values() if t.index_2]
-        last2 = min((t.index_2[-1] for t in tabs), default=None)
-        last1 = min((t.index_1[-1] for t in tabs), default=None)
+        last2, last1 = least_last_index(arcs, pin.name)
         mc = _limit_value(pin, pin.max_capacitance, last2, "max_capacitance", cell)
         mt = _limit_value(pin, pin.max_transition, last1, "max_transition", cell)
         if mc is not None:

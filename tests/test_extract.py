@@ -22,6 +22,11 @@ from obtrace.netlist import NetlistError
 CASES = Path(__file__).parent / "cases" / "extract"
 CELL = "sky130_fd_sc_hd__a21oi_1"
 CORNER = "tt"
+
+
+def unit_dir(root: Path, view: str) -> Path:
+    """Where a view's files lie under the build folder root (obtrace.units)."""
+    return root / spec.limits()["kit"]["name"] / CORNER / CELL / view
 FF = 1e-15
 
 
@@ -103,7 +108,7 @@ def test_views_exist_with_kit_port_order(build):
     n_devices = len(netlist.parse(kit.kit_subckt(CELL)).subckt(CELL).devices)
     for view in views.extracted_views() + [views.baseline_view()]:
         path = results[view].netlist
-        assert path == folder / CORNER / view / f"{CELL}.spice" and path.is_file()
+        assert path == unit_dir(folder, view) / f"{CELL}.spice" and path.is_file()
         sub = _sub(path)
         assert sub.ports == ports, view
         assert len(sub.devices) == n_devices, view
@@ -167,7 +172,7 @@ def test_rcc_has_resistors_and_subnodes_map_to_nets(build):
 def test_magic_rcc_double_count_is_corrected(build):
     """Magic's own rcc netlist breaks §4.3 (coupling counted twice); the written view does not."""
     folder, results = build
-    raw = netlist.read(folder / CORNER / "extract" / CELL / "rcc" / f"{CELL}.magic.spice").subckt(CELL)
+    raw = netlist.read(unit_dir(folder, "rcc") / "extract" / f"{CELL}.magic.spice").subckt(CELL)
     raw_total = {n: v / FF for n, v in netlist.total_capacitance(raw).items()}
     cc_total = views.net_totals(results["cc"].netlist)
     written = views.net_totals(results["rcc"].netlist)
@@ -214,7 +219,7 @@ def test_rcc_inventory_by_layer(build):
         # on every source and drain)
         assert recs[name]["inventory_ohm"]["licon_diffusion"] > 185.0 * 3
     # the tech copy is written into the run folder, never into the repository
-    folder = results["rcc"].netlist.parents[1] / "extract" / CELL / "rcc"
+    folder = results["rcc"].netlist.parent / "extract"
     copy = (folder / kit.magic_tech().name).read_text()
     assert copy != kit.magic_tech().read_text()
     import subprocess
@@ -263,7 +268,7 @@ def test_planted_diffusion_resistance_fails_the_rcc_view(tmp_path):
     assert error is not None, "the planted diffusion resistance was not caught"
     m = re.search(r"view rcc: resistor R\d+ \(.*\) holds ([\d.]+) ohm of diffusion resistance", error)
     assert m and float(m.group(1)) > 1.0, error
-    assert not (tmp_path / "build" / CORNER / "rcc" / f"{CELL}.spice").exists()   # no view written
+    assert not (unit_dir(tmp_path / "build", "rcc") / f"{CELL}.spice").exists()   # no view written
 
 
 def _moved_copy(src: Path, dst: Path, net: str, target_fF: float) -> Path:
@@ -399,7 +404,7 @@ def test_cell_missing_from_gds_names_cell_and_view(tmp_path, monkeypatch):
     gds = _tiny_gds(tmp_path / "other.gds", "obtrace_other_cell")
     with pytest.raises(ExtractError, match=rf"cell {CELL} view cc: .*{CELL} not found in GDS"):
         views.extract_views(CELL, CORNER, gds=gds)
-    assert not (tmp_path / "build" / CORNER / "cc" / f"{CELL}.spice").exists()
+    assert not (unit_dir(tmp_path / "build", "cc") / f"{CELL}.spice").exists()
 
 
 @pytest.mark.tools

@@ -12,13 +12,18 @@ from pathlib import Path
 
 import pytest
 
-from obtrace import netlist
+from obtrace import netlist, spec
 from obtrace.extract import views
 from obtrace.lvs import netgen
 from obtrace.lvs.netgen import LvsError
 
 CELL = "sky130_fd_sc_hd__a21oi_1"
 CORNER = "tt"
+
+
+def unit_dir(root: Path, view: str) -> Path:
+    """Where a view's files lie under the build folder root (obtrace.units)."""
+    return root / spec.limits()["kit"]["name"] / CORNER / CELL / view
 # every view, and the rcc view made for each other model file (§4.1; rcc-ngspice while the chosen
 # file is the combined one)
 OTHER_RCC = [views.rcc_name(tag) for _, tag in views.model_files()[1:]]
@@ -40,9 +45,9 @@ def test_every_view_passes(build, view):
     assert result.match and result.problems == []
     assert result.verdict_line == "Circuits match uniquely."
     assert result.nets[0] == result.nets[1]
-    record = json.loads((folder / CORNER / view / f"{CELL}.lvs.json").read_text())
+    record = json.loads((unit_dir(folder, view) / f"{CELL}.lvs.json").read_text())
     assert record["match"] is True and record["view"] == view and record["cell"] == CELL
-    run = folder / CORNER / "lvs" / CELL / view
+    run = unit_dir(folder, view) / "lvs"
     mapped = (run / f"{CELL}.cdl.spice").read_text()
     assert "sky130_fd_pr__nfet_01v8" in mapped and not re.search(r"^M", mapped, re.M)
     assert not netlist.read(run / f"{CELL}.stripped.spice").subckt(CELL).capacitors

@@ -338,9 +338,9 @@ def _run(dst: Path, tmp_path: Path, corner: str, code: str) -> dict:
     here = Corner.of(corner)
     for sub in ("direct", "sense"):
         for src in here.folder.glob(f"*/*/{sub}"):      # each unit's direct and sense runs
-            dst = build / src.relative_to(spec.build_dir())
-            dst.parent.mkdir(parents=True, exist_ok=True)
-            os.symlink(src, dst)
+            link = build / src.relative_to(spec.build_dir())
+            link.parent.mkdir(parents=True, exist_ok=True)
+            os.symlink(src, link)
     head = textwrap.dedent(f"""
         import json
         from pathlib import Path

@@ -172,6 +172,17 @@ def test_a_changed_deck_template_reruns_what_reads_it_only(main_run):
 
 
 @pytest.mark.tools
+def test_a_changed_cell_file_remakes_its_view_library(main_run):
+    """A cell's written Liberty newer than the merged library: make would merge that view again
+    and time its paths, nothing else (no other view, no characterisation or gate)."""
+    cell = main_run["cell"]
+    lib = Corner.of(main_run["corner"]).unit(cell, "cc").liberty
+    ran = [ln.split(" -m obtrace ", 1)[1] for ln in _dry_run("-W", str(lib))]
+    assert sorted(r.split()[0] for r in ran) == ["collect", "merge", "paths"], ran
+    assert all("--view cc" in r for r in ran if not r.startswith("collect")), ran
+
+
+@pytest.mark.tools
 def test_a_rerun_with_nothing_changed_runs_no_tool(main_run):
     """`make library` again: the corner's run log (every stage run and its tool runs) gains
     nothing."""

@@ -33,8 +33,13 @@ $(PY): pyproject.toml
 
 venv: $(PY)
 
+# the cells built: project.toml [library] cells, or those OBTRACE_CELLS names (CI: the sample's);
+# a file that changes when the choice does, so the fragment, the merges and the results follow it
+CELLS_CHOICE := $(BUILD)/cells.txt
+$(shell mkdir -p $(BUILD); echo "$(OBTRACE_CELLS)" | cmp -s - $(CELLS_CHOICE) || echo "$(OBTRACE_CELLS)" > $(CELLS_CHOICE))
+
 # the fragment: one rule a stage and unit (remade, and make restarted, when its sources change)
-$(UNITS): obtrace/project.toml obtrace/makefile.py obtrace/units.py obtrace/stages.py | $(PY)
+$(UNITS): obtrace/project.toml obtrace/makefile.py obtrace/units.py obtrace/stages.py $(CELLS_CHOICE) | $(PY)
 	$(OBTRACE) makefile --out $@
 
 ifeq ($(filter clean venv,$(MAKECMDGOALS)),)

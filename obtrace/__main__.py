@@ -47,6 +47,7 @@ def _stage(args) -> int:
     from .units import Corner
 
     corner = Corner.of(args.corner or stages.corners()[0].name)
+    stages.cells()                                  # StageError names a cell OBTRACE_CELLS adds
     need = NEEDS[args.command]
     if "x" in need:
         if not args.cell:

@@ -128,14 +128,17 @@ class Function:
 
         return ev(self.tree)
 
-    def verilog(self) -> str:
-        """The function as a fully parenthesised Verilog expression."""
+    def verilog(self, names: dict[str, str] | None = None) -> str:
+        """The function as a fully parenthesised Verilog expression; names renames its pins (a pin
+        not in names keeps its own name)."""
+        names = names or {}
+
         def vl(node):
             op = node[0]
             if op == "const":
                 return f"1'b{node[1]}"
             if op == "var":
-                return node[1]
+                return names.get(node[1], node[1])
             if op == "not":
                 return f"(~{vl(node[1])})"
             if op == "paren":

@@ -113,7 +113,7 @@ def fragment() -> str:
             vf = corner.view(v)
             cell_files = " ".join(f"{_rel(corner.unit(x, v).written)} {_rel(corner.unit(x, v).liberty)}"
                                   for x in stages.cells())
-            out += [f"{_rel(vf.merged)}: {cell_files} {_code('merge')}",
+            out += [f"{_rel(vf.merged)}: {cell_files} $(CELLS_CHOICE) {_code('merge')}",
                     f"\t$(LAUNCH) $(OBTRACE) merge --corner {c} --view {v}", ""]
             out += _byproducts([vf.library], vf.merged)
             out += [f"{_rel(vf.paths)}: {_rel(vf.merged)} {_rel(corner.wires)} {_code('paths')}",
@@ -121,7 +121,7 @@ def fragment() -> str:
             collect_deps.append(_rel(vf.paths))
         out += [f"{_rel(corner.wires)}: {_code('wires')}",
                 f"\t$(LAUNCH) $(OBTRACE) wires --corner {c}", "",
-                f"{_rel(top)}: {' '.join(collect_deps)} {_rel(corner.wires)} {_code('collect')}",
+                f"{_rel(top)}: {' '.join(collect_deps)} {_rel(corner.wires)} $(CELLS_CHOICE) {_code('collect')}",
                 f"\t$(LAUNCH) $(OBTRACE) collect --corner {c}", "",
                 f"library-{c}: {_rel(top)}", f".PHONY: library-{c}", ""]
     out += [f"LIBRARY_RESULTS := {' '.join(every_corner)}", ""]

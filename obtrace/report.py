@@ -18,6 +18,7 @@ from .liberty.select import NLDM_SCALE
 from .settings import settings
 from . import units
 from .units import Corner
+from .stages import cell_view
 
 
 def _errors(lib: Path, cell: str, view: str, corner: str) -> list[float]:
@@ -83,9 +84,10 @@ def write_report(corner: str | None = None, out: Path | None = None) -> Path:
     res_path = Corner.of(corner).results
     if not res_path.is_file():
         raise ReportError(f"no results at {res_path}: run `make` first")
-    r = json.loads(res_path.read_text())
-    cell = r["cell"]
-    L = [f"# The library: {cell}, corner {corner}", "",
+    full = json.loads(res_path.read_text())
+    r = full
+    names = list(full["cells"])
+    L = [f"# The library: {', '.join(names)}, corner {corner}", "",
          f"Made by `make` (the stages of obtrace.stages, one a unit, then python -m obtrace report) "
          f"at commit {r.get('commit', 'unknown (not recorded by the run)')}; "
          f"first stage started {r['started']} UTC. Figures are the stage runs' own; nothing here is copied "
@@ -161,96 +163,11 @@ def write_report(corner: str | None = None, out: Path | None = None) -> Path:
                 L.append(f"- {kind}: {w['ratio']:.2f} ({w['view']} {w['unit']} point {w['point']}, "
                          f"{w['quantity']})")
             L.append("")
-    sw = r.get("sweep")
-    if sw:
-        L += ["## Sweep", "",
-              "Each arc is swept on its grid and the midpoints of its intervals (full), or on every "
-              "load of that but only the grid slews and the midpoints of the last slew intervals "
-              "(reduced) where the full sweep of the plain view shows that tables fitted to the "
-              "reduced sweep pass §9.2 at every midpoint left out (project.toml [char] sweep). "
-              "Worst error at the midpoints left out, as a fraction of §9.2's bound:", "",
-              "| arc | worst | where | sweep of the other views |", "|---|---|---|---|"]
-        for arc, e in sorted(sw["evidence"].items()):
-            L.append(f"| {arc} | {e['worst']:.2f} | {e['where']} | "
-                     f"{'reduced' if e['reduced'] else 'full'} |")
-        if not sw["evidence"]:
-            L.append("| (no evidence: every arc swept in full) | | | |")
-        L.append("")
-    files = list(r["models"]["kit_median"])
-    L += ["## Model file (§2.1)", "",
-          f"Chosen: `{r['models']['chosen']}`. Arc tables of {cell} within §9.1's limit, with each file:", ""]
-    for m in files:
-        per_view = [f"{v} {sum(x <= kit_median_limit(v) for x in meds.values())} of {len(meds)}"
-                    for v, meds in r["models"]["kit_median"][m].items()]
-        L.append(f"- `{m}`: " + ", ".join(per_view))
-    L += ["", "The kit median of every arc table with each file:", "",
-          "| table | " + " | ".join(f"`{m}`" for m in files) + " |", "|---|" + "---|" * len(files)]
-    items = sorted({i for m in files for v in r["models"]["kit_median"][m].values() for i in v})
-    for item in items:
-        vals = []
-        for m in files:
-            found = [v[item] for v in r["models"]["kit_median"][m].values() if item in v]
-            vals.append(f"{found[0] * 100:.1f}%" if found else "-")
-        L.append(f"| {item} | " + " | ".join(vals) + " |")
-    L.append("")
-    L += rcc_section(r)
-    L += ["## Kit median per arc table (§9.1)", "",
-          "Limit: 10% for c, cc and rcc, 25% for plain (obtrace specification, §9.1).", ""]
-    L += side_by_side(r)
-    hist_dir = Corner.of(corner).report_plots
-    for v, vr in r["views"].items():
-        rows = [c for c in vr["checks"] if c["gate"] == "9.1"]
-        L += [f"### View {v}", "", "| arc | table | median | limit | verdict |", "|---|---|---|---|---|"]
-        for c in rows:
-            d = c["detail"]
-            L.append(f"| {d['arc']} | {d['table']} | {c['value'] * 100:.2f}% | {c['limit'] * 100:.0f}% | "
-                     f"{'met' if c['passed'] else 'MISSED'} |")
-        for label in vr.get("unmatched", []):
-            L.append(f"| {label} | all | no reference group: held to §9.2 alone | | |")
-        png = histogram(_errors(Path(vr["candidate"]), cell, v, corner), v, hist_dir / f"hist_{v}.png", cell)
-        L += ["", f"Histogram of the pooled errors: `{png.relative_to(spec.build_dir())}` in the build folder.", ""]
-    L += ["## Gates per view", "", "| view | gate | checks | missed | worst error / limit |", "|---|---|---|---|---|"]
-    for v, g, n, missed, worst in gate_rows(r["views"]):
-        L.append(f"| {v} | §{g} | {n} | {missed} | {worst:.2f} |")
-    L.append("")
-    L += ["### The libraries as written (§9.5)", "",
-          "Each written library read back from its file and judged again by every gate of the entry "
-          "types it holds, against the direct runs made for the candidate (§9.2 under ccs_ceff: the "
-          "whole file in one OpenSTA run, each instance tied to its group's state; §6.2: pin "
-          "capacitances against direct runs, max_capacitance and max_transition against the least "
-          "last index). A miss here ends the main job with an error; the rows below are of a run "
-          "that ended.", "",
-          "| view | gate | checks | missed | worst (of limit) |", "|---|---|---|---|---|"]
-    for v, g, n, missed, worst in gate_rows({v: {"checks": vr.get("written_checks", [])}
-                                             for v, vr in r["views"].items()}):
-        L.append(f"| {v} | §{g} | {n} | {missed} | {worst:.2f} |")
-    for v, vr in r["views"].items():
-        n = len(vr.get("as_written_misses", []))
-        if n:
-            L.append(f"- view {v}: {n} checks of §9.2 under ccs_ceff missed on a library as first "
-                     "written, and what they judged was left out (listed below)")
-    L.append("")
-    L += ccs_section(r, corner)
+    for cell in names:
+        L += cell_sections(cell_view(full, cell), corner)
     L += faults_section()
-    L += ["## Left out of the written libraries (§9.5)", ""]
-    any_out = False
-    for v, vr in r["views"].items():
-        for row in vr.get("left_out", []):
-            any_out = True
-            if row.get("not_built"):
-                L.append(f"- view {v}: {row['kind']} {row['name']}: not built: {row['not_built']}")
-                continue
-            if row["gate"] == "6.3":
-                nl = f"; {row['nldm_alone']}" if row.get("nldm_alone") else ""
-                L.append(f"- view {v}: {row['kind']} {row['name']}: left out for size (§6.3): "
-                         f"{row['item']} against the bound of {row['limit']:.0f}{nl}")
-                continue
-            why = f"; {row['reason']}" if row.get("reason") else ""
-            L.append(f"- view {v}: {row['kind']} {row['name']}: §{row['gate']} error {row['value']:.4g} "
-                     f"against {row['limit']:.4g} ({row['item']}{why})")
-    if not any_out:
-        L.append("- none")
-    L.append("")
+    hist_dir = Corner.of(corner).report_plots
+    r = {"views": full["views"], "pair": full["pair"]}
     L += ["## The paths (§9.3)", "",
           "Each path of project.toml [[paths]]: u1 takes port in on one input and drives line A of "
           "the pair into one input of u2, whose output carries the [sdc] load; line B is held quiet. "
@@ -316,6 +233,106 @@ def write_report(corner: str | None = None, out: Path | None = None) -> Path:
     path = out or spec.REPO / "reports" / "library.md"
     tools.write_atomic(path, "\n".join(L) + "\n")
     return path
+
+
+def cell_sections(r: dict, corner: str) -> list[str]:
+    """The sections of one cell: its sweep, model files, rcc views, kit medians, gates, the libraries
+    as written (with their sizes), its CCS vectors and what was left out."""
+    cell = r["cell"]
+    L: list[str] = [f"# Cell {cell}", ""]
+    sw = r.get("sweep")
+    if sw:
+        L += ["## Sweep", "",
+              "Each arc is swept on its grid and the midpoints of its intervals (full), or on every "
+              "load of that but only the grid slews and the midpoints of the last slew intervals "
+              "(reduced) where the full sweep of the plain view shows that tables fitted to the "
+              "reduced sweep pass §9.2 at every midpoint left out (project.toml [char] sweep). "
+              "Worst error at the midpoints left out, as a fraction of §9.2's bound:", "",
+              "| arc | worst | where | sweep of the other views |", "|---|---|---|---|"]
+        for arc, e in sorted(sw["evidence"].items()):
+            L.append(f"| {arc} | {e['worst']:.2f} | {e['where']} | "
+                     f"{'reduced' if e['reduced'] else 'full'} |")
+        if not sw["evidence"]:
+            L.append("| (no evidence: every arc swept in full) | | | |")
+        L.append("")
+    files = list(r["models"]["kit_median"])
+    L += ["## Model file (§2.1)", "",
+          f"Chosen: `{r['models']['chosen']}`. Arc tables of {cell} within §9.1's limit, with each file:", ""]
+    for m in files:
+        per_view = [f"{v} {sum(x <= kit_median_limit(v) for x in meds.values())} of {len(meds)}"
+                    for v, meds in r["models"]["kit_median"][m].items()]
+        L.append(f"- `{m}`: " + ", ".join(per_view))
+    L += ["", "The kit median of every arc table with each file:", "",
+          "| table | " + " | ".join(f"`{m}`" for m in files) + " |", "|---|" + "---|" * len(files)]
+    items = sorted({i for m in files for v in r["models"]["kit_median"][m].values() for i in v})
+    for item in items:
+        vals = []
+        for m in files:
+            found = [v[item] for v in r["models"]["kit_median"][m].values() if item in v]
+            vals.append(f"{found[0] * 100:.1f}%" if found else "-")
+        L.append(f"| {item} | " + " | ".join(vals) + " |")
+    L.append("")
+    L += rcc_section(r)
+    L += ["## Kit median per arc table (§9.1)", "",
+          "Limit: 10% for c, cc and rcc, 25% for plain (obtrace specification, §9.1).", ""]
+    L += side_by_side(r)
+    hist_dir = Corner.of(corner).report_plots
+    for v, vr in r["views"].items():
+        rows = [c for c in vr["checks"] if c["gate"] == "9.1"]
+        L += [f"### View {v}", "", "| arc | table | median | limit | verdict |", "|---|---|---|---|---|"]
+        for c in rows:
+            d = c["detail"]
+            L.append(f"| {d['arc']} | {d['table']} | {c['value'] * 100:.2f}% | {c['limit'] * 100:.0f}% | "
+                     f"{'met' if c['passed'] else 'MISSED'} |")
+        for label in vr.get("unmatched", []):
+            L.append(f"| {label} | all | no reference group: held to §9.2 alone | | |")
+        png = histogram(_errors(Path(vr["candidate"]), cell, v, corner), v, hist_dir / f"hist_{cell}_{v}.png", cell)
+        L += ["", f"Histogram of the pooled errors: `{png.relative_to(spec.build_dir())}` in the build folder.", ""]
+    L += ["## Gates per view", "", "| view | gate | checks | missed | worst error / limit |", "|---|---|---|---|---|"]
+    for v, g, n, missed, worst in gate_rows(r["views"]):
+        L.append(f"| {v} | §{g} | {n} | {missed} | {worst:.2f} |")
+    L.append("")
+    L += ["### The libraries as written (§9.5)", "",
+          "Each written library read back from its file and judged again by every gate of the entry "
+          "types it holds, against the direct runs made for the candidate (§9.2 under ccs_ceff: the "
+          "whole file in one OpenSTA run, each instance tied to its group's state; §6.2: pin "
+          "capacitances against direct runs, max_capacitance and max_transition against the least "
+          "last index). A miss here ends the main job with an error; the rows below are of a run "
+          "that ended.", "",
+          "| view | gate | checks | missed | worst (of limit) |", "|---|---|---|---|---|"]
+    for v, g, n, missed, worst in gate_rows({v: {"checks": vr.get("written_checks", [])}
+                                             for v, vr in r["views"].items()}):
+        L.append(f"| {v} | §{g} | {n} | {missed} | {worst:.2f} |")
+    for v, vr in r["views"].items():
+        n = len(vr.get("as_written_misses", []))
+        if n:
+            L.append(f"- view {v}: {n} checks of §9.2 under ccs_ceff missed on a library as first "
+                     "written, and what they judged was left out (listed below)")
+    L.append("")
+    L += ccs_section(r, corner)
+    L += ["## Files written (§6.3)", "", "| view | bytes | arcs written | vectors written |", "|---|---|---|---|"]
+    for v, vr in r["views"].items():
+        L.append(f"| {v} | {vr['bytes']} | {len(vr['arcs_written'])} | {len(vr['vectors_written'])} |")
+    L += ["", "## Left out of the written libraries (§9.5)", ""]
+    any_out = False
+    for v, vr in r["views"].items():
+        for row in vr.get("left_out", []):
+            any_out = True
+            if row.get("not_built"):
+                L.append(f"- view {v}: {row['kind']} {row['name']}: not built: {row['not_built']}")
+                continue
+            if row["gate"] == "6.3":
+                nl = f"; {row['nldm_alone']}" if row.get("nldm_alone") else ""
+                L.append(f"- view {v}: {row['kind']} {row['name']}: left out for size (§6.3): "
+                         f"{row['item']} against the bound of {row['limit']:.0f}{nl}")
+                continue
+            why = f"; {row['reason']}" if row.get("reason") else ""
+            L.append(f"- view {v}: {row['kind']} {row['name']}: §{row['gate']} error {row['value']:.4g} "
+                     f"against {row['limit']:.4g} ({row['item']}{why})")
+    if not any_out:
+        L.append("- none")
+    L.append("")
+    return L
 
 
 def measured_worst(checks: list[dict]) -> float:
@@ -467,13 +484,14 @@ def write_samples(corner: str | None = None) -> list[Path]:
     from .wires import pair
 
     corner = corner or settings()["library"]["corners"][0]
-    r = json.loads(Corner.of(corner).results.read_text())
+    full = json.loads(Corner.of(corner).results.read_text())
     out = []
-    for v, vr in r["views"].items():
-        for src in (Path(vr["liberty"]), Path(vr["merged"])):
-            dst = spec.REPO / "samples" / corner / v / src.name
-            dst.parent.mkdir(parents=True, exist_ok=True)
-            shutil.copyfile(src, dst)
-            out.append(dst)
+    files = [(v, Path(vr["liberty"])) for cr in full["cells"].values() for v, vr in cr["views"].items()]
+    files += [(v, Path(vr["merged"]["library"])) for v, vr in full["views"].items()]
+    for v, src in files:
+        dst = spec.REPO / "samples" / corner / v / src.name
+        dst.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(src, dst)
+        out.append(dst)
     out += list(pair.write_samples(corner).values())
     return out

@@ -52,7 +52,16 @@ def corners() -> list[Corner]:
 
 
 def cells() -> list[str]:
-    return list(settings()["library"]["cells"])
+    """The cells built: project.toml [library] cells, or the part of them OBTRACE_CELLS names
+    (comma-separated; CI builds limits.toml [ci] sample_cells that the project builds)."""
+    every = list(settings()["library"]["cells"])
+    chosen = [c for c in os.environ.get("OBTRACE_CELLS", "").split(",") if c]
+    if not chosen:
+        return every
+    unknown = [c for c in chosen if c not in every]
+    if unknown:
+        raise StageError(f"OBTRACE_CELLS names {', '.join(unknown)}, not in project.toml [library] cells")
+    return [c for c in every if c in chosen]
 
 
 def views() -> list[str]:
@@ -323,10 +332,13 @@ def merge(corner: Corner, view: str, cells_: list[str] | None = None) -> Path:
     with stage_run(corner, "merge", f"{corner.name} {view}") as run:
         merged = merge_files(files, out=vf.library, corner=corner.name, view=view)
         held = [c for c in names if _read(corner.unit(c, view).written, f"the write result of {c}").get("arcs_written")]
-        if held:
-            lib_checks.opensta_read(merged, None if len(held) > 1 else held[0], workdir=vf.tool_run("read"))
+        for c in held:                   # the merged file read, each cell timed in its design
+            lib_checks.opensta_read(merged, c, workdir=vf.tool_run("read") / c)
+        ymap = None
+        if len(held) > 1:                # a design that needs every cell, mapped and proven equal
+            ymap = lib_checks.yosys_map_library(merged, workdir=vf.tool_run("yosys"))["cells"]
         out = {"view": view, "library": str(merged), "cells": names, "bytes": merged.stat().st_size,
-               "read_by_opensta": bool(held)}
+               "read_by_opensta": held, "yosys": ymap}
     out["run"] = run
     return _write(vf.merged, out, [merged])
 
@@ -389,39 +401,31 @@ def paths(corner: Corner, view: str) -> Path:
 # collect
 
 
-def collect(corner: Corner) -> Path:
-    """Every stage's results of the corner's library in one file: per view the LVS verdict, the
-    candidate's and the written library's checks, what was left out, the paths; the models
-    record of §2.1; and the summed figures of the stage runs that made them."""
+def cell_results(corner: Corner, cell: str, runs: list[dict]) -> dict:
+    """One cell's results at a corner: per view the LVS verdict, the candidate's and the written
+    library's checks, what was written and left out; its rcc views, sweep and §2.1's record of
+    both model files. The stage runs that made them are added to runs."""
     from .gates import kit_median
     from .model import Cell
 
-    names = cells()
-    if len(names) != 1:
-        raise StageError(f"project.toml [library] cells lists {len(names)} cells: the collected "
-                         "results hold one cell in this edition")
-    cell = names[0]
     ex = _read(corner.extracted(cell), f"the extraction of {cell}")
-    out: dict = {"cell": cell, "corner": corner.name, "views": {}, "commit": spec.commit(),
+    runs.append(ex.get("run", {}))
+    out: dict = {"cell": cell, "corner": corner.name, "views": {},
                  "same_total_c": ex["same_total_c"], "rcc_views": {}}
     for m, rec in ex["rcc_views"].items():
         verdict = _read(corner.unit(cell, rec["view"]).lvs_verdict, f"the LVS verdict of {cell} view {rec['view']}")
         out["rcc_views"][m] = {"view": rec["view"], "lvs": "match" if verdict["match"] else "miss",
                                **{k: v for k, v in rec.items() if k != "view"}}
-    runs: list[dict] = []
     chars = {}
     for v in views():
         u = corner.unit(cell, v)
         verdict = _read(u.lvs_verdict, f"the LVS verdict of {cell} view {v}")
         chk = _read(u.checked, f"the gate verdicts of {cell} view {v}")
         wr = _read(u.written, f"the write result of {cell} view {v}")
-        mg = _read(corner.view(v).merged, f"the merged {v} library")
-        ps = _read(corner.view(v).paths, f"the paths of view {v}")
         char = Cell.from_json(_need(u.characterised(), f"the model of {cell} view {v}"))
         chars[v] = char
-        runs += [char.notes.get("run", {}), chk.pop("run"), wr.pop("run"), mg["run"], ps["run"]]
-        out["views"][v] = {"lvs": "match" if verdict["match"] else "miss", **chk, **wr,
-                           "merged": mg["library"], "paths": ps["paths"]}
+        runs += [char.notes.get("run", {}), chk.pop("run"), wr.pop("run")]
+        out["views"][v] = {"lvs": "match" if verdict["match"] else "miss", **chk, **wr}
     out["sweep"] = {"evidence": chars["plain"].notes.get("sweep_evidence", {}) if "plain" in chars else {},
                     "by_view": {v: c.notes.get("sweep", {}) for v, c in chars.items()}}
     by_file = {chosen_model(): chars}
@@ -433,12 +437,40 @@ def collect(corner: Corner) -> Path:
     out["models"] = {"chosen": chosen_model(), "kit_median": {
         m: {v: {ch.item: ch.value for ch in kit_median.check_cell(c, corner.name)[0]} for v, c in these.items()}
         for m, these in by_file.items()}}
+    return out
+
+
+def collect(corner: Corner) -> Path:
+    """Every stage's results of the corner's library in one file (units.Corner.results): per cell
+    its results (cell_results), per view the merged library and the paths timed through it (each
+    cell's view also lists the paths that use it), the wire pair, and the summed figures of the
+    stage runs that made them."""
+    runs: list[dict] = []
+    out: dict = {"corner": corner.name, "commit": spec.commit(), "cells": {}, "views": {}}
+    for cell in cells():
+        out["cells"][cell] = cell_results(corner, cell, runs)
+    for v in views():
+        mg = _read(corner.view(v).merged, f"the merged {v} library")
+        ps = _read(corner.view(v).paths, f"the paths of view {v}")
+        runs += [mg.pop("run"), ps.pop("run")]
+        out["views"][v] = {"merged": mg, "paths": ps["paths"]}
+        for cell, cr in out["cells"].items():
+            cr["views"][v]["merged"] = mg["library"]
+            cr["views"][v]["paths"] = {n: p for n, p in ps["paths"].items()
+                                       if cell in p.get("cells", [cell])}
     wr = _read(corner.wires, "the wires stage's result")
     runs.append(wr.pop("run"))
     out["pair"] = wr
     out["started"] = time.strftime("%Y-%m-%d %H:%M:%S", time.gmtime(min(r["started"] for r in runs if r)))
     out["stats"] = summed(runs)
     return _write(corner.results, out)
+
+
+def cell_view(results: dict, cell: str | None = None) -> dict:
+    """A cell's results with the corner's (commit, stats, pair, started) beside them: what the
+    report's cell sections and the tests read (the first cell of project.toml by default)."""
+    cell = cell or next(iter(results["cells"]))
+    return {**results["cells"][cell], **{k: results[k] for k in ("commit", "stats", "pair", "started")}}
 
 
 def summed(runs: list[dict]) -> dict:

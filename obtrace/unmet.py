@@ -72,9 +72,24 @@ def rows(results: dict[str, dict] | None = None) -> list[str]:
         raise UnmetError(f"the run's results lack the key {err}: can't tell what is met") from None
 
 
+def _pairs(results: dict[str, dict]) -> list[tuple[str, dict]]:
+    """(corner, one cell's results) for every cell of every corner's results (units.Corner.results
+    holds its cells under "cells"; a single cell's results stand for themselves)."""
+    from .stages import cell_view
+
+    out = []
+    for c, full in results.items():
+        if "cells" in full:
+            out += [(c, cell_view(full, cell)) for cell in full["cells"]]
+        else:
+            out.append((c, full))
+    return out
+
+
 def _rows(lim: dict, corners: list[str], results: dict[str, dict]) -> list[str]:
     out: list[str] = []
-    cells_built = {r["cell"] for r in results.values()}
+    pairs = _pairs(results)
+    cells_built = {r["cell"] for _, r in pairs}
     for name in lim["cells"]["names"]:
         if name not in cells_built:
             out.append(f"cell {name}: not built")
@@ -89,7 +104,7 @@ def _rows(lim: dict, corners: list[str], results: dict[str, dict]) -> list[str]:
     arc_kinds_built = set()
     paths_built = 0
     path_facts: dict[str, dict] = {}
-    for c, r in results.items():
+    for c, r in pairs:
         for v in views:
             if v not in r["views"]:
                 out.append(f"view {v} of {r['cell']} at {c}: not built")
@@ -144,7 +159,7 @@ def _rows(lim: dict, corners: list[str], results: dict[str, dict]) -> list[str]:
     out += path_terms(lim, paths_built, path_facts)
     # the formats of limits.toml [required] formats, each as the results show it written
     formats_built = set()
-    for r in results.values():
+    for _, r in pairs:
         for vr in r["views"].values():
             if vr.get("liberty"):
                 formats_built.add("liberty")
@@ -157,12 +172,12 @@ def _rows(lim: dict, corners: list[str], results: dict[str, dict]) -> list[str]:
         if f not in formats_built:
             out.append(f"format {f}: not written by the main job")
     # a wire counts as built only where its extraction gave nets (the pair's summary)
-    wires_built = {"pair"} if any((r.get("pair") or {}).get("summary") for r in results.values()) else set()
+    wires_built = {"pair"} if any((r.get("pair") or {}).get("summary") for _, r in pairs) else set()
     for w in lim["required"]["wires"]:
         if w not in wires_built:
             out.append(f"wire {w}: not built")
     # every gate of limits.toml [required] gates must have run somewhere (a check row of it)
-    gates_run = {ch["gate"] for r in results.values() for vr in r["views"].values()
+    gates_run = {ch["gate"] for _, r in pairs for vr in r["views"].values()
                  for ch in vr["checks"] + [x for pr in vr["paths"].values() if pr["timed"]
                                            for x in pr["checks"]]}
     for g in lim["required"]["gates"]:
@@ -181,7 +196,7 @@ def _rows(lim: dict, corners: list[str], results: dict[str, dict]) -> list[str]:
         out.append(f"fault {f}: not built (limits.toml [faults] pending: its item is not built yet)")
     for item in lim["required"]["later"]:
         out.append(f"{item} (§14): not built")
-    for c, r in results.items():
+    for c, r in pairs:
         if r["cell"] in settings()["library"]["cells"] and "models" not in r:
             out.append(f"model file record (§2.1) at {c}: not built")
         # edition 2: the rcc view's resistance filter (§4.1) and the proof that ccs_ceff timed a

@@ -35,8 +35,10 @@ def make_library(build=None, extra: list[str] | None = None, env_extra: dict | N
 def main_run():
     from obtrace.units import Corner
 
+    from obtrace.stages import cell_view
+
     make_library()
-    return json.loads(Corner.of(settings()["library"]["corners"][0]).results.read_text())
+    return cell_view(json.loads(Corner.of(settings()["library"]["corners"][0]).results.read_text()))
 
 
 @pytest.fixture(scope="session")

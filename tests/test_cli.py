@@ -32,3 +32,24 @@ def test_bad_input_ends_with_one_line(args, env, says, tmp_path):
     lines = [ln for ln in got.stderr.splitlines() if ln.strip()]
     assert len(lines) == 1 and "Traceback" not in got.stderr, got.stderr
     assert lines[0].startswith(f"obtrace {args[0]}: ") and says in lines[0], lines[0]
+
+
+@pytest.mark.parametrize("stage", ["extract", "lvs", "characterise", "check", "write"])
+def test_a_cell_the_kit_lacks_is_named_by_every_stage(stage, tmp_path):
+    """Every stage command of a cell: sky130_fd_sc_hd__nokit_1 ends it with one line naming the cell."""
+    args = [stage, "--corner", "tt", "--cell", "sky130_fd_sc_hd__nokit_1"] + ([] if stage == "extract" else ["--view", "c"])
+    got = _run(args, OBTRACE_BUILD=str(tmp_path))
+    lines = [ln for ln in got.stderr.splitlines() if ln.strip()]
+    assert got.returncode == 1 and len(lines) == 1, got.stderr
+    assert "KitError" in lines[0] and "sky130_fd_sc_hd__nokit_1" in lines[0], lines[0]
+
+
+@pytest.mark.parametrize("stage", ["merge", "paths", "collect"])
+def test_a_cell_choice_the_project_lacks_is_named_by_every_view_stage(stage, tmp_path):
+    """The stages over a view or a corner take their cells from project.toml [library] cells, or
+    the part of them OBTRACE_CELLS names: a name not there ends them with one line naming it."""
+    args = [stage, "--corner", "tt"] + (["--view", "c"] if stage != "collect" else [])
+    got = _run(args, OBTRACE_BUILD=str(tmp_path), OBTRACE_CELLS="sky130_fd_sc_hd__nokit_1")
+    lines = [ln for ln in got.stderr.splitlines() if ln.strip()]
+    assert got.returncode == 1 and len(lines) == 1, got.stderr
+    assert "sky130_fd_sc_hd__nokit_1" in lines[0], lines[0]

@@ -398,6 +398,44 @@ def test_yosys_check_fails_when_other_cells_are_used(tmp_path, lib):
         checks.yosys_map(lib, workdir=tmp_path / "yosys", functions={"Y": "!(A1&A2&B1)"})
 
 
+def _two_cell_library(tmp_path: Path, cell, second_function: str) -> Path:
+    """The synthetic cell and a copy of it named obtrace_synth_second whose output function is
+    second_function, written as cell files and merged into one library."""
+    import copy
+
+    other = copy.deepcopy(cell)
+    other.name = "obtrace_synth_second"
+    other.pins["Y"].function = second_function
+    files = [writer.write_cell(cell, tmp_path / "one.lib"), writer.write_cell(other, tmp_path / "two.lib")]
+    return writer.merge_files(files, out=tmp_path / "merged.lib", corner=cell.corner, view=cell.view)
+
+
+@pytest.mark.tools
+def test_yosys_maps_a_design_of_every_cell_of_a_library(tmp_path, cell):
+    """A design chaining both cells of a merged library (the first cell's output into the second's
+    first input) maps to those two cells alone, and Yosys proves the mapped netlist equal to it."""
+    from obtrace.liberty import checks
+    merged = _two_cell_library(tmp_path, cell, "!(A1&A2&B1)")
+    got = checks.yosys_map_library(merged, workdir=tmp_path / "yosys")
+    assert set(got["cells"]) == {SYN.NAME, "obtrace_synth_second"}, got["cells"]
+    assert "assign n0 = " in got["design"] and "assign y = n1;" in got["design"]
+
+
+@pytest.mark.tools
+def test_yosys_library_check_fails_when_a_cell_goes_unused(tmp_path, cell):
+    """A second cell whose function is a wire (a buffer of A1) is never mapped: the check names it."""
+    from obtrace.liberty import checks
+    merged = _two_cell_library(tmp_path, cell, "A1")
+    with pytest.raises(checks.LibertyCheckError, match="none of"):
+        checks.yosys_map_library(merged, workdir=tmp_path / "yosys")
+
+
+def test_yosys_library_check_needs_two_cells(lib, tmp_path):
+    from obtrace.liberty import checks
+    with pytest.raises(LibertyError, match="needs two or more"):
+        checks.yosys_map_library(lib, workdir=tmp_path / "yosys")
+
+
 @pytest.mark.tools
 def test_yosys_check_fails_on_garbled_file(tmp_path, lib):
     from obtrace.liberty import checks

@@ -82,3 +82,55 @@ def test_inputs_that_cannot_be_judged_are_named():
         sense.check_cell(SETUP, _cell(("A1", "negative_unate", None)), {"Z": A21OI["Y"]})
     with pytest.raises(GateError, match="holds in no side-input state"):
         sense.check_cell(SETUP, _cell(("B1", "negative_unate", "A1&!A1")), A21OI)
+
+
+# ---- xnor2_1: a non-unate pin pair against ngspice's truth table ---------------------------------
+
+XNOR2 = "sky130_fd_sc_hd__xnor2_1"
+
+
+@pytest.fixture(scope="module")
+def xnor_truth(tmp_path_factory):
+    """xnor2_1's truth table from ngspice: the kit's own netlist (its plain view, written by the
+    extraction's plain step, no Magic run) through the truth deck of obtrace.char."""
+    from obtrace.char.characterise import model_lib
+    from obtrace.extract import views
+
+    build = tmp_path_factory.mktemp("build")
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setenv("OBTRACE_BUILD", str(build))
+        got = views._plain_view(XNOR2, "tt")
+        setup = Setup(XNOR2, "plain", "tt", got.netlist.resolve(), model_lib())
+        return setup, sense.simulated_table(setup)
+
+
+def _xnor_groups(swap: bool, reverse: bool) -> Cell:
+    """xnor2_1's four groups without when, each with the side-input state the characterisation
+    sweeps for it (Y = A xnor B: A rises Y with B = 1, falls it with B = 0), senses swapped
+    within each pin pair where swap is set, in reverse order where reverse is set."""
+    arcs = []
+    for pin, side in (("A", "B"), ("B", "A")):
+        for sense_, level in (("positive_unate", 1), ("negative_unate", 0)):
+            written = {"positive_unate": "negative_unate", "negative_unate": "positive_unate"}[sense_] if swap else sense_
+            arcs.append(Arc(pin="Y", related_pin=pin, timing_type="combinational", timing_sense=written,
+                            when=None, states=[f"{side}{level}"]))
+    if reverse:
+        arcs.reverse()
+    return Cell(name=XNOR2, view="plain", corner="tt", area=0.0, pins={}, arcs=arcs, pg_pins={})
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("reverse", [False, True])
+def test_xnor2_groups_senses_against_ngspice(xnor_truth, reverse):
+    """Each group of xnor2_1's non-unate pairs in its own state agrees with ngspice, in either
+    order of the groups; with the senses swapped within each pair (the tables staying with their
+    states), every group fails, although both senses are still written for each pin."""
+    setup, table = xnor_truth
+    assert all(c.passed for c in sense.check_cell(setup, _xnor_groups(False, reverse), table))
+    bad = sense.check_cell(setup, _xnor_groups(True, reverse), table)
+    assert len(bad) == 4 and not any(c.passed for c in bad), [c.item for c in bad]
+    # without the states attached (a bare Liberty), a swapped pair cannot be told from a right one
+    bare = _xnor_groups(True, reverse)
+    for a in bare.arcs:
+        a.states = []
+    assert all(c.passed for c in sense.check_cell(setup, bare, table))

@@ -353,7 +353,7 @@ def _labels(sub, path: Path) -> dict[str, str]:
     """A name for each node that does not depend on how Magic numbered the sub-nodes (measured:
     two runs of one layout may swap Y.t0 and Y.t1): a net's own node keeps its name; a sub-node
     on device terminals is named by them (X0.2 is device X0's third terminal); any other sub-node
-    by its net and its neighbours' names. Two sub-nodes left with one name stop the run."""
+    by its net and its neighbours' names."""
     labels: dict[str, str] = {}
     terminals: dict[str, list[str]] = {}
     for d in sub.devices:
@@ -370,12 +370,22 @@ def _labels(sub, path: Path) -> dict[str, str]:
             near = sorted(labels.get(m, "?") for r in sub.resistors if n in r.nodes for m in r.nodes if m != n)
             if "?" not in near:
                 labels[n] = n.rsplit(".", 1)[0] + "~(" + ";".join(near) + ")"
+    # Sub-nodes inside a chain of sub-nodes (xnor2_1's poly: A.n1 to A.n3, measured) never have
+    # every neighbour named: each round names those with a named neighbour from the names of the
+    # round before (so the order Magic numbered them in does not count), "?" for the others.
+    while nodes - set(labels):
+        known = dict(labels)
+        for n in sorted(nodes - set(known)):
+            near = sorted(known.get(m, "?") for r in sub.resistors if n in r.nodes for m in r.nodes if m != n)
+            if any(x != "?" for x in near):
+                labels[n] = n.rsplit(".", 1)[0] + "~(" + ";".join(near) + ")"
+        if len(labels) == len(known):
+            break
     left = nodes - set(labels)
-    seen: dict[str, str] = {}
-    for n, lab in labels.items():
-        if lab in seen:
-            raise ExtractError(f"{path}: nodes {seen[lab]} and {n} can't be told apart for the inventory")
-        seen[lab] = n
+    # Two sub-nodes may end with one name where the layout is symmetric about them (xnor2_1's
+    # VPWR.n4 and VPWR.n5 in the rcc view made for the ngspice model file, measured): their
+    # resistors then run between the same named nodes and are told apart by value rank, as
+    # parallel resistors are (_keyed); the inventory's sum check holds each split to its value.
     if left:
         raise ExtractError(f"{path}: nodes {', '.join(sorted(left))} can't be named for the inventory")
     return labels

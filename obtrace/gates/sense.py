@@ -2,8 +2,9 @@
 
 The cell's truth table is taken from ngspice (the truth deck of obtrace.char: one DC operating
 point per input state, in a run folder of the gates' own, reused when unchanged). For each group
-of a Liberty as read, in each side-input state the group stands for (its when; every state for a
-group without when), the related pin is set low and high: the output must move, and in the
+of a Liberty as read, in each side-input state the group stands for (its when; for a group without
+when the states the characterisation swept for it where they are attached, else every state), the
+related pin is set low and high: the output must move, and in the
 direction the group's timing_sense says (positive_unate: with the pin; negative_unate: against
 it). The check's value is the number of such states that disagree; its limit is 0.
 """
@@ -11,7 +12,7 @@ from __future__ import annotations
 
 from .. import kit
 from ..char.decks import Setup, truth_deck, truth_tables
-from ..char.logic import states
+from ..char.logic import state_tag, states
 from ..char.runner import run_decks
 from ..function import Function, FunctionError
 from ..model import Cell
@@ -43,12 +44,22 @@ def check_cell(setup: Setup, cell: Cell, table: dict[str, dict[tuple[int, ...], 
         if arc.related_pin not in inputs:
             raise GateError(f"{cell.name} {arc.label()}: related_pin {arc.related_pin} is not an input")
         side = [p for p in inputs if p != arc.related_pin]
+        own = False
         if arc.when:
             try:
                 cond = Function(arc.when)
             except FunctionError as err:
                 raise GateError(f"{cell.name} {arc.label()}: {err}") from None
             chosen = [s for s in states(side) if cond(s)]
+        elif arc.states:
+            # the states the characterisation swept for the group (attached to a library as read
+            # back): each must switch the output in the group's sense, so the groups of a
+            # non-unate pin pair whose senses were swapped both fail
+            by_tag = {state_tag(s): s for s in states(side)}
+            unknown = [t for t in arc.states if t not in by_tag]
+            if unknown:
+                raise GateError(f"{cell.name} {arc.label()}: states {unknown} are not side-input states")
+            chosen, own = [by_tag[t] for t in arc.states], True
         else:
             chosen = states(side)
         if not chosen:
@@ -61,13 +72,13 @@ def check_cell(setup: Setup, cell: Cell, table: dict[str, dict[tuple[int, ...], 
             v0 = table[arc.pin][tuple(dict(st, **{arc.related_pin: 0})[p] for p in inputs)]
             v1 = table[arc.pin][tuple(dict(st, **{arc.related_pin: 1})[p] for p in inputs)]
             if v0 == v1:
-                if arc.when:          # a group with when stands for a state that must switch
+                if arc.when or own:   # a state the group stands for must switch the output
                     wrong.append(f"{_tag(st)}: the output does not move")
                 continue
             sim = "positive_unate" if v1 > v0 else "negative_unate"
             if arc.timing_sense == "non_unate" or sim == arc.timing_sense:
                 agree += 1
-            elif arc.when or sim not in pair:
+            elif arc.when or own or sim not in pair:
                 # a group with when has one state; a state of a group without when may belong to
                 # the pin pair's group of the other sense (a non-unate pin), if there is one
                 wrong.append(f"{_tag(st)}: {sim} in simulation")

@@ -249,4 +249,77 @@ def yosys_map(lib_path: Path, cell: str | None = None, workdir: Path | None = No
     return {"cell": c.name, "cells": counts, "design": design, "warnings": warnings}
 
 
-__all__ = ["LibertyCheckError", "opensta_read", "yosys_map", "function_to_verilog", "fill"]
+def yosys_map_library(lib_path: Path, workdir: Path | None = None) -> dict:
+    """Yosys maps a design that needs every cell of a library: the cells in name order, chained
+    (each one's output drives the next one's first input; every other input is a port of its
+    own). Passes when the mapped netlist holds only the library's cells, every one of them, and
+    Yosys proves it equal to the design (equiv_make, equiv_simple, equiv_induct, equiv_status
+    -assert). Returns {'cells': {type: count}, 'design', 'warnings'}."""
+    require("yosys")
+    lib_path = Path(lib_path).resolve()
+    lib = read_library(lib_path)
+    names = sorted(lib.cells)
+    if len(names) < 2:
+        raise LibertyError(f"{lib_path}: {len(names)} cell(s); the library check needs two or more "
+                           "(yosys_map checks one)")
+    ports, decls, assigns = [], [], []
+    prev = None
+    for k, name in enumerate(names):
+        c = lib.cells[name]
+        ins, outs = _ports(c)
+        if len(outs) != 1 or not c.pins[outs[0]].function:
+            raise LibertyError(f"cell {name}: the library check chains cells of one output with a function")
+        wires = {}
+        for j, pin in enumerate(ins):
+            if j == 0 and prev is not None:
+                wires[pin] = prev
+            else:
+                port = f"u{k}_{pin.lower()}"
+                ports.append(port)
+                decls.append(f"  input {port};")
+                wires[pin] = port
+        out = f"n{k}"
+        decls.append(f"  wire {out};")
+        assigns.append(f"  assign {out} = {Function(c.pins[outs[0]].function).verilog(wires)};")
+        prev = out
+    ports.append("y")
+    decls.append("  output y;")
+    assigns.append(f"  assign y = {prev};")
+    top = "obtrace_library_check"
+    with _folder(workdir, "obtrace-yosys-") as d:
+        design = fill(template(TEMPLATES, "yosys_design.v"), TOP=top, PORTS=", ".join(ports),
+                      DECLS="\n".join(decls), ASSIGNS="\n".join(assigns))
+        write_atomic(d / "design.v", design)
+        shutil.copyfile(TEMPLATES / "templates" / "yosys_helper_cells.lib", d / "helpers.lib")
+        write_atomic(d / "map.ys", fill(template(TEMPLATES, "yosys_map_library.ys"), LIB=lib_path,
+                                        VERILOG="design.v", TOP=top, HELPERS="helpers.lib",
+                                        JSON="mapped.json", MAPPED="mapped.v"))
+        proc = run(["yosys", "-q", "-l", "yosys.log", "map.ys"], cwd=d,
+                   step=f"library map check of {lib_path.name}", check=False)
+        log = (d / "yosys.log").read_text() if (d / "yosys.log").is_file() else proc.stdout
+        mapped = d / "mapped.json"
+        netlist = json.loads(mapped.read_text()) if mapped.is_file() else None
+    tail = "\n".join(log.splitlines()[-15:])
+    if proc.returncode != 0 or netlist is None:
+        raise LibertyCheckError(f"Yosys library check of {lib_path.name} failed: yosys exited "
+                                f"{proc.returncode} (a mapped netlist not proven equal ends so)\nlog tail:\n{tail}")
+    mod = netlist.get("modules", {}).get(top)
+    if mod is None:
+        raise LibertyCheckError(f"Yosys library check of {lib_path.name}: module {top} not in the netlist")
+    counts: dict[str, int] = {}
+    for inst in mod.get("cells", {}).values():
+        counts[inst["type"]] = counts.get(inst["type"], 0) + 1
+    others = {t: n for t, n in counts.items() if t not in lib.cells}
+    unused = [n for n in names if not counts.get(n)]
+    if others or unused:
+        raise LibertyCheckError(f"Yosys library check of {lib_path.name}: mapped netlist holds {counts}"
+                                + (f", cells not of the library {sorted(others)}" if others else "")
+                                + (f", none of {unused}" if unused else "") + f"\nlog tail:\n{tail}")
+    if "Equivalence successfully proven" not in log:
+        raise LibertyCheckError(f"Yosys library check of {lib_path.name}: no proof of equivalence in the "
+                                f"log\nlog tail:\n{tail}")
+    warnings = [ln for ln in log.splitlines() if "warning" in ln.lower()]
+    return {"cells": counts, "design": design, "warnings": warnings}
+
+
+__all__ = ["LibertyCheckError", "opensta_read", "yosys_map", "yosys_map_library", "function_to_verilog", "fill"]

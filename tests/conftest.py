@@ -52,15 +52,33 @@ def limits():
 
 
 @pytest.fixture(scope="session")
-def _extracted(tmp_path_factory):
-    """One build folder for the session with the views of a21oi_1 extracted
-    (obtrace.extract.views.extract_views); the variable OBTRACE_BUILD is set only while it is made."""
-    from obtrace.extract import views
+def _extracted(main_run, tmp_path_factory):
+    """One build folder for the session with the views of a21oi_1 extracted: the main job's
+    extraction copied in (each view's netlist, filter record and Magic run folder), then
+    obtrace.extract.views.extract_views there, which reuses every Magic run whose inputs are
+    unchanged (the extraction is the main job's, not made again) and writes the plain view. The
+    main job's build is never written; OBTRACE_BUILD points at the copy only while it is made."""
+    import shutil
 
+    from obtrace.extract import views
+    from obtrace.units import Corner
+
+    cell, corner = "sky130_fd_sc_hd__a21oi_1", "tt"
     folder = tmp_path_factory.mktemp("build")
+    src = Corner.of(corner).unit(cell, "cc").folder.parent
+    for view_dir in src.iterdir():
+        if not view_dir.is_dir():
+            continue
+        dst = folder / src.relative_to(spec.build_dir()) / view_dir.name
+        dst.mkdir(parents=True)
+        for name in (f"{cell}.spice", f"{cell}.filter.json"):
+            if (view_dir / name).is_file():
+                shutil.copy2(view_dir / name, dst / name)
+        if (view_dir / "extract").is_dir():
+            shutil.copytree(view_dir / "extract", dst / "extract")
     with pytest.MonkeyPatch.context() as mp:
         mp.setenv("OBTRACE_BUILD", str(folder))
-        results = views.extract_views("sky130_fd_sc_hd__a21oi_1", "tt")
+        results = views.extract_views(cell, corner)
     return folder, results
 
 

@@ -347,6 +347,24 @@ def test_alone_keeps_the_group_alone_on_its_pin_pair_and_the_rest():
     assert len(cell.arcs) == 4                       # the cell itself is untouched
 
 
+@pytest.mark.parametrize("which", ["positive_unate", "negative_unate"])
+def test_alone_keeps_one_sense_of_a_non_unate_pair(which):
+    """A non-unate pin pair (a positive_unate and a negative_unate group of B1, as xnor2_1 has):
+    the copy holds the asked sense alone on that pair, the other pairs untouched."""
+    import copy as _copy
+    from tests.cases.liberty import a21oi_synth
+
+    cell = a21oi_synth.make_cell(ccs="none")
+    b1 = next(a for a in cell.arcs if a.related_pin == "B1")
+    pos = _copy.deepcopy(b1)
+    pos.timing_sense = "positive_unate"
+    cell.arcs.append(pos)
+    keep = pos if which == "positive_unate" else b1
+    got = select.alone(cell, keep)
+    assert sorted(a.label() for a in got.arcs) == ["A1->Y negative_unate", "A2->Y negative_unate",
+                                                   f"B1->Y {which}"]
+
+
 def test_a_grid_larger_than_the_sweep_cannot_be_asked():
     sw = _sweep()
     with pytest.raises(ccs.CcsError, match="at least"):

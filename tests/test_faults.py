@@ -300,13 +300,17 @@ def test_f8_length_doubled_caught_by_kit_median(main_run, tmp_path):
     view, corner, cell = "c", main_run["corner"], main_run["cell"]
     before = {c["item"]: c for c in main_run["views"][view]["checks"] if c["gate"] == "9.1"}
     dst = patched_copy(tmp_path, "F8")
+    # the copy extracts the c view alone (and cc, which it is built from) and characterises it
+    # with the main run's reduced-sweep decision, as the main job's c unit does
+    decision = Corner.of(corner).unit(cell, view).sweep_decision
     rows = run_copy(dst, tmp_path / "build", f"""
-        from obtrace.extract.views import extract_cell
-        from obtrace.char.characterise import characterise
+        from obtrace.extract.views import extract_views
+        from obtrace.char.characterise import characterise_unit, model_lib
         from obtrace.gates import kit_median
-        nets = extract_cell({cell!r}, {corner!r})
+        nets = {{v: r.netlist for v, r in extract_views({cell!r}, {corner!r}, check=False, only={{{view!r}}}).items()}}
         assert "l=0.3" in nets[{view!r}].read_text()
-        model = characterise({cell!r}, {view!r}, {corner!r}, nets[{view!r}])
+        decision = json.loads(Path({str(decision)!r}).read_text())
+        model, _ = characterise_unit({cell!r}, {view!r}, {corner!r}, nets[{view!r}], model_lib(), decision=decision)
         print(json.dumps([c.row() for c in kit_median.check_cell(model, {corner!r})[0]]))
     """)
     through = [r for r in rows if r["detail"]["arc"].startswith("B1->") and r["detail"]["table"] == "cell_fall"]

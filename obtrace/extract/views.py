@@ -461,18 +461,19 @@ def _comment(f: dict) -> str:
 
 
 def extract_views(cell: str, corner: str = "tt", gds: Path | None = None, force: bool = False,
-                  check: bool = True, models: bool = True) -> dict[str, ViewResult]:
+                  check: bool = True, models: bool = True, only: set[str] | None = None) -> dict[str, ViewResult]:
     """Extract every view of cell for corner (see the module docstring); reuse unchanged work.
 
     gds defaults to the kit's library GDS. The rcc view is made for the chosen model file (rcc)
     and, with models, for each other model file of §2.1 too (rcc-<tag>, for the record of §2.1).
-    With check, §4.3 is checked on every extracted view (SameTotalCError names the net).
+    With check, §4.3 is checked on every extracted view (SameTotalCError names the net). only
+    names the views to make (cc is always made: c is built from it).
     """
     kit.kit_subckt(cell)                        # KitError names a cell the kit's netlist lacks
     gds = Path(gds) if gds is not None else kit.gds()
     if not gds.is_file():
         raise ExtractError(f"cell {cell}: GDS not found: {gds}")
-    wanted = extracted_views()
+    wanted = [v for v in extracted_views() if only is None or v in only]
     code = _code_sha()
     results: dict[str, ViewResult] = {}
 
@@ -500,7 +501,8 @@ def extract_views(cell: str, corner: str = "tt", gds: Path | None = None, force:
         for model_rel, tag in model_files() if models else model_files()[:1]:
             name = rcc_name(tag)
             results[name] = rcc_view(cell, corner, model_rel, tag, gds=gds, force=force, code=code)
-    results[baseline_view()] = _plain_view(cell, corner)
+    if only is None or baseline_view() in only:
+        results[baseline_view()] = _plain_view(cell, corner)
     if check:
         check_same_total_c({v: r.netlist for v, r in results.items() if v != baseline_view()})
     return results

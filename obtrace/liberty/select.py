@@ -28,10 +28,13 @@ def without_vectors(cell: Cell) -> Cell:
 def alone(cell: Cell, arc) -> Cell:
     """A copy of cell whose pin pair of arc holds that group alone: OpenSTA reports at an output
     pin the largest slew over every group of the pin pair, whichever group's when holds
-    (Tool behaviours, OpenSTA), so a group's own slew is read only where it stands alone."""
+    (Tool behaviours, OpenSTA), and of either sense of a non-unate pair (xnor2_1: with the other
+    sense's group in the copy, 39 of 178 checks of §9.2 under ccs_ceff missed in the c view, the
+    positive group's slew read as the negative one's; without it none of 164, 2026-12-18), so a
+    group's own slew is read only where it stands alone."""
     out = copy.deepcopy(cell)
-    pair = (arc.pin, arc.related_pin, arc.timing_sense)
-    out.arcs = [a for a in out.arcs if (a.pin, a.related_pin, a.timing_sense) != pair or a.key() == arc.key()]
+    pair = (arc.pin, arc.related_pin)
+    out.arcs = [a for a in out.arcs if (a.pin, a.related_pin) != pair or a.key() == arc.key()]
     return out
 
 

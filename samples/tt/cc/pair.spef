@@ -1,6 +1,6 @@
 *SPEF "IEEE 1481-1999"
 *DESIGN "pair"
-*DATE "Thu Dec 17 16:30:40 2026"
+*DATE "Fri Dec 18 11:26:50 2026"
 *VENDOR "obtrace"
 *PROGRAM "obtrace.spef.writer"
 *VERSION "0.1.0"

@@ -8,9 +8,11 @@ OpenSTA against an ngspice run of the same cells and RC. The contract is the obt
 (edition 3), kept beside this repository in `../shared/spec` (or where `$OBTRACE_SPEC_DIR` points);
 its values are read from `limits.toml` there and never restated in code.
 
-This edition builds a library of one cell (sky130_fd_sc_hd__a21oi_1), one wire (the parallel met1
-pair), one path, corner tt, through every step and every gate. Everything else of the
-specification stands on the unmet list (`make unmet`).
+This edition builds a library of two cells (sky130_fd_sc_hd__a21oi_1, and sky130_fd_sc_hd__xnor2_1
+with its non-unate arcs), one wire (the parallel met1 pair) and the paths of project.toml
+[[paths]] over it, at corner tt, through every step and every gate; CI builds the cells of the
+specification's CI sample among them (a21oi_1). Everything else of the specification stands on
+the unmet list (`make unmet`).
 
 ## Commands
 

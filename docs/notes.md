@@ -160,6 +160,14 @@ notes (the project's measured facts) hold what was known before; this file adds 
 - Report arithmetic is single precision: with nanosecond-scale arrivals the printed arrival and
   the sum of the printed increments differ by a few 1e-6 ns.
 
+- A non-unate pin pair (xnor2_1's A and B, a positive_unate and a negative_unate group each,
+  no when): the slew OpenSTA 3.1.0 reports at the output for an instance whose side input is tied
+  is the larger over both senses' groups, as for the groups with when of one sense. Measured on
+  xnor2_1's c view (`python -m obtrace check`, 2026-12-18): with the pair's other group in the
+  copy each group is timed from, 39 of 178 checks of §9.2 under ccs_ceff missed, every one a
+  positive group's slew (the worst 71 times the bound); with the group alone on its pin pair, none
+  of 164. liberty.select.alone keeps the group alone on the pair of pins, whatever the sense.
+
 ## Receiver capacitance (§10.1)
 Measured 2026-12-17 on the plain view of a21oi_1 (kit netlist, tt), each pin in the state and load
 its tables came from, with a probe deck outside the project (ideal ramp at the pin beside the same

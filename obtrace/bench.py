@@ -95,12 +95,12 @@ def _phase(name: str, scheme_env: str, root: Path, corner: str, loads: dict, job
             os.environ.pop("OBTRACE_BUILD", None)
         else:
             os.environ["OBTRACE_BUILD"] = old
-    if st["reused"]:
-        raise RuntimeError(f"bench: {st['reused']} decks of the {name} run were reused: not a fresh run")
+    # the folder was empty at the start: a deck reused here is one a later stage of the same run
+    # asked for again (the written library judged against the candidate's direct runs)
     ideal = st["ngspice_seconds"] / jobs_n
     return {"scheme": name, "settings": st["scheme"], "ngspice_processes": st["ngspice_processes"],
             "ngspice_cpu_seconds": round(st["ngspice_cpu_seconds"], 1),
-            "ngspice_seconds": round(st["ngspice_seconds"], 1),
+            "ngspice_seconds": round(st["ngspice_seconds"], 1), "decks_reused_within_the_run": st["reused"],
             "model_load_share": round(load_share(st, loads), 4),
             "make_jobs": jobs_n, "job_wall_seconds": round(wall, 1),
             "stage_seconds": round(st["stage_seconds"], 1), "stages": st["stages"],

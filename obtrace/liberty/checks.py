@@ -189,6 +189,31 @@ def function_to_verilog(func: str) -> str:
         raise LibertyError(str(err)) from None
 
 
+def _yosys_mapped(d: Path, lib_path: Path, design: str, top: str, script: str, step: str,
+                  what: str, **extra) -> tuple[dict[str, int], str, str]:
+    """Write the design and the map script into the run folder d, run Yosys there, and read the
+    mapped module: its cells by type, the log and the log's last lines. what names the check in
+    an error (the run failed, or wrote no mapped module)."""
+    write_atomic(d / "design.v", design)
+    shutil.copyfile(TEMPLATES / "templates" / "yosys_helper_cells.lib", d / "helpers.lib")
+    write_atomic(d / "map.ys", fill(template(TEMPLATES, script), LIB=lib_path, VERILOG="design.v",
+                                    TOP=top, HELPERS="helpers.lib", JSON="mapped.json", **extra))
+    proc = run(["yosys", "-q", "-l", "yosys.log", "map.ys"], cwd=d, step=step, check=False)
+    log = (d / "yosys.log").read_text() if (d / "yosys.log").is_file() else proc.stdout
+    mapped = d / "mapped.json"
+    netlist = json.loads(mapped.read_text()) if mapped.is_file() else None
+    tail = "\n".join(log.splitlines()[-15:])
+    if proc.returncode != 0 or netlist is None:
+        raise LibertyCheckError(f"{what} failed: yosys exited {proc.returncode}\nlog tail:\n{tail}")
+    mod = netlist.get("modules", {}).get(top)
+    if mod is None:
+        raise LibertyCheckError(f"{what}: module {top} not in the netlist")
+    counts: dict[str, int] = {}
+    for inst in mod.get("cells", {}).values():
+        counts[inst["type"]] = counts.get(inst["type"], 0) + 1
+    return counts, log, tail
+
+
 def yosys_map(lib_path: Path, cell: str | None = None, workdir: Path | None = None,
               functions: dict[str, str] | None = None) -> dict:
     """Yosys maps a design made of the cell's function(s) with the Liberty; passes when the mapped
@@ -221,26 +246,9 @@ def yosys_map(lib_path: Path, cell: str | None = None, workdir: Path | None = No
         design = fill(template(TEMPLATES, "yosys_design.v"), TOP=top,
                       PORTS=", ".join(ins + outs), DECLS=decls,
                       ASSIGNS="\n".join(f"  assign {o} = {e};" for o, e in assigns.items()))
-        write_atomic(d / "design.v", design)
-        shutil.copyfile(TEMPLATES / "templates" / "yosys_helper_cells.lib", d / "helpers.lib")
-        write_atomic(d / "map.ys", fill(template(TEMPLATES, "yosys_map.ys"), LIB=lib_path,
-                                        VERILOG="design.v", TOP=top, HELPERS="helpers.lib",
-                                        JSON="mapped.json"))
-        proc = run(["yosys", "-q", "-l", "yosys.log", "map.ys"], cwd=d,
-                   step=f"map check of {lib_path.name}", check=False)
-        log = (d / "yosys.log").read_text() if (d / "yosys.log").is_file() else proc.stdout
-        mapped = d / "mapped.json"
-        netlist = json.loads(mapped.read_text()) if mapped.is_file() else None
-    tail = "\n".join(log.splitlines()[-15:])
-    if proc.returncode != 0 or netlist is None:
-        raise LibertyCheckError(f"Yosys check of {lib_path.name} ({c.name}) failed: yosys exited "
-                                f"{proc.returncode}\nlog tail:\n{tail}")
-    mod = netlist.get("modules", {}).get(top)
-    if mod is None:
-        raise LibertyCheckError(f"Yosys check of {c.name}: module {top} not in the netlist")
-    counts: dict[str, int] = {}
-    for inst in mod.get("cells", {}).values():
-        counts[inst["type"]] = counts.get(inst["type"], 0) + 1
+        counts, log, tail = _yosys_mapped(d, lib_path, design, top, "yosys_map.ys",
+                                          f"map check of {lib_path.name}",
+                                          f"Yosys check of {lib_path.name} ({c.name})")
     others = {t: n for t, n in counts.items() if t != c.name}
     if not counts.get(c.name) or others:
         raise LibertyCheckError(f"Yosys check of {lib_path.name}: mapped netlist holds {counts}, "
@@ -289,26 +297,10 @@ def yosys_map_library(lib_path: Path, workdir: Path | None = None) -> dict:
     with _folder(workdir, "obtrace-yosys-") as d:
         design = fill(template(TEMPLATES, "yosys_design.v"), TOP=top, PORTS=", ".join(ports),
                       DECLS="\n".join(decls), ASSIGNS="\n".join(assigns))
-        write_atomic(d / "design.v", design)
-        shutil.copyfile(TEMPLATES / "templates" / "yosys_helper_cells.lib", d / "helpers.lib")
-        write_atomic(d / "map.ys", fill(template(TEMPLATES, "yosys_map_library.ys"), LIB=lib_path,
-                                        VERILOG="design.v", TOP=top, HELPERS="helpers.lib",
-                                        JSON="mapped.json", MAPPED="mapped.v"))
-        proc = run(["yosys", "-q", "-l", "yosys.log", "map.ys"], cwd=d,
-                   step=f"library map check of {lib_path.name}", check=False)
-        log = (d / "yosys.log").read_text() if (d / "yosys.log").is_file() else proc.stdout
-        mapped = d / "mapped.json"
-        netlist = json.loads(mapped.read_text()) if mapped.is_file() else None
-    tail = "\n".join(log.splitlines()[-15:])
-    if proc.returncode != 0 or netlist is None:
-        raise LibertyCheckError(f"Yosys library check of {lib_path.name} failed: yosys exited "
-                                f"{proc.returncode} (a mapped netlist not proven equal ends so)\nlog tail:\n{tail}")
-    mod = netlist.get("modules", {}).get(top)
-    if mod is None:
-        raise LibertyCheckError(f"Yosys library check of {lib_path.name}: module {top} not in the netlist")
-    counts: dict[str, int] = {}
-    for inst in mod.get("cells", {}).values():
-        counts[inst["type"]] = counts.get(inst["type"], 0) + 1
+        # a mapped netlist that Yosys does not prove equal ends the run with an error
+        counts, log, tail = _yosys_mapped(d, lib_path, design, top, "yosys_map_library.ys",
+                                          f"library map check of {lib_path.name}",
+                                          f"Yosys library check of {lib_path.name}", MAPPED="mapped.v")
     others = {t: n for t, n in counts.items() if t not in lib.cells}
     unused = [n for n in names if not counts.get(n)]
     if others or unused:

@@ -98,8 +98,8 @@ def write_report(corner: str | None = None, out: Path | None = None) -> Path:
           f"- stage runs that made these results: {st['stages']}, {st['stage_seconds']:.0f} s summed; "
           f"{st['wall_seconds']:.0f} s from the first one's start to the last one's end"
           + (f" under make -j{st['make_jobs']}" if st.get("make_jobs") else ""),
-          f"- ngspice processes: {st['ngspice_processes']} ({st['decks']} decks, {st['reused']} reused "
-          f"from an earlier run)",
+          f"- ngspice processes: {st['ngspice_processes']} ({st['decks']} decks, {st['reused']} reused: "
+          f"asked for again by a later stage, or made by an earlier run)",
           f"- summed ngspice time: {st['ngspice_seconds']:.0f} s wall, "
           f"{st.get('ngspice_cpu_seconds', 0):.0f} s CPU; at most {st['jobs']} ngspice processes a stage "
           "(OBTRACE_JOBS or one a core), and under make no more in all than its job slots",
@@ -109,11 +109,13 @@ def write_report(corner: str | None = None, out: Path | None = None) -> Path:
     ci = units.ci_record()
     if ci.is_file():
         c = json.loads(ci.read_text())
-        L += [f"CI run of this build folder (.ci/run at commit {c['commit']}, {c['date']}): "
+        over = int(c["total_s"]) > 60 * int(c["max_minutes"]) if str(c["max_minutes"]).isdigit() else None
+        L += [f"The last CI run recorded in the build folder (build/ci.json; .ci/run at commit {c['commit']}, {c['date']}): "
               f"{c['cores']} cores, OBTRACE_JOBS {c['jobs'] or 'unset (one per core)'}; set-up "
               f"{c['setup_s']} s, main job {c['main_s']} s, tests {c['tests_s']} s, unmet list "
-              f"{c['unmet_s']} s; whole run {c['total_s']} s against §13's {c['max_minutes']} minutes; "
-              f"ended with status {c['status']}.", ""]
+              f"{c['unmet_s']} s; whole run {c['total_s']} s against §13's {c['max_minutes']} minutes"
+              + (" (OVER)" if over else " (within)" if over is False else "")
+              + f"; ended with status {c['status']}.", ""]
     else:
         L += ["No CI run recorded in this build folder (build/ci.json, written by .ci/run).", ""]
     if st.get("tool_runs"):

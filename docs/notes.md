@@ -286,3 +286,8 @@ The report's "Tool runs" table gives each tool's longest run of the job beside i
   written Liberty and merged library came out byte-identical to those of f4bc96c's main job
   (build/tt of that run), and every path figure the same. With every deck reused (the stages
   rerun after a source change), `make -j8 library` took 2 min 3 s.
+- Both cells (a21oi_1 and xnor2_1) from nothing, `make bench` phase scheme at 79e7caf on 8 cores
+  (2026-12-18): `make -j8 library` took 1031 s wall against 5030 s of summed stage time (parallel
+  efficiency 0.61), 132 ngspice processes, 4908 s of ngspice; `make` again with nothing changed
+  ran no stage and no tool (0.1 s). The critical path is the plain view's characterisation (the
+  full sweep whose decision the other views wait for) and the slowest check stage.

@@ -1,24 +1,40 @@
-# The library: sky130_fd_sc_hd__a21oi_1, corner tt
+# The library: sky130_fd_sc_hd__a21oi_1, sky130_fd_sc_hd__xnor2_1, corner tt
 
-Made by `make` (python -m obtrace library, then python -m obtrace report) at commit f4bc96c; run started 2026-12-18 09:04:21 UTC. Figures are this run's own; nothing here is copied from a shipped library (the kit's Liberty is the reference of §9.1 only).
+Made by `make` (the stages of obtrace.stages, one a unit, then python -m obtrace report) at commit 79e7caf; first stage started 2026-12-18 14:17:09 UTC. Figures are the stage runs' own; nothing here is copied from a shipped library (the kit's Liberty is the reference of §9.1 only).
 
 ## Run
 
-- ngspice processes: 75 (97 decks, 22 reused from an earlier run)
-- summed ngspice time: 2349 s wall, 2276 s CPU; wall time of the whole job: 1603 s on 2 parallel ngspice processes
+- stage runs that made these results: 43, 5030 s summed; 1025 s from the first one's start to the last one's end under make -j8
+- ngspice processes: 132 (181 decks, 49 reused: asked for again by a later stage, or made by an earlier run)
+- summed ngspice time: 4908 s wall, 4885 s CPU; at most 8 ngspice processes a stage (OBTRACE_JOBS or one a core), and under make no more in all than its job slots
 - scheme (obtrace.char.stepping, project.toml [char]): step rule scaled, stop expected, sweep reduced, up to 1200 points a process, ramp runs on
 
-CI run of this build folder (.ci/run at commit f4bc96c, 2026-12-18 09:53 UTC): 2 cores, OBTRACE_JOBS 2; set-up 69 s, main job 1604 s, tests 1370 s, unmet list 1 s; whole run 3044 s against §13's 60 minutes; ended with status 0.
+The last CI run recorded in the build folder (build/ci.json; .ci/run at commit 99a3438, 2026-12-18 13:27 UTC): 2 cores, OBTRACE_JOBS 2; set-up 54 s, main job 1969 s, tests 1631 s, unmet list 0 s; whole run 3654 s against §13's 60 minutes (OVER); ended with status 0.
 
 Tool runs of this job (each bounded by project.toml [runner.bounds]; a run past its bound fails by name):
 
 | tool | runs | CPU (s) | longest (s) | its bound (s) | longest run |
 |---|---|---|---|---|---|
-| magic | 81 | 387.9 | 8.1 | 120 | extract of sky130_fd_sc_hd__a21oi_1 view rcc-ngspice inventory |
-| netgen | 5 | 0.2 | 0.0 | 120 | LVS of cell sky130_fd_sc_hd__a21oi_1 view rcc-ngspice |
-| ngspice | 77 | 2311.1 | 83.7 | 1880 | deck sky130_fd_sc_hd__a21oi_1-A1-Y-A21B10-rise-and-4-more (sky130_fd_sc_hd__a21oi_1 view rcc: A1-Y-A21B10-rise, A1-Y-A21B10-fall, A2-Y-A11B10-rise, A2-Y-A11B10-fall, B1-Y-A10A20-rise) |
-| sta | 110 | 9.5 | 0.4 | 300 | script nldm_scaled |
-| yosys | 4 | 1.2 | 0.3 | 60 | map check of sky130_fd_sc_hd__a21oi_1.lib |
+| magic | 159 | 739.8 | 11.8 | 120 | extract of sky130_fd_sc_hd__a21oi_1 view rcc inventory |
+| ngspice | 136 | 4952.7 | 199.2 | 302 | deck sky130_fd_sc_hd__xnor2_1-A-Y-B1-rise-and-7-more (sky130_fd_sc_hd__xnor2_1 view rcc: A-Y-B1-rise, A-Y-B1-fall, A-Y-B0-rise, A-Y-B0-fall, B-Y-A1-rise, B-Y-A1-fall, B-Y-A0-rise, B-Y-A0-fall) |
+| sta | 191 | 18.7 | 0.2 | 300 | script nldm_only |
+| yosys | 12 | 3.4 | 0.4 | 60 | library map check of obtrace_cc_tt.lib |
+
+### Benchmark (`make bench` at commit 79e7caf, 2026-12-18 14:34:19 UTC, make -j8 on 8 cores; phases scheme)
+
+The main job run from nothing under `make -j` in a build folder of its own, then `make` again with nothing changed; with the fixed-step scheme of d271ea7 (phase fixed) and with this job's scheme (phase scheme). Model load: `libs.tech/combined/sky130.lib.spice` 4.9 s, `libs.tech/ngspice/sky130.lib.spice` 22.9 s.
+
+| scheme | ngspice processes | ngspice CPU (s) | ngspice wall (s) | model-load share | make wall (s) | summed stage time (s) | parallel efficiency | wall / (ngspice wall / slots) | rerun: wall (s), stage runs, tool runs |
+|---|---|---|---|---|---|---|---|---|---|
+| main job's | 132 | 4884 | 4908 | 6.7% | 1031 | 5030 | 0.61 | 1.68 | 0, 0, 0 |
+
+Parallel efficiency: the summed stage times over (make's wall time x its job slots).
+
+The fixed-step scheme was not run in this benchmark (phase fixed not asked): no ratio against it.
+
+The step-rule check was not run in this benchmark (phase check not asked).
+
+# Cell sky130_fd_sc_hd__a21oi_1
 
 ## Sweep
 
@@ -149,7 +165,7 @@ Every arc table, one column a view (a median past its view's limit in bold):
 | B1->Y negative_unate when !A1&!A2 | all | no reference group: held to §9.2 alone | | |
 | B1->Y negative_unate when !A1&A2 | all | no reference group: held to §9.2 alone | | |
 
-Histogram of the pooled errors: `tt/report/hist_plain.png` in the build folder.
+Histogram of the pooled errors: `sky130A/tt/report/hist_sky130_fd_sc_hd__a21oi_1_plain.png` in the build folder.
 
 ### View c
 
@@ -170,7 +186,7 @@ Histogram of the pooled errors: `tt/report/hist_plain.png` in the build folder.
 | B1->Y negative_unate when !A1&!A2 | all | no reference group: held to §9.2 alone | | |
 | B1->Y negative_unate when !A1&A2 | all | no reference group: held to §9.2 alone | | |
 
-Histogram of the pooled errors: `tt/report/hist_c.png` in the build folder.
+Histogram of the pooled errors: `sky130A/tt/report/hist_sky130_fd_sc_hd__a21oi_1_c.png` in the build folder.
 
 ### View cc
 
@@ -191,7 +207,7 @@ Histogram of the pooled errors: `tt/report/hist_c.png` in the build folder.
 | B1->Y negative_unate when !A1&!A2 | all | no reference group: held to §9.2 alone | | |
 | B1->Y negative_unate when !A1&A2 | all | no reference group: held to §9.2 alone | | |
 
-Histogram of the pooled errors: `tt/report/hist_cc.png` in the build folder.
+Histogram of the pooled errors: `sky130A/tt/report/hist_sky130_fd_sc_hd__a21oi_1_cc.png` in the build folder.
 
 ### View rcc
 
@@ -212,7 +228,7 @@ Histogram of the pooled errors: `tt/report/hist_cc.png` in the build folder.
 | B1->Y negative_unate when !A1&!A2 | all | no reference group: held to §9.2 alone | | |
 | B1->Y negative_unate when !A1&A2 | all | no reference group: held to §9.2 alone | | |
 
-Histogram of the pooled errors: `tt/report/hist_rcc.png` in the build folder.
+Histogram of the pooled errors: `sky130A/tt/report/hist_sky130_fd_sc_hd__a21oi_1_rcc.png` in the build folder.
 
 ## Gates per view
 
@@ -335,20 +351,14 @@ Each arc edge's vectors sit on a grid of their own, chosen smallest first so tha
 | rcc | B1->Y negative_unate when !A1&A2 fall | 7x6 | 0.0099 to 1.5 | 0.00015 to 0.07788 | 0.80 | 0.72 | 0.83 | 12 (12) | no |
 | rcc | B1->Y negative_unate when !A1&A2 rise | 6x4 | 0.0099 to 1.5 | 0.00015 to 0.07788 | 0.80 | 0.71 | 0.68 | 12 (12) | no |
 
-## Planted faults (§11)
+## Files written (§6.3)
 
-As recorded by each fault's test in this build folder (the tests run after the main job; a fault without a record is not counted):
-
-| fault | caught | by | commit |
+| view | bytes | arcs written | vectors written |
 |---|---|---|---|
-| F1 | yes | §9.3 on path a2_pair_b1, view cc: +33702.7%, +47893.0% | f4bc96c |
-| F2 | yes | §10.1 in view cc on A1 rise: worst 3.94 of the bound (cc pin A1 rise, source slew 0.2823 ns through 1.109e+05 ohm (time constant near the slew): delay) | f4bc96c |
-| F3 | yes | §10.3 delay on 48 of 51 vectors of B1->Y in view cc past the bound (worst 625.7 of it) | f4bc96c |
-| F4 | yes | §9.3 on path a2_pair_b1, view cc: -10.8%, -18.7% | f4bc96c |
-| F5 | yes | §9.1/§9.2 on A1->Y in the written plain library: 24 of 24 checks past the bound | f4bc96c |
-| F6 | yes | §9.3 on path a2_pair_b1, view rcc: +245.7%, +86.7% | f4bc96c |
-| F7 | yes | sense check on 1 groups from B1 in view cc: B1->Y positive_unate 3 states | f4bc96c |
-| F8 | yes | §9.1 on B1->Y cell_fall in view c: 31.1% | f4bc96c |
+| plain | 49158 | 3 | 6 |
+| c | 30447 | 2 | 4 |
+| cc | 31040 | 2 | 4 |
+| rcc | 31516 | 2 | 4 |
 
 ## Left out of the written libraries (§9.5)
 
@@ -389,9 +399,383 @@ As recorded by each fault's test in this build folder (the tests run after the m
 - view rcc: arc B1->Y negative_unate when !A1&!A2: §9.2 error 0.008777 against 0.002384 (rcc B1->Y negative_unate when !A1&!A2 fall under ccs_ceff (the library as written) at slew 0.2024 ns, RC 500 ohm with 0.0005696+0.001329 pF (table grid: slew interval 3, load interval 1): slew (timed from NLDM: the result moved with the NLDM tables))
 - view rcc: arc B1->Y negative_unate when !A1&A2: §9.2 error 0.0007669 against 0.007113 (its group without when, B1->Y negative_unate, timed with it as written: rcc B1->Y negative_unate rise under ccs_ceff (the library as written) at slew 0.03809 ns, RC 500 ohm with 0.00131+0.003058 pF (table grid: slew interval 1, load interval 2): delay (timed from NLDM: the result moved with the NLDM tables))
 
+# Cell sky130_fd_sc_hd__xnor2_1
+
+## Sweep
+
+Each arc is swept on its grid and the midpoints of its intervals (full), or on every load of that but only the grid slews and the midpoints of the last slew intervals (reduced) where the full sweep of the plain view shows that tables fitted to the reduced sweep pass §9.2 at every midpoint left out (project.toml [char] sweep). Worst error at the midpoints left out, as a fraction of §9.2's bound:
+
+| arc | worst | where | sweep of the other views |
+|---|---|---|---|
+| A->Y negative_unate | 0.56 | rise input, {'B': 0} delay, at slew 0.1859 load 0.0007544 | reduced |
+| A->Y positive_unate | 0.39 | rise input, {'B': 1} delay, at slew 0.1859 load 0.0007544 | reduced |
+| B->Y negative_unate | 0.64 | rise input, {'A': 0} delay, at slew 0.1859 load 0.0007544 | reduced |
+| B->Y positive_unate | 0.41 | rise input, {'A': 1} delay, at slew 0.1859 load 0.0007544 | reduced |
+
+## Model file (§2.1)
+
+Chosen: `libs.tech/combined/sky130.lib.spice`. Arc tables of sky130_fd_sc_hd__xnor2_1 within §9.1's limit, with each file:
+
+- `libs.tech/combined/sky130.lib.spice`: plain 16 of 16, c 16 of 16, cc 16 of 16, rcc 16 of 16
+- `libs.tech/ngspice/sky130.lib.spice`: plain 12 of 16, c 5 of 16, cc 8 of 16, rcc 16 of 16
+
+The kit median of every arc table with each file:
+
+| table | `libs.tech/combined/sky130.lib.spice` | `libs.tech/ngspice/sky130.lib.spice` |
+|---|---|---|
+| c A->Y negative_unate cell_fall | 1.3% | 13.4% |
+| c A->Y negative_unate cell_rise | 0.7% | 5.4% |
+| c A->Y negative_unate fall_transition | 2.1% | 19.2% |
+| c A->Y negative_unate rise_transition | 3.5% | 6.0% |
+| c A->Y positive_unate cell_fall | 0.9% | 9.2% |
+| c A->Y positive_unate cell_rise | 0.7% | 10.2% |
+| c A->Y positive_unate fall_transition | 2.8% | 14.5% |
+| c A->Y positive_unate rise_transition | 2.0% | 13.1% |
+| c B->Y negative_unate cell_fall | 1.5% | 11.2% |
+| c B->Y negative_unate cell_rise | 2.4% | 4.3% |
+| c B->Y negative_unate fall_transition | 2.4% | 12.6% |
+| c B->Y negative_unate rise_transition | 3.3% | 6.0% |
+| c B->Y positive_unate cell_fall | 3.4% | 11.4% |
+| c B->Y positive_unate cell_rise | 1.6% | 11.7% |
+| c B->Y positive_unate fall_transition | 2.6% | 19.2% |
+| c B->Y positive_unate rise_transition | 1.9% | 13.1% |
+| cc A->Y negative_unate cell_fall | 1.3% | 13.3% |
+| cc A->Y negative_unate cell_rise | 0.6% | 5.9% |
+| cc A->Y negative_unate fall_transition | 1.7% | 19.0% |
+| cc A->Y negative_unate rise_transition | 3.1% | 6.6% |
+| cc A->Y positive_unate cell_fall | 0.7% | 8.3% |
+| cc A->Y positive_unate cell_rise | 1.7% | 9.1% |
+| cc A->Y positive_unate fall_transition | 3.1% | 13.9% |
+| cc A->Y positive_unate rise_transition | 1.7% | 12.6% |
+| cc B->Y negative_unate cell_fall | 1.1% | 12.1% |
+| cc B->Y negative_unate cell_rise | 2.3% | 4.7% |
+| cc B->Y negative_unate fall_transition | 2.4% | 13.9% |
+| cc B->Y negative_unate rise_transition | 3.1% | 6.6% |
+| cc B->Y positive_unate cell_fall | 1.1% | 8.8% |
+| cc B->Y positive_unate cell_rise | 2.0% | 9.2% |
+| cc B->Y positive_unate fall_transition | 2.0% | 19.2% |
+| cc B->Y positive_unate rise_transition | 1.8% | 12.6% |
+| plain A->Y negative_unate cell_fall | 12.4% | 22.8% |
+| plain A->Y negative_unate cell_rise | 11.1% | 15.0% |
+| plain A->Y negative_unate fall_transition | 8.6% | 21.2% |
+| plain A->Y negative_unate rise_transition | 9.3% | 14.5% |
+| plain A->Y positive_unate cell_fall | 14.7% | 18.7% |
+| plain A->Y positive_unate cell_rise | 18.6% | 26.9% |
+| plain A->Y positive_unate fall_transition | 11.8% | 26.2% |
+| plain A->Y positive_unate rise_transition | 13.3% | 23.4% |
+| plain B->Y negative_unate cell_fall | 10.8% | 21.7% |
+| plain B->Y negative_unate cell_rise | 8.8% | 13.6% |
+| plain B->Y negative_unate fall_transition | 5.6% | 17.7% |
+| plain B->Y negative_unate rise_transition | 10.0% | 15.2% |
+| plain B->Y positive_unate cell_fall | 15.1% | 21.7% |
+| plain B->Y positive_unate cell_rise | 21.1% | 29.9% |
+| plain B->Y positive_unate fall_transition | 15.9% | 29.8% |
+| plain B->Y positive_unate rise_transition | 13.3% | 23.6% |
+| rcc A->Y negative_unate cell_fall | 0.8% | 5.5% |
+| rcc A->Y negative_unate cell_rise | 1.0% | 1.1% |
+| rcc A->Y negative_unate fall_transition | 0.7% | 5.1% |
+| rcc A->Y negative_unate rise_transition | 3.3% | 1.3% |
+| rcc A->Y positive_unate cell_fall | 1.1% | 1.4% |
+| rcc A->Y positive_unate cell_rise | 3.7% | 1.2% |
+| rcc A->Y positive_unate fall_transition | 4.4% | 5.9% |
+| rcc A->Y positive_unate rise_transition | 1.3% | 4.1% |
+| rcc B->Y negative_unate cell_fall | 1.9% | 6.3% |
+| rcc B->Y negative_unate cell_rise | 2.7% | 1.2% |
+| rcc B->Y negative_unate fall_transition | 3.7% | 5.3% |
+| rcc B->Y negative_unate rise_transition | 3.3% | 1.4% |
+| rcc B->Y positive_unate cell_fall | 1.5% | 3.6% |
+| rcc B->Y positive_unate cell_rise | 3.7% | 2.0% |
+| rcc B->Y positive_unate fall_transition | 0.8% | 4.5% |
+| rcc B->Y positive_unate rise_transition | 1.3% | 4.0% |
+
+## The rcc view of each model file (§4.1)
+
+Resistance is extracted only where the model file does not hold it. Each file's devices were read by ngspice (one operating point of each distinct device as Magic wrote it; source/drain resistance rsh x nrs and rsh x nrd); the rcc view of that file was extracted with a copy of the kit's tech file in which the layers the file holds have no resistance, and each resistor was split by layer by two more Magic runs a layer (its value scaled up and down). Both views passed LVS and §4.3.
+
+| | `libs.tech/combined/sky130.lib.spice` (view rcc) | `libs.tech/ngspice/sky130.lib.spice` (view rcc-ngspice) |
+|---|---|---|
+| devices read | pfet_01v8_hvt w 1 um: rsh 1850, nrs 0.14, Rs 259 ohm; nfet_01v8 w 0.65 um: rsh 580.6, nrs 0.2154, Rs 125 ohm | pfet_01v8_hvt w 1 um: rsh 1, nrs 0, Rs 0 ohm; nfet_01v8 w 0.65 um: rsh 1, nrs 0, Rs 0 ohm |
+| source/drain resistance in the model | yes | none |
+| not extracted | diffusion, licon_diffusion, well | diffusion, well |
+| diffusion (ohm) | 0.0 | 0.0 |
+| li1 (ohm) | 785.2 | 809.0 |
+| licon_diffusion (ohm) | 0.0 | 4050.5 |
+| licon_poly (ohm) | 760.0 | 760.0 |
+| mcon (ohm) | 35.9 | 47.6 |
+| met1 (ohm) | 1.0 | 1.0 |
+| poly (ohm) | 2064.6 | 2064.6 |
+| well (ohm) | 0.0 | 0.0 |
+| all resistors (ohm) | 3646.7 | 7732.7 |
+
+## Kit median per arc table (§9.1)
+
+Limit: 10% for c, cc and rcc, 25% for plain (obtrace specification, §9.1).
+
+Every arc table, one column a view (a median past its view's limit in bold):
+
+| arc | table | plain | c | cc | rcc |
+|---|---|---|---|---|---|
+| A->Y negative_unate | cell_fall | 12.4% | 1.3% | 1.3% | 0.8% |
+| A->Y negative_unate | cell_rise | 11.1% | 0.7% | 0.6% | 1.0% |
+| A->Y negative_unate | fall_transition | 8.6% | 2.1% | 1.7% | 0.7% |
+| A->Y negative_unate | rise_transition | 9.3% | 3.5% | 3.1% | 3.3% |
+| A->Y positive_unate | cell_fall | 14.7% | 0.9% | 0.7% | 1.1% |
+| A->Y positive_unate | cell_rise | 18.6% | 0.7% | 1.7% | 3.7% |
+| A->Y positive_unate | fall_transition | 11.8% | 2.8% | 3.1% | 4.4% |
+| A->Y positive_unate | rise_transition | 13.3% | 2.0% | 1.7% | 1.3% |
+| B->Y negative_unate | cell_fall | 10.8% | 1.5% | 1.1% | 1.9% |
+| B->Y negative_unate | cell_rise | 8.8% | 2.4% | 2.3% | 2.7% |
+| B->Y negative_unate | fall_transition | 5.6% | 2.4% | 2.4% | 3.7% |
+| B->Y negative_unate | rise_transition | 10.0% | 3.3% | 3.1% | 3.3% |
+| B->Y positive_unate | cell_fall | 15.1% | 3.4% | 1.1% | 1.5% |
+| B->Y positive_unate | cell_rise | 21.1% | 1.6% | 2.0% | 3.7% |
+| B->Y positive_unate | fall_transition | 15.9% | 2.6% | 2.0% | 0.8% |
+| B->Y positive_unate | rise_transition | 13.3% | 1.9% | 1.8% | 1.3% |
+
+### View plain
+
+| arc | table | median | limit | verdict |
+|---|---|---|---|---|
+| A->Y negative_unate | cell_rise | 11.08% | 25% | met |
+| A->Y negative_unate | cell_fall | 12.36% | 25% | met |
+| A->Y negative_unate | rise_transition | 9.31% | 25% | met |
+| A->Y negative_unate | fall_transition | 8.57% | 25% | met |
+| A->Y positive_unate | cell_rise | 18.61% | 25% | met |
+| A->Y positive_unate | cell_fall | 14.68% | 25% | met |
+| A->Y positive_unate | rise_transition | 13.25% | 25% | met |
+| A->Y positive_unate | fall_transition | 11.83% | 25% | met |
+| B->Y negative_unate | cell_rise | 8.84% | 25% | met |
+| B->Y negative_unate | cell_fall | 10.82% | 25% | met |
+| B->Y negative_unate | rise_transition | 10.04% | 25% | met |
+| B->Y negative_unate | fall_transition | 5.65% | 25% | met |
+| B->Y positive_unate | cell_rise | 21.09% | 25% | met |
+| B->Y positive_unate | cell_fall | 15.07% | 25% | met |
+| B->Y positive_unate | rise_transition | 13.32% | 25% | met |
+| B->Y positive_unate | fall_transition | 15.93% | 25% | met |
+
+Histogram of the pooled errors: `sky130A/tt/report/hist_sky130_fd_sc_hd__xnor2_1_plain.png` in the build folder.
+
+### View c
+
+| arc | table | median | limit | verdict |
+|---|---|---|---|---|
+| A->Y negative_unate | cell_rise | 0.73% | 10% | met |
+| A->Y negative_unate | cell_fall | 1.28% | 10% | met |
+| A->Y negative_unate | rise_transition | 3.48% | 10% | met |
+| A->Y negative_unate | fall_transition | 2.12% | 10% | met |
+| A->Y positive_unate | cell_rise | 0.72% | 10% | met |
+| A->Y positive_unate | cell_fall | 0.88% | 10% | met |
+| A->Y positive_unate | rise_transition | 1.96% | 10% | met |
+| A->Y positive_unate | fall_transition | 2.82% | 10% | met |
+| B->Y negative_unate | cell_rise | 2.39% | 10% | met |
+| B->Y negative_unate | cell_fall | 1.48% | 10% | met |
+| B->Y negative_unate | rise_transition | 3.33% | 10% | met |
+| B->Y negative_unate | fall_transition | 2.40% | 10% | met |
+| B->Y positive_unate | cell_rise | 1.55% | 10% | met |
+| B->Y positive_unate | cell_fall | 3.38% | 10% | met |
+| B->Y positive_unate | rise_transition | 1.88% | 10% | met |
+| B->Y positive_unate | fall_transition | 2.57% | 10% | met |
+
+Histogram of the pooled errors: `sky130A/tt/report/hist_sky130_fd_sc_hd__xnor2_1_c.png` in the build folder.
+
+### View cc
+
+| arc | table | median | limit | verdict |
+|---|---|---|---|---|
+| A->Y negative_unate | cell_rise | 0.62% | 10% | met |
+| A->Y negative_unate | cell_fall | 1.26% | 10% | met |
+| A->Y negative_unate | rise_transition | 3.07% | 10% | met |
+| A->Y negative_unate | fall_transition | 1.69% | 10% | met |
+| A->Y positive_unate | cell_rise | 1.68% | 10% | met |
+| A->Y positive_unate | cell_fall | 0.73% | 10% | met |
+| A->Y positive_unate | rise_transition | 1.68% | 10% | met |
+| A->Y positive_unate | fall_transition | 3.12% | 10% | met |
+| B->Y negative_unate | cell_rise | 2.33% | 10% | met |
+| B->Y negative_unate | cell_fall | 1.07% | 10% | met |
+| B->Y negative_unate | rise_transition | 3.08% | 10% | met |
+| B->Y negative_unate | fall_transition | 2.45% | 10% | met |
+| B->Y positive_unate | cell_rise | 1.99% | 10% | met |
+| B->Y positive_unate | cell_fall | 1.07% | 10% | met |
+| B->Y positive_unate | rise_transition | 1.84% | 10% | met |
+| B->Y positive_unate | fall_transition | 1.98% | 10% | met |
+
+Histogram of the pooled errors: `sky130A/tt/report/hist_sky130_fd_sc_hd__xnor2_1_cc.png` in the build folder.
+
+### View rcc
+
+| arc | table | median | limit | verdict |
+|---|---|---|---|---|
+| A->Y negative_unate | cell_rise | 0.96% | 10% | met |
+| A->Y negative_unate | cell_fall | 0.83% | 10% | met |
+| A->Y negative_unate | rise_transition | 3.26% | 10% | met |
+| A->Y negative_unate | fall_transition | 0.75% | 10% | met |
+| A->Y positive_unate | cell_rise | 3.66% | 10% | met |
+| A->Y positive_unate | cell_fall | 1.12% | 10% | met |
+| A->Y positive_unate | rise_transition | 1.30% | 10% | met |
+| A->Y positive_unate | fall_transition | 4.40% | 10% | met |
+| B->Y negative_unate | cell_rise | 2.68% | 10% | met |
+| B->Y negative_unate | cell_fall | 1.94% | 10% | met |
+| B->Y negative_unate | rise_transition | 3.32% | 10% | met |
+| B->Y negative_unate | fall_transition | 3.72% | 10% | met |
+| B->Y positive_unate | cell_rise | 3.74% | 10% | met |
+| B->Y positive_unate | cell_fall | 1.52% | 10% | met |
+| B->Y positive_unate | rise_transition | 1.30% | 10% | met |
+| B->Y positive_unate | fall_transition | 0.82% | 10% | met |
+
+Histogram of the pooled errors: `sky130A/tt/report/hist_sky130_fd_sc_hd__xnor2_1_rcc.png` in the build folder.
+
+## Gates per view
+
+| view | gate | checks | missed | worst error / limit |
+|---|---|---|---|---|
+| plain | §3.2 | 4 | 0 | 0.00 |
+| plain | §9.1 | 16 | 0 | 0.84 |
+| plain | §9.2 | 256 | 6 | 0.80 |
+| plain | §10.1 | 48 | 6 | 1.53 |
+| plain | §10.2 | 158 | 0 | 0.40 |
+| plain | §10.3 | 316 | 0 | 0.86 |
+| c | §3.2 | 4 | 0 | 0.00 |
+| c | §9.1 | 16 | 0 | 0.35 |
+| c | §9.2 | 244 | 0 | 0.95 |
+| c | §10.1 | 48 | 2 | 1.38 |
+| c | §10.2 | 125 | 0 | 0.21 |
+| c | §10.3 | 250 | 0 | 0.84 |
+| cc | §3.2 | 4 | 0 | 0.00 |
+| cc | §9.1 | 16 | 0 | 0.31 |
+| cc | §9.2 | 244 | 0 | 0.90 |
+| cc | §10.1 | 48 | 5 | 1.58 |
+| cc | §10.2 | 125 | 0 | 0.18 |
+| cc | §10.3 | 250 | 0 | 0.93 |
+| rcc | §3.2 | 4 | 0 | 0.00 |
+| rcc | §9.1 | 16 | 0 | 0.44 |
+| rcc | §9.2 | 242 | 0 | 0.85 |
+| rcc | §10.1 | 48 | 7 | 1.60 |
+| rcc | §10.2 | 129 | 0 | 0.26 |
+| rcc | §10.3 | 258 | 0 | 0.78 |
+
+### The libraries as written (§9.5)
+
+Each written library read back from its file and judged again by every gate of the entry types it holds, against the direct runs made for the candidate (§9.2 under ccs_ceff: the whole file in one OpenSTA run, each instance tied to its group's state; §6.2: pin capacitances against direct runs, max_capacitance and max_transition against the least last index). A miss here ends the main job with an error; the rows below are of a run that ended.
+
+| view | gate | checks | missed | worst (of limit) |
+|---|---|---|---|---|
+| plain | §3.2 | 4 | 0 | 0.00 |
+| plain | §6.1 | 2 | 0 | 0.00 |
+| plain | §6.2 | 8 | 0 | 0.01 |
+| plain | §9.1 | 16 | 0 | 0.84 |
+| plain | §9.2 | 80 | 0 | 0.63 |
+| c | §3.2 | 4 | 0 | 0.00 |
+| c | §6.1 | 2 | 0 | 0.00 |
+| c | §6.2 | 8 | 0 | 0.00 |
+| c | §9.1 | 16 | 0 | 0.35 |
+| c | §9.2 | 80 | 0 | 0.65 |
+| c | §10.1 | 24 | 0 | 0.80 |
+| cc | §3.2 | 4 | 0 | 0.00 |
+| cc | §6.1 | 2 | 0 | 0.00 |
+| cc | §6.2 | 8 | 0 | 0.01 |
+| cc | §9.1 | 16 | 0 | 0.31 |
+| cc | §9.2 | 80 | 0 | 0.65 |
+| rcc | §3.2 | 4 | 0 | 0.00 |
+| rcc | §6.1 | 2 | 0 | 0.00 |
+| rcc | §6.2 | 8 | 0 | 0.01 |
+| rcc | §9.1 | 16 | 0 | 0.44 |
+| rcc | §9.2 | 80 | 0 | 0.65 |
+- view plain: 20 checks of §9.2 under ccs_ceff missed on a library as first written, and what they judged was left out (listed below)
+- view c: 42 checks of §9.2 under ccs_ceff missed on a library as first written, and what they judged was left out (listed below)
+- view cc: 44 checks of §9.2 under ccs_ceff missed on a library as first written, and what they judged was left out (listed below)
+- view rcc: 48 checks of §9.2 under ccs_ceff missed on a library as first written, and what they judged was left out (listed below)
+
+## Output current vectors (§6.1, §9.2 under ccs_ceff)
+
+Each arc edge's vectors sit on a grid of their own, chosen smallest first so that an emulation of OpenSTA's interpolation (obtrace.char.ccs) misses the characterisation sweep by at most the margin below, as a fraction of §9.2's bound. Measured: OpenSTA (ccs_ceff) against ngspice on a pi load at §9.2's fixed points, points of the vector grid's own intervals (its last ones included) and the emulation's worst spots; a point counts only where its delay and slew did not move when every NLDM table was scaled (timed from the vectors).
+
+| view | arc edge | grid | slews (ns) | loads (pF) | margin | emulated worst | measured worst | points (from vectors) | in the library |
+|---|---|---|---|---|---|---|---|---|---|
+| plain | A->Y negative_unate fall | 5x5 | 0.0099 to 1.5 | 0.00015 to 0.07307 | 0.80 | 0.79 | 0.79 | 11 (11) | no |
+| plain | A->Y negative_unate rise | 5x3 | 0.0099 to 1.5 | 0.00015 to 0.07307 | 0.80 | 0.78 | 0.73 | 10 (10) | no |
+| plain | A->Y positive_unate fall | 4x3 | 0.0099 to 1.5 | 0.00015 to 0.07307 | 0.80 | 0.73 | 0.43 | 10 (8) | no |
+| plain | A->Y positive_unate rise | 4x4 | 0.0099 to 1.5 | 0.00015 to 0.07307 | 0.80 | 0.75 | 0.66 | 11 (11) | no |
+| plain | B->Y negative_unate fall | 6x6 | 0.0099 to 1.5 | 0.00015 to 0.07307 | 0.80 | 0.74 | 0.74 | 12 (12) | no |
+| plain | B->Y negative_unate rise | 6x4 | 0.0099 to 1.5 | 0.00015 to 0.07307 | 0.80 | 0.73 | 0.76 | 12 (12) | no |
+| plain | B->Y positive_unate fall | 3x4 | 0.0099 to 1.5 | 0.00015 to 0.07307 | 0.80 | 0.77 | 0.73 | 11 (10) | no |
+| plain | B->Y positive_unate rise | 6x3 | 0.0099 to 1.5 | 0.00015 to 0.07307 | 0.80 | 0.74 | 0.80 | 11 (11) | no |
+| c | A->Y negative_unate fall | 7x4 | 0.0099 to 1.5 | 0.00015 to 0.07307 | 0.80 | 0.64 | 0.64 | 12 (12) | no |
+| c | A->Y negative_unate rise | 4x3 | 0.0099 to 1.5 | 0.00015 to 0.07307 | 0.80 | 0.65 | 0.60 | 10 (10) | no |
+| c | A->Y positive_unate fall | 3x2 | 0.0099 to 1.5 | 0.00015 to 0.07307 | 0.80 | 0.79 | 0.83 | 9 (9) | no |
+| c | A->Y positive_unate rise | 4x3 | 0.0099 to 1.5 | 0.00015 to 0.07307 | 0.80 | 0.77 | 0.72 | 10 (10) | no |
+| c | B->Y negative_unate fall | 6x5 | 0.0099 to 1.5 | 0.00015 to 0.07307 | 0.80 | 0.74 | 0.73 | 11 (11) | no |
+| c | B->Y negative_unate rise | 4x4 | 0.0099 to 1.5 | 0.00015 to 0.07307 | 0.80 | 0.78 | 0.75 | 11 (11) | no |
+| c | B->Y positive_unate fall | 3x2 | 0.0099 to 1.5 | 0.00015 to 0.07307 | 0.80 | 0.77 | 0.95 | 9 (9) | no |
+| c | B->Y positive_unate rise | 5x3 | 0.0099 to 1.5 | 0.00015 to 0.07307 | 0.80 | 0.61 | 0.61 | 10 (10) | no |
+| cc | A->Y negative_unate fall | 5x5 | 0.0099 to 1.5 | 0.00015 to 0.07307 | 0.80 | 0.75 | 0.72 | 11 (11) | no |
+| cc | A->Y negative_unate rise | 4x3 | 0.0099 to 1.5 | 0.00015 to 0.07307 | 0.80 | 0.63 | 0.62 | 10 (10) | no |
+| cc | A->Y positive_unate fall | 3x3 | 0.0099 to 1.5 | 0.00015 to 0.07307 | 0.80 | 0.66 | 0.81 | 10 (10) | no |
+| cc | A->Y positive_unate rise | 4x3 | 0.0099 to 1.5 | 0.00015 to 0.07307 | 0.80 | 0.76 | 0.72 | 10 (10) | no |
+| cc | B->Y negative_unate fall | 6x5 | 0.0099 to 1.5 | 0.00015 to 0.07307 | 0.80 | 0.71 | 0.73 | 11 (11) | no |
+| cc | B->Y negative_unate rise | 4x4 | 0.0099 to 1.5 | 0.00015 to 0.07307 | 0.80 | 0.78 | 0.75 | 11 (11) | no |
+| cc | B->Y positive_unate fall | 3x2 | 0.0099 to 1.5 | 0.00015 to 0.07307 | 0.80 | 0.76 | 0.90 | 9 (9) | no |
+| cc | B->Y positive_unate rise | 5x3 | 0.0099 to 1.5 | 0.00015 to 0.07307 | 0.80 | 0.61 | 0.59 | 10 (10) | no |
+| rcc | A->Y negative_unate fall | 5x5 | 0.0099 to 1.5 | 0.00015 to 0.07307 | 0.80 | 0.74 | 0.74 | 11 (11) | no |
+| rcc | A->Y negative_unate rise | 4x3 | 0.0099 to 1.5 | 0.00015 to 0.07307 | 0.80 | 0.62 | 0.61 | 10 (10) | no |
+| rcc | A->Y positive_unate fall | 3x3 | 0.0099 to 1.5 | 0.00015 to 0.07307 | 0.80 | 0.64 | 0.82 | 10 (10) | no |
+| rcc | A->Y positive_unate rise | 4x3 | 0.0099 to 1.5 | 0.00015 to 0.07307 | 0.80 | 0.73 | 0.72 | 10 (10) | no |
+| rcc | B->Y negative_unate fall | 6x5 | 0.0099 to 1.5 | 0.00015 to 0.07307 | 0.80 | 0.72 | 0.72 | 11 (11) | no |
+| rcc | B->Y negative_unate rise | 4x5 | 0.0099 to 1.5 | 0.00015 to 0.07307 | 0.80 | 0.68 | 0.67 | 10 (10) | no |
+| rcc | B->Y positive_unate fall | 3x2 | 0.0099 to 1.5 | 0.00015 to 0.07307 | 0.80 | 0.78 | 0.85 | 9 (9) | no |
+| rcc | B->Y positive_unate rise | 5x3 | 0.0099 to 1.5 | 0.00015 to 0.07307 | 0.80 | 0.62 | 0.56 | 10 (10) | no |
+
+## Files written (§6.3)
+
+| view | bytes | arcs written | vectors written |
+|---|---|---|---|
+| plain | 17471 | 4 | 0 |
+| c | 18403 | 4 | 0 |
+| cc | 17332 | 4 | 0 |
+| rcc | 17617 | 4 | 0 |
+
+## Left out of the written libraries (§9.5)
+
+- view plain: output_current vectors of arc A->Y positive_unate: §9.2 error 0.00042 against 0.003015 (plain A->Y positive_unate fall under ccs_ceff (each group alone) at slew 0.01518 ns, RC 500 ohm with 4.5e-05+0.000105 pF (emulation's worst spot (0.70 of the bound)): delay (timed from NLDM: the result moved with the NLDM tables) (outside the vectors' slews 0.0099-1.5 ns or loads 0.00015-0.0730696 pF: OpenSTA times it from NLDM))
+- view plain: output_current vectors of arc B->Y positive_unate: §9.2 error 0.0002858 against 0.002897 (plain B->Y positive_unate fall under ccs_ceff (each group alone) at slew 0.01518 ns, RC 500 ohm with 4.5e-05+0.000105 pF (emulation's worst spot (0.72 of the bound)): delay (timed from NLDM: the result moved with the NLDM tables) (outside the vectors' slews 0.0099-1.5 ns or loads 0.00015-0.0730696 pF: OpenSTA times it from NLDM))
+- view plain: receiver A fall: §10.1 error 0.03014 against 0.02645 (plain pin A fall, source slew 0.2823 ns through 7.399e+04 ohm (time constant near the slew): slew; characterised (ideal ramp of 0.2823 ns at the pin): 3.66 fF over the tenth of the swing before the delay threshold and 4.1 fF after it, against receiver_capacitance1 3.37 fF (20-50%) and receiver_capacitance2 4.26 fF (50-80%); under this drive the pin took 3.37 fF (20-50%) and 4.78 fF (50-80%), the tables at its slew of 0.4988 ns give 3.38 and 4.54 fF)
+- view plain: receiver A rise: §10.1 error 0.003422 against 0.00223 (plain pin A rise, source slew 0.2823 ns through 1e+04 ohm (the fixed drive): delay; characterised (ideal ramp of 0.2823 ns at the pin): 4.65 fF over the tenth of the swing before the delay threshold and 4.25 fF after it, against receiver_capacitance1 4.12 fF (20-50%) and receiver_capacitance2 4.04 fF (50-80%); under this drive the pin took 4.14 fF (20-50%) and 4.02 fF (50-80%), the tables at its slew of 0.2831 ns give 4.12 and 4.04 fF)
+- view plain: receiver B fall: §10.1 error 0.006133 against 0.00468 (plain pin B fall, source slew 0.05313 ns through 1.411e+04 ohm (time constant near the slew): slew; characterised (ideal ramp of 0.05313 ns at the pin): 3.61 fF over the tenth of the swing before the delay threshold and 3.83 fF after it, against receiver_capacitance1 3.33 fF (20-50%) and receiver_capacitance2 3.87 fF (50-80%); under this drive the pin took 3.31 fF (20-50%) and 4.23 fF (50-80%), the tables at its slew of 0.08747 ns give 3.34 and 3.98 fF)
+- view plain: receiver B rise: §10.1 error 0.002929 against 0.00209 (plain pin B rise, source slew 0.2823 ns through 1e+04 ohm (the fixed drive): delay; characterised (ideal ramp of 0.2823 ns at the pin): 4.25 fF over the tenth of the swing before the delay threshold and 4.27 fF after it, against receiver_capacitance1 3.89 fF (20-50%) and receiver_capacitance2 3.59 fF (50-80%); under this drive the pin took 3.91 fF (20-50%) and 3.57 fF (50-80%), the tables at its slew of 0.2807 ns give 3.89 and 3.59 fF)
+- view plain: output_current vectors of arc A->Y negative_unate: §9.2 error 6.63e-05 against 0.0029 (plain A->Y negative_unate fall under ccs_ceff (the library as written) at slew 0.03809 ns, RC 500 ohm with 0.001273+0.002971 pF (table grid: slew interval 1, load interval 2): delay (timed from NLDM: the result moved with the NLDM tables))
+- view plain: output_current vectors of arc B->Y negative_unate: §9.2 error 0.004619 against 0.002 (plain B->Y negative_unate fall under ccs_ceff (the library as written) at slew 0.03809 ns, RC 500 ohm with 0.001273+0.002971 pF (table grid: slew interval 1, load interval 2): slew (timed from NLDM: the result moved with the NLDM tables))
+- view c: receiver A fall: §10.1 error 0.03548 against 0.02578 (c pin A fall, source slew 0.2823 ns through 6.351e+04 ohm (time constant near the slew): slew; characterised (ideal ramp of 0.2823 ns at the pin): 4.3 fF over the tenth of the swing before the delay threshold and 4.7 fF after it, against receiver_capacitance1 4.02 fF (20-50%) and receiver_capacitance2 4.79 fF (50-80%); under this drive the pin took 4.02 fF (20-50%) and 5.29 fF (50-80%), the tables at its slew of 0.4801 ns give 4.02 and 4.95 fF)
+- view c: receiver A rise: §10.1 error 0.002661 against 0.002498 (c pin A rise, source slew 0.2823 ns through 1e+04 ohm (the fixed drive): delay; characterised (ideal ramp of 0.2823 ns at the pin): 5.2 fF over the tenth of the swing before the delay threshold and 4.85 fF after it, against receiver_capacitance1 4.74 fF (20-50%) and receiver_capacitance2 4.67 fF (50-80%); under this drive the pin took 4.75 fF (20-50%) and 4.65 fF (50-80%), the tables at its slew of 0.2841 ns give 4.74 and 4.67 fF)
+- view c: output_current vectors of arc A->Y positive_unate: §9.2 error 0.228 against 0.006401 (c A->Y positive_unate rise under ccs_ceff (the library as written) at slew 1.075 ns, RC 500 ohm with 0.002899+0.006764 pF (table grid: slew interval 5, load interval 3): slew)
+- view c: output_current vectors of arc B->Y negative_unate: §9.2 error 0.008597 against 0.00231 (c B->Y negative_unate fall under ccs_ceff (the library as written) at slew 0.03809 ns, RC 500 ohm with 0.001273+0.002971 pF (table grid: slew interval 1, load interval 2): slew)
+- view c: output_current vectors of arc B->Y positive_unate: §9.2 error 0.1644 against 0.002747 (c B->Y positive_unate rise under ccs_ceff (the library as written) at slew 0.988 ns, RC 500 ohm with 0.0005152+0.001202 pF (emulation's worst spot (0.59 of the bound)): slew)
+- view c: output_current vectors of arc A->Y negative_unate: §9.2 error 0.0004656 against 0.003378 (c A->Y negative_unate fall under ccs_ceff (the library as written) at slew 0.03809 ns, RC 500 ohm with 0.001273+0.002971 pF (table grid: slew interval 1, load interval 2): delay (timed from NLDM: the result moved with the NLDM tables))
+- view cc: receiver A fall: §10.1 error 0.04127 against 0.02617 (cc pin A fall, source slew 0.2823 ns through 6.31e+04 ohm (time constant near the slew): slew; characterised (ideal ramp of 0.2823 ns at the pin): 4.3 fF over the tenth of the swing before the delay threshold and 4.71 fF after it, against receiver_capacitance1 4.01 fF (20-50%) and receiver_capacitance2 4.83 fF (50-80%); under this drive the pin took 4.02 fF (20-50%) and 5.43 fF (50-80%), the tables at its slew of 0.4821 ns give 4.02 and 5.02 fF)
+- view cc: receiver A rise: §10.1 error 0.002665 against 0.002497 (cc pin A rise, source slew 0.2823 ns through 1e+04 ohm (the fixed drive): delay; characterised (ideal ramp of 0.2823 ns at the pin): 5.2 fF over the tenth of the swing before the delay threshold and 4.92 fF after it, against receiver_capacitance1 4.74 fF (20-50%) and receiver_capacitance2 4.78 fF (50-80%); under this drive the pin took 4.75 fF (20-50%) and 4.76 fF (50-80%), the tables at its slew of 0.2852 ns give 4.74 and 4.77 fF)
+- view cc: receiver B fall: §10.1 error 0.00415 against 0.003456 (cc pin B fall, source slew 0.01 ns through 1e+04 ohm (the fixed drive): slew; characterised (ideal ramp of 0.01 ns at the pin): 4.39 fF over the tenth of the swing before the delay threshold and 4.61 fF after it, against receiver_capacitance1 4.11 fF (20-50%) and receiver_capacitance2 4.58 fF (50-80%); under this drive the pin took 4.27 fF (20-50%) and 5.23 fF (50-80%), the tables at its slew of 0.06497 ns give 4.27 and 4.9 fF)
+- view cc: receiver B rise: §10.1 error 0.00322 against 0.002263 (cc pin B rise, source slew 0.2823 ns through 1e+04 ohm (the fixed drive): delay; characterised (ideal ramp of 0.2823 ns at the pin): 4.64 fF over the tenth of the swing before the delay threshold and 5.24 fF after it, against receiver_capacitance1 4.2 fF (20-50%) and receiver_capacitance2 5.9 fF (50-80%); under this drive the pin took 4.22 fF (20-50%) and 5.95 fF (50-80%), the tables at its slew of 0.2997 ns give 4.21 and 5.9 fF)
+- view cc: output_current vectors of arc A->Y positive_unate: §9.2 error 0.2268 against 0.00644 (cc A->Y positive_unate rise under ccs_ceff (the library as written) at slew 1.075 ns, RC 500 ohm with 0.002899+0.006764 pF (table grid: slew interval 5, load interval 3): slew)
+- view cc: output_current vectors of arc B->Y negative_unate: §9.2 error 0.00823 against 0.002307 (cc B->Y negative_unate fall under ccs_ceff (the library as written) at slew 0.03809 ns, RC 500 ohm with 0.001273+0.002971 pF (table grid: slew interval 1, load interval 2): slew)
+- view cc: output_current vectors of arc B->Y positive_unate: §9.2 error 0.1626 against 0.002808 (cc B->Y positive_unate rise under ccs_ceff (the library as written) at slew 0.988 ns, RC 500 ohm with 0.0005152+0.001202 pF (emulation's worst spot (0.58 of the bound)): slew)
+- view cc: output_current vectors of arc A->Y negative_unate: §9.2 error 0.0004552 against 0.003387 (cc A->Y negative_unate fall under ccs_ceff (the library as written) at slew 0.03809 ns, RC 500 ohm with 0.001273+0.002971 pF (table grid: slew interval 1, load interval 2): delay (timed from NLDM: the result moved with the NLDM tables))
+- view rcc: receiver A fall: §10.1 error 0.04191 against 0.0262 (rcc pin A fall, source slew 0.2823 ns through 6.317e+04 ohm (time constant near the slew): slew; characterised (ideal ramp of 0.2823 ns at the pin): 4.3 fF over the tenth of the swing before the delay threshold and 4.7 fF after it, against receiver_capacitance1 4.01 fF (20-50%) and receiver_capacitance2 4.82 fF (50-80%); under this drive the pin took 4.01 fF (20-50%) and 5.44 fF (50-80%), the tables at its slew of 0.4822 ns give 4.02 and 5.02 fF)
+- view rcc: receiver A rise: §10.1 error 0.002654 against 0.002493 (rcc pin A rise, source slew 0.2823 ns through 1e+04 ohm (the fixed drive): delay; characterised (ideal ramp of 0.2823 ns at the pin): 5.19 fF over the tenth of the swing before the delay threshold and 4.94 fF after it, against receiver_capacitance1 4.73 fF (20-50%) and receiver_capacitance2 4.78 fF (50-80%); under this drive the pin took 4.74 fF (20-50%) and 4.76 fF (50-80%), the tables at its slew of 0.2852 ns give 4.73 and 4.78 fF)
+- view rcc: receiver B fall: §10.1 error 0.005048 against 0.003486 (rcc pin B fall, source slew 0.01 ns through 1e+04 ohm (the fixed drive): slew; characterised (ideal ramp of 0.01 ns at the pin): 4.18 fF over the tenth of the swing before the delay threshold and 4.45 fF after it, against receiver_capacitance1 3.99 fF (20-50%) and receiver_capacitance2 4.54 fF (50-80%); under this drive the pin took 4.3 fF (20-50%) and 5.28 fF (50-80%), the tables at its slew of 0.06468 ns give 4.25 and 4.88 fF)
+- view rcc: receiver B rise: §10.1 error 0.003215 against 0.00226 (rcc pin B rise, source slew 0.2823 ns through 1e+04 ohm (the fixed drive): delay; characterised (ideal ramp of 0.2823 ns at the pin): 4.63 fF over the tenth of the swing before the delay threshold and 5.23 fF after it, against receiver_capacitance1 4.19 fF (20-50%) and receiver_capacitance2 5.88 fF (50-80%); under this drive the pin took 4.22 fF (20-50%) and 5.94 fF (50-80%), the tables at its slew of 0.2996 ns give 4.2 and 5.88 fF)
+- view rcc: output_current vectors of arc A->Y positive_unate: §9.2 error 0.2256 against 0.006504 (rcc A->Y positive_unate rise under ccs_ceff (the library as written) at slew 1.075 ns, RC 500 ohm with 0.002899+0.006764 pF (table grid: slew interval 5, load interval 3): slew)
+- view rcc: output_current vectors of arc B->Y negative_unate: §9.2 error 0.009833 against 0.002341 (rcc B->Y negative_unate fall under ccs_ceff (the library as written) at slew 0.03809 ns, RC 500 ohm with 0.001273+0.002971 pF (table grid: slew interval 1, load interval 2): slew)
+- view rcc: output_current vectors of arc B->Y positive_unate: §9.2 error 0.1786 against 0.003185 (rcc B->Y positive_unate rise under ccs_ceff (the library as written) at slew 0.988 ns, RC 500 ohm with 0.0007774+0.001814 pF (emulation's worst spot (0.55 of the bound)): slew)
+- view rcc: output_current vectors of arc A->Y negative_unate: §9.2 error 0.0004933 against 0.003477 (rcc A->Y negative_unate fall under ccs_ceff (the library as written) at slew 0.03809 ns, RC 500 ohm with 0.001273+0.002971 pF (table grid: slew interval 1, load interval 2): delay (timed from NLDM: the result moved with the NLDM tables))
+
+## Planted faults (§11)
+
+No record: the faults' tests (tests/test_faults.py, run by `make test`) had not run on this build when this report was made.
+
 ## The paths (§9.3)
 
-u1 (a21oi_1) takes port in on one input and drives line A of the pair into input B1 of u2 (a21oi_1), whose output carries the [sdc] load; line B is held quiet. ngspice uses the view's cell netlists and the pair's extracted RC; OpenSTA (ccs_ceff) the view's written Liberty and the pair's SPEF. The plain view uses the rcc wire. A path whose arcs were left out of a view's library is not timed there.
+Each path of project.toml [[paths]]: u1 takes port in on one input and drives line A of the pair into one input of u2, whose output carries the [sdc] load; line B is held quiet. ngspice uses the view's cell netlists and the pair's extracted RC; OpenSTA (ccs_ceff) the view's written Liberty and the pair's SPEF. The plain view uses the rcc wire. A path whose arcs were left out of a view's library is not timed there.
+
+- a1_pair_b1: sky130_fd_sc_hd__a21oi_1 u1, input A1 (A2 = 1, B1 = 0), line A of the pair, sky130_fd_sc_hd__a21oi_1 u2, input B1 (A1 = 0, A2 = 1)
+- a2_pair_b1: sky130_fd_sc_hd__a21oi_1 u1, input A2 (A1 = 1, B1 = 0), line A of the pair, sky130_fd_sc_hd__a21oi_1 u2, input B1 (A1 = 0, A2 = 1)
 
 The last column names the model OpenSTA timed each cell stage from: output_current where the stage's delay and slew did not move when every NLDM table of the library was scaled by 1.25 (a second OpenSTA run), NLDM where they moved. OpenSTA's ccs_ceff uses the vectors only on an RC net with a resistor: u2 drives the port with the [sdc] load set by set_load (a lumped load), and the pair's line has no resistor in the c and cc views, so those stages come out NLDM there.
 
@@ -413,7 +797,7 @@ The CCS columns time the written library with ccs_ceff (§8.2, held to §9.3's l
 | a2_pair_b1 | rcc | rise | 0.3463 | 0.3577 | +3.30% | 0.3556 | +2.69% | 10% | u1/Y: output_current; u2/Y: NLDM |
 | a2_pair_b1 | rcc | fall | 0.5033 | 0.5033 | -0.01% | 0.5038 | +0.09% | 10% | u1/Y: output_current; u2/Y: NLDM |
 
-Plots of the table, one a view (ngspice, CCS and NLDM per path and edge), in the build folder: `tt/report/paths_plain.png`, `tt/report/paths_c.png`, `tt/report/paths_cc.png`, `tt/report/paths_rcc.png`.
+Plots of the table, one a view (ngspice, CCS and NLDM per path and edge), in the build folder: `sky130A/tt/report/paths_plain.png`, `sky130A/tt/report/paths_c.png`, `sky130A/tt/report/paths_cc.png`, `sky130A/tt/report/paths_rcc.png`.
 
 ## The parallel met1 pair (§7.4)
 

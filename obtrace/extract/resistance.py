@@ -392,11 +392,12 @@ def _labels(sub, path: Path) -> dict[str, str]:
 
 
 def _keyed(resistors: dict[str, Element], labels: dict[str, str]) -> dict[tuple, Element]:
-    """Resistors by their nodes' labels as written; several between the same two nodes are told
-    apart by value rank."""
+    """Resistors by their nodes' labels, in either order (two runs of one layout may write a
+    resistor's two nodes the other way round: mux2i_1 and o311ai_2, measured 2026-12-18); several
+    between the same two nodes are told apart by value rank."""
     groups: dict[tuple, list[Element]] = {}
     for r in resistors.values():
-        groups.setdefault(tuple(labels[n] for n in r.nodes), []).append(r)
+        groups.setdefault(tuple(sorted(labels[n] for n in r.nodes)), []).append(r)
     return {(*nodes, k): r for nodes, rs in groups.items()
             for k, r in enumerate(sorted(rs, key=lambda e: e.value))}
 

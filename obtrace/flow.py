@@ -290,6 +290,7 @@ def write_view(setup: Setup, cand: Cell, back: Cell, vr: dict, corner: str) -> t
         raise GateError(f"{cand.name} view {view}: the library as written still misses §9.2 under "
                         f"ccs_ceff after {len(cand.arcs) + 1} rounds of leaving out")
     vr["as_written_misses"] = as_written_misses
+    written.form = dict(final.form)              # how it is spelled (writer.Form), for the record
     held = {a.key() for a in written.arcs}
     if held & arcs:
         raise GateError(f"{view}: the written library holds arcs that missed a gate: {sorted(held & arcs)}")

@@ -90,6 +90,7 @@ class Cell:
     comments: list[str] = field(default_factory=list)   # filter settings, model file, run
     left_out: list[dict] = field(default_factory=list)  # arcs dropped by a gate, with error
     notes: dict = field(default_factory=dict)           # provenance for the gates; not in Liberty
+    form: dict = field(default_factory=dict)            # how the writer spells it (liberty.writer.Form)
 
     # -- serialisation ------------------------------------------------------------------------
     def to_json(self, path: Path) -> None:

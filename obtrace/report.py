@@ -13,6 +13,7 @@ import numpy as np
 from . import kit, spec, tools
 from .gates import kit_median
 from .gates.core import kit_median_limit, ratio
+from .liberty import budget
 from .liberty.reader import read_cell
 from .liberty.select import NLDM_SCALE
 from .settings import settings
@@ -312,9 +313,22 @@ def cell_sections(r: dict, corner: str) -> list[str]:
                      "written, and what they judged was left out (listed below)")
     L.append("")
     L += ccs_section(r, corner)
-    L += ["## Files written (§6.3)", "", "| view | bytes | arcs written | vectors written |", "|---|---|---|---|"]
+    L += ["## Files written (§6.3)", "",
+          "Each file's bytes by what they hold (obtrace.liberty.budget, read from the file as written): "
+          "NLDM tables, CCS vectors, receiver tables, templates, comments, whitespace (indentation and "
+          "line breaks) and the rest (header, pins, timing group heads). The form is how the writer "
+          "spelled the file (obtrace.liberty.writer.Form): full, or what it gave up on form where the "
+          "full text did not fit the bound (a table's indices left to its template, no indentation, "
+          "fewer digits of table values), before any content was left out.", "",
+          "| view | bytes | NLDM | vectors | receiver | templates | comments | whitespace | other | form "
+          "| arcs written | vectors written |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for v, vr in r["views"].items():
-        L.append(f"| {v} | {vr['bytes']} | {len(vr['arcs_written'])} | {len(vr['vectors_written'])} |")
+        b = vr.get("budget")
+        if b is None:
+            raise ValueError(f"{cell} view {v}: no byte budget in the write stage's result")
+        form = ", ".join(f"{k} {val}" for k, val in sorted((vr.get("form") or {}).items())) or "full"
+        L.append(f"| {v} | {vr['bytes']} | " + " | ".join(str(b[k]) for k in budget.KINDS)
+                 + f" | {form} | {len(vr['arcs_written'])} | {len(vr['vectors_written'])} |")
     L += ["", "## Left out of the written libraries (§9.5)", ""]
     any_out = False
     for v, vr in r["views"].items():
@@ -325,6 +339,9 @@ def cell_sections(r: dict, corner: str) -> list[str]:
                 continue
             if row["gate"] == "6.3":
                 nl = f"; {row['nldm_alone']}" if row.get("nldm_alone") else ""
+                if row.get("spread") is not None:
+                    nl += (f"; its delays differ from its group without when by up to "
+                           f"{row['spread']:.2f} of §9.2's bound on the grid")
                 L.append(f"- view {v}: {row['kind']} {row['name']}: left out for size (§6.3): "
                          f"{row['item']} against the bound of {row['limit']:.0f}{nl}")
                 continue

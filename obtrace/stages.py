@@ -287,6 +287,7 @@ def check(unit: Unit) -> Path:
 def write(unit: Unit) -> Path:
     """The cell's Liberty as written (flow.write_view), read by OpenSTA and mapped by Yosys."""
     from .flow import read_back, write_view
+    from .liberty import budget
     from .liberty import checks as lib_checks
     from .model import Cell
 
@@ -311,7 +312,8 @@ def write(unit: Unit) -> Path:
                                               for n in a.ccs if a.ccs[n]),
                     "liberty": str(path), "left_out": rows,
                     "arcs_written": sorted(a.label() for a in written.arcs),
-                    "bytes": path.stat().st_size, "yosys": ymap.get("cells")})
+                    "bytes": path.stat().st_size, "budget": budget.spend_file(path),
+                    "form": written.form, "yosys": ymap.get("cells")})
     out["run"] = run
     return _write(unit.written, out, [path])
 

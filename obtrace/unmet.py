@@ -116,6 +116,8 @@ def _rows(lim: dict, corners: list[str], results: dict[str, dict]) -> list[str]:
                     continue
                 if row["gate"] == "6.3":
                     nl = f"; {row['nldm_alone']}" if row.get("nldm_alone") else ""
+                    if row.get("spread") is not None:
+                        nl += f"; spread {row['spread']:.2f} of §9.2's bound from its group without when"
                     out.append(f"{row['kind']} {row['name']} of {r['cell']}, view {v}, corner {c}: left out "
                                f"for size: {row['item']} against the bound of {row['limit']:.0f} (§6.3){nl}")
                     continue

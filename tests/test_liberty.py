@@ -412,13 +412,13 @@ def _two_cell_library(tmp_path: Path, cell, second_function: str) -> Path:
 
 @pytest.mark.tools
 def test_yosys_maps_a_design_of_every_cell_of_a_library(tmp_path, cell):
-    """A design chaining both cells of a merged library (the first cell's output into the second's
-    first input) maps to those two cells alone, and Yosys proves the mapped netlist equal to it."""
+    """A design of both cells of a merged library (an output each, each the cell's function of
+    inputs of its own) maps to those two cells alone, and Yosys proves the mapped netlist equal to it."""
     from obtrace.liberty import checks
     merged = _two_cell_library(tmp_path, cell, "!(A1&A2&B1)")
     got = checks.yosys_map_library(merged, workdir=tmp_path / "yosys")
-    assert set(got["cells"]) == {SYN.NAME, "obtrace_synth_second"}, got["cells"]
-    assert "assign n0 = " in got["design"] and "assign y = n1;" in got["design"]
+    assert got["cells"] == {SYN.NAME: 1, "obtrace_synth_second": 1}, got["cells"]
+    assert "assign y0 = " in got["design"] and "assign y1 = " in got["design"]
 
 
 @pytest.mark.tools

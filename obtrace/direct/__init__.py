@@ -100,10 +100,48 @@ def _timing(setup: Setup, p: Point, t_ramp_end: float, slew_s: float, cs: float)
     return tmax, tstop
 
 
+def parts(points: list[Point], most: int | None = None) -> list[list[int]]:
+    """The points (by index) of each deck: the related pins in order of first appearance, packed
+    into decks of at most `most` copies of the cell (project.toml [direct] copies_per_deck); a
+    pin's copies (one a side-input state) always share a deck. Every transient simulates every
+    copy of its deck, so a deck's time grows with copies x transients (o311ai_2, seventeen copies
+    in one deck: its ccs_ceff deck in the plain view ran past its 650 s bound, 2026-12-18)."""
+    most = int(settings()["direct"]["copies_per_deck"]) if most is None else most
+    copies: dict[str, set] = {}
+    for p in points:
+        copies.setdefault(p.related_pin, set()).add((p.pin, state_tag(p.state)))
+    decks: list[list[str]] = []
+    held = 0
+    for pin, c in copies.items():
+        if decks and held + len(c) <= most:
+            decks[-1].append(pin)
+            held += len(c)
+        else:
+            decks.append([pin])
+            held = len(c)
+    return [[n for n, p in enumerate(points) if p.related_pin in pins] for pins in decks]
+
+
 def run(setup: Setup, points: list[Point], name: str) -> list[Result]:
-    """Simulate every point; return one Result per point, in order."""
+    """Simulate every point; return one Result per point, in order. The points run in one deck, or
+    in several (parts) run side by side, each deck its own ngspice process."""
     if not points:
         raise SimError(f"direct run {name}: no points")
+    split = parts(points)
+    decks = [_deck(setup, [points[n] for n in idx], name if len(split) == 1 else f"{name}-{k + 1}of{len(split)}")
+             for k, idx in enumerate(split)]
+    root = Corner.of(setup.corner).unit(setup.cell, setup.view).direct_runs
+    res = run_decks(decks, root, label=f"direct {setup.view}")
+    out: list[Result | None] = [None] * len(points)
+    for idx, deck in zip(split, decks):
+        for n, r in zip(idx, res[deck.name]["points"]):
+            out[n] = Result(**r)
+    return out
+
+
+def _deck(setup: Setup, points: list[Point], name: str) -> Deck:
+    """One deck of direct runs: a copy of the cell per related pin, output pin and side-input
+    state, a transient per shared (related pin, input edge, slew, load)."""
     header = kit.ref_header(setup.corner)
     ts, cs = header.time_scale(), header.cap_scale()
     th = header.thresholds
@@ -209,12 +247,9 @@ def run(setup: Setup, points: list[Point], name: str) -> list[Result]:
                         "charges": [q / 1e-12 for q in charges], "input_charge": q_in / 1e-12})
         return {"points": out}
 
-    deck = Deck(name=name, text=text, includes=[setup.netlist], reduce=reduce,
+    return Deck(name=name, text=text, includes=[setup.netlist], reduce=reduce,
                 code=[Path(__file__), Path(measure.__file__)],
                 note=f"direct runs of {setup.cell}, view {setup.view}")
-    root = Corner.of(setup.corner).unit(setup.cell, setup.view).direct_runs
-    res = run_decks([deck], root, label=f"direct {setup.view}")[name]
-    return [Result(**r) for r in res["points"]]
 
 
 def run_many(setup: Setup, groups: dict[str, list[Point]], name: str) -> dict[str, list[Result]]:

@@ -359,8 +359,9 @@ def receiver(setup: Setup, cell: Cell, notes_cell: Cell, states_by_tag: dict,
             if not at_loads or at_loads[0] < 0 or at_loads[-1] > n_loads - 1:
                 raise GateError(f"project.toml [gates] receiver_load_positions "
                                 f"{cfg['receiver_load_positions']}: positions lie in 0 to 1")
-            copies, rows, settle = [], [], 0.0
+            copies, rows, settle = {}, [], {}     # copies and settle time per source slew
             for k in cfg["receiver_slew_index"]:
+                copies[k], settle[k] = [], 0.0
                 slew = t1.index_1[k] * ts
                 lo, hi = th[f"slew_lower_threshold_pct_{edge}"], th[f"slew_upper_threshold_pct_{edge}"]
                 tramp = slew * header.slew_derate / ((hi - lo) / 100.0)
@@ -382,7 +383,7 @@ def receiver(setup: Setup, cell: Cell, notes_cell: Cell, states_by_tag: dict,
                                     here.append(port)
                                 else:
                                     here.append(f"open{n}_{port}")
-                            copies.append(fill(copy_t, {
+                            copies[k].append(fill(copy_t, {
                                 "k": n, "what": f"pin {pname} {edge}, source slew {t1.index_1[k]:.6g} ns, "
                                                 f"state {tag}, load "
                                                 + ", ".join(f"{o} {c:.6g} pF" for o, c in at.items())
@@ -390,22 +391,30 @@ def receiver(setup: Setup, cell: Cell, notes_cell: Cell, states_by_tag: dict,
                                 "v_from": fmt(v_from), "v_to": fmt(v_to), "t0": fmt(t0), "tramp": fmt(tramp),
                                 "r_drive": fmt(r_drive), "ports": " ".join(here), "cell": setup.cell,
                                 "loads": "\n".join(load_lines)}))
-                            settle = max(settle, _settle(r_drive, c_pin))
+                            settle[k] = max(settle[k], _settle(r_drive, c_pin))
                             rows.append({"k": k, "n": n, "slew": slew, "tramp": tramp, "v_from": v_from,
                                          "v_to": v_to, "tag": tag, "load_index": j, "loads_pf": at,
                                          "edge": edge, "drive": drive, "r": r_drive, "pin": pname})
                             n += 1
             name = f"receiver-{cell.name}-{pname}-{edge}"
-            values = setup.common()
-            values.pop("ports")
-            values.update({"title": name, "copies": "\n".join(copies),
-                           "tstep": fmt(float(settings()["char"]["tstep_ps"]) * 1e-12),
-                           "tstop": fmt(t0 + max(r["tramp"] for r in rows) + settle),
-                           "vectors": " ".join(f"v(pin{r['n']}) v(src{r['n']})" for r in rows)})
-            decks.append(Deck(name=name, text=fill(deck_t, values), includes=[setup.netlist],
-                              reduce=_reduce_receiver(name, rows, t0, vdd, th, header.slew_derate),
-                              code=[Path(__file__), Path(measure.__file__)],
-                              note=f"receiver playback of {cell.name} pin {pname} {edge}"))
+            # one deck for the pin edge, or, past project.toml [direct] receiver_copies_per_deck
+            # copies, one a source slew, each stopping when its own copies have settled
+            slews = list(copies)
+            parts = ([slews] if sum(len(c) for c in copies.values()) <= int(settings()["direct"]["receiver_copies_per_deck"])
+                     else [[k] for k in slews])
+            for part in parts:
+                deck_name = name if len(parts) == 1 else f"{name}-s{part[0]}"
+                part_rows = [r for r in rows if r["k"] in part]
+                values = setup.common()
+                values.pop("ports")
+                values.update({"title": deck_name, "copies": "\n".join(c for k in part for c in copies[k]),
+                               "tstep": fmt(float(settings()["char"]["tstep_ps"]) * 1e-12),
+                               "tstop": fmt(t0 + max(r["tramp"] for r in part_rows) + max(settle[k] for k in part)),
+                               "vectors": " ".join(f"v(pin{r['n']}) v(src{r['n']})" for r in part_rows)})
+                decks.append(Deck(name=deck_name, text=fill(deck_t, values), includes=[setup.netlist],
+                                  reduce=_reduce_receiver(deck_name, part_rows, t0, vdd, th, header.slew_derate),
+                                  code=[Path(__file__), Path(measure.__file__)],
+                                  note=f"receiver playback of {cell.name} pin {pname} {edge}"))
             plans[name] = (pname, edge, t1, t2, rows)
     if not decks:
         if not complete:

@@ -258,11 +258,13 @@ def yosys_map(lib_path: Path, cell: str | None = None, workdir: Path | None = No
 
 
 def yosys_map_library(lib_path: Path, workdir: Path | None = None) -> dict:
-    """Yosys maps a design that needs every cell of a library: the cells in name order, chained
-    (each one's output drives the next one's first input; every other input is a port of its
-    own). Passes when the mapped netlist holds only the library's cells, every one of them, and
-    Yosys proves it equal to the design (equiv_make, equiv_simple, equiv_induct, equiv_status
-    -assert). Returns {'cells': {type: count}, 'design', 'warnings'}."""
+    """Yosys maps a design that needs every cell of a library: one output a cell, each the cell's
+    function of inputs of its own. Passes when the mapped netlist holds only the library's cells,
+    every one of them, and Yosys proves it equal to the design (equiv_make, equiv_simple,
+    equiv_induct, equiv_status -assert). A design chaining the cells (each output driving the
+    next cell's first input) is not used: ABC restructures the chain's one cone and, with
+    mux2i_1 and o311ai_2 in it, covered part of it with the check-only helper cells (the merged
+    plain library, 2026-12-18). Returns {'cells': {type: count}, 'design', 'warnings'}."""
     require("yosys")
     lib_path = Path(lib_path).resolve()
     lib = read_library(lib_path)
@@ -271,28 +273,21 @@ def yosys_map_library(lib_path: Path, workdir: Path | None = None) -> dict:
         raise LibertyError(f"{lib_path}: {len(names)} cell(s); the library check needs two or more "
                            "(yosys_map checks one)")
     ports, decls, assigns = [], [], []
-    prev = None
     for k, name in enumerate(names):
         c = lib.cells[name]
         ins, outs = _ports(c)
         if len(outs) != 1 or not c.pins[outs[0]].function:
-            raise LibertyError(f"cell {name}: the library check chains cells of one output with a function")
+            raise LibertyError(f"cell {name}: the library check maps cells of one output with a function")
         wires = {}
-        for j, pin in enumerate(ins):
-            if j == 0 and prev is not None:
-                wires[pin] = prev
-            else:
-                port = f"u{k}_{pin.lower()}"
-                ports.append(port)
-                decls.append(f"  input {port};")
-                wires[pin] = port
-        out = f"n{k}"
-        decls.append(f"  wire {out};")
+        for pin in ins:
+            port = f"u{k}_{pin.lower()}"
+            ports.append(port)
+            decls.append(f"  input {port};")
+            wires[pin] = port
+        out = f"y{k}"
+        ports.append(out)
+        decls.append(f"  output {out};")
         assigns.append(f"  assign {out} = {Function(c.pins[outs[0]].function).verilog(wires)};")
-        prev = out
-    ports.append("y")
-    decls.append("  output y;")
-    assigns.append(f"  assign y = {prev};")
     top = "obtrace_library_check"
     with _folder(workdir, "obtrace-yosys-") as d:
         design = fill(template(TEMPLATES, "yosys_design.v"), TOP=top, PORTS=", ".join(ports),

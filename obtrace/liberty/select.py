@@ -73,14 +73,17 @@ def ccs_change(checks: list[dict]) -> dict[tuple[str, str], dict]:
 
 
 def fit_size(cell: Cell, checks: list[dict] | None = None) -> tuple[Cell, list[dict]]:
-    """A copy of cell that fits §6.3's size bound. Groups with when go in only as far as the bound
-    allows (§3.2). While the text is too large, in this order: the output current vectors of the
+    """A copy of cell that fits §6.3's size bound. Where the full text is too large, the writer's
+    forms (writer.FORMS: a table's indices left to its template, no indentation, fewer digits of
+    table values) are tried first, in turn; only when the last of them is still too large does
+    content go. Groups with when go in only as far as the bound allows (§3.2). While the text is
+    too large, in this order: the output current vectors of the
     arc edge of a group with when whose CCS answer under ccs_ceff lies nearest NLDM's (ccs_change
     of the checks); then the group with when whose delays differ least from its group without
     when; then the vectors of an arc edge of a group without when, nearest NLDM first. Vectors
     left out stand with the error that NLDM alone gives there. Returns the copy and what was left out
     for size; a cell still too large raises LibertySizeError."""
-    from .writer import check_size, render_cell
+    from .writer import FORMS, Form, check_size, render_cell
     from . import LibertySizeError
 
     out = copy.deepcopy(cell)
@@ -114,6 +117,15 @@ def fit_size(cell: Cell, checks: list[dict] | None = None) -> tuple[Cell, list[d
                         "ratio": err.size / err.limit})
         return True
 
+    # form first: each of writer.FORMS from the cell's own on, until the text fits
+    start = next((k for k, f in enumerate(FORMS) if f == Form.of(out)), 0)
+    for form in FORMS[start:]:
+        out.form = form.record()
+        try:
+            check_size(out, render_cell(out)[1])
+            return out, dropped
+        except LibertySizeError:
+            continue
     while True:
         try:
             check_size(out, render_cell(out)[1])

@@ -36,6 +36,8 @@ from __future__ import annotations
 
 import hashlib
 import math
+from contextvars import ContextVar
+from dataclasses import asdict, dataclass
 from pathlib import Path
 from typing import Iterable
 
@@ -46,6 +48,36 @@ from . import LibertyError, LibertySizeError
 
 DIGITS = 6
 IND = "  "
+
+
+@dataclass(frozen=True)
+class Form:
+    """How a cell's text is spelled, never what it holds (§6.3: where the size bound binds, the
+    text spends less on form before any content is left out; liberty.select.fit_size). The
+    default is the full form. table_indices False leaves out a table's index_1 and index_2, which
+    are its template's (Liberty then takes the template's); indent False writes the cell group's
+    lines without indentation; table_digits are the significant digits of the NLDM and receiver
+    table values (indices, CCS vectors and every other number keep theirs: the vectors' times and
+    currents are rounded when built, char.ccs). Four digits move a value by at most 5e-4 of itself,
+    a hundredth of §9.2's 5%; what is written is judged again from the file (§9.5)."""
+
+    table_indices: bool = True
+    indent: bool = True
+    table_digits: int = DIGITS
+
+    @staticmethod
+    def of(cell: Cell) -> "Form":
+        return Form(**(cell.form or {}))
+
+    def record(self) -> dict:
+        return {k: v for k, v in asdict(self).items() if v != getattr(Form(), k)}
+
+
+# The forms fit_size tries in turn, each spending less than the one before.
+FORMS = (Form(), Form(table_indices=False), Form(table_indices=False, indent=False),
+         Form(table_indices=False, indent=False, table_digits=5),
+         Form(table_indices=False, indent=False, table_digits=4))
+_FORM: ContextVar[Form] = ContextVar("obtrace_liberty_form", default=Form())
 CCS_TEMPLATE = "ccs_current"
 OPENSTA_SUPPLY = "VDD"     # the supply name OpenSTA's ccs_ceff looks up (module doc)
 PG_ATTRS = {"pg_type", "voltage_name", "related_bias_pin", "physical_connection"}
@@ -67,8 +99,15 @@ def num(x, what: str) -> str:
     return "0" if s == "-0" else s
 
 
-def _nums(values, what: str) -> list[str]:
-    return [num(v, f"{what}[{i}]") for i, v in enumerate(values)]
+def _nums(values, what: str, digits: int = DIGITS) -> list[str]:
+    if digits == DIGITS:
+        return [num(v, f"{what}[{i}]") for i, v in enumerate(values)]
+    out = []
+    for i, v in enumerate(values):
+        num(v, f"{what}[{i}]")                 # the same refusals
+        s = f"{float(v):.{digits}g}"
+        out.append("0" if s == "-0" else s)
+    return out
 
 
 def _increasing(strs: list[str], what: str) -> None:
@@ -243,11 +282,14 @@ def _table_text(name: str, table: Table, tmpl: _Templates, depth: int, what: str
     elif len(rows) != 1 or len(rows[0]) != len(i1):
         raise LibertyError(f"{what}: 1-D values must be one row of {len(i1)}, "
                            f"got {[len(r) for r in rows]}")
-    vals = [_row(_nums(r, f"{what} values[{k}]")) for k, r in enumerate(rows)]
+    form = _FORM.get()
+    vals = [_row(_nums(r, f"{what} values[{k}]", form.table_digits)) for k, r in enumerate(rows)]
     tname = tmpl.table(i1, i2)
-    lines = [f"{pad}{name} ({_quote(tname, what)}) {{", f"{pad}{IND}index_1 ({_row(i1)});"]
-    if i2:
-        lines.append(f"{pad}{IND}index_2 ({_row(i2)});")
+    lines = [f"{pad}{name} ({_quote(tname, what)}) {{"]
+    if form.table_indices:
+        lines.append(f"{pad}{IND}index_1 ({_row(i1)});")
+        if i2:
+            lines.append(f"{pad}{IND}index_2 ({_row(i2)});")
     sep = ", \\\n" + pad + IND * 4
     lines.append(f"{pad}{IND}values ({sep.join(vals)});")
     lines.append(f"{pad}}}")
@@ -449,10 +491,27 @@ def _library(name: str, corner: str, cell_texts: list[str], tmpl: _Templates,
     return "\n".join(parts)
 
 
+def _formed_cell_text(cell: Cell, tmpl: _Templates) -> tuple[str, int, int]:
+    """The cell group in the cell's own Form (its header and templates keep the full form: a
+    merge unites templates by their text)."""
+    form = Form.of(cell)
+    token = _FORM.set(form)
+    try:
+        text, nvec, vbytes = _cell_text(cell, tmpl)
+    finally:
+        _FORM.reset(token)
+    if not form.indent:
+        lines = [ln.lstrip(" ") for ln in text.split("\n")]
+        vbytes -= sum(len(ln) - len(ln.lstrip(" ")) for ln in text.split("\n")
+                      if ln.lstrip(" ").startswith(("vector (", "output_current_")))
+        text = "\n".join(lines)
+    return text, nvec, vbytes
+
+
 def render_cell(cell: Cell, header: kit.RefHeader | None = None) -> tuple[str, dict]:
     """A cell's Liberty file as text, and its size figures (bytes, vectors, vector bytes)."""
     tmpl = _Templates()
-    text, nvec, vbytes = _cell_text(cell, tmpl)
+    text, nvec, vbytes = _formed_cell_text(cell, tmpl)
     banner = (f"obtrace Liberty: cell {cell.name}, view {cell.view}, corner {cell.corner}; "
               f"written by obtrace.liberty.writer")
     lib = _library(library_name(cell.corner, cell.view, cell.name), cell.corner, [text], tmpl,
@@ -510,7 +569,7 @@ def write_library(cells: Iterable[Cell], path: Path | None = None,
     if len(set(names)) != len(names):
         raise LibertyError(f"a cell appears twice: {names}")
     tmpl = _Templates()
-    texts = [_cell_text(c, tmpl)[0] for c in cells]
+    texts = [_formed_cell_text(c, tmpl)[0] for c in cells]
     banner = f"obtrace Liberty: view {view}, corner {corner}; written by obtrace.liberty.writer"
     text = _library(library_name(corner, view), corner, texts, tmpl, header, banner)
     return write_atomic(path or library_path(corner, view), text)

@@ -55,8 +55,8 @@ library ("obtrace_c_tt__sky130_fd_sc_hd__a21oi_1") {
     /* left out (obtrace specification, 10.1): receiver A2 rise, error 0.003813 against 0.002 */
     /* left out (obtrace specification, 10.1): receiver B1 fall, error 0.05321 against 0.02741 */
     /* left out (obtrace specification, 10.1): receiver B1 rise, error 0.003716 against 0.002 */
-    /* left out (obtrace specification, 9.2): arc B1->Y negative_unate when !A1&!A2, error 0.05221 against 0.004889, timed from NLDM */
-    /* left out (obtrace specification, 9.2): arc B1->Y negative_unate when !A1&A2, error 0.001534 against 0.006952, timed from NLDM */
+    /* left out (obtrace specification, 9.2): arc B1->Y negative_unate when !A1&!A2, error 0.05221 against 0.004889 */
+    /* left out (obtrace specification, 9.2): arc B1->Y negative_unate when !A1&A2, error 0.01227 against 0.004935 */
     area : 5.0048;
     pg_pin ("VGND") {
       pg_type : "primary_ground";

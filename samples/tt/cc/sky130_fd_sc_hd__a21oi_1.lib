@@ -55,8 +55,8 @@ library ("obtrace_cc_tt__sky130_fd_sc_hd__a21oi_1") {
     /* left out (obtrace specification, 10.1): receiver A2 rise, error 0.003803 against 0.002 */
     /* left out (obtrace specification, 10.1): receiver B1 fall, error 0.05172 against 0.0283 */
     /* left out (obtrace specification, 10.1): receiver B1 rise, error 0.006937 against 0.0021 */
-    /* left out (obtrace specification, 9.2): arc B1->Y negative_unate when !A1&!A2, error 0.001301 against 0.007051, timed from NLDM */
-    /* left out (obtrace specification, 9.2): arc B1->Y negative_unate when !A1&A2, error 0.009222 against 0.002348, timed from NLDM */
+    /* left out (obtrace specification, 9.2): arc B1->Y negative_unate when !A1&!A2, error 0.008786 against 0.00237 */
+    /* left out (obtrace specification, 9.2): arc B1->Y negative_unate when !A1&A2, error 0.009222 against 0.002348 */
     area : 5.0048;
     pg_pin ("VGND") {
       pg_type : "primary_ground";

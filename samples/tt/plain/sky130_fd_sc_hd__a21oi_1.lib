@@ -51,12 +51,8 @@ library ("obtrace_plain_tt__sky130_fd_sc_hd__a21oi_1") {
     /* left out (obtrace specification, 10.1): receiver A2 rise, error 0.003949 against 0.002 */
     /* left out (obtrace specification, 10.1): receiver B1 fall, error 0.006888 against 0.004347 */
     /* left out (obtrace specification, 10.1): receiver B1 rise, error 0.0071 against 0.002 */
-    /* left out for size (obtrace specification, 6.3): output_current_rise vectors of arc B1->Y negative_unate when !A1&A2 */
-    /* left out for size (obtrace specification, 6.3): output_current_fall vectors of arc B1->Y negative_unate when !A1&A2 */
-    /* left out for size (obtrace specification, 6.3): output_current_fall vectors of arc B1->Y negative_unate when !A1&!A2 */
-    /* left out for size (obtrace specification, 6.3): output_current_rise vectors of arc B1->Y negative_unate when !A1&!A2 */
-    /* left out for size (obtrace specification, 6.3): state B1->Y negative_unate when !A1&A2 */
-    /* left out for size (obtrace specification, 6.3): state B1->Y negative_unate when !A1&!A2 */
+    /* left out (obtrace specification, 9.2): arc B1->Y negative_unate when !A1&!A2, error 0.0005684 against 0.006145, timed from NLDM */
+    /* left out (obtrace specification, 9.2): arc B1->Y negative_unate when !A1&A2, error 0.0005684 against 0.006145, timed from NLDM */
     area : 5.0048;
     pg_pin ("VGND") {
       pg_type : "primary_ground";

@@ -55,8 +55,8 @@ library ("obtrace_rcc_tt__sky130_fd_sc_hd__a21oi_1") {
     /* left out (obtrace specification, 10.1): receiver A2 rise, error 0.003824 against 0.002 */
     /* left out (obtrace specification, 10.1): receiver B1 fall, error 0.05328 against 0.02835 */
     /* left out (obtrace specification, 10.1): receiver B1 rise, error 0.007341 against 0.002115 */
-    /* left out (obtrace specification, 9.2): arc B1->Y negative_unate when !A1&!A2, error 0.008777 against 0.002384, timed from NLDM */
-    /* left out (obtrace specification, 9.2): arc B1->Y negative_unate when !A1&A2, error 0.0007669 against 0.007113, timed from NLDM */
+    /* left out (obtrace specification, 9.2): arc B1->Y negative_unate when !A1&!A2, error 0.008777 against 0.002384 */
+    /* left out (obtrace specification, 9.2): arc B1->Y negative_unate when !A1&A2, error 0.01806 against 0.003311 */
     area : 5.0048;
     pg_pin ("VGND") {
       pg_type : "primary_ground";

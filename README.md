@@ -8,8 +8,10 @@ OpenSTA against an ngspice run of the same cells and RC. The contract is the obt
 (edition 3), kept beside this repository in `../shared/spec` (or where `$OBTRACE_SPEC_DIR` points);
 its values are read from `limits.toml` there and never restated in code.
 
-This edition builds a library of two cells (sky130_fd_sc_hd__a21oi_1, and sky130_fd_sc_hd__xnor2_1
-with its non-unate arcs), one wire (the parallel met1 pair) and the paths of project.toml
+This edition builds a library of four combinational cells (sky130_fd_sc_hd__a21oi_1;
+sky130_fd_sc_hd__xnor2_1 with its non-unate arcs; sky130_fd_sc_hd__mux2i_1, whose select S is
+non-unate; sky130_fd_sc_hd__o311ai_2, five inputs whose B1 and C1 arcs have seven sensitising
+states each), one wire (the parallel met1 pair) and the paths of project.toml
 [[paths]] over it, at corner tt, through every step and every gate; CI builds the cells of the
 specification's CI sample among them (a21oi_1). Everything else of the specification stands on
 the unmet list (`make unmet`).

@@ -35,6 +35,10 @@ notes (the project's measured facts) hold what was known before; this file adds 
 - Two extractions of one layout may number the sub-nodes of a net differently (Y.t0 and Y.t1
   swapped between runs that changed only met2's value) and write the resistors in another order;
   the inventory names each sub-node by the device terminals on it.
+- Magic may also write a resistor's two nodes the other way round between two runs of one
+  layout that differ only in one layer's value (mux2i_1: a_27_47@X7.2 to a_27_47@X9.2 in one run,
+  the reverse in the run with li1 scaled up; o311ai_2 likewise on a_55_47, `make -j8 library`,
+  2026-12-18): the inventory keys a resistor by its two node names in either order.
 - The resistance by layer of a21oi_1's rcc view (each layer's value moved up and down 2% in two
   more Magic runs; the main job, `make spine`, 2026-12-17, as the committed report of that run records it): poly 1187.0, licon on poly 456.1,
   li1 196.3, mcon 15.4, met1 0.5 ohm; with licon on diffusion kept (the view for the ngspice
@@ -250,6 +254,13 @@ ramp through a resistor, 0.05 ps steps; the two-piece model integrated as gates.
   bound and named; with the runner's environment, 200 of 200 finished (10 s on 8 threads;
   `pytest tests/test_tools.py -k stalls`, 2026-12-17).
 
+- A design chaining every cell of the merged library (each output into the next cell's first
+  input) stopped mapping to the library's cells alone once mux2i_1 and o311ai_2 were in it: ABC
+  covered part of the chain's one cone with the check-only helper inverter and NAND (area 1000
+  each), and the equivalence step stopped on the helper's missing model (merged plain, c and cc
+  libraries, `make -j8 library`, 2026-12-18). A design with one output a cell, each the cell's
+  function of inputs of its own, maps to each cell once and is proven equal (the same libraries).
+
 ## Tool run bounds
 Every tool run goes through obtrace.tools.run with a bound in seconds from project.toml
 [runner.bounds]; a run past it is killed with its process group and fails by name (tool, step,
@@ -265,6 +276,14 @@ folder, log tail). Each bound is seven times or more the longest run of that too
   reused): longest Magic run 3.2 s (extraction of a21oi_1, cc view), netgen 0.04 s, OpenSTA
   0.11 s over 136 runs, Yosys 0.3 s. Bounds 120, 120, 300 and 60 s.
 The report's "Tool runs" table gives each tool's longest run of the job beside its bound.
+- o311ai_2 (2026-12-18, `make -j8 library`, eight ngspice processes at once) ran two decks past
+  their bounds: its ccs_ceff direct deck in the plain view (seventeen copies of the cell, one a
+  related pin and state, every one simulated in each of its transients) past 650 s, and the
+  receiver playback of B1 rising in the c view (126 copies: 3 slews x 2 drives x 7 states x 3
+  loads, one transient) past 304 s. Neither was a hang: the direct runs now put at most
+  project.toml [direct] copies_per_deck copies (8) in a deck and run the decks side by side, and
+  a receiver pin edge past receiver_copies_per_deck copies (60) runs a deck a source slew. a21oi_1
+  (five copies; 54 receiver copies at most) and xnor2_1 keep their single decks.
 
 ## make and the stages (units of work)
 - GNU Make 4.4.1 (this machine) gives every recipe, marked `+` or not, MAKEFLAGS with

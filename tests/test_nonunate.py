@@ -9,11 +9,9 @@ import copy
 
 import pytest
 
+import plain_sample
 from obtrace import spec
-from obtrace.char.characterise import model_lib
-from obtrace.char.decks import Setup
-from obtrace.char.logic import state_tag, states
-from obtrace.gates import sense, unseen
+from obtrace.gates import unseen
 from obtrace.liberty import reader, writer
 
 CELL = "sky130_fd_sc_hd__xnor2_1"
@@ -23,28 +21,15 @@ SAMPLE = spec.REPO / "samples" / "tt" / "plain" / f"{CELL}.lib"
 @pytest.fixture(scope="module")
 def plain(tmp_path_factory):
     """The sample read back, each group's states from ngspice's truth table (the side-input
-    states that switch the output in the group's sense), and the plain view's Setup (the kit's
-    netlist, written by the extraction's plain step; no Magic run)."""
-    from obtrace.extract import views
-
-    build = tmp_path_factory.mktemp("build")
+    states that switch the output in the group's sense), and the plain view's Setup."""
     mp = pytest.MonkeyPatch()
-    mp.setenv("OBTRACE_BUILD", str(build))
-    got = views._plain_view(CELL, "tt")
-    setup = Setup(CELL, "plain", "tt", got.netlist.resolve(), model_lib())
-    table = sense.simulated_table(setup)
-    cell = reader.read_cell(SAMPLE, CELL, view="plain", corner="tt")
-    inputs = ["A", "B"]
+    mp.setenv("OBTRACE_BUILD", str(tmp_path_factory.mktemp("build")))
+    setup, cell, table = plain_sample.read(CELL)
     tags = {}
     for a in cell.arcs:
-        side = [p for p in inputs if p != a.related_pin]
-        a.states = []
-        for st in states(side):
-            v0 = table["Y"][tuple(dict(st, **{a.related_pin: 0})[p] for p in inputs)]
-            v1 = table["Y"][tuple(dict(st, **{a.related_pin: 1})[p] for p in inputs)]
-            if v0 != v1 and ("positive_unate" if v1 > v0 else "negative_unate") == a.timing_sense:
-                a.states.append(state_tag(st))
-                tags[state_tag(st)] = st
+        found = plain_sample.sensitising(table, ["A", "B"], a.related_pin, a.timing_sense)
+        a.states = list(found)
+        tags.update(found)
     yield setup, cell, tags
     mp.undo()
 

@@ -14,45 +14,22 @@ from __future__ import annotations
 
 import pytest
 
+import plain_sample
 from obtrace import spec
-from obtrace.char.characterise import model_lib
-from obtrace.char.decks import Setup
-from obtrace.char.logic import state_tag, states
 from obtrace.direct import run_many
-from obtrace.gates import sense, unseen
+from obtrace.gates import unseen
 from obtrace.gates.core import interp2, unseen_bound
-from obtrace.liberty import reader
 
 CELL = "sky130_fd_sc_hd__o311ai_2"
 INPUTS = ["A1", "A2", "A3", "B1", "C1"]
 SAMPLE = spec.REPO / "samples" / "tt" / "plain" / f"{CELL}.lib"
 
 
-def sensitising(table: dict, inputs: list[str], pin: str, sense_: str) -> dict[str, dict[str, int]]:
-    """The side-input states in which the output Y switches in sense_ when pin switches, from a
-    simulated truth table {output: {input tuple: 0/1}}."""
-    out = {}
-    side = [p for p in inputs if p != pin]
-    for st in states(side):
-        v0 = table["Y"][tuple(dict(st, **{pin: 0})[p] for p in inputs)]
-        v1 = table["Y"][tuple(dict(st, **{pin: 1})[p] for p in inputs)]
-        if v0 != v1 and ("positive_unate" if v1 > v0 else "negative_unate") == sense_:
-            out[state_tag(st)] = st
-    return out
-
-
 @pytest.fixture(scope="module")
 def plain(tmp_path_factory):
-    from obtrace.extract import views
-
-    build = tmp_path_factory.mktemp("build")
     mp = pytest.MonkeyPatch()
-    mp.setenv("OBTRACE_BUILD", str(build))
-    got = views._plain_view(CELL, "tt")
-    setup = Setup(CELL, "plain", "tt", got.netlist.resolve(), model_lib())
-    table = sense.simulated_table(setup)
-    cell = reader.read_cell(SAMPLE, CELL, view="plain", corner="tt")
-    yield setup, cell, table
+    mp.setenv("OBTRACE_BUILD", str(tmp_path_factory.mktemp("build")))
+    yield plain_sample.read(CELL)
     mp.undo()
 
 
@@ -62,7 +39,7 @@ def test_the_group_without_when_holds_the_slowest_state_at_unseen_points(plain, 
     setup, cell, table = plain
     group = next((a for a in cell.arcs if a.related_pin == pin and a.when is None), None)
     assert group is not None, f"{pin}->Y: no group without when in {SAMPLE.name}"
-    tags = sensitising(table, INPUTS, pin, group.timing_sense)
+    tags = plain_sample.sensitising(table, INPUTS, pin, group.timing_sense)
     assert len(tags) == 7, sorted(tags)            # (A1|A2|A3) & C1 (or B1): seven states
     group.states = sorted(tags)
     cell.arcs = [group]
